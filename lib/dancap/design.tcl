@@ -1,0 +1,123 @@
+# Design input reader
+
+namespace eval ::dancap::design {
+    # key {kind meaning}
+    variable keys {
+        kit          {word "process kit under PDK_ROOT"}
+        f_out        {positive "output frequency, Hz"}
+        n            {count "feedback divider N"}
+        vdd          {positive "supply, V"}
+        temp_min     {number "lowest temperature, C"}
+        temp_max     {number "highest temperature, C"}
+        r_ref        {positive "reference resistance R_REF, ohm (start)"}
+        cfb_ratio    {positive "C_FB/C_R (start)"}
+        chop_div     {count "chopper clock divider (start)"}
+        loop_ugf     {positives "loop unity-gain frequency range, Hz (start)"}
+        int_gain_db  {positive "least integrator DC gain, dB (start)"}
+        vco_range    {positives "VCO range as multiples of F_OUT (start)"}
+        idd_max      {positive "analog current limit, A"}
+        area_max     {positive "core area limit, um2"}
+        gamma_min    {positive "least settling exponent of an SCR phase"}
+        gamma_target {positive "settling exponent the sizing aims at, worst corner"}
+        dead_time    {nonnegative "non-overlap between the phases, s"}
+        switch_l     {positive "SCR switch length, um"}
+        switch_w     {positives "SCR switch widths to choose from, um"}
+        steer_w      {positives "steering switch widths to choose from, um"}
+        driver_wn    {positive "phase driver NMOS width, um"}
+        driver_wp    {positive "phase driver PMOS width, um"}
+        vbuf_offset  {nonnegative "V_BUF offset from V_FB allowed for leakage, V"}
+        leak_ppm     {positive "leakage budget into V_FB at the hottest temperature, ppm of the SCR current"}
+    }
+}
+
+# Strip comment lines and return the text as a list
+proc ::dancap::design::words {text path} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trim $line]]} continue
+        lappend kept $line
+    }
+    set body [join $kept \n]
+    if {![string is list $body]} {
+        error "design input $path is garbled: it is not a list of key value pairs"
+    }
+    if {[llength $body] % 2} {
+        error "design input $path is garbled: key [lindex $body end] has no value"
+    }
+    return $body
+}
+
+# Check one value against its kind
+proc ::dancap::design::check {key kind value path} {
+    set bad "design input $path: $key = '$value' is not"
+    switch -- $kind {
+        word {
+            if {![regexp {^[A-Za-z0-9_.-]+$} $value]} { error "$bad a name" }
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 1} { error "$bad a whole number of 1 or more" }
+        }
+        number {
+            if {![string is double -strict $value]} { error "$bad a number" }
+        }
+        positive {
+            if {![string is double -strict $value] || $value <= 0} { error "$bad a positive number" }
+        }
+        nonnegative {
+            if {![string is double -strict $value] || $value < 0} { error "$bad a number of 0 or more" }
+        }
+        positives {
+            if {![string is list $value] || [llength $value] == 0} { error "$bad a list of positive numbers" }
+            foreach item $value {
+                if {![string is double -strict $item] || $item <= 0} { error "$bad a list of positive numbers" }
+            }
+        }
+    }
+}
+
+# Read and check a design input; return it as a dict
+proc ::dancap::design::read {path} {
+    variable keys
+    if {![file readable $path]} {
+        error "design input $path can't be read"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    set body [words $text $path]
+    set design [dict create]
+    foreach {key value} $body {
+        if {![dict exists $keys $key]} {
+            error "design input $path: unknown key '$key' (known: [join [lsort [dict keys $keys]] {, }])"
+        }
+        if {[dict exists $design $key]} {
+            error "design input $path: key '$key' is given twice"
+        }
+        check $key [lindex [dict get $keys $key] 0] $value $path
+        dict set design $key $value
+    }
+    set missing [lmap key [dict keys $keys] {expr {[dict exists $design $key] ? [continue] : $key}}]
+    if {[llength $missing]} {
+        error "design input $path lacks [join $missing {, }]"
+    }
+
+    if {[dict get $design temp_min] >= [dict get $design temp_max]} {
+        error "design input $path: temp_min must lie below temp_max"
+    }
+    if {[dict get $design gamma_target] < [dict get $design gamma_min]} {
+        error "design input $path: gamma_target must be at least gamma_min"
+    }
+    ::dancap::kit::check [dict get $design kit]
+    return $design
+}
+
+# Return the feedback period T
+proc ::dancap::design::period {design} {
+    return [expr {[dict get $design n] / double([dict get $design f_out])}]
+}
+
+# Return the three table temperatures
+proc ::dancap::design::temps {design} {
+    return [list [dict get $design temp_min] 27 [dict get $design temp_max]]
+}

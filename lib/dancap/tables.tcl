@@ -1,0 +1,236 @@
+# Switch tables
+
+namespace eval ::dancap::tables {
+    # settling error levels that the tail is fitted between
+    variable levels {0.05 0.005}
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable mim sky130_fd_pr__cap_mim_m3_1
+}
+
+# Return the MIM side that gives a capacitance, from the kit's area model at typical
+proc ::dancap::tables::mim_side {capacitance} {
+    # 2 fF/um2 with 0.15 um added to each side
+    return [expr {sqrt($capacitance / 2e-15) - 0.15}]
+}
+
+# Write the switch-table deck of one corner
+proc ::dancap::tables::deck {design corner mim_w} {
+    variable levels
+    variable nfet
+    variable pfet
+    variable mim
+    set vdd [dict get $design vdd]
+    set vfb [expr {$vdd / 4.0}]
+    set period [::dancap::design::period $design]
+    set phase [expr {$period - [dict get $design dead_time]}]
+    set edge 100e-12
+    set length [dict get $design switch_l]
+    set widths [dict get $design switch_w]
+    set steers [dict get $design steer_w]
+    set temps [::dancap::design::temps $design]
+    lassign $levels high low
+
+    set lines [list "* switch tables at corner $corner" \
+        [::dancap::kit::models [dict get $design kit] $corner] \
+        ".option seed=1 reltol=1e-5 abstol=1e-15 chgtol=1e-19 gmin=1e-15" \
+        ".param vdd=$vdd vfb=$vfb wsw=[lindex $widths 0] wst=[lindex $steers 0]" \
+        ".param period=$period phase=$phase edge=$edge"]
+
+    # half cell, gates driven by ideal phases
+    lappend lines \
+        "Vdd vdd 0 {vdd}" \
+        "Vfb vfb 0 {vfb}" \
+        "Vbuf vbuf 0 {vfb}" \
+        "Vgs gs 0 PULSE(0 {vdd} 0 {edge} {edge} {phase-edge} {2*period})" \
+        "Vgcs gcs 0 PULSE(0 {vdd} 0 {edge} {edge} {phase-edge} {2*period})" \
+        "Vgxn gxn 0 PULSE({vdd} 0 0 {edge} {edge} {phase-edge} {2*period})" \
+        "Vgc gc 0 PULSE({vdd} 0 {period} {edge} {edge} {phase-edge} {2*period})" \
+        "Vgss gss 0 PULSE(0 {vdd} {period} {edge} {edge} {phase-edge} {2*period})" \
+        "Vgxp gxp 0 PULSE(0 {vdd} {period} {edge} {edge} {phase-edge} {2*period})" \
+        "XMCA mc gc vdd vdd $pfet W={wsw} L=$length nf=1" \
+        "XMCB top gc mc vdd $pfet W={wsw} L=$length nf=1" \
+        "XMCS mc gcs vbuf 0 $nfet W={wst} L=$length nf=1" \
+        "XMSA top gs ms 0 $nfet W={wsw} L=$length nf=1" \
+        "XMSB ms gs vfb 0 $nfet W={wsw} L=$length nf=1" \
+        "XMSS ms gss vbuf 0 $nfet W={wst} L=$length nf=1" \
+        "XMXP top gxp top vdd $pfet W={max(wsw/2,0.42)} L=$length nf=1" \
+        "XMXN top gxn top 0 $nfet W={max(wsw/2,0.42)} L=$length nf=1" \
+        "XC top 0 $mim W=$mim_w L=$mim_w" \
+        ".ic v(top)={vdd}"
+
+    # lone MIM for its own capacitance
+    lappend lines \
+        "Vm mtop 0 PWL(0 {vfb} 1n {vfb} 1.1n {vdd})" \
+        "XCM mtop 0 $mim W=$mim_w L=$mim_w"
+
+    # small-signal on-resistance, gate fully on, 10 mV across
+    lappend lines \
+        "Vrn rnd 0 {vfb+0.01}" \
+        "Vrs rns 0 {vfb}" \
+        "XRN rnd vdd rns 0 $nfet W={wsw} L=$length nf=1" \
+        "Vrp rpd 0 {vdd-0.01}" \
+        "XRP rpd 0 vdd vdd $pfet W={wsw} L=$length nf=1"
+
+    # off-current into V_FB: share T-switch off with each steering width, and a plain switch
+    set index 0
+    foreach steer $steers {
+        lappend lines \
+            "Vlf$index lf$index 0 {vfb}" \
+            "XLA$index vdd 0 lm$index 0 $nfet W={wsw} L=$length nf=1" \
+            "XLB$index lm$index 0 lf$index 0 $nfet W={wsw} L=$length nf=1" \
+            "XLS$index lm$index vdd lb 0 $nfet W=$steer L=$length nf=1"
+        incr index
+    }
+    lappend lines \
+        "Vlb lb 0 {vfb+[dict get $design vbuf_offset]}" \
+        "Vlp lp 0 {vfb}" \
+        "XLP vdd 0 lp 0 $nfet W={wsw} L=$length nf=1"
+
+    # sweep temperature and width
+    lappend lines ".control"
+    set ti 0
+    foreach temp $temps {
+        set wi 0
+        foreach width $widths {
+            set tag "t${ti}.w${wi}"
+            lappend lines "alterparam wsw=$width" "reset" "option temp=$temp" "op" \
+                "let ron_n = 0.01/abs(i(vrn))" \
+                "let ron_p = 0.01/abs(i(vrp))" \
+                "echo \"dancap $tag.ron_n = \$&ron_n\"" \
+                "echo \"dancap $tag.ron_p = \$&ron_p\""
+            for {set si 0} {$si < [llength $steers]} {incr si} {
+                lappend lines "let leak = i(vlf$si)" "echo \"dancap $tag.s$si.leak = \$&leak\""
+            }
+            lappend lines "let leak = i(vlp)" "echo \"dancap $tag.leak_plain = \$&leak\""
+
+            # charge settles from V_FB to VDD, then share from VDD to V_FB
+            lappend lines "tran 20p [expr {3 * $period}] 0 50p" \
+                "meas tran v0c find v(top) at=[expr {$period}]" \
+                "meas tran v0s find v(top) at=[expr {2 * $period}]" \
+                "let lc1 = $vdd - $high*($vdd - v0c)" \
+                "let lc2 = $vdd - $low*($vdd - v0c)" \
+                "let ls1 = $vfb + $high*(v0s - $vfb)" \
+                "let ls2 = $vfb + $low*(v0s - $vfb)" \
+                "meas tran tc1 when v(top)=\$&lc1 rise=1 from=$period" \
+                "meas tran tc2 when v(top)=\$&lc2 rise=1 from=$period" \
+                "meas tran ts1 when v(top)=\$&ls1 fall=1 from=[expr {2 * $period}]" \
+                "meas tran ts2 when v(top)=\$&ls2 fall=1 from=[expr {2 * $period}]" \
+                "meas tran qs integ i(vfb) from=[expr {2 * $period}] to=[expr {3 * $period}]" \
+                "meas tran qm integ i(vm) from=0 to=[expr {$period}]" \
+                "let ceff = qs/($vdd - $vfb)" \
+                "let cmim = -qm/($vdd - $vfb)"
+            foreach figure {v0c v0s tc1 tc2 ts1 ts2 ceff cmim} {
+                lappend lines "echo \"dancap $tag.$figure = \$&$figure\""
+            }
+            incr wi
+        }
+        incr ti
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Turn the raw figures of one corner into a table
+proc ::dancap::tables::fit {design raw} {
+    variable levels
+    lassign $levels high low
+    set period [::dancap::design::period $design]
+    set edge 100e-12
+    set table [dict create]
+    set ti 0
+    foreach temp [::dancap::design::temps $design] {
+        set wi 0
+        foreach width [dict get $design switch_w] {
+            set tag "t${ti}.w${wi}"
+            set get [list apply {{raw tag name} {
+                if {![dict exists $raw $tag.$name] || ![string is double -strict [dict get $raw $tag.$name]]} {
+                    error "switch table lacks a number for $tag.$name"
+                }
+                dict get $raw $tag.$name
+            }} $raw $tag]
+            set start_c [expr {$period + $edge / 2}]
+            set start_s [expr {2 * $period + $edge / 2}]
+            set entry [dict create]
+            foreach path {c s} start [list $start_c $start_s] label {charge share} {
+                set t1 [{*}$get t${path}1]
+                set t2 [{*}$get t${path}2]
+                set tau [expr {($t2 - $t1) / log($high / $low)}]
+                set delay [expr {$t1 - $start - $tau * log(1.0 / $high)}]
+                if {$tau <= 0} {
+                    error "table at $temp C, w $width: $label path gives no settling tail"
+                }
+                dict set entry $label [dict create delay $delay tau $tau]
+            }
+            foreach name {ron_n ron_p ceff cmim leak_plain v0c v0s} {
+                dict set entry $name [{*}$get $name]
+            }
+            set leaks {}
+            for {set si 0} {$si < [llength [dict get $design steer_w]]} {incr si} {
+                lappend leaks [{*}$get s$si.leak]
+            }
+            dict set entry leak $leaks
+            dict set table $temp $width $entry
+            incr wi
+        }
+        incr ti
+    }
+    return $table
+}
+
+# Return the figures a table deck prints
+proc ::dancap::tables::figures {design} {
+    set names {}
+    for {set ti 0} {$ti < 3} {incr ti} {
+        for {set wi 0} {$wi < [llength [dict get $design switch_w]]} {incr wi} {
+            foreach figure {ron_n ron_p leak_plain v0c v0s tc1 tc2 ts1 ts2 ceff cmim} {
+                lappend names "t${ti}.w${wi}.$figure"
+            }
+            for {set si 0} {$si < [llength [dict get $design steer_w]]} {incr si} {
+                lappend names "t${ti}.w${wi}.s$si.leak"
+            }
+        }
+    }
+    return $names
+}
+
+# Build or read the tables of every corner, cached by the hash of each deck
+proc ::dancap::tables::build {design mim_w} {
+    package require sha1
+    set folder [::dancap::build tables]
+    file mkdir $folder
+    set tables [dict create]
+    set todo {}
+    foreach corner [::dancap::kit::corner_names] {
+        set deck [deck $design $corner $mim_w]
+        set hash [string range [sha1::sha1 -hex $deck] 0 15]
+        set cache [file join $folder $corner-$hash.tcl]
+        if {[file readable $cache]} {
+            set channel [open $cache]
+            dict set tables $corner [read $channel]
+            close $channel
+            ::dancap::say "tables: $corner read from $cache"
+        } else {
+            lappend todo [list $corner $deck $cache]
+        }
+    }
+
+    set runs [lmap job $todo {
+        lassign $job corner deck cache
+        list tables-$corner $deck [figures $design]
+    }]
+    if {[llength $runs]} {
+        ::dancap::say "tables: sweeping [llength $runs] corners at [join [::dancap::design::temps $design] {, }] C"
+        set results [::dancap::runner::run_many $runs]
+        foreach job $todo raw $results {
+            lassign $job corner deck cache
+            set table [fit $design $raw]
+            set channel [open $cache w]
+            puts -nonewline $channel $table
+            close $channel
+            dict set tables $corner $table
+            ::dancap::say "tables: $corner written to $cache"
+        }
+    }
+    return $tables
+}

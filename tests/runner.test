@@ -1,0 +1,61 @@
+# ngspice runner tests
+
+source [file join [file dirname [info script]] common.tcl]
+
+proc log_of {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc deck_of {name} {
+    return [log_of $name]
+}
+
+test runner-parse-clean {a clean log gives its figures} -body {
+    ::dancap::runner::parse [log_of clean.log] {i_design i_short}
+} -result {i_design 1.5e-05 i_short -2.25e-05}
+
+test runner-parse-error {an ngspice error is an error, though a figure follows} -body {
+    ::dancap::runner::parse [log_of ngspice_error.log] {i_design}
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test runner-parse-missing {a missing figure is an error, never a zero} -body {
+    ::dancap::runner::parse [log_of missing_figure.log] {i_design i_short}
+} -returnCodes error -match glob -result {*figure i_short is missing*}
+
+test runner-parse-garbled {a garbled figure line is an error} -body {
+    ::dancap::runner::parse [log_of garbled_line.log] {i_design i_short}
+} -returnCodes error -match glob -result {*can't parse figure line 4*}
+
+test runner-parse-failed-measure {a failed measure is an error} -body {
+    ::dancap::runner::parse [log_of failed_measure.log] {i_design}
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test runner-run-good {a deck runs in its own folder and gives its figure} -body {
+    set figures [::dancap::runner::run good [deck_of good.sp] {v_b}]
+    list [format %.4f [dict get $figures v_b]] [file exists [::dancap::build runs good run.log]]
+} -result {0.7500 1}
+
+test runner-run-broken {a deck with an unknown model fails the run} -body {
+    ::dancap::runner::run broken [deck_of broken.sp] {v_a}
+} -returnCodes error -match glob -result {broken: *}
+
+test runner-run-missing {a figure the deck never prints fails the run} -body {
+    ::dancap::runner::run missing [deck_of good.sp] {v_b v_c}
+} -returnCodes error -match glob -result {*figure v_c is missing*}
+
+test runner-no-ngspice {a missing ngspice fails} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    auto_reset
+} -body {
+    ::dancap::runner::run good [deck_of good.sp] {v_b}
+} -cleanup {
+    set ::env(PATH) $saved
+    auto_reset
+} -returnCodes error -result {ngspice is not on PATH}
+
+file delete -force $::env(DANCAP_BUILD)
+cleanupTests
