@@ -10,22 +10,27 @@ all: signoff
 size: $(BUILD)/sizing/tco_scr.tcl
 
 $(BUILD)/sizing/tco_scr.tcl: design/tco.tcl $(wildcard lib/dancap/*.tcl)
+	@echo "stage: tables and sizing"
 	tclsh $(SIZER) size
 
 netlist: $(BUILD)/netlist/tco_scr.spice
 
 $(BUILD)/netlist/tco_scr.spice: $(BUILD)/sizing/tco_scr.tcl lib/dancap/netlist.tcl
+	@echo "stage: netlist"
 	tclsh $(SIZER) netlist
 
 layout: $(BUILD)/layout/tco_scr.mag
 
 $(BUILD)/layout/tco_scr.mag: $(BUILD)/sizing/tco_scr.tcl lib/dancap/layout.tcl
+	@echo "stage: layout"
 	tclsh $(SIZER) layout
 
 signoff: netlist layout
+	@echo "stage: signoff"
 	signoff run signoff/tco.toml
 
 unit:
+	@echo "stage: unit tests"
 	tclsh tests/all.tcl
 
 test: unit
