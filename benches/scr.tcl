@@ -69,7 +69,12 @@ proc main {} {
     if {![dict exists $sizing corners $corner $key]} {
         error "the sizing has no table at corner $corner, $key C"
     }
-    set entry [dict get $sizing corners $corner $key]
+    set wiring_path [::dancap::build layout tco_scr_wiring.tcl]
+    if {![file readable $wiring_path]} {
+        error "no layout wiring at $wiring_path: run make first"
+    }
+    set wiring [dict get [slurp $wiring_path] top_plate]
+    set entry [::dancap::scr::with_wiring [dict get $sizing corners $corner $key] $wiring]
     set period [dict get $sizing period]
     set dead_time [dict get $sizing dead_time]
     set short [::dancap::scr::short_period $entry $dead_time $period $short_target_pct]

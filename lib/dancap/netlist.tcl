@@ -10,8 +10,21 @@ proc ::dancap::netlist::fmt {value} {
     return [format %.4g $value]
 }
 
+# Return the diffusion areas and perimeters of a one-finger device, 0.29 um long
+# on each side, so that schematic runs carry the junctions that extraction adds
+proc ::dancap::netlist::diffusion {w} {
+    if {[string is double -strict $w]} {
+        set area [fmt [expr {$w * 0.29}]]
+        set perimeter [fmt [expr {2 * ($w + 0.29)}]]
+    } else {
+        set area "{$w*0.29}"
+        set perimeter "{2*($w+0.29)}"
+    }
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
 proc ::dancap::netlist::mos {name model d g s b w l} {
-    return "X$name $d $g $s $b $model W=[fmt $w] L=[fmt $l] nf=1"
+    return "X$name $d $g $s $b $model W=[fmt $w] L=[fmt $l] nf=1 [diffusion $w]"
 }
 
 # Write the tco_scr subcircuit from a sizing dict and return its text

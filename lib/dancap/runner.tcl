@@ -13,7 +13,7 @@ namespace eval ::dancap::runner {
         {[Uu]nable to open}
         {can't find}
         {is not a valid .* line}
-        {\mfailed\M}
+        {\mfailed!}
         {^Too (few|many) parameters}
     }
 }

@@ -25,6 +25,23 @@ proc ::dancap::scr::gamma {phase delay tau} {
     return [expr {max(0.0, ($phase - $delay) / $tau)}]
 }
 
+# Add the layout's wiring capacitance on the top plate to a settling entry,
+# stretching its delay and tail in proportion
+proc ::dancap::scr::with_wiring {entry wiring} {
+    if {![string is double -strict $wiring] || $wiring < 0} {
+        error "wiring capacitance must be a number of 0 or more, not '$wiring'"
+    }
+    set ceff [dict get $entry ceff]
+    set scale [expr {($ceff + $wiring) / $ceff}]
+    foreach path {charge share} {
+        foreach name {delay tau} {
+            dict set entry $path $name [expr {[dict get $entry $path $name] * $scale}]
+        }
+    }
+    dict set entry ceff [expr {$ceff + $wiring}]
+    return $entry
+}
+
 # Return the term that tells coth from tanh, mean of 2/sinh(gamma_p)
 proc ::dancap::scr::settling_term {gamma_charge gamma_share} {
     return [expr {(1.0 / sinh($gamma_charge) + 1.0 / sinh($gamma_share))}]
