@@ -90,11 +90,7 @@ proc main {} {
     set gamma_min ""
     foreach tag {design short} length [list $period $short] {
         set point [::dancap::scr::point $entry $length $dead_time]
-        set current [dict get $figures i_$tag]
-        if {$current <= 0} {
-            error "the SCR delivered no current into V_FB at the $tag period ($current A)"
-        }
-        set measured_r [expr {0.75 * $vdd / $current}]
+        set measured_r [::dancap::scr::measured $vdd [dict get $figures i_$tag]]
         set error_pct [expr {100.0 * ($measured_r / [dict get $point r_scr] - 1.0)}]
         ::dancap::say "scr bench: $tag period [format %.4g $length] s, gamma [format %.2f [dict get $point gamma_charge]]/[format %.2f [dict get $point gamma_share]], coth-tanh term [format %.3g [dict get $point term_pct]] %, measured [format %.5g $measured_r] ohm, program [format %.5g [dict get $point r_scr]] ohm"
         puts "error_pct = [format %.4f $error_pct]"

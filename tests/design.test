@@ -25,11 +25,19 @@ test design-bad-value {a word where a number belongs is an error} -body {
     ::dancap::design::read [file join $cases design_bad_value.tcl]
 } -returnCodes error -match glob -result {*vdd = 'high' is not a positive number*}
 
+test design-off-grid {a switch width off the 0.01 um grid is an error} -body {
+    ::dancap::design::read [file join $cases design_off_grid.tcl]
+} -returnCodes error -match glob -result {*switch_w = 0.845 um is off the 0.01 um grid}
+
+test design-narrow-switch {a switch of 0.83 um, just under the 0.84 um that a dummy needs, is an error} -body {
+    ::dancap::design::read [file join $cases design_narrow_switch.tcl]
+} -returnCodes error -match glob -result {*switch_w below 0.84 um*}
+
 test design-missing-file {a missing design input is an error} -body {
     ::dancap::design::read [file join $cases no_such_design.tcl]
 } -returnCodes error -match glob -result {*can't be read*}
 
-foreach case {design_nokit design_garbled design_unknown_key design_bad_value} {
+foreach case {design_nokit design_garbled design_unknown_key design_bad_value design_off_grid} {
     test design-writes-nothing-$case "size on $case fails and writes nothing" -body {
         set build $::env(DANCAP_BUILD)
         file delete -force $build

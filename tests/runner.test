@@ -33,6 +33,10 @@ test runner-parse-failed-measure {a failed measure is an error} -body {
     ::dancap::runner::parse [log_of failed_measure.log] {i_design}
 } -returnCodes error -match glob -result {*ngspice reported an error*}
 
+test runner-parse-transient-op {an operating point found only by the transient fallback is an error} -body {
+    ::dancap::runner::parse [log_of transient_op.log] {i_design}
+} -returnCodes error -match glob -result {*ngspice reported an error at line 5*}
+
 test runner-run-good {a deck runs in its own folder and gives its figure} -body {
     set figures [::dancap::runner::run good [deck_of good.sp] {v_b}]
     list [format %.4f [dict get $figures v_b]] [file exists [::dancap::build runs good run.log]]

@@ -108,5 +108,25 @@ test scr-point-gamma {the fitted delay comes off the phase before dividing by th
     format %.3f [dict get [::dancap::scr::point $entry 125e-9 1e-9] gamma_charge]
 } -result 30.000
 
+test scr-settling-term {the coth-tanh term at gammas 4 and 8 against the hand value 3.7314 %} -body {
+    format %.4f [expr {100 * [::dancap::scr::settling_term 4.0 8.0]}]
+} -result 3.7314
+
+test scr-measured-hand {4.5 uA into V_FB at 1.8 V is 300 kohm} -body {
+    format %.1f [::dancap::scr::measured 1.8 4.5e-6]
+} -result 300000.0
+
+test scr-measured-zero {no current into V_FB is an error, never an infinite resistance} -body {
+    ::dancap::scr::measured 1.8 0.0
+} -returnCodes error -match glob -result {the SCR delivered no current*}
+
+test scr-measured-reversed {current out of V_FB is an error} -body {
+    ::dancap::scr::measured 1.8 -4.5e-6
+} -returnCodes error -match glob -result {the SCR delivered no current*}
+
+test scr-measured-garbled {a current that is no number is an error} -body {
+    list [catch {::dancap::scr::measured 1.8 nan}] [catch {::dancap::scr::measured 1.8 abc}]
+} -result {1 1}
+
 file delete -force $::env(DANCAP_BUILD)
 cleanupTests

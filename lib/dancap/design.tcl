@@ -105,6 +105,18 @@ proc ::dancap::design::read {path} {
     if {[dict get $design temp_min] >= [dict get $design temp_max]} {
         error "design input $path: temp_min must lie below temp_max"
     }
+    # Keep drawn sizes on the 10 nm grid, since the device generators centre
+    # each device and draw a width on an odd 5 nm step 5 nm off
+    foreach key {switch_l switch_w steer_w driver_wn driver_wp} {
+        foreach value [dict get $design $key] {
+            if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+                error "design input $path: $key = $value um is off the 0.01 um grid"
+            }
+        }
+    }
+    if {[tcl::mathfunc::min {*}[dict get $design switch_w]] < 0.84} {
+        error "design input $path: switch_w below 0.84 um leaves no half-size dummy of the 0.42 um minimum"
+    }
     if {[dict get $design gamma_target] < [dict get $design gamma_min]} {
         error "design input $path: gamma_target must be at least gamma_min"
     }

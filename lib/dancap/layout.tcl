@@ -522,6 +522,23 @@ proc ::dancap::layout::wiring {outdir} {
     return [capacitance $text $nets]
 }
 
+# Return the largest top-plate wiring capacitance, the one the model takes
+proc ::dancap::layout::top_plate {plates} {
+    if {![llength $plates] || [llength $plates] % 2} {
+        error "layout: no top-plate capacitances to choose from"
+    }
+    set largest ""
+    foreach {net value} $plates {
+        if {![string is double -strict $value]} {
+            error "layout: top plate $net has no capacitance ('$value')"
+        }
+        if {$largest eq "" || $value > $largest} {
+            set largest $value
+        }
+    }
+    return $largest
+}
+
 # Sum the capacitors of a netlist on each net, leaving out those to itself
 proc ::dancap::layout::capacitance {text nets} {
     set totals [dict create]

@@ -15,6 +15,7 @@ namespace eval ::dancap::runner {
         {is not a valid .* line}
         {\mfailed!}
         {^Too (few|many) parameters}
+        {Transient op started}
     }
 }
 

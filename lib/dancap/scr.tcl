@@ -17,6 +17,14 @@ proc ::dancap::scr::resistance {period ceff gamma_charge gamma_share} {
     return [expr {$period / $ceff * (coth($gamma_charge / 2.0) + coth($gamma_share / 2.0)) / 2.0}]
 }
 
+# Return R_SCR from the mean current into V_FB held at VDD/4
+proc ::dancap::scr::measured {vdd current} {
+    if {![string is double -strict $current] || [catch {expr {$current > 0}} positive] || !$positive} {
+        error "the SCR delivered no current into V_FB ('$current' A)"
+    }
+    return [expr {0.75 * $vdd / $current}]
+}
+
 # Return the settling exponent of one phase from its fitted delay and tail
 proc ::dancap::scr::gamma {phase delay tau} {
     if {$tau <= 0} {

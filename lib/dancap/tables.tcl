@@ -33,7 +33,7 @@ proc ::dancap::tables::deck {design corner mim_w} {
 
     set lines [list "* switch tables at corner $corner" \
         [::dancap::kit::models [dict get $design kit] $corner] \
-        ".option seed=1 reltol=1e-5 abstol=1e-15 chgtol=1e-19 gmin=1e-15" \
+        ".option seed=1 reltol=1e-5 abstol=1e-15 chgtol=1e-19" \
         ".param vdd=$vdd vfb=$vfb wsw=[lindex $widths 0] wst=[lindex $steers 0]" \
         ".param period=$period phase=$phase edge=$edge"]
 
