@@ -21,19 +21,19 @@ Findings of the first review
      - An SCR half with C_R = 1.1 pF and 1 ns dead time at 18 ns per phase reads 17.69 kΩ in ngspice, while the old formula gives 15.66 kΩ (−11.5 %).
      - high
      - T stays in the prefactor, and the charge and share phases each get their own γ. With equal phases the two-phase form reduces to (T/C_R) coth(γ/2) (Highly Stable Integrated RC-Based Frequency References, section 2.2.1).
-     - tests/scr.test checks the two-phase form against a hand value (coth(2.5) = 1.01357 at γ = 5) and the program's R_SCR against a hand calculation, tightly enough to catch a factor of 2. Sign-off row scr_resistance.
+     - tests/scr.test checks the two-phase form against hand values (coth(2.5) = 1.01357 at γ = 5, and 305.698 kΩ for γ_c = 4 and γ_s = 8 at T/C_R = 300 kΩ) and the program's R_SCR against a hand calculation, tightly enough to catch a factor of 2. Row scr_resistance held within −0.05 to +0.02 % at both periods in the sign-off run of 2026-12-21 (doc/tco_scr.rst).
    * - R2
      - The small-signal on-resistance misses the switch's saturation at the start of each phase
      - With 20 ns phases at tt, ngspice lies above the formula by 2.2 % at −40 °C, 3.5 % at 27 °C and 6.7 % at 125 °C. At 80 ns it agrees within 0.4 %.
      - high
      - R_S of each phase comes from a transient table of C_R settling through that switch path from its real starting voltage, fitted to a delay and a tail time constant, per corner and temperature.
-     - The transient settling tables of ``bin/dancap_sizer tables``. tests/runner.test makes a failed, empty or garbled ngspice run an error, so it can never enter a table as zero. The worst-corner pick in tests/scr.test. Row scr_resistance at both phase lengths.
+     - The transient settling tables of ``bin/dancap_sizer tables``. On them the small-signal γ reads 3 to 7 % above the transient one at T = 125 ns (``make`` of 2026-12-21), and tests/tables.test holds the two within 15 % of each other. tests/runner.test makes a failed, empty or garbled ngspice run an error, so it can never enter a table as zero. Row scr_resistance at both phase lengths, on the extracted cell with its junctions and top-plate wiring in the model.
    * - R3
      - At the design γ, coth and tanh cannot be told apart
      - At γ = 60, coth(30) − tanh(30) is about 4e-26.
      - high
      - scr_resistance adds a phase short enough that the settling term 2/sinh(γ) is at least 3 %.
-     - The [[fault]] coth_to_tanh must fail spec:scr_resistance at the short phase.
+     - The [[fault]] coth_to_tanh must fail spec:scr_resistance at the short phase, where the bench sets 2/sinh(γ) to 4 %. In the sign-off run of 2026-12-21 it moved the error to +4.10 % and was caught.
    * - R4
      - Switching whole paths with the modulators breaks F = Σ α_i F_i at C_FB/C_R = 16
      - In the period model at r = 16 with a 2/T clock, the error is −2,750 ppm at α = (0.9, 0.05, 0.05), −31,000 ppm at (0.5, 0.3, 0.2) and −64,800 ppm at (¼, ¼, ½), and 100 µs windows spread by ±1.2 %.
@@ -63,13 +63,13 @@ Findings of the first review
      - res_generic_nd of 150 kΩ at w = 0.42 µm with both ends at 0.45 V leaks 17.4 nA at 125 °C. That is 5,800 ppm of a 3 µA path and still +2,770 ppm after trim.
      - high
      - The modulator switch of a diffusion path sits at its V_FB end so that an off resistor does not rest on V_FB. The junction diodes count in the leakage budget, and R_REF is lowered to 100 kΩ. Row C4 changes where an off resistor rests.
-     - The off-current tables at 125 °C of this round give the SCR's share of the leakage budget. Row trim_error at 125 °C and the leakage figure of the trim bench come with tco_rref and the trim bench, not built yet.
+     - The off-current tables at 125 °C give the SCR's share of the leakage budget: 11.9 pA out of V_FB against 450 pA (``make`` of 2026-12-21). Row trim_error at 125 °C and the leakage figure of the trim bench come with tco_rref and the trim bench, not built yet.
    * - R9
      - The CI compute budget did not close
      - A 154-device probe costs 3.3 ms per timepoint at 680 timepoints per µs, so 100 µs costs 150 to 225 s. Trim, Monte Carlo and faults needed at least 370 CPU-minutes against 120.
      - high
      - Test-clock mode for trim, verification and supply. Closed-loop runs only for lock and the loop check. Monte Carlo from operating-point conductances with one full check.
-     - .ci/run prints the time of each stage. Row loop_check comes with tco_core and the closed-loop bench, not built yet.
+     - .ci/run prints the time of each stage. On two cores the whole run took 175 s, of which 70 s for the tables and 99 s for sign-off (a clean clone on 2026-12-21). Row loop_check comes with tco_core and the closed-loop bench, not built yet.
    * - R10
      - Lock within ±0.1 % per feedback period never holds with the words running
      - With the words toggling at r = 16, single periods deviate by 1.1 to 3.7 %, and a 2 mV offset leaves 930 ppm peak to peak of chopper ripple.

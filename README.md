@@ -36,7 +36,7 @@ The program itself is `bin/dancap_sizer`, with these subcommands. Each takes `--
 | `tables` | switch tables at tt, ss and ff and at −40, 27 and 125 °C, cached in build/tables by a hash of their deck |
 | `size` | build/sizing/tco_scr.tcl and a table of γ and settling error for every corner and temperature |
 | `netlist` | build/netlist/tco_scr.spice |
-| `layout` | build/layout/tco_scr.mag, drawn by Magic, and build/lef/tco_scr.lef |
+| `layout` | build/layout/tco_scr.mag, drawn by Magic, build/lef/tco_scr.lef, and the extracted top-plate wiring in build/layout/tco_scr_wiring.tcl |
 
 A design input that is garbled, names an unknown key or a kit that is not installed stops the program before it writes anything.
 
@@ -52,9 +52,9 @@ The SCR resistance follows the two-phase form of eq. 2.5,
 
     R_SCR = (T / C_R) · (coth(γ_c/2) + coth(γ_s/2)) / 2,   γ_p = (T − t_dead − t_d,p) / τ_p
 
-which equals (T/C_R)(1 − x_c x_s)/((1 − x_c)(1 − x_s)) with x_p = exp(−γ_p). The delay t_d,p and tail time constant τ_p of each path come from a transient of C_R settling through that path from its real starting voltage, fitted between 5 % and 0.5 % of the step. C_R is the charge that one share delivers into V_FB over VDD − V_FB, so it holds the switch junctions as well as the MIM capacitor. The program picks the narrowest switch whose γ at the worst corner reaches `gamma_target`, fails where γ drops below `gamma_min` (16), sizes the dummies at half the switch, and picks the narrowest steering switch that keeps the leakage into V_FB at 125 °C within `leak_ppm` of the SCR current.
+which equals (T/C_R)(1 − x_c x_s)/((1 − x_c)(1 − x_s)) with x_p = exp(−γ_p). The delay t_d,p and tail time constant τ_p of each path come from a transient of C_R settling through that path from its real starting voltage, fitted between 5 % and 0.5 % of the step. C_R is the charge that one share delivers into V_FB over VDD − V_FB, so it holds the switch junctions as well as the MIM capacitor. After layout, the program extracts the cell with Magic and adds the wiring capacitance of the top plate to C_R, stretching each path's settling in proportion. The program picks the narrowest switch whose γ at the worst corner reaches `gamma_target`, fails where γ drops below `gamma_min` (16), sizes the dummies at half the switch, and picks the narrowest steering switch that keeps the leakage into V_FB at 125 °C within `leak_ppm` of the SCR current.
 
-The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-overlapping phases against ideal V_FB and V_BUF sources at VDD/4. It measures R_SCR from the mean current into V_FB at the design period and at a short period where the coth–tanh term 2/sinh(γ) averages 4 %, and prints `error_pct`, the measured value over the program's less one, for both.
+The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-overlapping phases against ideal V_FB and V_BUF sources at VDD/4. It measures R_SCR from the mean current into V_FB at the design period and at a short period where the coth–tanh term 2/sinh(γ) averages 4 %, and prints `error_pct`, the measured value over the program's less one, for both. It also prints `gamma_min`, the smaller γ of the two paths at the design period from the program's tables. doc/tco_scr.rst lists the sizes and the figures of the last recorded run.
 
 ## Layout of the project
 
@@ -66,5 +66,5 @@ The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-over
 | benches/ | sign-off benches; benches/probes/ holds single-block probe decks |
 | signoff/ | tco.toml, the locked tco.limits.toml, pending |
 | tests/ | unit tests; tests/cases/ for the project's own inputs, tests/faults/ for planted faults |
-| doc/ | design review table |
+| doc/ | datasheet of tco_scr (doc/tco_scr.rst) and the design review table |
 | build/ | everything generated (never committed) |
