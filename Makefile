@@ -3,7 +3,7 @@
 SIZER := bin/dancap_sizer
 BUILD := build
 
-.PHONY: all size netlist layout signoff test unit lock clean
+.PHONY: all size netlist layout signoff test unit lock views clean
 
 all: signoff
 
@@ -38,6 +38,11 @@ test: unit
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# Copy the built abstracts into the committed views
+views: layout
+	mkdir -p lef
+	cp $(BUILD)/lef/tco_scr.lef lef/tco_scr.lef
 
 clean:
 	rm -rf $(BUILD)
