@@ -3,7 +3,7 @@
 SIZER := bin/dancap_sizer
 BUILD := build
 
-.PHONY: all size netlist layout signoff test unit lock views clean
+.PHONY: all size netlist layout signoff test unit lock views crossings clean
 
 all: signoff
 
@@ -28,6 +28,11 @@ $(BUILD)/layout/tco_scr.mag: $(BUILD)/sizing/tco_scr.tcl lib/dancap/layout.tcl
 signoff: netlist layout
 	@echo "stage: signoff"
 	signoff run signoff/tco.toml
+
+# Run the SCR bench at the crossing corners, outside CI
+crossings: netlist layout
+	signoff extract signoff/tco.toml tco_scr
+	tclsh $(SIZER) crossings
 
 unit:
 	@echo "stage: unit tests"

@@ -5,11 +5,6 @@ set here [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $here lib]
 package require dancap
 
-# double periods left to settle, then measured
-set settle 3
-set measured 8
-set short_target_pct 4.0
-
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set; run this bench from signoff"
@@ -17,89 +12,26 @@ proc need {name} {
     return $::env($name)
 }
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Return the testbench around the extracted cell at one period
-proc testbench {vdd period dead_time} {
-    set edge 100e-12
-    return [join [list \
-        ".param vdd=$vdd per=$period dead=$dead_time edge=$edge" \
-        "Vdd vdd 0 {vdd}" \
-        "Vfb vfb 0 {vdd/4}" \
-        "Vbuf vbuf 0 {vdd/4}" \
-        "Vpha pha 0 PULSE(0 {vdd} 0 {edge} {edge} {per-dead-edge} {2*per})" \
-        "Vphb phb 0 PULSE(0 {vdd} {per} {edge} {edge} {per-dead-edge} {2*per})" \
-        "Xdut vdd 0 vfb vbuf pha phb tco_scr"] \n]
-}
-
-# Return the control lines that measure the mean current into V_FB at one period
-proc measure {tag period} {
-    global settle measured
-    set from [expr {(2 * $settle + 0.5) * $period}]
-    set to [expr {$from + 2 * $measured * $period}]
-    return [list \
-        "alterparam per=$period" "reset" \
-        "tran [expr {$period / 500.0}] $to 0 [expr {$period / 200.0}]" \
-        "meas tran q_$tag integ i(vfb) from=$from to=$to" \
-        "let i_$tag = q_$tag/[expr {$to - $from}]" \
-        "echo \"dancap i_$tag = \$&i_$tag\""]
-}
-
 proc main {} {
-    global short_target_pct
-    set header [slurp [need SIGNOFF_HEADER]]
-    set netlist [slurp [need SIGNOFF_NETLIST]]
+    set header [::dancap::bench::slurp [need SIGNOFF_HEADER]]
+    set netlist [::dancap::bench::slurp [need SIGNOFF_NETLIST]]
     set folder [file join [need SIGNOFF_DIR] scr]
     set vdd [need SIGNOFF_VDD]
     set temp [need SIGNOFF_TEMP]
     set passives [string map {typ nom} [list [need SIGNOFF_RES] [need SIGNOFF_CAP]]]
     set corner [::dancap::kit::corner_of [need SIGNOFF_PROCESS] {*}$passives]
 
-    set sizing_path [::dancap::build sizing tco_scr.tcl]
-    if {![file readable $sizing_path]} {
-        error "no sizing at $sizing_path: run make first"
-    }
-    set sizing [slurp $sizing_path]
-    set key [format %g $temp]
-    if {![dict exists $sizing corners $corner $key]} {
-        error "the sizing has no table at corner $corner, $key C"
-    }
-    set wiring_path [::dancap::build layout tco_scr_wiring.tcl]
-    if {![file readable $wiring_path]} {
-        error "no layout wiring at $wiring_path: run make first"
-    }
-    set wiring [dict get [slurp $wiring_path] top_plate]
-    set entry [::dancap::scr::with_wiring [dict get $sizing corners $corner $key] $wiring]
-    set period [dict get $sizing period]
-    set dead_time [dict get $sizing dead_time]
-    set short [::dancap::scr::short_period $entry $dead_time $period $short_target_pct]
-    ::dancap::say "scr bench: corner $corner at $key C, periods [format %.4g $period] and [format %.4g $short] s"
+    set sizing [::dancap::bench::slurp [::dancap::build sizing tco_scr.tcl]]
+    set entry [::dancap::bench::entry $corner $temp]
+    set results [::dancap::bench::scr "$corner at [format %g $temp] C" $header $netlist $folder $vdd $entry \
+        [dict get $sizing period] [dict get $sizing dead_time]]
 
-    set deck [join [list "* SCR resistance at $corner, $key C" $header $netlist \
-        [testbench $vdd $period $dead_time] \
-        ".option reltol=1e-5 chgtol=1e-19" \
-        ".control" {*}[measure design $period] {*}[measure short $short] ".endc" ".end"] \n]
-    set figures [::dancap::runner::run scr-$corner $deck {i_design i_short} $folder]
-
-    # report the program's value against the measured one at both periods
-    set gamma_min ""
-    foreach tag {design short} length [list $period $short] {
-        set point [::dancap::scr::point $entry $length $dead_time]
-        set measured_r [::dancap::scr::measured $vdd [dict get $figures i_$tag]]
-        set error_pct [expr {100.0 * ($measured_r / [dict get $point r_scr] - 1.0)}]
-        ::dancap::say "scr bench: $tag period [format %.4g $length] s, gamma [format %.2f [dict get $point gamma_charge]]/[format %.2f [dict get $point gamma_share]], coth-tanh term [format %.3g [dict get $point term_pct]] %, measured [format %.5g $measured_r] ohm, program [format %.5g [dict get $point r_scr]] ohm"
-        puts "error_pct = [format %.4f $error_pct]"
-        puts "${tag}_term_pct = [format %.4f [dict get $point term_pct]]"
-        if {$tag eq "design"} {
-            set gamma_min [dict get $point gamma_min]
-        }
+    # print the figures that the rows judge
+    foreach result $results {
+        puts "error_pct = [format %.4f [dict get $result error_pct]]"
+        puts "[dict get $result tag]_term_pct = [format %.4f [dict get $result term_pct]]"
     }
-    puts "gamma_min = [format %.3f $gamma_min]"
+    puts "gamma_min = [format %.3f [dict get [lindex $results 0] gamma_min]]"
 }
 
 if {[catch main message]} {

@@ -207,3 +207,46 @@ Bench results
      - 43.13
 
 The specification's limit is ±1 % for the error and 16 for γ. The planted fault coth_to_tanh, which puts tanh in place of coth in the program's eq. 2.5, moved the short-period error to +4.10 % at ff_hot and −40 °C in the same run and failed the row.
+
+Crossing corners
+----------------
+
+``make crossings`` runs the same bench outside CI where the passives cross the transistors at the low supply, and at the ss corner of the rows at the low supply. It sweeps the program's tables again at 1.62 V for those corners, extracts the cell with ``signoff extract``, and fails where the error leaves ±1 % or γ drops below 16. Its run on 2026-12-21 gave the figures below (build/crossings/tco_scr.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (°C)
+     - VDD (V)
+     - γ_c
+     - γ_s
+     - Short period (ns)
+     - Error at T (%)
+     - Error at the short period (%)
+   * - ss transistors, low passives
+     - −40
+     - 1.62
+     - 26.92
+     - 70.37
+     - 24.32
+     - −0.070
+     - −0.001
+   * - ff transistors, high passives
+     - 125
+     - 1.62
+     - 30.06
+     - 58.82
+     - 20.04
+     - +0.013
+     - +0.015
+   * - ss transistors, high passives
+     - −40
+     - 1.62
+     - 20.73
+     - 54.03
+     - 30.83
+     - −0.042
+     - +0.006
+
+The last line is the slowest settling that the supply range allows, with the ss corner of the rows at the low supply. Its γ of 20.73 is still above 16, which is why the sizer aims at 24 at 1.8 V.

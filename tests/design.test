@@ -55,7 +55,7 @@ test design-corner-map {a process and passive corner maps to a table corner} -bo
 } -result {ss ff tt}
 
 test design-corner-unknown {a corner with no table is an error} -body {
-    ::dancap::kit::corner_of ss low low
+    ::dancap::kit::corner_of tt high low
 } -returnCodes error -match glob -result {no table corner*}
 
 file delete -force $::env(DANCAP_BUILD)

@@ -20,7 +20,7 @@ proc ::dancap::say {args} {
     flush stdout
 }
 
-foreach part {design kit runner tables scr netlist} {
+foreach part {design kit runner tables scr netlist bench} {
     source [file join $::dancap::libdir $part.tcl]
 }
 unset part

@@ -6,6 +6,16 @@ namespace eval ::dancap::kit {
         tt {tt nom nom}
         ss {ss high high}
         ff {ff low low}
+        ss_xc {ss low low}
+        ff_xc {ff high high}
+    }
+
+    # the corners that the tables are swept at, and the crossings {corner temp vdd}
+    variable table_corners {tt ss ff}
+    variable crossings {
+        {ss_xc -40 1.62}
+        {ff_xc 125 1.62}
+        {ss -40 1.62}
     }
 }
 
@@ -30,8 +40,13 @@ proc ::dancap::kit::check {kit} {
 }
 
 proc ::dancap::kit::corner_names {} {
-    variable corners
-    return [dict keys $corners]
+    variable table_corners
+    return $table_corners
+}
+
+proc ::dancap::kit::crossings {} {
+    variable crossings
+    return $crossings
 }
 
 # Map a process and passive corner onto a table corner

@@ -195,13 +195,16 @@ proc ::dancap::tables::figures {design} {
 }
 
 # Build or read the tables of every corner, cached by the hash of each deck
-proc ::dancap::tables::build {design mim_w} {
+proc ::dancap::tables::build {design mim_w {corners ""}} {
+    if {$corners eq ""} {
+        set corners [::dancap::kit::corner_names]
+    }
     package require sha1
     set folder [::dancap::build tables]
     file mkdir $folder
     set tables [dict create]
     set todo {}
-    foreach corner [::dancap::kit::corner_names] {
+    foreach corner $corners {
         set deck [deck $design $corner $mim_w]
         set hash [string range [sha1::sha1 -hex $deck] 0 15]
         set cache [file join $folder $corner-$hash.tcl]
@@ -220,7 +223,7 @@ proc ::dancap::tables::build {design mim_w} {
         list tables-$corner $deck [figures $design]
     }]
     if {[llength $runs]} {
-        ::dancap::say "tables: sweeping [llength $runs] corners at [join [::dancap::design::temps $design] {, }] C"
+        ::dancap::say "tables: sweeping [join [lmap job $todo {lindex $job 0}] {, }] at [join [::dancap::design::temps $design] {, }] C"
         set results [::dancap::runner::run_many $runs]
         foreach job $todo raw $results {
             lassign $job corner deck cache

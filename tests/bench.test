@@ -1,0 +1,59 @@
+# SCR bench tests
+
+source [file join [file dirname [info script]] common.tcl]
+
+proc put {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set entry {charge {delay 2e-9 tau 3e-9} share {delay 2e-9 tau 1e-9} ceff 4.17e-13}
+
+test bench-no-sizing {a missing sizing is an error} -setup {
+    file delete -force $::env(DANCAP_BUILD)
+} -body {
+    ::dancap::bench::entry tt 27
+} -returnCodes error -match glob -result {no sizing at *}
+
+test bench-no-wiring {a missing layout wiring is an error} -setup {
+    file delete -force $::env(DANCAP_BUILD)
+    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+} -body {
+    ::dancap::bench::entry tt 27
+} -returnCodes error -match glob -result {no layout wiring at *}
+
+test bench-no-corner {a temperature that the sizing has no table for is an error} -setup {
+    file delete -force $::env(DANCAP_BUILD)
+    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+    put [::dancap::build layout tco_scr_wiring.tcl] {plates {a 5e-15} top_plate 5e-15}
+} -body {
+    ::dancap::bench::entry tt 125
+} -returnCodes error -result {the sizing has no table at corner tt, 125 C}
+
+test bench-entry-wiring {the entry carries the top-plate wiring} -setup {
+    file delete -force $::env(DANCAP_BUILD)
+    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+    put [::dancap::build layout tco_scr_wiring.tcl] {plates {a 5e-15} top_plate 5e-15}
+} -body {
+    format %.4g [dict get [::dancap::bench::entry tt 27] ceff]
+} -result 4.22e-13
+
+test bench-outside-signoff {the bench run without signoff's settings fails} -body {
+    set saved [array get ::env]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {exec tclsh [file join $root benches scr.tcl] 2>@1} output]
+    list $code [string match {*SIGNOFF_HEADER is not set*} $output]
+} -result {1 1}
+
+test bench-deck-periods {the measured window spans whole double periods after settling} -body {
+    set lines [::dancap::bench::measure design 125e-9]
+    regexp {from=(\S+) to=(\S+)} [lindex $lines 3] -> from to
+    list [format %.4g $from] [format %.4g [expr {($to - $from) / 250e-9}]]
+} -result {8.125e-07 8}
+
+file delete -force $::env(DANCAP_BUILD)
+cleanupTests

@@ -27,6 +27,7 @@ Run these from the project's root.
 | `make` | sizes the cells, writes every netlist and layout into build/, and runs `signoff run signoff/tco.toml` |
 | `make test` | runs the unit tests, then `make` |
 | `make lock` | copies the locked specification into signoff/ (`rsync -rl --exclude pending ../shared/lock/ .`) |
+| `make crossings` | runs the SCR bench outside CI at the crossing corners (ss transistors with low passives at −40 °C, ff with high passives at 125 °C) and at ss with high passives at −40 °C, all at 1.62 V |
 | `make views` | copies the built LEF into lef/, the committed view that sign-off compares with each new build |
 | `make clean` | removes build/ |
 
@@ -37,6 +38,7 @@ The program itself is `bin/dancap_sizer`, with these subcommands. Each takes `--
 | `tables` | switch tables at tt, ss and ff and at −40, 27 and 125 °C, cached in build/tables by a hash of their deck |
 | `size` | build/sizing/tco_scr.tcl and a table of γ and settling error for every corner and temperature |
 | `netlist` | build/netlist/tco_scr.spice |
+| `crossings` | the SCR bench on build/extracted/tco_scr.spice at the crossing corners, with tables swept at 1.62 V |
 | `layout` | build/layout/tco_scr.mag, drawn by Magic, build/lef/tco_scr.lef, and the extracted top-plate wiring in build/layout/tco_scr_wiring.tcl |
 
 A design input that is garbled, names an unknown key or a kit that is not installed stops the program before it writes anything.
