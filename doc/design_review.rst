@@ -110,7 +110,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-All four cases hold. Cases 1 and 4 were run in ngspice on the installed sky130A models. Cases 2 and 3 concern tco_int and tco_vco, which are not built, so they are worked from the plan's own formulas in dancap_sizer architecture (sections Test clock, Supply budget and Loop sizing).
+All four cases hold. Cases 1 and 4 were run in ngspice on the installed sky130A models. Cases 2 and 3 concern tco_int and tco_vco, which are not built, so they are worked from the formulas of dancap_sizer architecture (sections Test clock, Supply budget and Loop sizing).
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +130,16 @@ All four cases hold. Cases 1 and 4 were run in ngspice on the installed sky130A 
      - Probe resistor_tc.sp. The rule goes into the description of tco_rref and the trim bench, which are not built yet, and C1 stands on the pending list under trim_range.
    * - C2
      - The supply and trim rows read V_FB in test-clock mode, so the integrator's offset under mismatch is never counted
-     - By the plan's formula a residual offset V_os moves the frequency by 16 V_os/(3 VDD), which is 2,960 ppm per mV at 1.8 V, and its supply term is 16 V_os/(3 VDD²), 0.165 %/V per mV. A mismatch sample with 5 mV left after chopping gives 0.82 %/V against the 0.5 %/V limit, and the 0.02 %/V that the supply budget allots to this term allows only 0.12 mV. The locked loop_check row runs at 27 °C and 1.8 V on nominal devices, so no row sees a mismatch offset, and an integrator whose chopper cancels nothing could pass.
+     - By the formula of dancap_sizer architecture (section Test clock), a residual offset V_os moves the frequency by 16 V_os/(3 VDD), which is 2,960 ppm per mV at 1.8 V, and its supply term is 16 V_os/(3 VDD²), 0.165 %/V per mV. A mismatch sample with 5 mV left after chopping gives 0.82 %/V against the 0.5 %/V limit, and the 0.02 %/V that the supply budget allots to this term allows only 0.12 mV. The locked loop_check row runs at 27 °C and 1.8 V on nominal devices, so no row sees a mismatch offset, and an integrator whose chopper cancels nothing could pass.
      - high
      - The simulated input offset of the extracted, chopped tco_int is added to every test-clock reading of the supply and trim rows, per mismatch sample.
-     - Worked from the plan, no simulation. Once tco_int is built, a transient of the extracted integrator alone on a mismatch sample (tt_mm) at 1.62 and 1.98 V, chopper running and stopped, shows the offset as the mean V_FB − V_REF that holds V_C still. The rule goes into tco_int's description, and C2 stands on the pending list under supply_sensitivity_mc.
+     - Worked from the formulas of dancap_sizer architecture, no simulation. Once tco_int is built, a transient of the extracted integrator alone on a mismatch sample (tt_mm) at 1.62 and 1.98 V, chopper running and stopped, shows the offset as the mean V_FB − V_REF that holds V_C still. The rule goes into tco_int's description, and C2 stands on the pending list under supply_sensitivity_mc.
    * - C3
      - The loop can stop for good when a reversed path is on and the VCO stalls
      - With SEL3 = 1 and the modulators frozen at S1 = S2 = 0 and S3 = 1 while EN is low, R3 pulls V_FB to 1.8 V. When EN rises, V_FB starts 1.35 V above V_REF and decays with τ_F2V ≈ 2 µs. The error integrates to 2.7 V·µs. Divided by 3 VDD/16 = 0.3375 V, the V_FB shift of a 100 % frequency error, that is 8 µs, and times the unity-gain angular frequency 2π·25 kHz the loop asks for a 126 % drop in frequency. V_C reaches the low rail, a ring without a least starve current stops, the modulators freeze in whatever state they held, and with S3 alone on the loop never restarts. A lock bench that starts from reset modulators cannot see this.
      - high
      - The ring keeps a least starve current so that it oscillates at every V_C between the rails, and the lock bench adds a restart from this state.
-     - Worked from the plan, no simulation. Once tco_vco is built, a transient of the extracted ring with V_C held at its low-frequency rail at ss and −40 °C shows the floor, and a closed-loop restart from V_FB = VDD with S3 alone on shows the lock. The rule goes into tco_vco's description and the lock bench, and C3 stands on the pending list under lock_time.
+     - Worked from the formulas of dancap_sizer architecture, no simulation. Once tco_vco is built, a transient of the extracted ring with V_C held at its low-frequency rail at ss and −40 °C shows the floor, and a closed-loop restart from V_FB = VDD with S3 alone on shows the lock. The rule goes into tco_vco's description and the lock bench, and C3 stands on the pending list under lock_time.
    * - C4
      - Charging the junction of each diffusion resistor at every turn-on breaks the 2000 ppm linearity limit
      - A 150 kΩ res_generic_nd at w = 0.42 µm (l = 546.2 µm), stepped from VSS to 0.45 V at 27 °C, draws 71.1 fC beyond its resistive current as one kit device and 48.8 fC as ten series segments. Stepped from VDD to 0.45 V as a reversed path it pushes 167 fC and 108 fC. The SCR delivers 563 fC per period, and a first-order modulator at word 0.1 turns the path on 0.1 times per period, so the error is 12,600 ppm (one device) and 8,700 ppm (ten segments) for a normal path and 29,700 and 19,200 ppm for a reversed path at the same word. The charge acts as extra conductance of the path and is absent from the static F_i. At a fixed conductance share it grows with the square of the path resistance, because both the word and the junction area scale with it.
