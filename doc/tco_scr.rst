@@ -153,7 +153,7 @@ Layout
 
 The layout is drawn by ``bin/dancap_sizer layout`` through Magic's device generators. Its area is 749.27 µm², 51.25 µm by 14.62 µm in the LEF. The NMOS and PMOS rows lie on either side of a channel of metal2 gate tracks, each half sits next to its MIM capacitor, and the drivers are in the middle. Taps to VSS and VDD run under the supply rails.
 
-The top plate of each MIM is contacted by a 1 µm strip along its inner edge, not over the whole plate. With the full contact, Magic extracts about 18.7 fF from the metal4 over the plate to the bottom plate, about 5 % of C_R, although the plate lies between the two. The strip keeps the extracted top-plate wiring at 5.19 fF on each half, and the program adds that figure to C_R, stretching the settling in proportion, when it predicts the extracted cell. The strip adds plate resistance in series with the switches, which is ohms against their kilohms.
+The top plate of each MIM is contacted by a 1 µm strip along its inner edge, not over the whole plate. With the full contact, Magic extracts about 18.7 fF from the metal4 over the plate to the bottom plate, about 5 % of C_R, although the plate lies between the two. The strip keeps the extracted top-plate wiring at 5.19 fF on each half, and the program adds that figure to C_R, stretching the settling in proportion, when it predicts the extracted cell. The strip adds plate resistance in series with the switches, which is ohms against their kilohms. ``make crossings`` reads the same figure again from the netlist of ``signoff extract`` and stops where the two differ by more than 20 %. On 2026-12-21 both gave 5.19 fF.
 
 Bench results
 -------------
