@@ -6,7 +6,11 @@ namespace eval ::dancap::netlist {
     variable mim sky130_fd_pr__cap_mim_m3_1
 }
 
+# Format a size, or brace a parameter expression for ngspice
 proc ::dancap::netlist::fmt {value} {
+    if {![string is double -strict $value]} {
+        return "{$value}"
+    }
     return [format %.4g $value]
 }
 
@@ -17,8 +21,8 @@ proc ::dancap::netlist::diffusion {w} {
         set area [fmt [expr {$w * 0.29}]]
         set perimeter [fmt [expr {2 * ($w + 0.29)}]]
     } else {
-        set area "{$w*0.29}"
-        set perimeter "{2*($w+0.29)}"
+        set area [fmt "$w*0.29"]
+        set perimeter [fmt "2*($w+0.29)"]
     }
     return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }

@@ -48,14 +48,14 @@ proc ::dancap::tables::deck {design corner mim_w} {
         "Vgc gc 0 PULSE({vdd} 0 {period} {edge} {edge} {phase-edge} {2*period})" \
         "Vgss gss 0 PULSE(0 {vdd} {period} {edge} {edge} {phase-edge} {2*period})" \
         "Vgxp gxp 0 PULSE(0 {vdd} {period} {edge} {edge} {phase-edge} {2*period})" \
-        "XMCA mc gc vdd vdd $pfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
-        "XMCB top gc mc vdd $pfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
-        "XMCS mc gcs vbuf 0 $nfet W={wst} L=$length nf=1 [::dancap::netlist::diffusion {wst}]" \
-        "XMSA top gs ms 0 $nfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
-        "XMSB ms gs vfb 0 $nfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
-        "XMSS ms gss vbuf 0 $nfet W={wst} L=$length nf=1 [::dancap::netlist::diffusion {wst}]" \
-        "XMXP top gxp top vdd $pfet W={max(wsw/2,0.42)} L=$length nf=1 [::dancap::netlist::diffusion {max(wsw/2,0.42)}]" \
-        "XMXN top gxn top 0 $nfet W={max(wsw/2,0.42)} L=$length nf=1 [::dancap::netlist::diffusion {max(wsw/2,0.42)}]" \
+        [::dancap::netlist::mos MCA $pfet mc gc vdd vdd wsw $length] \
+        [::dancap::netlist::mos MCB $pfet top gc mc vdd wsw $length] \
+        [::dancap::netlist::mos MCS $nfet mc gcs vbuf 0 wst $length] \
+        [::dancap::netlist::mos MSA $nfet top gs ms 0 wsw $length] \
+        [::dancap::netlist::mos MSB $nfet ms gs vfb 0 wsw $length] \
+        [::dancap::netlist::mos MSS $nfet ms gss vbuf 0 wst $length] \
+        [::dancap::netlist::mos MXP $pfet top gxp top vdd {max(wsw/2,0.42)} $length] \
+        [::dancap::netlist::mos MXN $nfet top gxn top 0 {max(wsw/2,0.42)} $length] \
         "XC top 0 $mim W=$mim_w L=$mim_w" \
         ".ic v(top)={vdd}"
 
@@ -68,24 +68,24 @@ proc ::dancap::tables::deck {design corner mim_w} {
     lappend lines \
         "Vrn rnd 0 {vfb+0.01}" \
         "Vrs rns 0 {vfb}" \
-        "XRN rnd vdd rns 0 $nfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
+        [::dancap::netlist::mos RN $nfet rnd vdd rns 0 wsw $length] \
         "Vrp rpd 0 {vdd-0.01}" \
-        "XRP rpd 0 vdd vdd $pfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]"
+        [::dancap::netlist::mos RP $pfet rpd 0 vdd vdd wsw $length]
 
     # off-current into V_FB: share T-switch off with each steering width, and a plain switch
     set index 0
     foreach steer $steers {
         lappend lines \
             "Vlf$index lf$index 0 {vfb}" \
-            "XLA$index vdd 0 lm$index 0 $nfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
-            "XLB$index lm$index 0 lf$index 0 $nfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]" \
-            "XLS$index lm$index vdd lb 0 $nfet W=$steer L=$length nf=1 [::dancap::netlist::diffusion $steer]"
+            [::dancap::netlist::mos LA$index $nfet vdd 0 lm$index 0 wsw $length] \
+            [::dancap::netlist::mos LB$index $nfet lm$index 0 lf$index 0 wsw $length] \
+            [::dancap::netlist::mos LS$index $nfet lm$index vdd lb 0 $steer $length]
         incr index
     }
     lappend lines \
         "Vlb lb 0 {vfb+[dict get $design vbuf_offset]}" \
         "Vlp lp 0 {vfb}" \
-        "XLP vdd 0 lp 0 $nfet W={wsw} L=$length nf=1 [::dancap::netlist::diffusion {wsw}]"
+        [::dancap::netlist::mos LP $nfet vdd 0 lp 0 wsw $length]
 
     # sweep temperature and width
     lappend lines ".control"
