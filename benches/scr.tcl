@@ -13,15 +13,15 @@ proc need {name} {
 }
 
 proc main {} {
-    set header [::dancap::bench::slurp [need SIGNOFF_HEADER]]
-    set netlist [::dancap::bench::slurp [need SIGNOFF_NETLIST]]
+    set header [::dancap::slurp [need SIGNOFF_HEADER]]
+    set netlist [::dancap::slurp [need SIGNOFF_NETLIST]]
     set folder [file join [need SIGNOFF_DIR] scr]
     set vdd [need SIGNOFF_VDD]
     set temp [need SIGNOFF_TEMP]
     set passives [string map {typ nom} [list [need SIGNOFF_RES] [need SIGNOFF_CAP]]]
     set corner [::dancap::kit::corner_of [need SIGNOFF_PROCESS] {*}$passives]
 
-    set sizing [::dancap::bench::slurp [::dancap::build sizing tco_scr.tcl]]
+    set sizing [::dancap::sizing]
     set entry [::dancap::bench::entry $corner $temp]
     set results [::dancap::bench::scr "$corner at [format %g $temp] C" $header $netlist $folder $vdd $entry \
         [dict get $sizing period] [dict get $sizing dead_time]]

@@ -19,14 +19,14 @@ test bench-no-sizing {a missing sizing is an error} -setup {
 
 test bench-no-wiring {a missing layout wiring is an error} -setup {
     file delete -force $::env(DANCAP_BUILD)
-    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+    put [::dancap::build sizing tco_scr.tcl] [list cr {w 14.22 l 14.22} corners [list tt [list 27 $entry]]]
 } -body {
     ::dancap::bench::entry tt 27
 } -returnCodes error -match glob -result {no layout wiring at *}
 
 test bench-no-corner {a temperature that the sizing has no table for is an error} -setup {
     file delete -force $::env(DANCAP_BUILD)
-    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+    put [::dancap::build sizing tco_scr.tcl] [list cr {w 14.22 l 14.22} corners [list tt [list 27 $entry]]]
     put [::dancap::build layout tco_scr_wiring.tcl] {plates {a 5e-15} top_plate 5e-15}
 } -body {
     ::dancap::bench::entry tt 125
@@ -34,11 +34,26 @@ test bench-no-corner {a temperature that the sizing has no table for is an error
 
 test bench-entry-wiring {the entry carries the top-plate wiring} -setup {
     file delete -force $::env(DANCAP_BUILD)
-    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+    put [::dancap::build sizing tco_scr.tcl] [list cr {w 14.22 l 14.22} corners [list tt [list 27 $entry]]]
     put [::dancap::build layout tco_scr_wiring.tcl] {plates {a 5e-15} top_plate 5e-15}
 } -body {
     format %.4g [dict get [::dancap::bench::entry tt 27] ceff]
 } -result 4.22e-13
+
+test bench-garbled-sizing {a sizing without C_R is an error} -setup {
+    file delete -force $::env(DANCAP_BUILD)
+    put [::dancap::build sizing tco_scr.tcl] [list corners [list tt [list 27 $entry]]]
+} -body {
+    ::dancap::bench::entry tt 27
+} -returnCodes error -match glob -result {sizing * is garbled}
+
+test bench-garbled-wiring {a layout wiring without its top plate is an error} -setup {
+    file delete -force $::env(DANCAP_BUILD)
+    put [::dancap::build sizing tco_scr.tcl] [list cr {w 14.22 l 14.22} corners [list tt [list 27 $entry]]]
+    put [::dancap::build layout tco_scr_wiring.tcl] {plates {a 5e-15}}
+} -body {
+    ::dancap::bench::entry tt 27
+} -returnCodes error -match glob -result {layout wiring * is garbled}
 
 test bench-outside-signoff {the bench run without signoff's settings fails} -body {
     set saved [array get ::env]

@@ -9,29 +9,14 @@ namespace eval ::dancap::bench {
     variable short_target_pct 4.0
 }
 
-proc ::dancap::bench::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Return the settling entry of a corner and temperature, with the layout's top-plate wiring added
 proc ::dancap::bench::entry {corner temp} {
-    set sizing_path [::dancap::build sizing tco_scr.tcl]
-    if {![file readable $sizing_path]} {
-        error "no sizing at $sizing_path: run make first"
-    }
-    set wiring_path [::dancap::build layout tco_scr_wiring.tcl]
-    if {![file readable $wiring_path]} {
-        error "no layout wiring at $wiring_path: run make first"
-    }
-    set sizing [slurp $sizing_path]
+    set sizing [::dancap::sizing]
+    set wiring [::dancap::wiring]
     set key [format %g $temp]
     if {![dict exists $sizing corners $corner $key]} {
         error "the sizing has no table at corner $corner, $key C"
     }
-    set wiring [dict get [slurp $wiring_path] top_plate]
     return [::dancap::scr::with_wiring [dict get $sizing corners $corner $key] $wiring]
 }
 
