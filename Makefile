@@ -1,38 +1,40 @@
 # dancap_sizer build
 
-SIZER := bin/dancap_sizer
+SIZER := tclsh bin/dancap_sizer
 BUILD := build
+CELLS := tco_scr
+LIB := $(wildcard lib/dancap/*.tcl lib/dancap/cell/*.tcl lib/dancap/model/*.tcl)
 
 .PHONY: all size netlist layout signoff test unit lock views crossings clean
 
 all: signoff
 
-size: $(BUILD)/sizing/tco_scr.tcl
+size: $(CELLS:%=$(BUILD)/sizing/%.tcl)
 
-$(BUILD)/sizing/tco_scr.tcl: design/tco.tcl $(wildcard lib/dancap/*.tcl)
+$(BUILD)/sizing/%.tcl: design/tco.tcl $(LIB)
 	@echo "stage: tables and sizing"
-	tclsh $(SIZER) size
+	$(SIZER) size $*
 
-netlist: $(BUILD)/netlist/tco_scr.spice
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(BUILD)/netlist/tco_scr.spice: $(BUILD)/sizing/tco_scr.tcl lib/dancap/netlist.tcl
+$(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.tcl
 	@echo "stage: netlist"
-	tclsh $(SIZER) netlist
+	$(SIZER) netlist $*
 
-layout: $(BUILD)/layout/tco_scr.mag
+layout: $(CELLS:%=$(BUILD)/layout/%.mag)
 
-$(BUILD)/layout/tco_scr.mag: $(BUILD)/sizing/tco_scr.tcl lib/dancap/layout.tcl
+$(BUILD)/layout/%.mag: $(BUILD)/sizing/%.tcl
 	@echo "stage: layout"
-	tclsh $(SIZER) layout
+	$(SIZER) layout $*
 
 signoff: netlist layout
 	@echo "stage: signoff"
 	signoff run signoff/tco.toml
 
-# Run the SCR bench at the crossing corners, outside CI
+# Run each cell's bench at the crossing corners, outside CI
 crossings: netlist layout
-	signoff extract signoff/tco.toml tco_scr
-	tclsh $(SIZER) crossings
+	signoff extract signoff/tco.toml $(CELLS)
+	$(SIZER) crossings
 
 unit:
 	@echo "stage: unit tests"
@@ -47,7 +49,7 @@ lock:
 # Copy the built abstracts into the committed views
 views: layout
 	mkdir -p lef
-	cp $(BUILD)/lef/tco_scr.lef lef/tco_scr.lef
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) lef/
 
 clean:
 	rm -rf $(BUILD)

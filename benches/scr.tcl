@@ -21,9 +21,11 @@ proc main {} {
     set passives [string map {typ nom} [list [need SIGNOFF_RES] [need SIGNOFF_CAP]]]
     set corner [::dancap::kit::corner_of [need SIGNOFF_PROCESS] {*}$passives]
 
-    set sizing [::dancap::sizing]
-    set entry [::dancap::bench::entry $corner $temp]
-    set results [::dancap::bench::scr "$corner at [format %g $temp] C" $header $netlist $folder $vdd $entry \
+    set design [::dancap::design::read [::dancap::design::default]]
+    set scr [::dancap::cell tco_scr]
+    set sizing [::dancap::sizing tco_scr $design]
+    set entry [${scr}::entry $design $corner $temp]
+    set results [${scr}::bench "$corner at [format %g $temp] C" $header $netlist $folder $vdd $entry \
         [dict get $sizing period] [dict get $sizing dead_time]]
 
     # print the figures that the rows judge

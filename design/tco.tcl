@@ -16,12 +16,7 @@ loop_ugf     {25e3 40e3}
 int_gain_db  80
 vco_range    {0.6 1.6}
 
-# budgets
-idd_max      40e-6
-area_max     80000
-
 # SCR settling and switches
-gamma_min    16
 gamma_target 24
 dead_time    1e-9
 switch_l     0.15

@@ -1,6 +1,10 @@
 # Unit test driver
 
+# Run the tests of this folder, or of the folder given
 set here [file dirname [file normalize [info script]]]
+if {$argc} {
+    set here [file normalize [lindex $argv 0]]
+}
 set misses {}
 if {[file readable [file join $here misses.txt]]} {
     set channel [open [file join $here misses.txt]]
@@ -19,7 +23,8 @@ foreach file [lsort [glob -directory $here *.test]] {
     puts "tests: [file tail $file]"
     flush stdout
     set code [catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output]
-    set failures [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output]
+    # Take each failed test from its closing line, which names it alone
+    set failures [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
     set names {}
     foreach {line name} $failures {
         lappend names $name
@@ -36,6 +41,10 @@ foreach file [lsort [glob -directory $here *.test]] {
         }
     }
     incr passed $pass
+    if {[llength $names] != $fail} {
+        puts "tests: [file tail $file] reports $fail failed but names [llength $names]"
+        incr failed [expr {max($fail, [llength $names]) - [llength $names]}]
+    }
     foreach name $names {
         if {$name in $misses} {
             incr missed

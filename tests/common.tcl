@@ -10,3 +10,9 @@ set cases [file join $root tests cases]
 # Give every test file a build folder of its own
 set ::env(DANCAP_BUILD) [file join [::tcltest::temporaryDirectory] build-[pid]]
 file delete -force $::env(DANCAP_BUILD)
+
+# Load every cell
+foreach cell $::dancap::cells {
+    ::dancap::cell $cell
+}
+set design_input [::dancap::design::read [::dancap::design::default]]

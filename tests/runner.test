@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-proc log_of {name} {
+proc output_of {name} {
     set channel [open [file join $::cases $name]]
     set text [read $channel]
     close $channel
@@ -10,31 +10,31 @@ proc log_of {name} {
 }
 
 proc deck_of {name} {
-    return [log_of $name]
+    return [output_of $name]
 }
 
 test runner-parse-clean {a clean log gives its figures} -body {
-    ::dancap::runner::parse [log_of clean.log] {i_design i_short}
+    ::dancap::runner::parse [output_of clean.out] {i_design i_short}
 } -result {i_design 1.5e-05 i_short -2.25e-05}
 
 test runner-parse-error {an ngspice error is an error, though a figure follows} -body {
-    ::dancap::runner::parse [log_of ngspice_error.log] {i_design}
+    ::dancap::runner::parse [output_of ngspice_error.out] {i_design}
 } -returnCodes error -match glob -result {*ngspice reported an error*}
 
 test runner-parse-missing {a missing figure is an error, never a zero} -body {
-    ::dancap::runner::parse [log_of missing_figure.log] {i_design i_short}
+    ::dancap::runner::parse [output_of missing_figure.out] {i_design i_short}
 } -returnCodes error -match glob -result {*figure i_short is missing*}
 
 test runner-parse-garbled {a garbled figure line is an error} -body {
-    ::dancap::runner::parse [log_of garbled_line.log] {i_design i_short}
+    ::dancap::runner::parse [output_of garbled_line.out] {i_design i_short}
 } -returnCodes error -match glob -result {*can't parse figure line 4*}
 
 test runner-parse-failed-measure {a failed measure is an error} -body {
-    ::dancap::runner::parse [log_of failed_measure.log] {i_design}
+    ::dancap::runner::parse [output_of failed_measure.out] {i_design}
 } -returnCodes error -match glob -result {*ngspice reported an error*}
 
 test runner-parse-transient-op {an operating point found only by the transient fallback is an error} -body {
-    ::dancap::runner::parse [log_of transient_op.log] {i_design}
+    ::dancap::runner::parse [output_of transient_op.out] {i_design}
 } -returnCodes error -match glob -result {*ngspice reported an error at line 5*}
 
 test runner-run-good {a deck runs in its own folder and gives its figure} -body {

@@ -45,6 +45,42 @@ test tables-mim-side {the MIM side for 0.4167 pF follows 2 fF/um2 with 0.15 um a
     format %.2f [::dancap::tables::mim_side [expr {125e-9 / 300e3}]]
 } -result 14.28
 
+# Read the timing of every gate phase of a table deck: name {low high start rise fall width period}
+proc phases {deck} {
+    set found {}
+    foreach line [split $deck \n] {
+        if {[regexp {^(Vg\w+) \w+ 0 PULSE\((.*)\)$} $line -> name fields]} {
+            dict set found $name [regexp -all -inline {\S+} $fields]
+        }
+    }
+    return $found
+}
+
+test tables-deck-phases {each gate phase starts on its period edge and lasts the phase less one edge} -body {
+    set deck [::dancap::tables::deck $design tt 14.24]
+    set phases [phases $deck]
+    set wrong {}
+    foreach {name start} {Vgs 0 Vgcs 0 Vgxn 0 Vgc {{period}} Vgss {{period}} Vgxp {{period}}} {
+        if {![dict exists $phases $name]} {
+            lappend wrong "$name missing"
+            continue
+        }
+        lassign [dict get $phases $name] low high begin rise fall width repeat
+        if {$begin ne $start || $rise ne "{edge}" || $fall ne "{edge}" || $width ne "{phase-edge}" || $repeat ne "{2*period}"} {
+            lappend wrong "$name: [dict get $phases $name]"
+        }
+    }
+    regexp -line {^\.param period=(\S+) phase=(\S+) edge=(\S+)$} $deck -> period phase edge
+    list $wrong [format %.4g $period] [format %.4g $phase] [format %.4g $edge] [llength [dict keys $phases]]
+} -result {{} 1.25e-07 1.24e-07 1e-10 6}
+
+test tables-fit-start {the fit takes each tail from the middle of its gate edge} -body {
+    # a tail that starts 200 ps late must read 200 ps more delay
+    set early [::dancap::tables::fit $design [raw_for 2e-9 3e-9]]
+    set late [::dancap::tables::fit $design [raw_for 2.2e-9 3e-9]]
+    format %.4g [expr {[dict get $late 27 1.0 share delay] - [dict get $early 27 1.0 share delay]}]
+} -result 2e-10
+
 # Check the transient gamma once against a second simulation, the small-signal on-resistance
 test tables-gamma-second-simulation {the fitted gamma at tt agrees with T_p/(2 R_on C) within 15 %} -body {
     set deck [::dancap::tables::deck $design tt 14.24]
@@ -53,7 +89,7 @@ test tables-gamma-second-simulation {the fitted gamma at tt agrees with T_p/(2 R
     set ratios {}
     foreach temp {-40 27 125} {
         set entry [dict get $table $temp 1.0]
-        set point [::dancap::scr::point $entry 125e-9 [dict get $design dead_time]]
+        set point [::dancap::cell::tco_scr::point $entry 125e-9 [dict get $design dead_time]]
         set small_c [expr {$phase / (2.0 * [dict get $entry ron_p] * [dict get $entry ceff])}]
         set small_s [expr {$phase / (2.0 * [dict get $entry ron_n] * [dict get $entry ceff])}]
         lappend ratios [expr {[dict get $point gamma_charge] / $small_c}] [expr {[dict get $point gamma_share] / $small_s}]

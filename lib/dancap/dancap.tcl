@@ -3,9 +3,12 @@
 namespace eval ::dancap {
     variable libdir [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $libdir]]
+
+    # cells in the order they are built
+    variable cells {tco_scr}
 }
 
-# Set the build folder, by default build/ in the project
+# Return a path under the build folder, by default build/ in the project
 proc ::dancap::build {args} {
     variable root
     if {[info exists ::env(DANCAP_BUILD)]} {
@@ -31,33 +34,59 @@ proc ::dancap::slurp {path} {
     return $text
 }
 
-# Read the SCR sizing that 'dancap_sizer size' wrote
-proc ::dancap::sizing {} {
-    set path [build sizing tco_scr.tcl]
+# Write a whole file, making its folder
+proc ::dancap::spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    say "wrote $path"
+}
+
+# Return the stamp of a design input: a hash of its keys and values in order of key
+proc ::dancap::stamp {design} {
+    package require sha1
+    set canonical [lmap key [lsort [dict keys $design]] {list $key [dict get $design $key]}]
+    return [string range [sha1::sha1 -hex $canonical] 0 15]
+}
+
+# Write the sizing of a cell, stamped with its design input
+proc ::dancap::save_sizing {cell design sizing} {
+    dict set sizing stamp [stamp $design]
+    spit [build sizing $cell.tcl] $sizing
+}
+
+# Read the sizing of a cell, refusing one written for another design input
+proc ::dancap::sizing {cell design} {
+    set path [build sizing $cell.tcl]
     if {![file readable $path]} {
-        error "no sizing at $path: run 'make size' first"
+        error "no sizing at $path: run 'dancap_sizer size $cell' first"
     }
     set sizing [slurp $path]
-    if {![string is list $sizing] || [llength $sizing] % 2 || ![dict exists $sizing cr]} {
+    if {![string is list $sizing] || [llength $sizing] % 2 || ![dict exists $sizing stamp]} {
         error "sizing $path is garbled"
+    }
+    set stamp [stamp $design]
+    if {[dict get $sizing stamp] ne $stamp} {
+        error "sizing $path was written for another design input (stamp [dict get $sizing stamp], this one $stamp): run 'dancap_sizer size $cell' with the same --design"
     }
     return $sizing
 }
 
-# Read the top-plate wiring that 'dancap_sizer layout' extracted
-proc ::dancap::wiring {} {
-    set path [build layout tco_scr_wiring.tcl]
-    if {![file readable $path]} {
-        error "no layout wiring at $path: run 'make layout' first"
+# Load a cell's namespace once and return it
+proc ::dancap::cell {name} {
+    variable cells
+    variable libdir
+    if {$name ni $cells} {
+        error "unknown cell '$name' (known: [join $cells {, }])"
     }
-    set wiring [slurp $path]
-    if {![string is list $wiring] || [llength $wiring] % 2 || ![dict exists $wiring top_plate]} {
-        error "layout wiring $path is garbled"
+    if {![namespace exists ::dancap::cell::$name]} {
+        source [file join $libdir cell $name.tcl]
     }
-    return [dict get $wiring top_plate]
+    return ::dancap::cell::$name
 }
 
-foreach part {design kit runner tables scr netlist bench} {
+foreach part {kit limits design runner tables netlist magic extract} {
     source [file join $::dancap::libdir $part.tcl]
 }
 unset part

@@ -15,9 +15,6 @@ namespace eval ::dancap::design {
         loop_ugf     {positives "loop unity-gain frequency range, Hz (start)"}
         int_gain_db  {positive "least integrator DC gain, dB (start)"}
         vco_range    {positives "VCO range as multiples of F_OUT (start)"}
-        idd_max      {positive "analog current limit, A"}
-        area_max     {positive "core area limit, um2"}
-        gamma_min    {positive "least settling exponent of an SCR phase"}
         gamma_target {positive "settling exponent the sizing aims at, worst corner"}
         dead_time    {nonnegative "non-overlap between the phases, s"}
         switch_l     {positive "SCR switch length, um"}
@@ -114,11 +111,13 @@ proc ::dancap::design::read {path} {
             }
         }
     }
-    if {[tcl::mathfunc::min {*}[dict get $design switch_w]] < 0.84} {
-        error "design input $path: switch_w below 0.84 um leaves no half-size dummy of the 0.42 um minimum"
+    set least [::dancap::kit::min_width nfet]
+    if {[tcl::mathfunc::min {*}[dict get $design switch_w]] < 2 * $least} {
+        error "design input $path: switch_w below [expr {2 * $least}] um leaves no half-size dummy of the $least um minimum"
     }
-    if {[dict get $design gamma_target] < [dict get $design gamma_min]} {
-        error "design input $path: gamma_target must be at least gamma_min"
+    set gamma_min [::dancap::limits::bound scr_gamma min]
+    if {[dict get $design gamma_target] < $gamma_min} {
+        error "design input $path: gamma_target must be at least the specification's $gamma_min"
     }
     ::dancap::kit::check [dict get $design kit]
     return $design
@@ -127,6 +126,21 @@ proc ::dancap::design::read {path} {
 # Return the feedback period T
 proc ::dancap::design::period {design} {
     return [expr {[dict get $design n] / double([dict get $design f_out])}]
+}
+
+# Return V_FB in lock, VDD/4
+proc ::dancap::design::vfb {design} {
+    return [expr {[dict get $design vdd] / 4.0}]
+}
+
+# Return the C_R that eq. 2.2 asks for, T/(3 R_REF)
+proc ::dancap::design::cr_target {design} {
+    return [expr {[period $design] / (3.0 * [dict get $design r_ref])}]
+}
+
+# Return the default design input
+proc ::dancap::design::default {} {
+    return [file join $::dancap::root design tco.tcl]
 }
 
 # Return the three table temperatures

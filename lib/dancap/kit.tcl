@@ -1,6 +1,16 @@
 # Process kit and corners
 
 namespace eval ::dancap::kit {
+    # kind {device least_width_um}
+    variable devices {
+        nfet {sky130_fd_pr__nfet_01v8 0.42}
+        pfet {sky130_fd_pr__pfet_01v8 0.42}
+        mim {sky130_fd_pr__cap_mim_m3_1 2.0}
+        xhigh {sky130_fd_pr__res_xhigh_po_0p35 0.35}
+        nd {sky130_fd_pr__res_generic_nd 0.42}
+        pd {sky130_fd_pr__res_generic_pd 0.42}
+    }
+
     # name {process res cap}
     variable corners {
         tt {tt nom nom}
@@ -37,6 +47,22 @@ proc ::dancap::kit::check {kit} {
         error "process kit '$kit' has no combined ngspice library ($lib)"
     }
     return $lib
+}
+
+# Return the kit's device name of a kind
+proc ::dancap::kit::device {kind} {
+    variable devices
+    if {![dict exists $devices $kind]} {
+        error "unknown device kind '$kind' (known: [join [dict keys $devices] {, }])"
+    }
+    return [lindex [dict get $devices $kind] 0]
+}
+
+# Return the least drawn width of a kind, in um
+proc ::dancap::kit::min_width {kind} {
+    variable devices
+    device $kind
+    return [lindex [dict get $devices $kind] 1]
 }
 
 proc ::dancap::kit::corner_names {} {

@@ -3,9 +3,9 @@
 namespace eval ::dancap::tables {
     # settling error levels that the tail is fitted between
     variable levels {0.05 0.005}
-    variable nfet sky130_fd_pr__nfet_01v8
-    variable pfet sky130_fd_pr__pfet_01v8
-    variable mim sky130_fd_pr__cap_mim_m3_1
+
+    # rise and fall time of the ideal gate phases
+    variable edge 100e-12
 }
 
 # Return the MIM side that gives a capacitance, from the kit's area model at typical
@@ -17,14 +17,15 @@ proc ::dancap::tables::mim_side {capacitance} {
 # Write the switch-table deck of one corner
 proc ::dancap::tables::deck {design corner mim_w} {
     variable levels
-    variable nfet
-    variable pfet
-    variable mim
+    variable edge
+    set nfet [::dancap::kit::device nfet]
+    set pfet [::dancap::kit::device pfet]
+    set mim [::dancap::kit::device mim]
+    set dummy "max(wsw/2,[::dancap::kit::min_width nfet])"
     set vdd [dict get $design vdd]
-    set vfb [expr {$vdd / 4.0}]
+    set vfb [::dancap::design::vfb $design]
     set period [::dancap::design::period $design]
     set phase [expr {$period - [dict get $design dead_time]}]
-    set edge 100e-12
     set length [dict get $design switch_l]
     set widths [dict get $design switch_w]
     set steers [dict get $design steer_w]
@@ -54,8 +55,8 @@ proc ::dancap::tables::deck {design corner mim_w} {
         [::dancap::netlist::mos MSA $nfet top gs ms 0 wsw $length] \
         [::dancap::netlist::mos MSB $nfet ms gs vfb 0 wsw $length] \
         [::dancap::netlist::mos MSS $nfet ms gss vbuf 0 wst $length] \
-        [::dancap::netlist::mos MXP $pfet top gxp top vdd {max(wsw/2,0.42)} $length] \
-        [::dancap::netlist::mos MXN $nfet top gxn top 0 {max(wsw/2,0.42)} $length] \
+        [::dancap::netlist::mos MXP $pfet top gxp top vdd $dummy $length] \
+        [::dancap::netlist::mos MXN $nfet top gxn top 0 $dummy $length] \
         "XC top 0 $mim W=$mim_w L=$mim_w" \
         ".ic v(top)={vdd}"
 
@@ -134,9 +135,9 @@ proc ::dancap::tables::deck {design corner mim_w} {
 # Turn the raw figures of one corner into a table
 proc ::dancap::tables::fit {design raw} {
     variable levels
+    variable edge
     lassign $levels high low
     set period [::dancap::design::period $design]
-    set edge 100e-12
     set table [dict create]
     set ti 0
     foreach temp [::dancap::design::temps $design] {
