@@ -96,6 +96,13 @@ test trim-solve-card {card TCs give a reversed R2, shares near (0.312, -0.397, 1
         [expr {abs($cond / 519.0 - 1.0) < 0.01}]
 } -result {1 0 1 0 1}
 
+# A second computation (LAPACK's solve and SVD on the same table) gives
+# 0.31200762, -0.39665168, 1.0850055 and a condition number of 516.897
+test trim-solve-card-lapack {the card case against a library solve} -body {
+    set solution [::dancap::model::trim::solve [card_table {res_xhigh_po res_generic_nd res_generic_pd}] $fdes]
+    list [rounded [dict get $solution alpha] %.7f] [format %.3f [dict get $solution cond]]
+} -result {{0.3120076 -0.3966517 1.0850055} 516.897}
+
 # The plan's card-case shares shift by 0.0025 on R2 when tc2 is rounded to two digits
 test trim-solve-card-rounded {the rounded tc2 of the plan give (0.312, -0.399, 1.088) and 519} -body {
     set saved $::dancap::model::trim::cards
