@@ -1,7 +1,6 @@
 # Three-point trim solver tests
 
 source [file join [file dirname [info script]] common.tcl]
-source [file join $root lib dancap model trim.tcl]
 
 set lsb [expr {2.0 ** -17}]
 set fdes 8e6

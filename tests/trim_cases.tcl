@@ -3,7 +3,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require dancap
-source [file join $root lib dancap model trim.tcl]
 
 set fdes 8e6
 set temps {-30 43 115}

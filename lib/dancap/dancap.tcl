@@ -89,6 +89,9 @@ proc ::dancap::cell {name} {
 foreach part {kit limits design runner tables netlist magic extract} {
     source [file join $::dancap::libdir $part.tcl]
 }
+foreach part {trim} {
+    source [file join $::dancap::libdir model $part.tcl]
+}
 unset part
 
 package provide dancap 0.1
