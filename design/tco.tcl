@@ -28,3 +28,8 @@ driver_wp    0.84
 # leakage into V_FB
 vbuf_offset  5e-3
 leak_ppm     100
+
+# reference paths
+fine_fraction {0.0625 0.125 0.125}
+leak_share_max 0.2
+path_ron     0.0005

@@ -33,6 +33,10 @@ test design-narrow-switch {a switch of 0.83 um, just under the 0.84 um that a du
     ::dancap::design::read [file join $cases design_narrow_switch.tcl]
 } -returnCodes error -match glob -result {*switch_w below 0.84 um*}
 
+test design-fine-fraction {a fine leg that is no power of two of the unit is an error} -body {
+    ::dancap::design::read [file join $cases design_fine_fraction.tcl]
+} -returnCodes error -match glob -result {*fine_fraction 0.1 is not*}
+
 test design-missing-file {a missing design input is an error} -body {
     ::dancap::design::read [file join $cases no_such_design.tcl]
 } -returnCodes error -match glob -result {*can't be read*}

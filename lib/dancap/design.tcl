@@ -23,6 +23,9 @@ namespace eval ::dancap::design {
         driver_wn    {positive "phase driver NMOS width, um"}
         driver_wp    {positive "phase driver PMOS width, um"}
         vbuf_offset  {nonnegative "V_BUF offset from V_FB allowed for leakage, V"}
+        fine_fraction {positives "start fine leg of R1, R2 and R3 as a fraction of the unit leg"}
+        leak_share_max {positive "largest leakage of a leg at the hottest temperature, share of its own current"}
+        path_ron     {positive "largest switch on-resistance in a reference path, share of its leg"}
         leak_ppm     {positive "leakage budget into V_FB at the hottest temperature, ppm of the SCR current"}
     }
 }
@@ -114,6 +117,16 @@ proc ::dancap::design::read {path} {
     set least [::dancap::kit::min_width nfet]
     if {[tcl::mathfunc::min {*}[dict get $design switch_w]] < 2 * $least} {
         error "design input $path: switch_w below [expr {2 * $least}] um leaves no half-size dummy of the $least um minimum"
+    }
+    set fractions [dict get $design fine_fraction]
+    if {[llength $fractions] != 3} {
+        error "design input $path: fine_fraction needs one value for each of the three paths"
+    }
+    foreach fraction $fractions {
+        set bits [expr {log(1.0 / $fraction) / log(2)}]
+        if {abs($bits - round($bits)) > 1e-9 || $bits < 1 || $bits > 6} {
+            error "design input $path: fine_fraction $fraction is not 1/2 to 1/64 of a unit in a power of two"
+        }
     }
     set gamma_min [::dancap::limits::bound scr_gamma min]
     if {[dict get $design gamma_target] < $gamma_min} {

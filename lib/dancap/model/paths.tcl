@@ -1,0 +1,264 @@
+# Reference path sizing
+
+namespace eval ::dancap::model::paths {
+    variable names {R1 R2 R3}
+    variable cases {flat card}
+
+    # Chebyshev nodes of -40 to 125 C, where the trim measures
+    variable trim_temps {-30 43 115}
+
+    # share of the 0.05 % switch budget taken by each leg's own switches, the
+    # rest by the path's SEL pair
+    variable leg_share 0.5
+}
+
+# Interpolate a value given at a few temperatures, linearly, clamped at the ends
+proc ::dancap::model::paths::interpolate {points temp} {
+    set temps [lsort -real [dict keys $points]]
+    if {![llength $temps]} {
+        error "nothing to interpolate at $temp C"
+    }
+    if {$temp <= [lindex $temps 0]} {
+        return [dict get $points [lindex $temps 0]]
+    }
+    if {$temp >= [lindex $temps end]} {
+        return [dict get $points [lindex $temps end]]
+    }
+    foreach low [lrange $temps 0 end-1] high [lrange $temps 1 end] {
+        if {$temp >= $low && $temp <= $high} {
+            set x [expr {($temp - $low) / double($high - $low)}]
+            return [expr {(1 - $x) * [dict get $points $low] + $x * [dict get $points $high]}]
+        }
+    }
+}
+
+# Return the worst on-resistance times width, in ohm um, of a switch kind
+# over every corner and temperature of the switch tables
+proc ::dancap::model::paths::ron_um {switches kind} {
+    set worst 0.0
+    dict for {corner table} $switches {
+        dict for {temp widths} $table {
+            dict for {width entry} $widths {
+                set value [expr {[dict get $entry ron_$kind] * $width}]
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "switch table at $corner, $temp C, w $width has no on-resistance for $kind"
+                }
+                set worst [expr {max($worst, $value)}]
+            }
+        }
+    }
+    if {$worst <= 0} {
+        error "the switch tables hold no on-resistance"
+    }
+    return $worst
+}
+
+# Return the width on the 0.01 um grid that keeps a switch within a resistance
+proc ::dancap::model::paths::width_for {ron_um limit} {
+    if {$limit <= 0} {
+        error "a switch resistance budget must be positive, not $limit"
+    }
+    set least [::dancap::kit::min_width nfet]
+    return [format %.2f [expr {max($least, ceil($ron_um / $limit * 100.0 - 1e-9) / 100.0)}]]
+}
+
+# Return the C_R of a corner at a temperature from the SCR sizing
+proc ::dancap::model::paths::cr {scr corner temp} {
+    if {![dict exists $scr corners $corner]} {
+        error "the SCR sizing has no corner $corner"
+    }
+    set points [dict create]
+    dict for {table_temp entry} [dict get $scr corners $corner] {
+        dict set points $table_temp [dict get $entry ceff]
+    }
+    return [interpolate $points $temp]
+}
+
+# Return F_i of every path at one corner, case and temperature: N / (3 R C_R),
+# the unit leg with its switches alone on
+proc ::dancap::model::paths::frequencies {design resistors scr switch_r corner case temp} {
+    variable names
+    set c [cr $scr $corner $temp]
+    set n [dict get $design n]
+    return [lmap name $names {
+        set r [::dancap::resistors::resistance [dict get $resistors $corner] $name $temp $case]
+        expr {$n / (3.0 * ($r + [dict get $switch_r $name]) * $c)}
+    }]
+}
+
+# Return the trim shares and condition number of every corner in one case
+proc ::dancap::model::paths::solve {design resistors scr switch_r case} {
+    variable trim_temps
+    set result [dict create]
+    foreach corner [dict keys $resistors] {
+        set table [lmap temp $trim_temps {frequencies $design $resistors $scr $switch_r $corner $case $temp}]
+        dict set result $corner [::dancap::model::trim::solve $table [dict get $design f_out]]
+    }
+    return $result
+}
+
+# Return the number of static legs of a path: enough to hold its unit leg and
+# to reach every share with the range factor
+proc ::dancap::model::paths::legs {fine shares nominal factor} {
+    set count [expr {int(round(log(1.0 / $fine) / log(2))) + 1}]
+    while {$count < 12} {
+        set path [list P $fine [expr {(1 << $count) - 1}]]
+        set fits 1
+        foreach share $shares start $nominal {
+            lassign [::dancap::model::trim::range $path] low high
+            set reach [expr {$start + $factor * ($share - $start)}]
+            if {$start <= $low || $start >= $high || $reach <= $low || $reach >= $high} {
+                set fits 0
+                break
+            }
+        }
+        if {$fits} {
+            return $count
+        }
+        incr count
+    }
+    error "no count of static legs up to 12 reaches the shares [join $shares {, }] from [join $nominal {, }]"
+}
+
+# Size the three paths from the tables; return the sizing and the report lines
+proc ::dancap::model::paths::size {design resistors scr switches} {
+    variable names
+    variable cases
+    variable leg_share
+    set factor [::dancap::limits::bound trim_range min]
+    set fractions [dict get $design fine_fraction]
+    set leak_max [dict get $design leak_share_max]
+    set budget [dict get $design path_ron]
+    set vfb [::dancap::design::vfb $design]
+    set ron_n [ron_um $switches n]
+    set ron_p [ron_um $switches p]
+
+    # Take each unit and its worst leakage share at the hottest temperature
+    set units [dict create]
+    foreach name $names {
+        set share 0.0
+        dict for {corner table} $resistors {
+            set share [expr {max($share, [dict get $table $name share])}]
+        }
+        set entry [dict get $resistors tt $name]
+        dict set units $name [dict create model [dict get $entry model] l [dict get $entry l] \
+            r [::dancap::resistors::resistance [dict get $resistors tt] $name 27] leak_share $share]
+    }
+
+    # Pick each fine leg: the given fraction, doubled until its leakage share meets the bound
+    set fine [dict create]
+    foreach name $names fraction $fractions {
+        set fraction [expr {double($fraction)}]
+        set unit_share [dict get $units $name leak_share]
+        while {(1.0 / $fraction) ** 2 * $unit_share > $leak_max} {
+            set fraction [expr {$fraction * 2}]
+            if {$fraction > 0.5} {
+                error "path $name: no fine leg up to half a unit keeps its leakage share within $leak_max"
+            }
+        }
+        dict set fine $name $fraction
+    }
+
+    # Add the unit leg's switches to each F_i, at the width the budget gives
+    set switch_r [dict create]
+    dict for {name unit} $units {
+        set r [dict get $unit r]
+        set leg_ron [expr {$leg_share * $budget * $r}]
+        set w_top [width_for $ron_n [expr {$leg_ron / 2.0}]]
+        set w_far [width_for [expr {max($ron_n, $ron_p)}] [expr {$leg_ron / 2.0}]]
+        dict set switch_r $name [expr {$ron_n / $w_top + max($ron_n, $ron_p) / $w_far}]
+    }
+
+    # Solve the trim at every corner in both cases, and count the legs each path needs
+    set solutions [dict create]
+    foreach case $cases {
+        dict set solutions $case [solve $design $resistors $scr $switch_r $case]
+    }
+    set counts [dict create]
+    foreach name $names index {0 1 2} {
+        set count 0
+        foreach case $cases {
+            set nominal [lindex [dict get $solutions $case tt alpha] $index]
+            set shares [lmap corner [dict keys [dict get $solutions $case]] {
+                lindex [dict get $solutions $case $corner alpha] $index
+            }]
+            set count [expr {max($count, [legs [dict get $fine $name] $shares [lrepeat [llength $shares] $nominal] $factor])}]
+        }
+        dict set counts $name $count
+    }
+
+    # Size every leg's switches and the SEL pair of each path
+    set paths [dict create]
+    foreach name $names {
+        set unit [dict get $units $name]
+        set f [dict get $fine $name]
+        set count [dict get $counts $name]
+        set fine_units [expr {int(round(1.0 / $f))}]
+        set legs {}
+        set unit_bits [expr {int(round(log($fine_units) / log(2)))}]
+        for {set k 0} {$k < $count} {incr k} {
+            # Legs up to the unit are series strings, larger ones parallel units
+            if {$k <= $unit_bits} {
+                set series [expr {$fine_units >> $k}]
+                set parallel 1
+            } else {
+                set series 1
+                set parallel [expr {1 << ($k - $unit_bits)}]
+            }
+            set r_leg [expr {[dict get $unit r] * $series / double($parallel)}]
+            set leg_ron [expr {$leg_share * $budget * $r_leg}]
+            lappend legs [dict create series $series parallel $parallel r $r_leg \
+                w_top [width_for $ron_n [expr {$leg_ron / 2.0}]] \
+                w_far [width_for [expr {max($ron_n, $ron_p)}] [expr {$leg_ron / 2.0}]] \
+                leak_share [expr {$series ** 2 * [dict get $unit leak_share]}]]
+        }
+        set r_fine [expr {[dict get $unit r] * $fine_units}]
+        set fine_ron [expr {$leg_share * $budget * $r_fine}]
+        set r_path [expr {[dict get $unit r] / (((1 << $count)) * $f)}]
+        dict set paths $name [dict create unit $unit fine $f cmax [expr {(1 << $count) - 1}] \
+            fine_units $fine_units legs $legs \
+            w_steer [width_for $ron_n [expr {$fine_ron / 2.0}]] \
+            w_sel_n [width_for $ron_n [expr {(1 - $leg_share) * $budget * $r_path}]] \
+            w_sel_p [width_for $ron_p [expr {(1 - $leg_share) * $budget * $r_path}]] \
+            fine_leak_share [expr {$fine_units ** 2 * [dict get $unit leak_share]}]]
+    }
+    return [dict create paths $paths solutions $solutions switch_r $switch_r factor $factor]
+}
+
+# Return the words, range factor and leakage of every corner and case as report lines
+proc ::dancap::model::paths::report {sizing} {
+    variable names
+    set paths [dict get $sizing paths]
+    set trim_paths [lmap name $names {list $name [dict get $paths $name fine] [dict get $paths $name cmax]}]
+    set lines [list [format "%-5s %-7s %-26s %-48s %8s %-4s %9s" case corner shares "SEL/static code/fine word (17 bits)" k limit cond]]
+    dict for {case corners} [dict get $sizing solutions] {
+        set nominal [dict get $corners tt alpha]
+        dict for {corner solution} $corners {
+            set alpha [dict get $solution alpha]
+            set words [::dancap::model::trim::words $alpha $trim_paths]
+            set range [::dancap::model::trim::range_factor $nominal $alpha $trim_paths]
+            set k [dict get $range k]
+            lappend lines [format "%-5s %-7s %-26s %-48s %8s %-4s %9.1f" $case $corner \
+                [join [lmap value $alpha {format %+.4f $value}] " "] \
+                [join [lmap {name word} $words {format "%d/%d/%d" [dict get $word sel] [dict get $word c] [dict get $word d]}] "  "] \
+                [expr {$k == Inf ? "inf" : [format %.3f $k]}] [dict get $range path] [dict get $solution cond]]
+        }
+    }
+    lappend lines "" [format "%-4s %-34s %5s %6s %9s %8s %8s %10s" path unit legs fine "fine_kohm" w_steer w_sel "leak_fine"]
+    foreach name $names {
+        set path [dict get $paths $name]
+        set unit [dict get $path unit]
+        lappend lines [format "%-4s %-34s %5d %6.4f %9.1f %8.2f %4.2f/%-4.2f %9.2f%%" $name \
+            "[dict get $unit model] l [dict get $unit l]" [llength [dict get $path legs]] [dict get $path fine] \
+            [expr {[dict get $unit r] * [dict get $path fine_units] / 1e3}] [dict get $path w_steer] \
+            [dict get $path w_sel_n] [dict get $path w_sel_p] [expr {100 * [dict get $path fine_leak_share]}]]
+        set index 0
+        foreach leg [dict get $path legs] {
+            lappend lines [format "       leg %d: %2d in series x %d, %9.1f kohm, switches %6.2f/%-6.2f um, leakage at 125 C %7.3f%% of its current" \
+                $index [dict get $leg series] [dict get $leg parallel] [expr {[dict get $leg r] / 1e3}] \
+                [dict get $leg w_top] [dict get $leg w_far] [expr {100 * [dict get $leg leak_share]}]]
+            incr index
+        }
+    }
+    return [join $lines \n]
+}
