@@ -5,7 +5,8 @@ if {[info commands ::dancap::resistors::build] eq ""} {
     source [file join $root lib dancap resistors.tcl]
 }
 
-set kit sky130A
+set design [::dancap::design::read [file join $root design tco.tcl]]
+set kit [dict get $design kit]
 set units_fixed {
     R1 {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 body vss l 13.59 r27 1e5}
     R2 {model sky130_fd_pr__res_generic_nd w 0.42 body vss l 364.17 r27 1e5}
@@ -25,7 +26,7 @@ proc card_values {r_ref tc1 tc2 tref} {
 # Return raw corner figures with every unit at 100 kOhm and no TC
 proc raw_flat {corner} {
     set raw [dict create]
-    foreach name [::dancap::resistors::figures $::kit $corner $::units_fixed] {
+    foreach name [::dancap::resistors::figures $::design $corner $::units_fixed] {
         switch -glob -- $name {
             *dev {dict set raw $name 0.0}
             *.leak {dict set raw $name -1e-9}
@@ -85,21 +86,21 @@ test resistors-fit-no-reference {a missing resistance at tref fails the fit} -bo
 
 # Corner figures
 test resistors-table-flat {flat raw figures give zero TC and the leakage share by hand} -body {
-    set table [::dancap::resistors::fit $kit tt $units_fixed [raw_flat tt]]
+    set table [::dancap::resistors::fit $design tt $units_fixed [raw_flat tt]]
     set entry [dict get $table R2]
     list [format %.3g [dict get $entry tc1]] [format %.4f [dict get $entry share]]
 } -result {0 0.0002}
 
 test resistors-table-missing {a missing figure fails the table} -body {
-    ::dancap::resistors::fit $kit tt $units_fixed [dict remove [raw_flat tt] t125.R2.leak]
+    ::dancap::resistors::fit $design tt $units_fixed [dict remove [raw_flat tt] t125.R2.leak]
 } -returnCodes error -result {resistor table lacks a number for t125.R2.leak}
 
 test resistors-table-garbled {a garbled figure fails the table} -body {
-    ::dancap::resistors::fit $kit tt $units_fixed [dict replace [raw_flat tt] tm40.R3.ceff1 1.2.3]
+    ::dancap::resistors::fit $design tt $units_fixed [dict replace [raw_flat tt] tm40.R3.ceff1 1.2.3]
 } -returnCodes error -result {resistor table lacks a number for tm40.R3.ceff1}
 
 test resistors-table-missing-tref {a missing point at the card's tref fails the table} -body {
-    ::dancap::resistors::fit $kit tt $units_fixed [dict remove [raw_flat tt] t30.R2.rdev]
+    ::dancap::resistors::fit $design tt $units_fixed [dict remove [raw_flat tt] t30.R2.rdev]
 } -returnCodes error -result {resistor table lacks a number for t30.R2.rdev}
 
 # Limits
@@ -120,7 +121,7 @@ test resistors-twin-limit {a diffusion unit passes at 0.09 % off its card and fa
 } -result {0 0 1 1}
 
 # Rule rref_pd_model
-set deck_tt [::dancap::resistors::deck $kit tt $units_fixed]
+set deck_tt [::dancap::resistors::deck $design tt $units_fixed]
 
 test resistors-pd-rule-holds {the table deck clears both body diodes of its four pd units} -body {
     ::dancap::resistors::check_pd $deck_tt
@@ -147,7 +148,7 @@ test resistors-pd-rule-unsaid {a deck that clears the diodes but does not say so
 } -returnCodes error -match glob -result {*does not say that it clears*}
 
 test resistors-pd-rule-none {a deck with no pd unit passes with none} -body {
-    ::dancap::resistors::check_pd [::dancap::resistors::unit_deck $kit {R2 {364.17}}]
+    ::dancap::resistors::check_pd [::dancap::resistors::unit_deck $design {R2 {364.17}}]
 } -result 0
 
 # Model cards
@@ -166,12 +167,25 @@ test resistors-card-nokit {a kit that is not installed fails} -body {
     ::dancap::resistors::card nokit tt R1
 } -returnCodes error -match glob -result {*nokit*not installed*}
 
+test resistors-evaluate {a kit expression evaluates with its Monte Carlo term at zero} -body {
+    ::dancap::resistors::evaluate {{2000.0+corner_factor*300.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)} \
+        {corner_factor 1 process_mc_factor 1 mc_pr_switch 0}
+} -result 2300.0
+
+test resistors-evaluate-undefined {a kit expression with an unknown parameter fails} -body {
+    ::dancap::resistors::evaluate {{-1.47e-3-5e-7*sw_rs}} {}
+} -returnCodes error -result {kit parameter sw_rs is not defined}
+
+test resistors-evaluate-garbled {a kit expression that is no arithmetic fails} -body {
+    ::dancap::resistors::evaluate {{2000.0+*300.0}} {}
+} -returnCodes error -match glob -result {can't evaluate kit expression*}
+
 test resistors-card-scale {card_scale at 125 C matches the hand value 0.780/0.995071} -body {
     list [format %.5f [::dancap::resistors::card_scale 125]] [format %.5f [::dancap::resistors::card_scale 27]]
 } -result {0.78386 1.00000}
 
 test resistors-resistance-cases {the card case scales R1 from 27 C and leaves R2 as simulated} -body {
-    set table [::dancap::resistors::fit $kit tt $units_fixed [raw_flat tt]]
+    set table [::dancap::resistors::fit $design tt $units_fixed [raw_flat tt]]
     list [format %.1f [::dancap::resistors::resistance $table R1 125 card]] \
         [format %.1f [::dancap::resistors::resistance $table R1 125 flat]] \
         [format %.1f [::dancap::resistors::resistance $table R2 125 card]] \
@@ -179,13 +193,13 @@ test resistors-resistance-cases {the card case scales R1 from 27 C and leaves R2
 } -result {78386.4 100000.0 100000.0 100000.0}
 
 test resistors-resistance-unknown-case {an unknown temperature case fails} -body {
-    ::dancap::resistors::resistance [::dancap::resistors::fit $kit tt $units_fixed [raw_flat tt]] R2 27 hot
+    ::dancap::resistors::resistance [::dancap::resistors::fit $design tt $units_fixed [raw_flat tt]] R2 27 hot
 } -returnCodes error -match glob -result {unknown temperature case*}
 
 # Simulated tables
 puts "resistors: building the tables of tt, ss and ff"
 set start [clock milliseconds]
-set tables [::dancap::resistors::build $kit]
+set tables [::dancap::resistors::build $design]
 puts "resistors: built in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
 puts [::dancap::resistors::report $tables]
 set tt [dict get $tables tt]
@@ -256,10 +270,10 @@ test resistors-ceff-linear {the 1 mV and 10 mV steps give the same charge per vo
 } -result 1
 
 test resistors-pd-uncleared {a pd unit left with its body diodes' series resistance reads off its card} -body {
-    set units [::dancap::resistors::units $kit]
-    set deck [without_altermod [::dancap::resistors::deck $kit tt $units]]
-    set raw [::dancap::runner::run resistors-uncleared $deck [::dancap::resistors::figures $kit tt $units]]
-    ::dancap::resistors::fit $kit tt $units $raw
+    set units [::dancap::resistors::units $design]
+    set deck [without_altermod [::dancap::resistors::deck $design tt $units]]
+    set raw [::dancap::runner::run resistors-uncleared $deck [::dancap::resistors::figures $design tt $units]]
+    ::dancap::resistors::fit $design tt $units $raw
 } -returnCodes error -match glob -result {resistor table: R3 reads * against its card's *}
 
 file delete -force $::env(DANCAP_BUILD)

@@ -1,26 +1,32 @@
 # Resistor tables
 
 namespace eval ::dancap::resistors {
-    # unit segments {name model width body card-model}
+    # name each unit's kit device, width, body, model card and sheet resistance
     variable devices {
-        R1 {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 body vss card resbody sheet 2000}
-        R2 {model sky130_fd_pr__res_generic_nd w 0.42 body vss card rndiff sheet 120}
-        R3 {model sky130_fd_pr__res_generic_pd w 0.42 body vdd card rpdiff sheet 197}
+        R1 {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 body vss card resbody sheet 2000 junctions 0}
+        R2 {model sky130_fd_pr__res_generic_nd w 0.42 body vss card rndiff sheet 120 junctions 1}
+        R3 {model sky130_fd_pr__res_generic_pd w 0.42 body vdd card rpdiff sheet 197 junctions 1}
     }
+
+    # take the tt card of this kit when card_scale is given none
+    variable kit sky130A
+
+    # size each unit on a length grid, sweep these temperatures
     variable target 100e3
     variable grid 0.01
     variable temps {-40 -30 27 43 115 125}
 
-    # voltage across the unit for its DC value, buffer errors for the charge
+    # set the voltage across a unit for its DC value, and the buffer errors it steps by
     variable across 1e-3
     variable steps {1e-3 10e-3}
 
-    # charge step timing: start, edge and window end
+    # time the charge step: start, edge and end of the window
     variable step_at 2e-9
     variable edge 100e-12
     variable window_end 12e-9
 
-    # diffusion units must read their bare card, which an uncleared pd body diode breaks
+    # A diffusion unit must read its bare card within this, which a pd unit whose body
+    # diodes keep their series resistance does not.
     variable twin_tolerance 1e-3
 }
 
@@ -29,7 +35,7 @@ proc ::dancap::resistors::unit_line {name device a b body length} {
     variable devices
     set entry [dict get $devices $device]
     set line "X$name $a $b $body [dict get $entry model]"
-    if {$device ne "R1"} {
+    if {![regexp {_[0-9]+p[0-9]+$} [dict get $entry model]]} {
         append line " w=[dict get $entry w]"
     }
     return "$line l=[format %.2f $length]"
@@ -174,8 +180,9 @@ proc ::dancap::resistors::evaluate {text params {depth 0}} {
 
 # Return the ratio of R1's card resistance at a temperature to its value at 27 C
 proc ::dancap::resistors::card_scale {temp {card ""}} {
+    variable kit
     if {$card eq ""} {
-        set card [card sky130A tt R1]
+        set card [card $kit tt R1]
     }
     set tc1 [dict get $card tc1]
     set tc2 [dict get $card tc2]
@@ -220,14 +227,17 @@ proc ::dancap::resistors::body {device} {
 }
 
 # Write a deck that reads each unit's DC value at 27 C for a list of lengths per device
-proc ::dancap::resistors::unit_deck {kit lengths} {
+# The DC value averages the currents at both ends, so the junction leakage cancels out.
+proc ::dancap::resistors::unit_deck {design lengths} {
     variable across
     variable target
-    set vfb 0.45
+    set kit [dict get $design kit]
+    set vdd [dict get $design vdd]
+    set vfb [expr {$vdd / 4.0}]
     set high [expr {$vfb + $across / 2}]
     set low [expr {$vfb - $across / 2}]
     set lines [list "* resistor unit lengths at tt, 27 C" [::dancap::kit::models $kit tt] \
-        ".option reltol=1e-6 abstol=1e-16" "Vdd vdd 0 1.8"]
+        ".option reltol=1e-6 abstol=1e-16" "Vdd vdd 0 $vdd"]
     set pd {}
     set measures {}
     dict for {device list} $lengths {
@@ -252,13 +262,14 @@ proc ::dancap::resistors::unit_deck {kit lengths} {
 }
 
 # Pick the unit lengths: solve from two lengths, then check the rounded length
-proc ::dancap::resistors::units {kit} {
+proc ::dancap::resistors::units {design} {
     variable devices
     variable target
     variable grid
     variable unit_cache
-    if {[info exists unit_cache($kit)]} {
-        return $unit_cache($kit)
+    set key [dict get $design kit],[dict get $design vdd]
+    if {[info exists unit_cache($key)]} {
+        return $unit_cache($key)
     }
 
     # estimate from the sheet resistance, then a second point 20 % longer
@@ -267,7 +278,7 @@ proc ::dancap::resistors::units {kit} {
         set first [expr {round($target / [dict get $entry sheet] * [dict get $entry w] / $grid) * $grid}]
         dict set trial $device [list $first [expr {1.2 * $first}]]
     }
-    set raw [cached_run resistors-units [unit_deck $kit $trial] \
+    set raw [cached_run resistors-units [unit_deck $design $trial] \
         [concat {*}[lmap device [dict keys $devices] {list $device.u0.rdev $device.u1.rdev}]]]
 
     set lengths [dict create]
@@ -283,16 +294,16 @@ proc ::dancap::resistors::units {kit} {
     }
 
     # check the rounded lengths in a second run
-    set raw [cached_run resistors-unit-check [unit_deck $kit $lengths] \
+    set raw [cached_run resistors-unit-check [unit_deck $design $lengths] \
         [lmap device [dict keys $devices] {string cat $device .u0.rdev}]]
     set units [dict create]
     dict for {device list} $lengths {
         set r [ohms $raw $device.u0]
         check_unit $device $r [lindex $list 0]
-        dict set units $device [dict merge [dict remove [dict get $devices $device] card sheet] \
+        dict set units $device [dict merge [dict remove [dict get $devices $device] card sheet junctions] \
             [dict create l [format %.2f [lindex $list 0]] r27 $r]]
     }
-    set unit_cache($kit) $units
+    set unit_cache($key) $units
     return $units
 }
 
@@ -346,6 +357,8 @@ proc ::dancap::resistors::cached_run {name deck figures} {
 }
 
 # Return the temperatures a corner deck runs an operating point at
+# ngspice drops tref from the diffusion cards and takes 27 C, so the fit about the card's
+# 30 C reads tc1 slightly off the card
 proc ::dancap::resistors::op_temps {kit corner} {
     variable temps
     variable devices
@@ -361,7 +374,8 @@ proc ::dancap::resistors::op_temps {kit corner} {
 }
 
 # Write the table deck of one corner
-proc ::dancap::resistors::deck {kit corner units} {
+proc ::dancap::resistors::deck {design corner units} {
+    variable devices
     variable temps
     variable target
     variable across
@@ -369,14 +383,16 @@ proc ::dancap::resistors::deck {kit corner units} {
     variable step_at
     variable edge
     variable window_end
-    set vfb 0.45
+    set kit [dict get $design kit]
+    set vdd [dict get $design vdd]
+    set vfb [expr {$vdd / 4.0}]
     set high [expr {$vfb + $across / 2}]
     set low [expr {$vfb - $across / 2}]
     set lines [list "* resistor tables at corner $corner" [::dancap::kit::models $kit $corner] \
         ".option reltol=1e-6 abstol=1e-16 chgtol=1e-20" \
-        "Vdd vdd 0 1.8"]
+        "Vdd vdd 0 $vdd"]
 
-    # DC value with 1 mV across at V_FB, a junction-free card twin, and both ends at V_FB for leakage
+    # read the DC value at V_FB beside a junction-free card twin, and the leakage with both ends at V_FB
     set pd {}
     dict for {device unit} $units {
         set name [string tolower $device]
@@ -386,7 +402,7 @@ proc ::dancap::resistors::deck {kit corner units} {
             [unit_line r$name $device ra$name rb$name [body $device] $length] \
             "Vl$name l$name 0 $vfb" \
             [unit_line l$name $device l$name l$name [body $device] $length]
-        if {$device ne "R1"} {
+        if {[dict get $devices $device junctions]} {
             lappend lines "Vca$name ca$name 0 $high" "Vcb$name cb$name 0 $low" \
                 [card_line c$name $device ca$name cb$name $length]
         }
@@ -409,7 +425,7 @@ proc ::dancap::resistors::deck {kit corner units} {
 
     lappend lines ".control" {*}[clear_pd $pd]
     set mid [expr {$step_at + $edge / 2}]
-    foreach temp [op_temps $kit $corner] {
+    foreach temp [op_temps [dict get $design kit] $corner] {
         set tag [tag $temp]
         lappend lines "option temp=$temp" "op"
         dict for {device unit} $units {
@@ -418,14 +434,14 @@ proc ::dancap::resistors::deck {kit corner units} {
                 "echo \"dancap $tag.$device.rdev = \$&r\"" \
                 "let leak = i(vl$name)" \
                 "echo \"dancap $tag.$device.leak = \$&leak\""
-            if {$device ne "R1"} {
+            if {[dict get $devices $device junctions]} {
                 lappend lines "let r = $across/((i(vcb$name) - i(vca$name))/2)/$target - 1" \
                     "echo \"dancap $tag.$device.carddev = \$&r\""
             }
         }
         if {$temp ni $temps} continue
 
-        # charge beyond the resistive part, per volt of step
+        # integrate the charge beyond the resistive part, per volt of step
         lappend lines "tran 10p $window_end 0 50p"
         dict for {device unit} $units {
             set name [string tolower $device]
@@ -447,14 +463,15 @@ proc ::dancap::resistors::deck {kit corner units} {
 }
 
 # Return the figures a corner deck prints
-proc ::dancap::resistors::figures {kit corner units} {
+proc ::dancap::resistors::figures {design corner units} {
+    variable devices
     variable temps
     variable steps
     set names {}
-    foreach temp [op_temps $kit $corner] {
+    foreach temp [op_temps [dict get $design kit] $corner] {
         foreach device [dict keys $units] {
             lappend names [tag $temp].$device.rdev [tag $temp].$device.leak
-            if {$device ne "R1"} {
+            if {[dict get $devices $device junctions]} {
                 lappend names [tag $temp].$device.carddev
             }
             if {$temp in $temps} {
@@ -468,9 +485,12 @@ proc ::dancap::resistors::figures {kit corner units} {
 }
 
 # Turn the raw figures of one corner into its table
-proc ::dancap::resistors::fit {kit corner units raw} {
+proc ::dancap::resistors::fit {design corner units raw} {
+    variable devices
     variable temps
     variable steps
+    set kit [dict get $design kit]
+    set vfb [expr {[dict get $design vdd] / 4.0}]
     set table [dict create]
     foreach device [dict keys $units] {
         set card [card $kit $corner $device]
@@ -489,7 +509,7 @@ proc ::dancap::resistors::fit {kit corner units raw} {
             dict set entry leak $temp [figure $raw $tag.$device.leak]
             dict set entry ceff $temp [figure $raw $tag.$device.ceff0]
             dict set entry ceff10 $temp [figure $raw $tag.$device.ceff1]
-            if {$device ne "R1"} {
+            if {[dict get $devices $device junctions]} {
                 check_twin $device $r [ohms $raw $tag.$device card] "$temp C, corner $corner"
             }
         }
@@ -500,27 +520,27 @@ proc ::dancap::resistors::fit {kit corner units raw} {
         dict set entry tc1 $tc1
         dict set entry tc2 $tc2
 
-        # leakage share at 125 C against the unit's own current at V_FB
+        # compare the leakage at 125 C with the unit's own current at V_FB
         set hot [lindex [lsort -real $temps] end]
-        dict set entry share [expr {abs([dict get $entry leak $hot]) * [dict get $entry r $hot] / 0.45}]
+        dict set entry share [expr {abs([dict get $entry leak $hot]) * [dict get $entry r $hot] / $vfb}]
         dict set table $device $entry
     }
     return $table
 }
 
 # Build or read the tables of every corner, cached by the hash of each deck
-proc ::dancap::resistors::build {kit {corners ""}} {
+proc ::dancap::resistors::build {design {corners ""}} {
     if {$corners eq ""} {
         set corners [::dancap::kit::corner_names]
     }
     package require sha1
-    set units [units $kit]
+    set units [units $design]
     set folder [::dancap::build resistors]
     file mkdir $folder
     set tables [dict create]
     set todo {}
     foreach corner $corners {
-        set deck [deck $kit $corner $units]
+        set deck [deck $design $corner $units]
         check_pd $deck
         set hash [string range [sha1::sha1 -hex $deck] 0 15]
         set cache [file join $folder $corner-$hash.tcl]
@@ -537,12 +557,12 @@ proc ::dancap::resistors::build {kit {corners ""}} {
         ::dancap::say "resistors: sweeping [join [lmap job $todo {lindex $job 0}] {, }] at [join $temps {, }] C"
         set runs [lmap job $todo {
             lassign $job corner deck
-            list resistors-$corner $deck [figures $kit $corner $units]
+            list resistors-$corner $deck [figures $design $corner $units]
         }]
         set results [::dancap::runner::run_many $runs [expr {min(3, [::dancap::runner::jobs])}]]
         foreach job $todo raw $results {
             lassign $job corner deck cache
-            set table [fit $kit $corner $units $raw]
+            set table [fit $design $corner $units $raw]
             set channel [open $cache w]
             puts -nonewline $channel $table
             close $channel
