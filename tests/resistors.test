@@ -1,9 +1,6 @@
 # Resistor table tests
 
 source [file join [file dirname [info script]] common.tcl]
-if {[info commands ::dancap::resistors::build] eq ""} {
-    source [file join $root lib dancap resistors.tcl]
-}
 
 set design [::dancap::design::read [file join $root design tco.tcl]]
 set kit [dict get $design kit]
