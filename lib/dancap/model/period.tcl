@@ -1,0 +1,684 @@
+# Period model of the balance loop
+
+namespace eval ::dancap::model::period {
+    variable keys {vdd period n cr cfb_ratio dead_time buffer_error_v paths}
+    variable path_keys {g_static g_fine sel word leak q_per_volt q_fixed}
+    variable loop_keys {f0 k_vco vc0 vc_start ugf_acq ugf_track acq_periods window lock_band run_time}
+
+    # test-clock words are rounded to this many bits and run for whole sequences
+    variable trim_bits 8
+    variable word_bits 17
+
+    # rules of the ratio pick, ppm
+    variable gap_limit 2000.0
+    variable drift_limit 200.0
+    variable wander_limit 500.0
+}
+
+# Fail unless a value is a finite number
+proc ::dancap::model::period::number {name value {least ""}} {
+    if {![string is double -strict $value] || [catch {expr {$value * 1.0}} checked]
+            || $checked != $checked || abs($checked) > 1e300} {
+        error "period model: $name = '$value' is not a number"
+    }
+    if {$least eq "positive" && $value <= 0} {
+        error "period model: $name = $value must be positive"
+    }
+    if {$least eq "nonnegative" && $value < 0} {
+        error "period model: $name = $value must not be negative"
+    }
+    return [expr {double($value)}]
+}
+
+# Check a params dict and return it with every number as a double
+proc ::dancap::model::period::check {params {loop 0}} {
+    variable keys
+    variable path_keys
+    variable loop_keys
+    if {![string is list $params] || [llength $params] % 2} {
+        error "period model: params are garbled, not a dict"
+    }
+    set wanted $keys
+    if {$loop} {
+        lappend wanted {*}$loop_keys
+    }
+    foreach key $wanted {
+        if {![dict exists $params $key]} {
+            error "period model: params lack $key"
+        }
+    }
+    foreach key {vdd period cr cfb_ratio} {
+        dict set params $key [number $key [dict get $params $key] positive]
+    }
+    dict set params dead_time [number dead_time [dict get $params dead_time] nonnegative]
+    dict set params buffer_error_v [number buffer_error_v [dict get $params buffer_error_v]]
+    set n [dict get $params n]
+    if {![string is integer -strict $n] || $n < 1} {
+        error "period model: n = '$n' is not a whole number of 1 or more"
+    }
+    if {[dict get $params dead_time] >= [dict get $params period]} {
+        error "period model: dead time [dict get $params dead_time] is not shorter than the period"
+    }
+
+    # check the three paths
+    set paths [dict get $params paths]
+    if {![string is list $paths] || [llength $paths] % 2} {
+        error "period model: paths are garbled, not a dict"
+    }
+    if {[lsort [dict keys $paths]] ne {1 2 3}} {
+        error "period model: paths must be 1, 2 and 3, not '[dict keys $paths]'"
+    }
+    foreach index {1 2 3} {
+        set path [dict get $paths $index]
+        if {![string is list $path] || [llength $path] % 2} {
+            error "period model: path $index is garbled, not a dict"
+        }
+        foreach key $path_keys {
+            if {![dict exists $path $key]} {
+                error "period model: path $index lacks $key"
+            }
+        }
+        foreach key {g_static g_fine} {
+            dict set path $key [number "path $index $key" [dict get $path $key] nonnegative]
+        }
+        foreach key {leak q_per_volt q_fixed} {
+            dict set path $key [number "path $index $key" [dict get $path $key]]
+        }
+        if {[dict exists $path c_leg]} {
+            dict set path c_leg [number "path $index c_leg" [dict get $path c_leg] nonnegative]
+        }
+        set word [number "path $index word" [dict get $path word] nonnegative]
+        if {$word > 1.0} {
+            error "period model: path $index word $word is above 1"
+        }
+        dict set path word $word
+        if {[dict get $path sel] ni {0 1}} {
+            error "period model: path $index sel = '[dict get $path sel]' is not 0 or 1"
+        }
+        if {[dict exists $path pattern]} {
+            set pattern [dict get $path pattern]
+            if {![llength $pattern] || 256 % [llength $pattern]} {
+                error "period model: path $index pattern length [llength $pattern] does not divide 256"
+            }
+            foreach bit $pattern {
+                if {$bit ni {0 1}} {
+                    error "period model: path $index pattern holds '$bit', not 0 or 1"
+                }
+            }
+        }
+        dict set paths $index $path
+    }
+    dict set params paths $paths
+
+    if {$loop} {
+        foreach key {f0 k_vco ugf_acq ugf_track window lock_band run_time} {
+            dict set params $key [number $key [dict get $params $key] positive]
+        }
+        foreach key {vc0 vc_start} {
+            dict set params $key [number $key [dict get $params $key]]
+        }
+        set count [dict get $params acq_periods]
+        if {![string is integer -strict $count] || $count < 0} {
+            error "period model: acq_periods = '$count' is not a whole number"
+        }
+        if {[dict get $params run_time] < 4 * [dict get $params window]} {
+            error "period model: run_time must hold at least four windows"
+        }
+        foreach key {vco_min vco_max} default {0.6 1.6} {
+            if {![dict exists $params $key]} {
+                dict set params $key $default
+            }
+            dict set params $key [number $key [dict get $params $key] positive]
+        }
+    }
+    return $params
+}
+
+# Return the bit sequence of a first-order error-feedback modulator, S being the carry
+proc ::dancap::model::period::modulate {word bits length} {
+    set full [expr {1 << $bits}]
+    set step [expr {round($word * $full)}]
+    set sum 0
+    set sequence {}
+    for {set k 0} {$k < $length} {incr k} {
+        incr sum $step
+        if {$sum >= $full} {
+            lappend sequence 1
+            incr sum -$full
+        } else {
+            lappend sequence 0
+        }
+    }
+    return $sequence
+}
+
+# Return {G I} of the paths for fine-leg settings, I being the current into V_FB at V_FB = 0
+proc ::dancap::model::period::drive {params settings} {
+    set vdd [dict get $params vdd]
+    set conductance 0.0
+    set current 0.0
+    foreach index {1 2 3} setting $settings {
+        set path [dict get $params paths $index]
+        set g [expr {[dict get $path g_static] + $setting * [dict get $path g_fine]}]
+        set conductance [expr {$conductance + $g}]
+        set current [expr {$current + $g * $vdd * [dict get $path sel] + [dict get $path leak]}]
+    }
+    return [list $conductance $current]
+}
+
+# Return {e integral-slope integral-offset end-offset} of an exact decay over a time
+# V(t) = Vinf + (V0 - Vinf) exp(-t/tau); the end is e V0 + end-offset, the integral slope V0 + offset
+proc ::dancap::model::period::decay {conductance current capacitance time} {
+    set x [expr {$conductance * $time / $capacitance}]
+    if {$x < 1e-9} {
+        # keep the linear charge-up when no path conducts
+        set slope [expr {$time * (1.0 - $x / 2.0)}]
+        set rise [expr {$current * $time / $capacitance}]
+        return [list [expr {1.0 - $x}] $slope [expr {$rise * $time / 2.0}] $rise]
+    }
+    set e [expr {exp(-$x)}]
+    set tau [expr {$capacitance / $conductance}]
+    set final [expr {$current / $conductance}]
+    set slope [expr {$tau * (1.0 - $e)}]
+    return [list $e $slope [expr {$final * ($time - $slope)}] [expr {$final * (1.0 - $e)}]]
+}
+
+# Return the capacitance on V_FB outside the share for fine-leg settings
+# A path's optional c_leg rides with its fine leg: on V_FB while S is high, held at V_BUF while low
+proc ::dancap::model::period::node_cap {params settings} {
+    set capacitance [expr {[dict get $params cr] * [dict get $params cfb_ratio]}]
+    foreach index {1 2 3} setting $settings {
+        if {[dict exists $params paths $index c_leg]} {
+            set capacitance [expr {$capacitance + $setting * [dict get $params paths $index c_leg]}]
+        }
+    }
+    return $capacitance
+}
+
+# Return the affine map of one period {P Q A B C}: V_end = P V0 + Q, integral of V_FB = A V0 + B,
+# C the capacitance on V_FB outside the share
+proc ::dancap::model::period::period_map {params settings period {legs ""}} {
+    set vdd [dict get $params vdd]
+    set cr [dict get $params cr]
+    if {$legs eq ""} {
+        set legs $settings
+    }
+    set cfb [node_cap $params $legs]
+    set dead [dict get $params dead_time]
+    lassign [drive $params $settings] conductance current
+
+    # dead time on C_FB alone, then share, then decay on C_FB + C_R
+    lassign [decay $conductance $current $cfb $dead] e1 s1 o1 r1
+    set mix [expr {$cfb / ($cfb + $cr)}]
+    lassign [decay $conductance $current [expr {$cfb + $cr}] [expr {$period - $dead}]] e2 s2 o2 r2
+    set p2 [expr {$mix * $e1}]
+    set q2 [expr {$mix * $r1 + (1.0 - $mix) * $vdd}]
+    return [list [expr {$e2 * $p2}] [expr {$e2 * $q2 + $r2}] \
+        [expr {$s1 + $s2 * $p2}] [expr {$o1 + $s2 * $q2 + $o2}] $cfb]
+}
+
+# Return the charge that a fine leg moves into V_FB when it turns on
+proc ::dancap::model::period::kick {params index} {
+    set path [dict get $params paths $index]
+    return [expr {[dict get $path q_per_volt] * [dict get $params buffer_error_v] + [dict get $path q_fixed]}]
+}
+
+# Return the fine-leg sequences of a test-clock run, one 256-period sequence per path
+proc ::dancap::model::period::sequences {params} {
+    variable trim_bits
+    set result {}
+    foreach index {1 2 3} {
+        set path [dict get $params paths $index]
+        if {[dict exists $path pattern]} {
+            set pattern [dict get $path pattern]
+            lappend result [lrepeat [expr {256 / [llength $pattern]}] {*}$pattern]
+        } else {
+            lappend result [modulate [dict get $path word] $trim_bits 256]
+        }
+    }
+    return $result
+}
+
+# Return the word each path runs in a test-clock run: the pattern's mean or the 8-bit word
+proc ::dancap::model::period::words {params} {
+    variable trim_bits
+    set result {}
+    foreach index {1 2 3} {
+        set path [dict get $params paths $index]
+        if {[dict exists $path pattern]} {
+            set pattern [dict get $path pattern]
+            lappend result [expr {double([tcl::mathop::+ {*}$pattern]) / [llength $pattern]}]
+        } else {
+            set full [expr {1 << $trim_bits}]
+            lappend result [expr {round([dict get $path word] * $full) / double($full)}]
+        }
+    }
+    return $result
+}
+
+# Run the test clock in its periodic steady state and return the mean of V_FB
+# mode is modulated (fine legs toggled by their sequences) or static (fine legs at D G_f)
+proc ::dancap::model::period::testclock {params {mode modulated}} {
+    set params [check $params]
+    set vdd [dict get $params vdd]
+    set period [dict get $params period]
+
+    if {$mode eq "static"} {
+        # a static leg carries no leg capacitance
+        lassign [period_map $params [words $params] $period {0 0 0}] p q a b
+        set start [expr {$q / (1.0 - $p)}]
+        set mean [expr {($a * $start + $b) / $period}]
+        return [dict create mode static mean_vfb $mean v_start $start periods 1 \
+            figure_ppm [figure $vdd $mean]]
+    }
+    if {$mode ne "modulated"} {
+        error "period model: mode '$mode' is not modulated or static"
+    }
+
+    # cache the period map of each fine-leg setting
+    set steps {}
+    set maps [dict create]
+    set kicks {}
+    foreach index {1 2 3} {
+        lappend kicks [kick $params $index]
+    }
+    lassign [sequences $params] s1 s2 s3
+    set last [list [lindex $s1 end] [lindex $s2 end] [lindex $s3 end]]
+    foreach b1 $s1 b2 $s2 b3 $s3 {
+        set key $b1$b2$b3
+        if {![dict exists $maps $key]} {
+            dict set maps $key [period_map $params [list $b1 $b2 $b3] $period]
+        }
+        set jump 0.0
+        foreach bit [list $b1 $b2 $b3] before $last size $kicks {
+            if {$bit && !$before} {
+                set jump [expr {$jump + $size}]
+            }
+        }
+        set map [dict get $maps $key]
+        lappend steps [list [expr {$jump / [lindex $map 4]}] {*}$map]
+        set last [list $b1 $b2 $b3]
+    }
+
+    # solve the periodic start, then sum the integral over one sequence
+    set gain 1.0
+    set offset 0.0
+    foreach step $steps {
+        lassign $step jump p q
+        set offset [expr {$p * ($offset + $jump) + $q}]
+        set gain [expr {$p * $gain}]
+    }
+    set start [expr {$offset / (1.0 - $gain)}]
+    set v $start
+    set area 0.0
+    foreach step $steps {
+        lassign $step jump p q a b
+        set v [expr {$v + $jump}]
+        set area [expr {$area + $a * $v + $b}]
+        set v [expr {$p * $v + $q}]
+    }
+    set mean [expr {$area / ([llength $steps] * $period)}]
+    return [dict create mode modulated mean_vfb $mean v_start $start periods [llength $steps] \
+        figure_ppm [figure $vdd $mean] closure [expr {$v - $start}]]
+}
+
+# Return the balance figure dF/F in ppm from the mean of V_FB
+proc ::dancap::model::period::figure {vdd mean} {
+    return [expr {1e6 * ($mean - $vdd / 4.0) / (3.0 * $vdd / 16.0)}]
+}
+
+# Return F dV_FB/dF of the balance at large C_FB/C_R, for the paths at their static words
+# The figure's 3 VDD/16 holds only when every path ends at VSS; a reversed path or a leakage
+# lowers the slope, so the figure understates the frequency change by this factor
+proc ::dancap::model::period::slope {params} {
+    set params [check $params]
+    set vdd [dict get $params vdd]
+    set scr [expr {[dict get $params cr] / [dict get $params period]}]
+    lassign [drive $params [words $params]] conductance current
+    return [expr {$scr * ($vdd * $conductance - $current) / pow($scr + $conductance, 2)}]
+}
+
+# Return the modulated-minus-static gap of one operating point, as the figure and as frequency
+proc ::dancap::model::period::gap {params} {
+    set modulated [testclock $params modulated]
+    set static [testclock $params static]
+    set gap [expr {[dict get $modulated figure_ppm] - [dict get $static figure_ppm]}]
+    set scale [expr {3.0 * [dict get $params vdd] / 16.0 / [slope $params]}]
+    return [dict create \
+        modulated_ppm [dict get $modulated figure_ppm] \
+        static_ppm [dict get $static figure_ppm] \
+        gap_ppm $gap gap_frequency_ppm [expr {-$gap * $scale}] \
+        mean_modulated [dict get $modulated mean_vfb] \
+        mean_static [dict get $static mean_vfb]]
+}
+
+# Return the integrator gain that gives a unity-gain frequency, eq. 2.21
+proc ::dancap::model::period::int_gain {params ugf} {
+    set f_out [expr {[dict get $params n] / [dict get $params period]}]
+    return [expr {2.0 * acos(-1) * $ugf * 16.0 * $f_out / (3.0 * [dict get $params vdd] * [dict get $params k_vco])}]
+}
+
+# Run the closed loop from EN and return lock time, final frequency and wander
+proc ::dancap::model::period::closed_loop {params} {
+    variable word_bits
+    set params [check $params 1]
+    set vdd [dict get $params vdd]
+    set n [dict get $params n]
+    set cr [dict get $params cr]
+    set cfb [expr {$cr * [dict get $params cfb_ratio]}]
+    set dead [dict get $params dead_time]
+    set vref [expr {$vdd / 4.0}]
+    set f0 [dict get $params f0]
+    set k_vco [dict get $params k_vco]
+    set vc0 [dict get $params vc0]
+    set f_min [expr {[dict get $params vco_min] * $f0}]
+    set f_max [expr {[dict get $params vco_max] * $f0}]
+    set acq [dict get $params acq_periods]
+    set gain_acq [int_gain $params [dict get $params ugf_acq]]
+    set gain_track [int_gain $params [dict get $params ugf_track]]
+    set run_time [dict get $params run_time]
+
+    # modulators at their 17-bit words, reset to zero at EN
+    set full [expr {1 << $word_bits}]
+    set steps {}
+    set kicks {}
+    set sums {0 0 0}
+    foreach index {1 2 3} {
+        lappend steps [expr {round([dict get $params paths $index word] * $full)}]
+        lappend kicks [kick $params $index]
+    }
+
+    # cache the drive, node capacitance and dead-time decay of each fine-leg setting
+    set cache [dict create]
+    foreach key {000 001 010 011 100 101 110 111} {
+        set settings [split $key ""]
+        lassign [drive $params $settings] conductance current
+        set node [node_cap $params $settings]
+        dict set cache $key [list $conductance $current $node {*}[decay $conductance $current $node $dead]]
+    }
+
+    # V_FB held at V_REF and V_C at its preset while EN was low
+    set v $vref
+    set vc [dict get $params vc_start]
+    set last {0 0 0}
+    set time 0.0
+    set edges {0.0}
+    set k 0
+    while {$time < $run_time} {
+        set f [expr {min($f_max, max($f_min, $f0 + $k_vco * ($vc - $vc0)))}]
+        set period [expr {$n / $f}]
+
+        # decide the bits and kick V_FB at each turn-on
+        set key ""
+        set next {}
+        set jump 0.0
+        foreach sum $sums step $steps before $last size $kicks {
+            incr sum $step
+            if {$sum >= $full} {
+                incr sum -$full
+                set bit 1
+                if {!$before} {
+                    set jump [expr {$jump + $size}]
+                }
+            } else {
+                set bit 0
+            }
+            append key $bit
+            lappend next $sum
+        }
+        set sums $next
+        set last [split $key ""]
+
+        # dead time, share, decay for the rest of the period
+        lassign [dict get $cache $key] conductance current node e1 s1 o1 r1
+        set v [expr {$v + $jump / $node}]
+        set mix [expr {$node / ($node + $cr)}]
+        set c2 [expr {$node + $cr}]
+        set area [expr {$s1 * $v + $o1}]
+        set v [expr {$mix * ($e1 * $v + $r1) + (1.0 - $mix) * $vdd}]
+        set rest [expr {$period - $dead}]
+        set x [expr {$conductance * $rest / $c2}]
+        set e2 [expr {exp(-$x)}]
+        set final [expr {$current / $conductance}]
+        set slope [expr {$c2 / $conductance * (1.0 - $e2)}]
+        set area [expr {$area + $slope * $v + $final * ($rest - $slope)}]
+        set v [expr {$final + ($v - $final) * $e2}]
+
+        # integrate V_REF - V_FB with the gain of this period
+        set gain [expr {$k < $acq ? $gain_acq : $gain_track}]
+        set vc [expr {$vc + $gain * ($vref * $period - $area)}]
+        set time [expr {$time + $period}]
+        lappend edges $time
+        incr k
+    }
+    return [dict merge [judge_lock $edges $n $params] [dict create periods $k vc_end $vc]]
+}
+
+# Return the N-cycle count at a time from the edge times, linear within a period
+proc ::dancap::model::period::phase {edges n time {hint 0}} {
+    set index $hint
+    set last [expr {[llength $edges] - 1}]
+    while {$index < $last - 1 && [lindex $edges [expr {$index + 1}]] <= $time} {
+        incr index
+    }
+    set t0 [lindex $edges $index]
+    set t1 [lindex $edges [expr {$index + 1}]]
+    return [list [expr {$n * ($index + ($time - $t0) / ($t1 - $t0))}] $index]
+}
+
+# Judge lock and wander from the edge times of a closed-loop run
+# Final frequency is the mean over the second half of the run; lock is the start of the
+# first 4 us window from which every window stays in the band
+proc ::dancap::model::period::judge_lock {edges n params} {
+    set window [dict get $params window]
+    set band [dict get $params lock_band]
+    set end [lindex $edges end]
+    set half [expr {$end / 2.0}]
+    set final [expr {([lindex [phase $edges $n $end] 0] - [lindex [phase $edges $n $half] 0]) / ($end - $half)}]
+
+    # frequency of each consecutive window from EN
+    set means {}
+    set hint 0
+    lassign [phase $edges $n 0.0] before hint
+    for {set j 1} {$j * $window <= $end} {incr j} {
+        lassign [phase $edges $n [expr {$j * $window}] $hint] after hint
+        lappend means [expr {($after - $before) / $window}]
+        set before $after
+    }
+    set first ""
+    for {set j [expr {[llength $means] - 1}]} {$j >= 0} {incr j -1} {
+        if {abs([lindex $means $j] / $final - 1.0) > $band} break
+        set first $j
+    }
+    set locked [expr {$first ne "" && $first * $window <= $half}]
+    if {!$locked} {
+        set first [expr {int(ceil($half / $window))}]
+    }
+
+    # wander over the windows after lock, and over windows sliding by one period
+    set wander 0.0
+    set late 0.0
+    set j $first
+    foreach mean [lrange $means $first end] {
+        set deviation [expr {abs($mean / $final - 1.0)}]
+        set wander [expr {max($wander, $deviation)}]
+        if {$j * $window >= $half} {
+            set late [expr {max($late, $deviation)}]
+        }
+        incr j
+    }
+    set sliding 0.0
+    set start_time [expr {$first * $window}]
+    set index 0
+    set far 0
+    foreach edge $edges {
+        if {$edge >= $start_time && $edge + $window <= $end} {
+            lassign [phase $edges $n [expr {$edge + $window}] $far] after far
+            set sliding [expr {max($sliding, abs(($after - $n * $index) / $window / $final - 1.0))}]
+        }
+        incr index
+    }
+    return [dict create locked $locked lock_time [expr {$first * $window}] f_final $final \
+        wander_ppm [expr {1e6 * $wander}] wander_late_ppm [expr {1e6 * $late}] wander_sliding_ppm [expr {1e6 * $sliding}] \
+        windows [llength $means] window_means $means]
+}
+
+# Decide the ratio from gap rows {ratio set temp gap_ppm}; the smallest ratio that meets
+# the gap and drift rules for every set wins, whatever the order of the rows
+proc ::dancap::model::period::judge {rows {gap_limit ""} {drift_limit ""}} {
+    if {$gap_limit eq ""} {
+        set gap_limit $::dancap::model::period::gap_limit
+    }
+    if {$drift_limit eq ""} {
+        set drift_limit $::dancap::model::period::drift_limit
+    }
+    if {![llength $rows]} {
+        error "ratio pick: no gap rows"
+    }
+    set table [dict create]
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "ratio pick: garbled row '$row'"
+        }
+        lassign $row ratio name temp value
+        number "ratio" $ratio positive
+        number "temperature of $name" $temp
+        number "gap of $name at ratio $ratio, $temp C" $value
+        dict set table $ratio $name $temp $value
+    }
+
+    set verdicts {}
+    set chosen ""
+    foreach ratio [lsort -real [dict keys $table]] {
+        set worst_gap {}
+        set worst_drift {}
+        dict for {name temps} [dict get $table $ratio] {
+            if {[dict size $temps] < 2} {
+                error "ratio pick: $name at ratio $ratio has fewer than two temperatures"
+            }
+            dict for {temp value} $temps {
+                if {$worst_gap eq "" || abs($value) > abs([lindex $worst_gap 2])} {
+                    set worst_gap [list $name $temp $value]
+                }
+            }
+            set sorted [lsort -real [dict keys $temps]]
+            set drift [expr {[dict get $temps [lindex $sorted end]] - [dict get $temps [lindex $sorted 0]]}]
+            if {$worst_drift eq "" || abs($drift) > abs([lindex $worst_drift 1])} {
+                set worst_drift [list $name $drift]
+            }
+        }
+        set met [expr {abs([lindex $worst_gap 2]) <= $gap_limit && abs([lindex $worst_drift 1]) <= $drift_limit}]
+        lappend verdicts [dict create ratio $ratio met $met worst_gap $worst_gap worst_drift $worst_drift]
+        if {$met && $chosen eq ""} {
+            set chosen $ratio
+        }
+    }
+    if {$chosen eq ""} {
+        set best [lindex $verdicts end]
+        error "ratio pick: no candidate meets $gap_limit ppm and $drift_limit ppm of drift; at\
+            ratio [dict get $best ratio] the worst gap is [format %.0f [lindex [dict get $best worst_gap] 2]] ppm\
+            ([lrange [dict get $best worst_gap] 0 1]) and the worst drift\
+            [format %.0f [lindex [dict get $best worst_drift] 1]] ppm ([lindex [dict get $best worst_drift] 0])"
+    }
+    foreach verdict $verdicts {
+        if {[dict get $verdict ratio] == $chosen} {
+            return [dict merge $verdict [dict create verdicts $verdicts]]
+        }
+    }
+}
+
+# Check one word set: {name NAME temps {TEMP PATHS ...}}
+proc ::dancap::model::period::check_set {set} {
+    if {![string is list $set] || [llength $set] % 2 || ![dict exists $set name] || ![dict exists $set temps]} {
+        error "ratio pick: word set is garbled: '$set'"
+    }
+    set temps [dict get $set temps]
+    if {![string is list $temps] || [llength $temps] % 2 || [dict size $temps] < 2} {
+        error "ratio pick: word set [dict get $set name] needs paths at two temperatures or more"
+    }
+    return $set
+}
+
+# Pick the smallest C_FB/C_R from candidates for a list of word sets
+proc ::dancap::model::period::pick_ratio {params ratios sets} {
+    if {![llength $ratios]} {
+        error "ratio pick: no candidate ratios"
+    }
+    if {![llength $sets]} {
+        error "ratio pick: no word sets"
+    }
+    set rows {}
+    foreach set $sets {
+        check_set $set
+    }
+    foreach ratio $ratios {
+        number "candidate ratio" $ratio positive
+        foreach set $sets {
+            dict for {temp paths} [dict get $set temps] {
+                set point [dict merge $params [dict create cfb_ratio $ratio paths $paths]]
+                lappend rows [list $ratio [dict get $set name] $temp [dict get [gap $point] gap_ppm]]
+            }
+        }
+    }
+    return [dict merge [judge $rows] [dict create rows $rows]]
+}
+
+# Return the three paths for shares of G_REF, each path a binary static part of its fine
+# leg plus the fine leg at the remainder; a negative share is reversed at a third of its size
+proc ::dancap::model::period::paths_from_shares {shares fines g_ref {extra {}}} {
+    set paths [dict create]
+    foreach index {1 2 3} share $shares fine $fines {
+        set sel [expr {$share < 0}]
+        set units [expr {abs($share) / ($sel ? 3.0 : 1.0) / $fine}]
+        set legs [expr {int(floor($units + 1e-12))}]
+        set g_fine [expr {$fine * $g_ref}]
+        dict set paths $index [dict create g_static [expr {$legs * $g_fine}] g_fine $g_fine \
+            sel $sel word [expr {max(0.0, $units - $legs)}] leak 0.0 q_per_volt 0.0 q_fixed 0.0]
+    }
+    return [dict merge $paths $extra]
+}
+
+# Format the ratio pick and closed-loop runs as a table
+proc ::dancap::model::period::report {pick {loops {}}} {
+    set lines [list [format "%-8s %-6s %-24s %-8s %s" ratio met "worst gap (set, C)" ppm "worst drift (set) ppm"]]
+    foreach verdict [dict get $pick verdicts] {
+        lassign [dict get $verdict worst_gap] name temp value
+        lassign [dict get $verdict worst_drift] drift_name drift
+        lappend lines [format "%-8s %-6s %-24s %8.1f %s %.1f" [dict get $verdict ratio] \
+            [expr {[dict get $verdict met] ? "yes" : "no"}] "$name, $temp" $value $drift_name $drift]
+    }
+    lappend lines "C_FB/C_R picked: [dict get $pick ratio]"
+    if {[llength $loops]} {
+        lappend lines [format "%-16s %-8s %-12s %-14s %-14s %s" set locked "lock (us)" "wander (ppm)" "sliding (ppm)" "F final (Hz)"]
+        dict for {name loop} $loops {
+            lappend lines [format "%-16s %-8s %-12.2f %-14.1f %-14.1f %.1f" $name \
+                [expr {[dict get $loop locked] ? "yes" : "no"}] [expr {1e6 * [dict get $loop lock_time]}] \
+                [dict get $loop wander_ppm] [dict get $loop wander_sliding_ppm] [dict get $loop f_final]]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Fail unless every closed-loop run locked and wandered within the row's bound
+proc ::dancap::model::period::check_wander {loops {limit ""}} {
+    if {$limit eq ""} {
+        set limit $::dancap::model::period::wander_limit
+    }
+    if {![dict size $loops]} {
+        error "lock wander: no closed-loop runs"
+    }
+    set worst {}
+    dict for {name loop} $loops {
+        if {![dict get $loop locked]} {
+            error "lock wander: $name never locked"
+        }
+        set value [number "wander of $name" [dict get $loop wander_ppm]]
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    if {[lindex $worst 1] > $limit} {
+        error "lock wander: [lindex $worst 0] wanders by [format %.1f [lindex $worst 1]] ppm, past $limit ppm"
+    }
+    return $worst
+}
