@@ -649,11 +649,13 @@ proc ::dancap::model::period::report {pick {loops {}}} {
     }
     lappend lines "C_FB/C_R picked: [dict get $pick ratio]"
     if {[llength $loops]} {
-        lappend lines [format "%-16s %-8s %-12s %-14s %-14s %s" set locked "lock (us)" "wander (ppm)" "sliding (ppm)" "F final (Hz)"]
+        lappend lines [format "%-16s %-8s %-12s %-14s %-14s %-14s %s" set locked "lock (us)" "wander (ppm)" \
+            "sliding (ppm)" "late (ppm)" "F final (Hz)"]
         dict for {name loop} $loops {
-            lappend lines [format "%-16s %-8s %-12.2f %-14.1f %-14.1f %.1f" $name \
+            lappend lines [format "%-16s %-8s %-12.2f %-14.1f %-14.1f %-14.1f %.1f" $name \
                 [expr {[dict get $loop locked] ? "yes" : "no"}] [expr {1e6 * [dict get $loop lock_time]}] \
-                [dict get $loop wander_ppm] [dict get $loop wander_sliding_ppm] [dict get $loop f_final]]
+                [dict get $loop wander_ppm] [dict get $loop wander_sliding_ppm] [dict get $loop wander_late_ppm] \
+                [dict get $loop f_final]]
         }
     }
     return [join $lines \n]
@@ -681,4 +683,84 @@ proc ::dancap::model::period::check_wander {loops {limit ""}} {
         error "lock wander: [lindex $worst 0] wanders by [format %.1f [lindex $worst 1]] ppm, past $limit ppm"
     }
     return $worst
+}
+
+# Return the plan's start word sets of one temperature case (card or flat) at -40 and 125 C
+# Path conductances follow the card TCs from 30 C; diffusion legs leak at 125 C in proportion
+# to their resistance and carry a junction charge per volt in proportion to it as well
+proc ::dancap::model::period::start_sets {case {leg_cap 0}} {
+    set g_ref 1e-5
+    set fines {0.0625 0.125 0.125}
+    switch -- $case {
+        card { set shares {0.312 -0.397 1.085}; set tc1 {-2.47e-3 1.422e-3 1.259e-3} }
+        flat { set shares {1.0 -0.01 -0.02}; set tc1 {0.0 1.422e-3 1.259e-3} }
+        default { error "period model: no start case '$case'" }
+    }
+    set tc2 {0.0 6.6e-7 2.2e-6}
+
+    # leakage per ohm at 125 C (17.4 nA per 150 kohm of res_generic_nd, p-diffusion by its
+    # shorter length) and charge per volt per ohm (2.85 fC at 10.4 mV per 300 kohm)
+    set leak_per_ohm [list 0.0 [expr {-17.4e-9 / 150e3}] [expr {17.4e-9 / 150e3 * 120.0 / 197.0}]]
+    set q_per_ohm [list 0.0 [expr {2.85e-15 / 10.4e-3 / 300e3}] [expr {2.85e-15 / 10.4e-3 / 300e3 * 120.0 / 197.0}]]
+
+    set base [paths_from_shares $shares $fines $g_ref]
+    set temps [dict create]
+    foreach temp {-40 125} {
+        set paths $base
+        foreach index {1 2 3} a $tc1 b $tc2 leak $leak_per_ohm charge $q_per_ohm {
+            set dt [expr {$temp - 30.0}]
+            set scale [expr {1.0 / (1.0 + $a * $dt + $b * $dt * $dt)}]
+            set path [dict get $paths $index]
+            set g_static [dict get $path g_static]
+            set g_fine [dict get $path g_fine]
+            set resistance [expr {1.0 / $g_fine}]
+
+            # static legs leak whole, the fine leg for the share of time it is on V_FB
+            set ohms [expr {$g_static > 0 ? $resistance * $g_fine / $g_static : 0.0}]
+            set ohms [expr {$ohms + [dict get $path word] * $resistance}]
+            dict set path leak [expr {$temp > 100 ? $leak * $ohms : 0.0}]
+            dict set path q_per_volt [expr {$charge * $resistance}]
+            if {$leg_cap} {
+                dict set path c_leg [expr {$charge * $resistance}]
+            }
+            dict set path g_static [expr {$g_static * $scale}]
+            dict set path g_fine [expr {$g_fine * $scale}]
+            dict set paths $index $path
+        }
+        dict set temps $temp $paths
+    }
+    return [dict create name $case temps $temps]
+}
+
+# Return the design params of the start point with the loop values of the plan
+proc ::dancap::model::period::start_params {} {
+    return [dict create vdd 1.8 period 125e-9 n 1 cr [expr {125e-9 / 300e3}] cfb_ratio 64 \
+        dead_time 1e-9 buffer_error_v 1e-3 paths {} \
+        f0 8e6 k_vco [expr {8e6 / 1.8}] vc0 0.9 vc_start 0.9 ugf_acq 40e3 ugf_track 12e3 \
+        acq_periods 120 window 4e-6 lock_band 1e-3 run_time 400e-6]
+}
+
+# Print the ratio pick, the worst words and the worst wander of the start point
+proc ::dancap::model::period::main {{ratios {16 24 32 48 64 96 128}} {leg_cap 0}} {
+    set params [start_params]
+    set sets [list [start_sets card $leg_cap] [start_sets flat $leg_cap]]
+    foreach set $sets {
+        dict for {temp paths} [dict get $set temps] {
+            set gap [gap [dict replace $params paths $paths]]
+            puts [format "period: %s at %s C, ratio 64: gap %.1f ppm (%.1f ppm of frequency), static %.0f ppm" \
+                [dict get $set name] $temp [dict get $gap gap_ppm] [dict get $gap gap_frequency_ppm] \
+                [dict get $gap static_ppm]]
+        }
+    }
+    set pick [pick_ratio $params $ratios $sets]
+    set loops [dict create]
+    foreach set $sets {
+        set temps [dict get $set temps]
+        foreach temp [dict keys $temps] {
+            set point [dict replace $params cfb_ratio [dict get $pick ratio] paths [dict get $temps $temp]]
+            dict set loops "[dict get $set name] $temp" [closed_loop $point]
+        }
+    }
+    puts [report $pick $loops]
+    return [dict create pick $pick loops $loops]
 }
