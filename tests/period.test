@@ -1,7 +1,6 @@
 # Period model tests
 
 source [file join [file dirname [info script]] common.tcl]
-source [file join $root lib dancap model period.tcl]
 
 set cr [expr {125e-9 / 300e3}]
 set g_ref 1e-5

@@ -89,7 +89,7 @@ proc ::dancap::cell {name} {
 foreach part {kit limits design runner tables resistors netlist magic extract} {
     source [file join $::dancap::libdir $part.tcl]
 }
-foreach part {trim} {
+foreach part {trim paths period} {
     source [file join $::dancap::libdir model $part.tcl]
 }
 unset part

@@ -14,6 +14,11 @@ namespace eval ::dancap::design {
         chop_div     {count "chopper clock divider (start)"}
         loop_ugf     {positives "loop unity-gain frequency range, Hz (start)"}
         int_gain_db  {positive "least integrator DC gain, dB (start)"}
+        ugf_acquire  {positive "loop unity-gain frequency while acquiring, Hz"}
+        ugf_track    {positive "loop unity-gain frequency after the bandwidth step, Hz"}
+        acq_periods  {count "feedback periods from EN to the bandwidth step"}
+        cfb_ratios   {positives "C_FB/C_R candidates of the period model"}
+        buffer_error {nonnegative "V_BUF - V_FB at a toggle that the period model assumes, V"}
         vco_range    {positives "VCO range as multiples of F_OUT (start)"}
         gamma_target {positive "settling exponent the sizing aims at, worst corner"}
         dead_time    {nonnegative "non-overlap between the phases, s"}

@@ -15,6 +15,11 @@ chop_div     16
 loop_ugf     {25e3 40e3}
 int_gain_db  80
 vco_range    {0.6 1.6}
+ugf_acquire  40e3
+ugf_track    12e3
+acq_periods  120
+cfb_ratios   {16 24 32 48 64 96 128}
+buffer_error 1e-3
 
 # SCR settling and switches
 gamma_target 24

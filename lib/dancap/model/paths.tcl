@@ -39,10 +39,11 @@ proc ::dancap::model::paths::ron_um {switches kind} {
     dict for {corner table} $switches {
         dict for {temp widths} $table {
             dict for {width entry} $widths {
-                set value [expr {[dict get $entry ron_$kind] * $width}]
-                if {![string is double -strict $value] || $value <= 0} {
+                set ron [dict get $entry ron_$kind]
+                if {![string is double -strict $ron] || $ron <= 0} {
                     error "switch table at $corner, $temp C, w $width has no on-resistance for $kind"
                 }
+                set value [expr {$ron * $width}]
                 set worst [expr {max($worst, $value)}]
             }
         }
@@ -261,4 +262,84 @@ proc ::dancap::model::paths::report {sizing} {
         }
     }
     return [join $lines \n]
+}
+
+# Return the period model's paths for one set of shares at a corner and temperature:
+# the static code and fine word of each path, with its leakage, toggle charge and leg capacitance
+proc ::dancap::model::paths::model_paths {sizing table alphas temp case} {
+    variable names
+    set result [dict create]
+    foreach name $names index {1 2 3} alpha $alphas {
+        set path [dict get $sizing paths $name]
+        set word [::dancap::model::trim::word $alpha [list $name [dict get $path fine] [dict get $path cmax]]]
+        set r_unit [::dancap::resistors::resistance $table $name $temp $case]
+        set g_fine [expr {1.0 / ($r_unit * [dict get $path fine_units])}]
+        set static [dict get $word c]
+        set entry [dict get $table $name]
+
+        # count the units on V_FB: the static legs whole, the fine leg for its share
+        set on_units 0.0
+        set legs [dict get $path legs]
+        for {set k 0} {$k < [llength $legs]} {incr k} {
+            if {$static >> $k & 1} {
+                set on_units [expr {$on_units + [dict get [lindex $legs $k] series] * [dict get [lindex $legs $k] parallel]}]
+            }
+        }
+        set fraction [expr {[dict get $word d] / double(1 << 17)}]
+        set on_units [expr {$on_units + $fraction * [dict get $path fine_units]}]
+        set leak [::dancap::model::paths::interpolate [dict get $entry leak] $temp]
+        set ceff [::dancap::model::paths::interpolate [dict get $entry ceff] $temp]
+
+        # leakage flows out of V_FB as the table's sign says; the fine leg's far units ride with V_FB
+        dict set result $index [dict create g_static [expr {$static * $g_fine}] g_fine $g_fine \
+            sel [dict get $word sel] word $fraction leak [expr {$on_units * $leak}] \
+            q_per_volt $ceff q_fixed 0.0 c_leg [expr {$ceff * [dict get $path fine_units]}]]
+    }
+    return $result
+}
+
+# Return the word sets of the ratio pick: every corner's trim solution in both
+# cases, at the coldest and hottest temperatures
+proc ::dancap::model::paths::word_sets {design sizing resistors scr} {
+    set sets {}
+    dict for {case corners} [dict get $sizing solutions] {
+        dict for {corner solution} $corners {
+            set temps [dict create]
+            foreach temp [list [dict get $design temp_min] [dict get $design temp_max]] {
+                dict set temps $temp [model_paths $sizing [dict get $resistors $corner] [dict get $solution alpha] $temp $case]
+            }
+            lappend sets [dict create name "$case $corner" temps $temps cr [cr $scr $corner 27]]
+        }
+    }
+    return $sets
+}
+
+# Return the period model's parameters of the design at a ratio
+proc ::dancap::model::paths::model_params {design scr ratio} {
+    set period [::dancap::design::period $design]
+    set vdd [dict get $design vdd]
+    set f_out [dict get $design f_out]
+    lassign [dict get $design vco_range] low high
+    return [dict create vdd $vdd period $period n [dict get $design n] \
+        cr [cr $scr tt 27] cfb_ratio $ratio dead_time [dict get $design dead_time] \
+        buffer_error_v [dict get $design buffer_error] paths {} \
+        f0 $f_out k_vco [expr {$f_out / $vdd}] vc0 [expr {$vdd / 2}] vc_start [expr {$vdd / 2}] \
+        vco_min $low vco_max $high ugf_acq [dict get $design ugf_acquire] ugf_track [dict get $design ugf_track] \
+        acq_periods [dict get $design acq_periods] window 4e-6 lock_band 1e-3 run_time 400e-6]
+}
+
+# Pick C_FB/C_R with the period model and run the closed loop on every word set
+proc ::dancap::model::paths::pick {design sizing resistors scr} {
+    set sets [word_sets $design $sizing $resistors $scr]
+    set params [model_params $design $scr 64]
+    set pick [::dancap::model::period::pick_ratio $params [dict get $design cfb_ratios] $sets]
+    set ratio [dict get $pick ratio]
+    set loops [dict create]
+    foreach set $sets {
+        dict for {temp paths} [dict get $set temps] {
+            set point [dict replace $params cfb_ratio $ratio paths $paths cr [dict get $set cr]]
+            dict set loops "[dict get $set name] $temp" [::dancap::model::period::closed_loop $point]
+        }
+    }
+    return [dict create ratio $ratio pick $pick loops $loops]
 }

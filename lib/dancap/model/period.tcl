@@ -616,6 +616,9 @@ proc ::dancap::model::period::pick_ratio {params ratios sets} {
         foreach set $sets {
             dict for {temp paths} [dict get $set temps] {
                 set point [dict merge $params [dict create cfb_ratio $ratio paths $paths]]
+                if {[dict exists $set cr]} {
+                    dict set point cr [dict get $set cr]
+                }
                 lappend rows [list $ratio [dict get $set name] $temp [dict get [gap $point] gap_ppm]]
             }
         }
