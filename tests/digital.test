@@ -112,11 +112,20 @@ test digital-unit-garbled {a source that does not compile is an error} -body {
 
 test digital-unit-no-summary {a testbench run without a summary line is an error} -body {
     set saved $::dancap::digital::testbench
-    set ::dancap::digital::testbench [write silent_tb.v "module silent_tb; initial \$finish; endmodule\n"]
+    set ::dancap::digital::testbench [write silent_tb.v "`timescale 1ns / 1ps\nmodule silent_tb; initial \$finish; endmodule\n"]
     set code [catch {::dancap::digital::unit [list silent $::dancap::digital::source] \
         [file join $scratch icarus]} result]
     set ::dancap::digital::testbench $saved
     list $code [string match {*silent ended without a summary*} $result]
+} -result {1 1}
+
+test digital-unit-warning {a compiler warning is an error} -body {
+    set saved $::dancap::digital::testbench
+    set ::dancap::digital::testbench [write untimed_tb.v "module untimed_tb; initial \$finish; endmodule\n"]
+    set code [catch {::dancap::digital::unit [list untimed $::dancap::digital::source] \
+        [file join $scratch icarus]} result]
+    set ::dancap::digital::testbench $saved
+    list $code [string match {*untimed did not compile*timescale*} $result]
 } -result {1 1}
 
 test digital-unit-no-tool {a missing iverilog is an error} -body {

@@ -181,7 +181,8 @@ proc ::dancap::digital::unit {sources folder} {
     foreach {name source} $sources {
         set image [file join $folder $name.vvp]
         file delete -force $image
-        if {[catch {exec iverilog -g2005 -Wall -o $image $source $testbench 2>@1} message]} {
+        # a warning counts as a failed compile
+        if {[catch {exec iverilog -g2005 -Wall -o $image $source $testbench 2>@1} message] || $message ne ""} {
             error "digital: $name did not compile: $message"
         }
     }
