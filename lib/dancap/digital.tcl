@@ -256,7 +256,7 @@ proc ::dancap::digital::deck {design library} {
         lappend words $shifted
     }
     lassign $en_low low high
-    # CK edges fall at start + k T; windows begin and end half a period after an edge
+    # CK rises at start + k T, and every window begins and ends half a period after a rise
     set at [list apply {{start period count} {format %.6g [expr {$start + ($count + 0.5) * $period}]}} $start $period]
 
     set lines [list "* digital bench on an ideal clock" \
