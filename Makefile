@@ -5,7 +5,7 @@ BUILD := build
 CELLS := tco_scr
 LIB := $(wildcard lib/dancap/*.tcl lib/dancap/cell/*.tcl lib/dancap/model/*.tcl)
 
-.PHONY: all size netlist layout signoff test unit lock views crossings clean
+.PHONY: all digital size netlist layout signoff test unit lock views crossings clean
 
 all: signoff
 
@@ -14,6 +14,11 @@ size: $(CELLS:%=$(BUILD)/sizing/%.tcl)
 $(BUILD)/sizing/%.tcl: design/tco.tcl $(LIB)
 	@echo "stage: tables and sizing"
 	$(SIZER) size $*
+
+# Build the modulators' d_cosim library, kept under a hash of the Verilog
+digital:
+	@echo "stage: digital"
+	$(SIZER) digital
 
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
@@ -27,7 +32,7 @@ $(BUILD)/layout/%.mag: $(BUILD)/sizing/%.tcl
 	@echo "stage: layout"
 	$(SIZER) layout $*
 
-signoff: netlist layout
+signoff: digital netlist layout
 	@echo "stage: signoff"
 	signoff run signoff/tco.toml
 

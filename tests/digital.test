@@ -1,7 +1,6 @@
 # Testbench digital side tests
 
 source [file join [file dirname [info script]] common.tcl]
-source [file join $root lib dancap digital.tcl]
 
 set design [::dancap::design::read [file join $root design tco.tcl]]
 set scratch [file join $::env(DANCAP_BUILD) digital-tests]

@@ -86,7 +86,7 @@ proc ::dancap::cell {name} {
     return ::dancap::cell::$name
 }
 
-foreach part {kit limits design runner tables resistors netlist magic extract} {
+foreach part {kit limits design runner tables resistors netlist magic extract digital} {
     source [file join $::dancap::libdir $part.tcl]
 }
 foreach part {trim paths period} {

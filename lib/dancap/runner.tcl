@@ -16,6 +16,7 @@ namespace eval ::dancap::runner {
         {\mfailed!}
         {^Too (few|many) parameters}
         {Transient op started}
+        {XSPICE time is behind}
     }
 }
 
