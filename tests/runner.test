@@ -37,6 +37,10 @@ test runner-parse-transient-op {an operating point found only by the transient f
     ::dancap::runner::parse [output_of transient_op.out] {i_design}
 } -returnCodes error -match glob -result {*ngspice reported an error at line 5*}
 
+test runner-parse-cosim-behind {a d_cosim step that ngspice took back is an error} -body {
+    ::dancap::runner::parse [output_of xspice_behind.out] {i_design}
+} -returnCodes error -match glob -result {*ngspice reported an error at line 3*}
+
 test runner-run-good {a deck runs in its own folder and gives its figure} -body {
     set figures [::dancap::runner::run good [deck_of good.sp] {v_b}]
     list [format %.4f [dict get $figures v_b]] [file exists [::dancap::build runs good run.log]]
