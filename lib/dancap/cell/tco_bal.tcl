@@ -108,3 +108,138 @@ proc ::dancap::cell::tco_bal::netlist {sizing} {
     lappend lines ".ends tco_bal"
     return "[join $lines \n]\n"
 }
+
+namespace eval ::dancap::cell::tco_bal {
+    # periods before each measured sequence, the sequence, and toggle instants sampled in it
+    variable settle 96
+    variable sequence 256
+    variable samples 32
+    variable step_ns 0.5
+}
+
+# Return the static code and 8-bit fine word of every path for a set of shares
+proc ::dancap::cell::tco_bal::setting {rref alphas} {
+    set result {}
+    foreach name {R1 R2 R3} alpha $alphas {
+        set path [dict get $rref paths $name]
+        set word [::dancap::model::trim::word $alpha [list $name [dict get $path fine] [dict get $path cmax]]]
+        # Round the fine word to 8 bits and carry into the static code, as the trim does
+        set code [expr {[dict get $word c] * 256 + round([dict get $word d] / 512.0)}]
+        set cmax [dict get $path cmax]
+        if {$code > ($cmax + 1) * 256 - 1} {
+            set code [expr {($cmax + 1) * 256 - 1}]
+        }
+        lappend result [dict create sel [dict get $word sel] c [expr {$code / 256}] d8 [expr {$code % 256}]]
+    }
+    return $result
+}
+
+# Return the testbench around the extracted cell, its controls as parameters
+proc ::dancap::cell::tco_bal::testbench {design sizing library} {
+    set vdd [dict get $design vdd]
+    set period [::dancap::design::period $design]
+    set clock [expr {1.0 / [dict get $design f_out]}]
+    set edge 100e-12
+    set params {}
+    foreach port [outer $sizing] {
+        if {[regexp {^(SEL[123]|B[123]\[\d+\])$} $port]} {
+            lappend params [string map {[ _ ] {}} [string tolower $port]]=0
+        }
+    }
+    set lines [list ".param vdd=$vdd [join $params]" \
+        "Vdd vdd 0 {vdd}" \
+        [format "Vclock ckext 0 PULSE(0 {vdd} %.6g %g %g %.6g %.6g)" [expr {$clock / 2 - $edge / 2}] \
+            $edge $edge [expr {$clock / 2 - $edge}] $clock] \
+        [format "Ven en 0 PWL(0 0 %.6g 0 %.6g {vdd})" [expr {2 * $period}] [expr {2 * $period + $edge}]]]
+    lappend lines {*}[::dancap::digital::lines $design $library \
+        {clock ckext en en pha pha phb phb chop chop s1 s1 s2 s2 s3 s3} {0 0 0} $edge]
+    set nets {}
+    foreach port [outer $sizing] {
+        switch -regexp -- $port {
+            {^(SEL[123]|B[123]\[\d+\])$} {
+                set param [string map {[ _ ] {}} [string tolower $port]]
+                set node c_$param
+                lappend lines "V$param $node 0 {vdd*$param}"
+                lappend nets $node
+            }
+            {^VDD$} { lappend nets vdd }
+            {^VSS$} { lappend nets 0 }
+            default { lappend nets [string tolower $port] }
+        }
+    }
+    lappend lines "Xdut [join $nets] tco_bal"
+    return $lines
+}
+
+# Return the control lines of one run: set the paths and words, run, and print the
+# mean of V_FB and V_REF over whole periods, and V_BUF - V_FB at sampled toggle instants
+proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample} {
+    variable settle
+    variable samples
+    variable step_ns
+    set period [::dancap::design::period $design]
+    set start [expr {0.5 / [dict get $design f_out]}]
+    set lines {}
+    foreach port [outer $sizing] {
+        if {[regexp {^(SEL[123]|B[123]\[\d+\])$} $port]} {
+            set param [string map {[ _ ] {}} [string tolower $port]]
+            set value 0
+            if {[regexp {^sel([123])$} $param -> path]} {
+                set value [dict get [lindex $setting $path-1] sel]
+            } elseif {[regexp {^b([123])_(\d+)$} $param -> path leg]} {
+                set value [expr {([dict get [lindex $setting $path-1] c] >> $leg) & 1}]
+            }
+            lappend lines "alterparam $param=$value"
+        }
+    }
+    foreach index {1 2 3} word $words {
+        lappend lines "alterparam dsm_word$index=$word"
+    }
+    set from [expr {$start + (2 + $settle) * $period + 0.5 * $period}]
+    set to [expr {$from + $length * $period}]
+    lappend lines "reset" [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns] \
+        [format "meas tran vfb_$tag avg v(vfb) from=%.6g to=%.6g" $from $to] \
+        [format "meas tran vref_$tag avg v(vref) from=%.6g to=%.6g" $from $to] \
+        "echo \"dancap $tag.vfb = \$&vfb_$tag\"" \
+        "echo \"dancap $tag.vref = \$&vref_$tag\""
+    set figures [list $tag.vfb $tag.vref]
+    if {$sample} {
+        set every [expr {$length / $samples}]
+        for {set k 0} {$k < $samples} {incr k} {
+            # the toggle instant: just after the clock edge, before the share
+            set at [expr {$start + (2 + $settle + $k * $every + 1) * $period + 50e-12}]
+            lappend lines [format "meas tran e${k}_$tag find v(vbuf,vfb) at=%.6g" $at] \
+                "echo \"dancap $tag.e$k = \$&e${k}_$tag\""
+            lappend figures $tag.e$k
+        }
+    }
+    return [list $lines $figures]
+}
+
+# Return the balance frequency of a test-clock reading: the clock scaled so that the
+# mean of V_FB would sit at V_REF, from V = VDD x/(1 + x) with x = C_R F/G
+proc ::dancap::cell::tco_bal::balance {f_test vdd vfb vref} {
+    foreach value [list $vfb $vref] {
+        if {![string is double -strict $value] || $value <= 0 || $value >= $vdd} {
+            error "tco_bal: a mean of '$value' V lies outside the supply"
+        }
+    }
+    return [expr {$f_test * ($vref / ($vdd - $vref)) / ($vfb / ($vdd - $vfb))}]
+}
+
+# Return the static V_FB of a setting from its fine legs off and each alone on, linear
+# in the node current: I_off(V) = -K (V - V_off), fine leg i adds G_i (V_on,i - V) more
+proc ::dancap::cell::tco_bal::static_vfb {off ons fractions slope fines} {
+    set top [expr {$slope * $off}]
+    set bottom $slope
+    foreach on $ons d $fractions g $fines {
+        set top [expr {$top + $d * ($slope * ($on - $off) + $g * $on)}]
+        set bottom [expr {$bottom + $d * $g}]
+    }
+    return [expr {$top / $bottom}]
+}
+
+# Return the balance figure in ppm of a mean V_FB, as the period model gives it
+proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
+    return [expr {1e6 * ($vfb - $vref) / (3.0 * $vdd / 16.0)}]
+}
