@@ -1,0 +1,160 @@
+# Bias cell tco_bias
+
+# The cell sinks its reference current at IBIAS: current flows from VDD through
+# the user's diode-connected PMOS, out of the user's IBIAS pin and into this
+# cell's IBIAS pin, to VSS. tco_buf draws its bias that way.
+
+namespace eval ::dancap::cell::tco_bias {
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable pfet sky130_fd_pr__pfet_01v8
+    variable plvt sky130_fd_pr__pfet_01v8_lvt
+    variable res sky130_fd_pr__res_xhigh_po_0p35
+    variable mim sky130_fd_pr__cap_mim_m3_1
+
+    # reference current, beta-multiplier ratio and the resistor's kit figure
+    variable i_ref 1e-6
+    variable ratio 4
+    variable ohm_per_um 7350.0
+    # source-gate step of the PMOS pair at i_ref, fitted to the tt run at 27 C
+    variable delta_vgs 0.105
+    variable segment_l 10.0
+    variable pull_stack 6
+
+    variable ports {VDD VSS EN IBIAS}
+}
+
+# Return the sizing of the cell: every device's model, w, l and fingers
+proc ::dancap::cell::tco_bias::size {design} {
+    variable i_ref
+    variable ratio
+    variable ohm_per_um
+    variable delta_vgs
+    variable segment_l
+    foreach key {vdd kit} {
+        if {![dict exists $design $key]} {
+            error "tco_bias sizing: the design has no $key"
+        }
+    }
+
+    # Set the resistor from the pair's step at the reference current
+    set r [expr {$delta_vgs / $i_ref}]
+    set segments [expr {max(1, int(ceil($r / $ohm_per_um / $segment_l)))}]
+    set length [expr {round(100.0 * $r / $ohm_per_um / $segments) / 100.0}]
+
+    set devices [dict create \
+        MP1 {model plvt w 4.0 l 1.0 fingers 1} \
+        MP2 [list model plvt w 4.0 l 1.0 fingers $ratio] \
+        MN1 {model nfet w 1.0 l 4.0 fingers 1} \
+        MN2 {model nfet w 1.0 l 4.0 fingers 1} \
+        MOUT {model nfet w 1.0 l 4.0 fingers 1} \
+        RREF [list model res w 0.35 l $length fingers $segments] \
+        MSENSE {model nfet w 1.0 l 1.0 fingers 1} \
+        MKICK {model nfet w 0.42 l 0.5 fingers 1} \
+        MSTOP {model nfet w 0.42 l 0.15 fingers 1} \
+        MOFFP {model pfet w 0.42 l 0.15 fingers 1} \
+        MOFFN {model nfet w 0.42 l 0.15 fingers 1} \
+        MINVP {model pfet w 0.84 l 0.15 fingers 1} \
+        MINVN {model nfet w 0.42 l 0.15 fingers 1}]
+
+    # Stack the start-up pull-up to keep its current near 0.1 uA
+    variable pull_stack
+    for {set index 1} {$index <= $pull_stack} {incr index} {
+        dict set devices MPULL$index {model pfet w 0.42 l 8.0 fingers 1}
+    }
+    return [dict create cell tco_bias i_ref $i_ref r_ref $r devices $devices]
+}
+
+# Return one device's sizing entry and kit model; the other cells share these writers
+proc ::dancap::cell::tco_bias::entry {sizing name} {
+    set cell [expr {[dict exists $sizing cell] ? [dict get $sizing cell] : "cell"}]
+    if {![dict exists $sizing devices $name]} {
+        error "$cell sizing: device $name is missing"
+    }
+    set entry [dict get $sizing devices $name]
+    foreach key {model w l fingers} {
+        if {![dict exists $entry $key]} {
+            error "$cell sizing: device $name has no $key"
+        }
+    }
+    set kind [dict get $entry model]
+    if {$kind ni {nfet pfet plvt res mim}} {
+        error "$cell sizing: device $name has no kit model '$kind'"
+    }
+    set fingers [dict get $entry fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$cell sizing: device $name has $fingers fingers"
+    }
+    return [list $entry [set [namespace current]::$kind]]
+}
+
+# Return the lines of a resistor, its fingers written as series segments
+proc ::dancap::cell::tco_bias::resistor {sizing name a b body} {
+    lassign [entry $sizing $name] entry model
+    set fingers [dict get $entry fingers]
+    set lines {}
+    set from $a
+    for {set index 1} {$index <= $fingers} {incr index} {
+        set to [expr {$index == $fingers ? $b : "${name}_$index"}]
+        lappend lines "X${name}_$index $from $to $body $model l=[::dancap::netlist::fmt [dict get $entry l]]"
+        set from $to
+    }
+    return $lines
+}
+
+# Return the lines of a MIM capacitor, its fingers written as parallel instances
+proc ::dancap::cell::tco_bias::capacitor {sizing name top bottom} {
+    lassign [entry $sizing $name] entry model
+    set lines {}
+    for {set index 1} {$index <= [dict get $entry fingers]} {incr index} {
+        lappend lines "X${name}_$index $top $bottom $model W=[::dancap::netlist::fmt [dict get $entry w]] L=[::dancap::netlist::fmt [dict get $entry l]]"
+    }
+    return $lines
+}
+
+# Return the lines of a transistor, its fingers written as parallel instances
+proc ::dancap::cell::tco_bias::device {sizing name d g s b} {
+    lassign [entry $sizing $name] entry model
+    set fingers [dict get $entry fingers]
+    set lines {}
+    for {set index 1} {$index <= $fingers} {incr index} {
+        set tag [expr {$fingers == 1 ? $name : "${name}_$index"}]
+        lappend lines [::dancap::netlist::mos $tag $model $d $g $s $b [dict get $entry w] [dict get $entry l]]
+    }
+    return $lines
+}
+
+# Write the subcircuit from a sizing dict and return its text
+proc ::dancap::cell::tco_bias::netlist {sizing} {
+    variable ports
+    set lines [list "* tco_bias: beta-multiplier bias with start-up, written by dancap_sizer" \
+        ".subckt tco_bias [join $ports]"]
+
+    # enable inverter
+    lappend lines {*}[device $sizing MINVP enb EN VDD VDD]
+    lappend lines {*}[device $sizing MINVN enb EN VSS VSS]
+
+    # beta multiplier: MP1 diode, MP2 degenerated by RREF, NMOS mirror
+    lappend lines {*}[device $sizing MP1 vp vp VDD VDD]
+    lappend lines {*}[resistor $sizing RREF VDD vr VSS]
+    lappend lines {*}[device $sizing MP2 vn vp vr vr]
+    lappend lines {*}[device $sizing MN2 vn vn VSS VSS]
+    lappend lines {*}[device $sizing MN1 vp vn VSS VSS]
+    lappend lines {*}[device $sizing MOUT IBIAS vn VSS VSS]
+
+    # power-down: gates to their off rails
+    lappend lines {*}[device $sizing MOFFP vp EN VDD VDD]
+    lappend lines {*}[device $sizing MOFFN vn enb VSS VSS]
+
+    # start-up: a weak pull-up holds the kick device on until the mirror runs
+    set from VDD
+    for {set index 1} {[dict exists $sizing devices MPULL$index]} {incr index} {
+        set to [expr {[dict exists $sizing devices MPULL[expr {$index + 1}]] ? "pull$index" : "kick"}]
+        lappend lines {*}[device $sizing MPULL$index $to enb $from VDD]
+        set from $to
+    }
+    lappend lines {*}[device $sizing MSENSE kick vn VSS VSS]
+    lappend lines {*}[device $sizing MSTOP kick enb VSS VSS]
+    lappend lines {*}[device $sizing MKICK vp kick vn VSS]
+    lappend lines ".ends tco_bias"
+    return "[join $lines \n]\n"
+}

@@ -1,0 +1,368 @@
+# Buffer cell tco_buf
+
+# IBIAS is a sourced current: it leaves the diode-connected PMOS MBIAS through
+# the IBIAS pin and is sunk by tco_bias. The buffer needs tco_bias loaded.
+
+namespace eval ::dancap::cell::tco_buf {
+    variable ports {VDD VSS VFB VBUF IBIAS}
+
+    # load on V_BUF: wiring plus the fine-leg steering junctions
+    variable c_wire 0.3e-12
+    variable c_junction 0.05e-12
+    # ramp lag allowed at the toggle instant, V
+    variable lag_budget 0.5e-3
+    # GBW lost from tt to ss: bias resistor and MIM both high
+    variable corner_factor 1.3
+    variable cc 0.15e-12
+    variable gm_id_pair 20.0
+    variable gm_id_out 20.0
+    # second pole over GBW that the output stage is sized for
+    variable pole_ratio 0.85
+    # output NMOS fingers per load finger, fitted for zero offset at tt, 27 C
+    variable out_ratio 0.8
+    variable share_rise 2e-9
+
+    # bench: periods simulated and the toggles sampled at the end
+    variable periods 16
+    variable sampled 8
+}
+
+# Return the V_FB sawtooth of a design at a C_FB/C_R ratio: {low high slope}
+proc ::dancap::cell::tco_buf::sawtooth {design {ratio ""}} {
+    variable share_rise
+    if {$ratio eq ""} {
+        set ratio [dict get $design cfb_ratio]
+    }
+    set vdd [dict get $design vdd]
+    set period [::dancap::design::period $design]
+    set mean [expr {$vdd / 4.0}]
+    set step [expr {($vdd - $mean) / (1.0 + $ratio)}]
+    set low [expr {$mean - $step / 2.0}]
+    set step [expr {($vdd - $low) / (1.0 + $ratio)}]
+    set ramp [expr {$period - [dict get $design dead_time] - $share_rise}]
+    return [list $low [expr {$low + $step}] [expr {$step / $ramp}]]
+}
+
+# Return the sizing of the cell: every device's model, w, l and fingers
+proc ::dancap::cell::tco_buf::size {design} {
+    variable c_wire
+    variable c_junction
+    variable lag_budget
+    variable corner_factor
+    variable cc
+    variable gm_id_pair
+    variable gm_id_out
+    variable pole_ratio
+    variable out_ratio
+    foreach key {vdd f_out n cfb_ratio dead_time} {
+        if {![dict exists $design $key]} {
+            error "tco_buf sizing: the design has no $key"
+        }
+    }
+    set i_ref $::dancap::cell::tco_bias::i_ref
+
+    # Set the unity-gain frequency from the ramp lag, slope/omega_u, at ss
+    lassign [sawtooth $design] low high slope
+    set omega [expr {$corner_factor * $slope / $lag_budget}]
+    set gm_pair [expr {$omega * $cc}]
+    set tail [expr {max(2, int(ceil(2.0 * $gm_pair / $gm_id_pair / $i_ref)))}]
+    set tail [expr {$tail + $tail % 2}]
+
+    # Size the output stage for the second pole on the load
+    set c_load [expr {$c_wire + $c_junction}]
+    set gm_out [expr {$pole_ratio * $omega * ($c_load + $cc)}]
+    set out [expr {max(2, int(ceil($gm_out / $gm_id_out / $i_ref)))}]
+
+    # Put the zero of the Miller path on the second pole
+    set rz [expr {(1.0 + $c_load / $cc) / $gm_out}]
+    set rz_segments [expr {max(1, int(ceil($rz / $::dancap::cell::tco_bias::ohm_per_um / 10.0)))}]
+    set rz_l [expr {round(100.0 * $rz / $::dancap::cell::tco_bias::ohm_per_um / $rz_segments) / 100.0}]
+    set cc_side [expr {round(100.0 * sqrt($cc / 2e-15)) / 100.0}]
+
+    # Keep one finger per microampere so mirror and pair densities match
+    set devices [dict create \
+        MBIAS {model pfet w 2.0 l 1.0 fingers 1} \
+        MTAIL [list model pfet w 2.0 l 1.0 fingers $tail] \
+        MLOAD [list model pfet w 2.0 l 1.0 fingers $out] \
+        MINP [list model plvt w 6.0 l 1.0 fingers $tail] \
+        MINN [list model plvt w 6.0 l 1.0 fingers $tail] \
+        MMD [list model nfet w 1.0 l 1.5 fingers [expr {$tail / 2}]] \
+        MMO [list model nfet w 1.0 l 1.5 fingers [expr {$tail / 2}]] \
+        MOUT [list model nfet w 1.0 l 0.5 fingers [expr {max(1, round($out_ratio * $out))}]] \
+        CC [list model mim w $cc_side l $cc_side fingers 1] \
+        RZ [list model res w 0.35 l $rz_l fingers $rz_segments]]
+    return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail * $i_ref}] \
+        i_out [expr {$out * $i_ref}] gbw [expr {$omega / (2 * acos(-1))}] \
+        slope $slope c_load $c_load devices $devices]
+}
+
+# Write the subcircuit and return its text; a feedback node other than VBUF
+# brings the inverting gate out as an extra pin (loop-gain bench only)
+proc ::dancap::cell::tco_buf::netlist {sizing {feedback VBUF}} {
+    variable ports
+    set name tco_buf
+    set pins $ports
+    if {$feedback ne "VBUF"} {
+        set name tco_buf_loop
+        lappend pins $feedback
+    }
+    set bias ::dancap::cell::tco_bias
+    set lines [list "* $name: two-stage unity-gain buffer, written by dancap_sizer" \
+        ".subckt $name [join $pins]"]
+
+    # bias mirror
+    lappend lines {*}[${bias}::device $sizing MBIAS IBIAS IBIAS VDD VDD]
+    lappend lines {*}[${bias}::device $sizing MTAIL tail IBIAS VDD VDD]
+    lappend lines {*}[${bias}::device $sizing MLOAD VBUF IBIAS VDD VDD]
+
+    # first stage: PMOS pair, NMOS mirror
+    lappend lines {*}[${bias}::device $sizing MINP first VFB tail VDD]
+    lappend lines {*}[${bias}::device $sizing MINN mirror $feedback tail VDD]
+    lappend lines {*}[${bias}::device $sizing MMD mirror mirror VSS VSS]
+    lappend lines {*}[${bias}::device $sizing MMO first mirror VSS VSS]
+
+    # output stage and Miller path
+    lappend lines {*}[${bias}::device $sizing MOUT VBUF first VSS VSS]
+    lappend lines {*}[${bias}::resistor $sizing RZ first miller VSS]
+    lappend lines {*}[${bias}::capacitor $sizing CC miller VBUF]
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+# Return the corner points of the toggle bench: {name corner temp vdd ratio}
+proc ::dancap::cell::tco_buf::points {design} {
+    set vdd [dict get $design vdd]
+    set ratio [dict get $design cfb_ratio]
+    set points {}
+    foreach corner {tt ss ff} {
+        foreach temp [::dancap::design::temps $design] {
+            lappend points [list ${corner}_[string map {- m} $temp] $corner $temp $vdd $ratio]
+        }
+    }
+    foreach supply {1.62 1.98} {
+        lappend points [list tt_27_[string map {. p} $supply] tt 27 $supply $ratio]
+    }
+    return $points
+}
+
+# Return the load on V_BUF: SCR steering switches, fine legs and wiring.
+# In a transient the phases and the fine-leg bits run; in an AC run they rest.
+proc ::dancap::cell::tco_buf::load {tag vbuf vfb vdd mode} {
+    variable c_wire
+    variable c_junction
+    set nfet sky130_fd_pr__nfet_01v8
+    set lines [list "* load $tag" "C${tag}w $vbuf 0 [expr {$c_wire + $c_junction}]"]
+
+    # Steer each T-switch middle node to V_BUF while its half is off
+    foreach half {1 2} on {pha phb} off {phb pha} {
+        lappend lines "C${tag}c$half ${tag}mc$half 0 4f" "C${tag}s$half ${tag}ms$half 0 4f"
+        if {$mode eq "tran"} {
+            lappend lines "S${tag}c$half ${tag}mc$half $vdd $on 0 swideal" \
+                "S${tag}s$half ${tag}ms$half $vfb $off 0 swideal" \
+                "X${tag}c$half $vbuf $off ${tag}mc$half 0 $nfet W=0.42 L=0.15 nf=1" \
+                "X${tag}s$half $vbuf $on ${tag}ms$half 0 $nfet W=0.42 L=0.15 nf=1"
+        } else {
+            lappend lines "X${tag}c$half $vbuf $vdd ${tag}mc$half 0 $nfet W=0.42 L=0.15 nf=1" \
+                "X${tag}s$half $vbuf 0 ${tag}ms$half 0 $nfet W=0.42 L=0.15 nf=1"
+        }
+    }
+
+    # Steer the fine legs: R1 and R3 to VSS, R2 reversed to VDD
+    foreach leg {1 2 3} r {1.6e6 800e3 800e3} far [list 0 $vdd 0] {
+        lappend lines "R${tag}l$leg ${tag}l$leg $far $r" "C${tag}l$leg ${tag}l$leg 0 5f"
+        if {$mode eq "tran"} {
+            lappend lines "S${tag}f$leg ${tag}l$leg $vfb s$leg 0 swideal" \
+                "S${tag}b$leg ${tag}l$leg $vbuf 0 s$leg swinv"
+        } elseif {$mode eq $leg || $mode eq "ac"} {
+            lappend lines "R${tag}b$leg ${tag}l$leg $vbuf 1k"
+        }
+    }
+    return $lines
+}
+
+# Return the sources of the toggle bench: supply, clocks, fine-leg bits and the V_FB sawtooth
+proc ::dancap::cell::tco_buf::sources {design vdd ratio} {
+    variable share_rise
+    set period [::dancap::design::period $design]
+    set dead [dict get $design dead_time]
+    lassign [sawtooth [dict replace $design vdd $vdd] $ratio] low high slope
+    set edge 100e-12
+    set lines [list \
+        ".param vdd=$vdd per=$period dead=$dead edge=$edge" \
+        "Vdd vdd 0 {vdd}" \
+        "Ven en 0 {vdd}" \
+        "Vfb vfb 0 PWL(0 $low $dead $low [expr {$dead + $share_rise}] $high $period $low) r=0" \
+        "Vpha pha 0 PULSE(0 {vdd} {dead} {edge} {edge} {per-dead-2*edge} {2*per})" \
+        "Vphb phb 0 PULSE(0 {vdd} {per+dead} {edge} {edge} {per-dead-2*edge} {2*per})" \
+        ".model swideal sw vt={vdd/2} vh=0.1 ron=1k roff=1e13" \
+        ".model swinv sw vt={-vdd/2} vh=0.1 ron=1k roff=1e13"]
+
+    # Toggle R2 every period, R3 every second and R1 every fourth, at the period edges
+    foreach leg {2 3 1} every {1 2 4} {
+        lappend lines "Vs$leg s$leg 0 PULSE(0 {vdd} {$every*per} {edge} {edge} {$every*per-edge} {2*$every*per})"
+    }
+    return $lines
+}
+
+# Return the deck of the toggle bench at one point
+proc ::dancap::cell::tco_buf::toggle_deck {design sizing bias corner temp vdd ratio} {
+    variable periods
+    variable sampled
+    set period [::dancap::design::period $design]
+    set lines [list "* tco_buf toggle bench, $corner, $temp C, $vdd V, C_FB/C_R $ratio" \
+        [::dancap::kit::models [dict get $design kit] $corner] \
+        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing] \
+        ".option temp=$temp" {*}[sources $design $vdd $ratio] \
+        "Xbias vdd 0 en ibias tco_bias" \
+        "Xbuf vdd 0 vfb vbuf ibias tco_buf" \
+        {*}[load t vbuf vfb vdd tran] \
+        ".control" \
+        "tran 20p [expr {$periods * $period}] 0 50p" \
+        "let err = v(vbuf) - v(vfb)" \
+        "let idd = -i(vdd)"]
+
+    # Sample just ahead of each toggle edge of the last periods
+    for {set index 1} {$index <= $sampled} {incr index} {
+        set at [expr {($periods - $sampled + $index) * $period - 1e-12}]
+        lappend lines "meas tran err_$index find err at=$at" \
+            "echo \"dancap err_$index = \$&err_$index\""
+    }
+    set from [expr {($periods - $sampled) * $period}]
+    lappend lines "meas tran idd_avg avg idd from=$from to=[expr {$periods * $period}]" \
+        "echo \"dancap idd = \$&idd_avg\"" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the toggle figures that a run must print
+proc ::dancap::cell::tco_buf::toggle_figures {} {
+    variable sampled
+    set names {idd}
+    for {set index 1} {$index <= $sampled} {incr index} {
+        lappend names err_$index
+    }
+    return $names
+}
+
+# Return the largest |V_BUF - V_FB| of the toggle samples as {name value}
+proc ::dancap::cell::tco_buf::worst_toggle {figures} {
+    set worst {}
+    dict for {name value} $figures {
+        if {![string match err_* $name]} continue
+        if {![string is double -strict $value]} {
+            error "toggle figure $name = '$value' has no number"
+        }
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "toggle figures: no toggle sample"
+    }
+    return $worst
+}
+
+# Run the toggle bench at every point and return {point {worst idd figures}}
+proc ::dancap::cell::tco_buf::toggle {design sizing bias {points ""} {jobs 2}} {
+    if {$points eq ""} {
+        set points [points $design]
+    }
+    set runs {}
+    foreach point $points {
+        lassign $point name corner temp vdd ratio
+        lappend runs [list buf-toggle-$name [toggle_deck $design $sizing $bias $corner $temp $vdd $ratio] [toggle_figures]]
+    }
+    set results {}
+    foreach point $points figures [::dancap::runner::run_many $runs $jobs] {
+        lassign [worst_toggle $figures] at value
+        ::dancap::say "buf toggle: [lindex $point 0] ratio [lindex $point 4], worst [format %.3f [expr {1e3 * $value}]] mV at $at, idd [format %.2f [expr {1e6 * [dict get $figures idd]}]] uA"
+        dict set results [lindex $point 0] [dict create worst $value at $at idd [dict get $figures idd] figures $figures]
+    }
+    return $results
+}
+
+# Return the deck of the loop-gain bench at one point. The loop is broken at the
+# inverting gate by a large L to VBUF and driven through a large C, once with the
+# fine legs sourcing current (R1, R3 on V_BUF) and once sinking (R2 on V_BUF).
+proc ::dancap::cell::tco_buf::loop_deck {design sizing bias corner temp vdd} {
+    lassign [sawtooth [dict replace $design vdd $vdd]] low high slope
+    set mean [expr {($low + $high) / 2.0}]
+    set lines [list "* tco_buf loop gain, $corner, $temp C, $vdd V" \
+        [::dancap::kit::models [dict get $design kit] $corner] \
+        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing fb] \
+        ".option temp=$temp" \
+        "Vdd vdd 0 $vdd" "Ven en 0 $vdd" "Vfb vfb 0 $mean" "Vinj inj 0 0 ac 1"]
+    foreach case {source sink} legs {13 2} {
+        lappend lines "Xbias_$case vdd 0 en ibias_$case tco_bias" \
+            "Xbuf_$case vdd 0 vfb vbuf_$case ibias_$case fb_$case tco_buf_loop" \
+            "L$case vbuf_$case fb_$case 1e9" "C$case fb_$case inj 1" \
+            {*}[load $case vbuf_$case vfb vdd x]
+        foreach leg [split $legs ""] {
+            lappend lines "R${case}on$leg ${case}l$leg vbuf_$case 1k"
+        }
+    }
+    lappend lines ".control" "ac dec 40 1e3 2e9"
+    foreach case {source sink} {
+        lappend lines "let lg_$case = -v(vbuf_$case)/v(fb_$case)" \
+            "let mag_$case = db(lg_$case)" \
+            "let ph_$case = 180/pi*cph(lg_$case)" \
+            "meas ac ugf_$case when mag_$case=0 fall=1" \
+            "meas ac phase_$case find ph_$case when mag_$case=0 fall=1" \
+            "let pm_$case = 180 + phase_$case" \
+            "meas ac gain1m_$case find mag_$case at=1e6" \
+            "meas ac dc_$case find mag_$case at=1e3" \
+            "echo \"dancap ugf_$case = \$&ugf_$case\"" \
+            "echo \"dancap pm_$case = \$&pm_$case\"" \
+            "echo \"dancap gain1m_$case = \$&gain1m_$case\"" \
+            "echo \"dancap dc_$case = \$&dc_$case\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the loop figures that a run must print
+proc ::dancap::cell::tco_buf::loop_figures {} {
+    set names {}
+    foreach case {source sink} {
+        lappend names ugf_$case pm_$case gain1m_$case dc_$case
+    }
+    return $names
+}
+
+# Return the least phase margin of a loop run as {case pm ugf gbw}; gbw is the
+# asymptotic unity-gain frequency, |LG| at 1 MHz times 1 MHz
+proc ::dancap::cell::tco_buf::worst_margin {figures} {
+    set worst {}
+    foreach case {source sink} {
+        foreach name [list pm_$case ugf_$case gain1m_$case] {
+            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+                error "loop figures: $name is missing or has no number"
+            }
+        }
+        set pm [dict get $figures pm_$case]
+        set gbw [expr {1e6 * pow(10.0, [dict get $figures gain1m_$case] / 20.0)}]
+        if {$worst eq "" || $pm < [lindex $worst 1]} {
+            set worst [list $case $pm [dict get $figures ugf_$case] $gbw]
+        }
+    }
+    return $worst
+}
+
+# Run the loop-gain bench at every corner and temperature; return {point {case pm ugf gbw}}
+proc ::dancap::cell::tco_buf::loop {design sizing bias {points ""} {jobs 2}} {
+    if {$points eq ""} {
+        set points [points $design]
+    }
+    set runs {}
+    foreach point $points {
+        lassign $point name corner temp vdd
+        lappend runs [list buf-loop-$name [loop_deck $design $sizing $bias $corner $temp $vdd] [loop_figures]]
+    }
+    set results {}
+    foreach point $points figures [::dancap::runner::run_many $runs $jobs] {
+        set worst [worst_margin $figures]
+        lassign $worst case pm ugf gbw
+        ::dancap::say "buf loop: [lindex $point 0], phase margin [format %.1f $pm] deg ($case), unity gain [format %.1f [expr {$ugf / 1e6}]] MHz, GBW [format %.1f [expr {$gbw / 1e6}]] MHz, DC [format %.1f [dict get $figures dc_$case]] dB"
+        dict set results [lindex $point 0] $worst
+    }
+    return $results
+}
