@@ -158,3 +158,69 @@ proc ::dancap::cell::tco_bias::netlist {sizing} {
     lappend lines ".ends tco_bias"
     return "[join $lines \n]\n"
 }
+
+# Return the deck of the bias bench at one corner and temperature: a copy at each
+# supply, loaded by a PMOS diode, with EN low until 1 us and high after it
+proc ::dancap::cell::tco_bias::bench_deck {design sizing corner temp supplies} {
+    set lines [list "* tco_bias bench, $corner, $temp C" \
+        [::dancap::kit::models [dict get $design kit] $corner] [netlist $sizing] \
+        ".option temp=$temp"]
+    set index 0
+    foreach supply $supplies {
+        incr index
+        lappend lines "Vdd$index vdd$index 0 $supply" \
+            "Ven$index en$index 0 PWL(0 0 1u 0 1.05u $supply)" \
+            "Xbias$index vdd$index 0 en$index ibias$index tco_bias" \
+            "Vm$index vdd$index sense$index 0" \
+            "Xload$index ibias$index ibias$index sense$index vdd$index sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1"
+    }
+    lappend lines ".control" "tran 5n 11u"
+    for {set index 1} {$index <= [llength $supplies]} {incr index} {
+        lappend lines "meas tran off_$index find i(vm$index) at=0.95u" \
+            "meas tran on_$index find i(vm$index) at=11u" \
+            "let half_$index = 0.9 * on_$index" \
+            "meas tran start_$index when i(vm$index)=half_$index rise=1" \
+            "let start_$index = start_$index - 1u" \
+            "meas tran idd_$index find i(vdd$index) at=11u" \
+            "let idd_$index = -idd_$index"
+        foreach name {off on start idd} {
+            lappend lines "echo \"dancap ${name}_$index = \$&${name}_$index\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Run the bias bench at every corner, temperature and supply;
+# return {corner_temp {supply {off on start idd}}}
+proc ::dancap::cell::tco_bias::bench {design sizing {jobs 2}} {
+    set vdd [dict get $design vdd]
+    set supplies [list [expr {0.9 * $vdd}] $vdd [expr {1.1 * $vdd}]]
+    set runs {}
+    set names {}
+    foreach corner {tt ss ff} {
+        foreach temp [::dancap::design::temps $design] {
+            set name ${corner}_[string map {- m} $temp]
+            set figures {}
+            for {set index 1} {$index <= [llength $supplies]} {incr index} {
+                lappend figures off_$index on_$index start_$index idd_$index
+            }
+            lappend runs [list bias-$name [bench_deck $design $sizing $corner $temp $supplies] $figures]
+            lappend names $name
+        }
+    }
+    set results {}
+    foreach name $names figures [::dancap::runner::run_many $runs $jobs] {
+        set index 0
+        foreach supply $supplies {
+            incr index
+            set row [dict create]
+            foreach key {off on start idd} {
+                dict set row $key [dict get $figures ${key}_$index]
+            }
+            ::dancap::say "bias: $name at [format %.2f $supply] V, IBIAS [format %.3f [expr {1e6 * [dict get $row on]}]] uA on, [format %.2g [dict get $row off]] A off, start [format %.0f [expr {1e9 * [dict get $row start]}]] ns, supply [format %.2f [expr {1e6 * [dict get $row idd]}]] uA"
+            dict set results $name [format %.2f $supply] $row
+        }
+    }
+    return $results
+}

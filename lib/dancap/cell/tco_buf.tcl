@@ -366,3 +366,24 @@ proc ::dancap::cell::tco_buf::loop {design sizing bias {points ""} {jobs 2}} {
     }
     return $results
 }
+
+# Fail unless every toggle point stays within the limit; return the worst {point value}
+proc ::dancap::cell::tco_buf::check_toggle {results {limit 1e-3}} {
+    set worst {}
+    dict for {point row} $results {
+        set value [dict get $row worst]
+        if {![string is double -strict $value]} {
+            error "toggle point $point has no number"
+        }
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $point $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "toggle check: no points"
+    }
+    if {abs([lindex $worst 1]) > $limit} {
+        error "V_BUF - V_FB at a toggle is [format %.3f [expr {1e3 * [lindex $worst 1]}]] mV at [lindex $worst 0], beyond [format %.3f [expr {1e3 * $limit}]] mV"
+    }
+    return $worst
+}

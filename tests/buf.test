@@ -1,0 +1,163 @@
+# Buffer and bias cell tests
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root lib dancap cell tco_bias.tcl]
+source [file join $root lib dancap cell tco_buf.tcl]
+
+set design [::dancap::design::read [file join $root design tco.tcl]]
+set buffer [::dancap::cell::tco_buf::size $design]
+set bias [::dancap::cell::tco_bias::size $design]
+
+# Return the port list and the element lines of a subcircuit
+proc subckt {text} {
+    set ports {}
+    set elements {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} continue
+        if {$line eq "" || [string match {[*.]*} $line]} continue
+        lappend elements $line
+    }
+    return [list $ports $elements]
+}
+
+# Return the models of the element lines; a line that is no kit instance is returned as is
+proc models {elements} {
+    set found {}
+    foreach line $elements {
+        if {![regexp {^X\S+\s+.*?\s(sky130_fd_pr__\S+)(\s|$)} $line -> model]} {
+            lappend found "not a kit device: $line"
+            continue
+        }
+        lappend found $model
+    }
+    return [lsort -unique $found]
+}
+
+set kit {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
+    sky130_fd_pr__pfet_01v8_lvt sky130_fd_pr__res_xhigh_po_0p35}
+
+puts "buf.test: netlists"
+
+test buf-ports {tco_buf has the ports VDD VSS VFB VBUF IBIAS in order} -body {
+    lindex [subckt [::dancap::cell::tco_buf::netlist $buffer]] 0
+} -result {VDD VSS VFB VBUF IBIAS}
+
+test bias-ports {tco_bias has the ports VDD VSS EN IBIAS in order} -body {
+    lindex [subckt [::dancap::cell::tco_bias::netlist $bias]] 0
+} -result {VDD VSS EN IBIAS}
+
+test buf-kit-only {every element of tco_buf is a kit device} -body {
+    set models [models [lindex [subckt [::dancap::cell::tco_buf::netlist $buffer]] 1]]
+    lmap model $models {expr {$model in $kit ? [continue] : $model}}
+} -result {}
+
+test bias-kit-only {every element of tco_bias is a kit device} -body {
+    set models [models [lindex [subckt [::dancap::cell::tco_bias::netlist $bias]] 1]]
+    lmap model $models {expr {$model in $kit ? [continue] : $model}}
+} -result {}
+
+test buf-kit-check-sees-ideal {an ideal element in a netlist is caught} -body {
+    models {{XM1 a b c d sky130_fd_pr__nfet_01v8 W=1 L=1} {R1 a b 1k}}
+} -result {{not a kit device: R1 a b 1k} sky130_fd_pr__nfet_01v8}
+
+test buf-fingers {every device of both cells has w, l and whole fingers} -body {
+    set bad {}
+    foreach sizing [list $buffer $bias] {
+        dict for {name entry} [dict get $sizing devices] {
+            foreach key {w l fingers} {
+                if {![dict exists $entry $key]} { lappend bad $name.$key }
+            }
+            if {![string is integer -strict [dict get $entry fingers]]} { lappend bad $name.fingers }
+        }
+    }
+    set bad
+} -result {}
+
+test buf-fingers-written {a device of n fingers is written as n instances} -body {
+    set text [::dancap::cell::tco_buf::netlist $buffer]
+    list [regexp -all -line {^XMTAIL_\d+ } $text] [dict get $buffer devices MTAIL fingers]
+} -match glob -result {8 8}
+
+test buf-missing-device {a sizing without a device is an error} -body {
+    ::dancap::cell::tco_buf::netlist [dict remove $buffer devices]
+} -returnCodes error -match glob -result {tco_buf sizing: device * is missing}
+
+test buf-unknown-model {a device with no kit model is an error} -body {
+    ::dancap::cell::tco_buf::netlist [dict set buffer devices MOUT model ideal]
+} -returnCodes error -result {tco_buf sizing: device MOUT has no kit model 'ideal'}
+
+puts "buf.test: figure pickers"
+
+test buf-worst-last {the larger error wins when it comes last} -body {
+    ::dancap::cell::tco_buf::worst_toggle {idd 1e-5 err_1 0.3e-3 err_2 -0.9e-3}
+} -result {err_2 -0.9e-3}
+
+test buf-worst-first {the larger error wins when it comes first} -body {
+    ::dancap::cell::tco_buf::worst_toggle {err_2 -0.9e-3 err_1 0.3e-3 idd 1e-5}
+} -result {err_2 -0.9e-3}
+
+test buf-worst-sign {a negative error counts by its size} -body {
+    list [::dancap::cell::tco_buf::worst_toggle {err_1 -0.5e-3 err_2 0.4e-3}] \
+        [::dancap::cell::tco_buf::worst_toggle {err_1 0.4e-3 err_2 -0.5e-3}]
+} -result {{err_1 -0.5e-3} {err_2 -0.5e-3}}
+
+test buf-worst-garbled {a toggle figure that is no number is an error} -body {
+    ::dancap::cell::tco_buf::worst_toggle {err_1 0.3e-3 err_2 abc}
+} -returnCodes error -result {toggle figure err_2 = 'abc' has no number}
+
+test buf-worst-empty {no toggle sample is an error} -body {
+    ::dancap::cell::tco_buf::worst_toggle {idd 1e-5}
+} -returnCodes error -result {toggle figures: no toggle sample}
+
+test buf-limit-past {a toggle error just past 1 mV fails} -body {
+    ::dancap::cell::tco_buf::check_toggle {tt_27 {worst 0.2e-3} ss_m40 {worst -1.001e-3}}
+} -returnCodes error -match glob -result {*-1.001 mV at ss_m40*}
+
+test buf-limit-within {a toggle error just within 1 mV passes} -body {
+    ::dancap::cell::tco_buf::check_toggle {ss_m40 {worst -0.999e-3} tt_27 {worst 0.2e-3}}
+} -result {ss_m40 -0.999e-3}
+
+test buf-margin-both-orders {the least phase margin wins in either order} -body {
+    set one {pm_source 45 ugf_source 5e7 gain1m_source 35 pm_sink 50 ugf_sink 5e7 gain1m_sink 35}
+    set two {pm_source 50 ugf_source 5e7 gain1m_source 35 pm_sink 45 ugf_sink 5e7 gain1m_sink 35}
+    list [lrange [::dancap::cell::tco_buf::worst_margin $one] 0 1] [lrange [::dancap::cell::tco_buf::worst_margin $two] 0 1]
+} -result {{source 45} {sink 45}}
+
+test buf-margin-missing {a loop run without a phase margin is an error} -body {
+    ::dancap::cell::tco_buf::worst_margin {ugf_source 5e7 gain1m_source 35 pm_sink 50 ugf_sink 5e7 gain1m_sink 35}
+} -returnCodes error -result {loop figures: pm_source is missing or has no number}
+
+puts "buf.test: ngspice runs"
+
+test buf-bench-missing-figure {a toggle run that leaves out a sample fails} -body {
+    set deck "* short deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(a)\necho \"dancap err_1 = \$&x\"\necho \"dancap idd = \$&x\"\n.endc\n.end\n"
+    ::dancap::runner::run buf-missing $deck [::dancap::cell::tco_buf::toggle_figures]
+} -returnCodes error -match glob -result {*figure err_2 is missing*}
+
+# Compare the ramp lag with slope/omega from the loop run. The lag is the mean
+# toggle error with the sawtooth less the mean with a flat V_FB (ratio 1e9).
+test buf-ramp-lag {the measured ramp lag at tt, 27 C is the slope over the loop's GBW within 25 %} -body {
+    set points {{lag tt 27 1.8 64} {flat tt 27 1.8 1e9}}
+    set toggles [::dancap::cell::tco_buf::toggle $design $buffer $bias $points]
+    set loop [::dancap::cell::tco_buf::loop $design $buffer $bias {{lag tt 27 1.8 64}}]
+    set means {}
+    foreach name {lag flat} {
+        set sum 0.0
+        set count 0
+        dict for {key value} [dict get $toggles $name figures] {
+            if {[string match err_* $key]} {
+                set sum [expr {$sum + $value}]
+                incr count
+            }
+        }
+        lappend means [expr {$sum / $count}]
+    }
+    set measured [expr {[lindex $means 0] - [lindex $means 1]}]
+    set slope [lindex [::dancap::cell::tco_buf::sawtooth $design] 2]
+    set gbw [lindex [dict get $loop lag] 3]
+    set hand [expr {$slope / (2 * acos(-1) * $gbw)}]
+    puts "buf.test: ramp lag measured [format %.3f [expr {1e3 * $measured}]] mV, hand [format %.3f [expr {1e3 * $hand}]] mV (slope [format %.3g $slope] V/s, GBW [format %.1f [expr {$gbw / 1e6}]] MHz)"
+    expr {abs($measured / $hand - 1.0) < 0.25}
+} -result 1
+
+cleanupTests
