@@ -83,7 +83,9 @@ test buf-missing-device {a sizing without a device is an error} -body {
 } -returnCodes error -match glob -result {tco_buf sizing: device * is missing}
 
 test buf-unknown-model {a device with no kit model is an error} -body {
-    ::dancap::cell::tco_buf::netlist [dict set buffer devices MOUT model ideal]
+    set broken $buffer
+    dict set broken devices MOUT model ideal
+    ::dancap::cell::tco_buf::netlist $broken
 } -returnCodes error -result {tco_buf sizing: device MOUT has no kit model 'ideal'}
 
 puts "buf.test: figure pickers"
