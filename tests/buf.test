@@ -1,8 +1,6 @@
 # Buffer and bias cell tests
 
 source [file join [file dirname [info script]] common.tcl]
-source [file join $root lib dancap cell tco_bias.tcl]
-source [file join $root lib dancap cell tco_buf.tcl]
 
 set design [::dancap::design::read [file join $root design tco.tcl]]
 set buffer [::dancap::cell::tco_buf::size $design]
