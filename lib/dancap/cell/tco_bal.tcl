@@ -121,7 +121,7 @@ namespace eval ::dancap::cell::tco_bal {
 proc ::dancap::cell::tco_bal::setting {rref alphas} {
     set result {}
     foreach name {R1 R2 R3} alpha $alphas {
-        set path [dict get $rref paths $name]
+        set path [dict get $rref model paths $name]
         set word [::dancap::model::trim::word $alpha [list $name [dict get $path fine] [dict get $path cmax]]]
         # Round the fine word to 8 bits and carry into the static code, as the trim does
         set code [expr {[dict get $word c] * 256 + round([dict get $word d] / 512.0)}]
@@ -242,4 +242,146 @@ proc ::dancap::cell::tco_bal::static_vfb {off ons fractions slope fines} {
 # Return the balance figure in ppm of a mean V_FB, as the period model gives it
 proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
     return [expr {1e6 * ($vfb - $vref) / (3.0 * $vdd / 16.0)}]
+}
+
+# Return the shares of the word sets the bench runs: the design's nominal words (the
+# flat case at tt, which ngspice simulates) and the period model's worst words at this
+# corner and temperature; also the model's gap of each
+proc ::dancap::cell::tco_bal::word_sets {design rref scr table corner temp cr} {
+    set params [::dancap::model::paths::model_params $design $scr [dict get $rref ratio]]
+    dict set params cr $cr
+    set sets [dict create]
+    set worst ""
+    dict for {case corners} [dict get $rref model solutions] {
+        dict for {name solution} $corners {
+            set alphas [dict get $solution alpha]
+            set rounded [rounded $rref $alphas]
+            set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $rounded $temp flat]
+            set gap [dict get [::dancap::model::period::gap [dict replace $params paths $paths]] gap_ppm]
+            if {$case eq "flat" && $name eq "tt"} {
+                dict set sets nominal [dict create alphas $rounded gap $gap from "$case $name"]
+            }
+            if {$worst eq "" || abs($gap) > abs([dict get $worst gap])} {
+                set worst [dict create alphas $rounded gap $gap from "$case $name"]
+            }
+        }
+    }
+    dict set sets worst $worst
+    return $sets
+}
+
+# Return shares with the fine words rounded to 8 bits, as the bench runs them
+proc ::dancap::cell::tco_bal::rounded {rref alphas} {
+    set result {}
+    foreach name {R1 R2 R3} setting [setting $rref $alphas] {
+        set fine [dict get $rref model paths $name fine]
+        set units [expr {([dict get $setting c] * 256 + [dict get $setting d8]) / 256.0}]
+        lappend result [expr {([dict get $setting sel] ? -3.0 : 1.0) * $units * $fine}]
+    }
+    return $result
+}
+
+# Run the balance bench on a netlist at one corner and return its figures
+proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
+    variable settle
+    variable sequence
+    set vdd [dict get $design vdd]
+    set f_test [dict get $design f_out]
+    set sizing [::dancap::sizing tco_bal $design]
+    set rref [::dancap::sizing tco_rref $design]
+    set scr [::dancap::sizing tco_scr $design]
+    set table [dict get [::dancap::resistors::build $design [list $corner]] $corner]
+    set entry [::dancap::cell::tco_scr::entry $design $corner $temp]
+    set cr [dict get $entry ceff]
+    set library [::dancap::digital::library]
+    set sets [word_sets $design $rref $scr $table $corner $temp $cr]
+
+    # static F_i of each path's unit leg, the others off
+    set lines [list "* balance bench, $corner at $temp C" $header $netlist \
+        {*}[testbench $design $sizing $library] ".option reltol=1e-4" ".control"]
+    set figures {}
+    set short 32
+    foreach name {R1 R2 R3} index {1 2 3} {
+        set unit_leg [expr {int(round(log([dict get $rref model paths $name fine_units]) / log(2)))}]
+        set setting {}
+        foreach other {1 2 3} {
+            lappend setting [dict create sel 0 c [expr {$other == $index ? 1 << $unit_leg : 0}] d8 0]
+        }
+        lassign [run unit$index $design $sizing $setting {0 0 0} $short 0] more names
+        lappend lines {*}$more
+        lappend figures {*}$names
+    }
+
+    # each word set: fine legs off, each alone on, and modulated
+    set full [expr {(1 << 17) - 1}]
+    dict for {label set} $sets {
+        set setting [setting $rref [dict get $set alphas]]
+        foreach tag [list ${label}_off ${label}_on1 ${label}_on2 ${label}_on3] words [list {0 0 0} [list $full 0 0] [list 0 $full 0] [list 0 0 $full]] {
+            lassign [run $tag $design $sizing $setting $words $short 0] more names
+            lappend lines {*}$more
+            lappend figures {*}$names
+        }
+        set words [lmap item $setting {expr {[dict get $item d8] << 9}}]
+        lassign [run ${label}_mod $design $sizing $setting $words $sequence 1] more names
+        lappend lines {*}$more
+        lappend figures {*}$names
+    }
+    lappend lines ".endc" ".end"
+    set raw [::dancap::runner::run bal-$corner [join $lines \n] $figures $folder]
+
+    # static F_i against the program's N / (3 R C_R)
+    set results [dict create]
+    set worst_static 0.0
+    foreach name {R1 R2 R3} index {1 2 3} {
+        set measured [balance $f_test $vdd [dict get $raw unit$index.vfb] [dict get $raw unit$index.vref]]
+        set r [expr {[::dancap::resistors::resistance $table $name $temp flat] + [dict get $rref model switch_r $name]}]
+        set predicted [expr {[dict get $design n] / (3.0 * $r * $cr)}]
+        set error [expr {100.0 * ($measured / $predicted - 1.0)}]
+        ::dancap::say [format "bal bench: %s unit balances at %.6g Hz, the program gives %.6g Hz (%+.3f %%)" $name $measured $predicted $error]
+        dict set results f_$name $measured
+        if {abs($error) > abs($worst_static)} {
+            set worst_static $error
+        }
+    }
+    dict set results static_error_pct $worst_static
+
+    # modulated minus static in the period model's figure, and the buffer at each toggle
+    set worst_offset 0.0
+    dict for {label set} $sets {
+        set vref [dict get $raw ${label}_mod.vref]
+        set setting [setting $rref [dict get $set alphas]]
+        set c_t [expr {$cr * $f_test}]
+        set slope $c_t
+        set fines {}
+        set fractions {}
+        foreach name {R1 R2 R3} item $setting {
+            set path [dict get $rref model paths $name]
+            set g_unit [expr {1.0 / [::dancap::resistors::resistance $table $name $temp flat]}]
+            set slope [expr {$slope + [dict get $item c] * [dict get $path fine] * $g_unit}]
+            lappend fines [expr {[dict get $path fine] * $g_unit}]
+            lappend fractions [expr {[dict get $item d8] / 256.0}]
+        }
+        set static [static_vfb [dict get $raw ${label}_off.vfb] \
+            [lmap index {1 2 3} {dict get $raw ${label}_on$index.vfb}] $fractions $slope $fines]
+        set gap [expr {[figure $vdd [dict get $raw ${label}_mod.vfb] $vref] - [figure $vdd $static $vref]}]
+        ::dancap::say [format "bal bench: %s words (%s, shares %s): modulated minus static %+.1f ppm, the model gives %+.1f ppm" \
+            $label [dict get $set from] [join [lmap a [dict get $set alphas] {format %+.4f $a}] " "] $gap [dict get $set gap]]
+        dict set results gap_$label $gap
+        dict set results model_gap_$label [dict get $set gap]
+        for {set k 0} {[dict exists $raw ${label}_mod.e$k]} {incr k} {
+            set error [dict get $raw ${label}_mod.e$k]
+            if {abs($error) > abs($worst_offset)} {
+                set worst_offset $error
+            }
+        }
+    }
+    dict set results buffer_offset_mv [expr {1e3 * $worst_offset}]
+
+    # the model against the bench where the model's gap shows a factor of 2
+    set model [dict get $sets worst gap]
+    if {abs($model) < 600.0} {
+        error "bal bench: the period model's largest gap at $corner is [format %.1f $model] ppm, under the 600 ppm that the comparison needs"
+    }
+    dict set results model_error_ppm [expr {[dict get $results gap_worst] - $model}]
+    return $results
 }

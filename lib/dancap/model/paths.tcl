@@ -343,3 +343,54 @@ proc ::dancap::model::paths::pick {design sizing resistors scr} {
     }
     return [dict create ratio $ratio pick $pick loops $loops]
 }
+
+# Size the reference paths from every table and pick C_FB/C_R; return the sizing
+# in the form the tco_rref cell draws, with the model's figures beside it
+proc ::dancap::model::paths::sizing {design} {
+    variable names
+    set scr [::dancap::sizing tco_scr $design]
+    set resistors [::dancap::resistors::build $design]
+    set switches [::dancap::tables::build $design [dict get $scr cr w]]
+    set model [size $design $resistors $scr $switches]
+    set picked [pick $design $model $resistors $scr]
+
+    # take the wander of each closed-loop run long after lock, and the strict one
+    set wander 0.0
+    set strict 0.0
+    set lock 0.0
+    dict for {name loop} [dict get $picked loops] {
+        if {![dict get $loop locked]} {
+            error "paths: the closed loop of $name never locked in the period model"
+        }
+        set wander [expr {max($wander, [dict get $loop wander_late_ppm])}]
+        set strict [expr {max($strict, [dict get $loop wander_ppm])}]
+        set lock [expr {max($lock, [dict get $loop lock_time])}]
+    }
+
+    # write the drawn paths: units, legs in series units, switch widths
+    set drawn [dict create]
+    foreach name $names index {1 2 3} kind {xhigh nd pd} {
+        set path [dict get $model paths $name]
+        set legs {}
+        set switch [dict create near {} pass_n {} pass_p {}]
+        foreach leg [dict get $path legs] {
+            if {[dict get $leg parallel] != 1} {
+                error "paths: leg of $name with [dict get $leg parallel] units in parallel can't be drawn yet"
+            }
+            lappend legs [dict get $leg series]
+            dict lappend switch near [dict get $leg w_top]
+            dict lappend switch pass_n [dict get $leg w_far]
+            dict lappend switch pass_p [dict get $leg w_far]
+        }
+        dict set switch steer [dict get $path w_steer]
+        dict set switch bypass [dict get $path w_steer]
+        dict set switch hold [::dancap::kit::min_width nfet]
+        dict set switch sel_n [dict get $path w_sel_n]
+        dict set switch sel_p [dict get $path w_sel_p]
+        dict set drawn $index [dict create device $kind w [::dancap::kit::min_width $kind] \
+            l [dict get $path unit l] fine [dict get $path fine_units] legs $legs switch $switch]
+    }
+    return [dict create paths $drawn model $model ratio [dict get $picked ratio] \
+        pick [dict get $picked pick] wander_ppm $wander wander_strict_ppm $strict lock_model_s $lock \
+        report "[report $model]\n\n[::dancap::model::period::report [dict get $picked pick] [dict get $picked loops]]"]
+}
