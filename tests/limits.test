@@ -28,6 +28,16 @@ at = {temp = [-40, 125], vdd = 1.8}
 stretch = true}
 } -result {kind analog spec {{name a min -1.5e-3 at {temp {-40 125} vdd 1.8} stretch 1}}}
 
+test limits-parse-table {a plain table gathers its keys, and one given twice is an error} -body {
+    list [::dancap::limits::parse "\[library\]\nmag_path = \[\"a\"\]\n\[\[spec\]\]\nname = \"x\""] \
+        [catch {::dancap::limits::parse "\[a\]\nb = 1\n\[a\]"}]
+} -result {{library {mag_path a} spec {{name x}}} 1}
+
+test limits-own-rows {the project's own rows are read from its configuration} -body {
+    set config [file join $root signoff tco.toml]
+    list [::dancap::limits::bound buffer_offset max $config] [::dancap::limits::bound lock_wander max $config]
+} -result {1 500}
+
 test limits-parse-garbled {an unclosed array, a stray word and a bare word are errors} -body {
     list [catch {::dancap::limits::parse "a = \[1, 2"}] [catch {::dancap::limits::parse "a = 1 b"}] \
         [catch {::dancap::limits::parse "max = high"}] [catch {::dancap::limits::parse "just words"}]

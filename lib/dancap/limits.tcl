@@ -81,6 +81,14 @@ proc ::dancap::limits::parse {text {name limits}} {
             set current $table
             continue
         }
+        if {[regexp {^\[([A-Za-z0-9_.-]+)\]$} $line -> table]} {
+            if {[dict exists $top $table]} {
+                error "$where: table \[$table\] given twice"
+            }
+            dict set top $table [dict create]
+            set current "=$table"
+            continue
+        }
         if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $line -> key rest]} {
             error "$where: garbled line '$line'"
         }
@@ -91,6 +99,12 @@ proc ::dancap::limits::parse {text {name limits}} {
         }
         if {$current eq ""} {
             dict set top $key $item
+        } elseif {[string index $current 0] eq "="} {
+            set table [string range $current 1 end]
+            if {[dict exists $top $table $key]} {
+                error "$where: key '$key' given twice"
+            }
+            dict set top $table $key $item
         } else {
             set list [dict get $arrays $current]
             set entry [lindex $list end]

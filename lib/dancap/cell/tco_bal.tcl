@@ -282,10 +282,14 @@ proc ::dancap::cell::tco_bal::rounded {rref alphas} {
 }
 
 # Run the balance bench on a netlist at one corner and return its figures
-proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
+proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {vdd ""}} {
     variable settle
     variable sequence
-    set vdd [dict get $design vdd]
+    if {$vdd eq ""} {
+        set vdd [dict get $design vdd]
+    }
+    # sizings belong to the design input; the deck runs at the supply given
+    set supplied [dict replace $design vdd $vdd]
     set f_test [dict get $design f_out]
     set sizing [::dancap::sizing tco_bal $design]
     set rref [::dancap::sizing tco_rref $design]
@@ -297,8 +301,8 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
     set sets [word_sets $design $rref $scr $table $corner $temp $cr]
 
     # static F_i of each path's unit leg, the others off
-    set lines [list "* balance bench, $corner at $temp C" $header $netlist \
-        {*}[testbench $design $sizing $library] ".option reltol=1e-4" ".control"]
+    set lines [list "* balance bench, $corner at $temp C, $vdd V" $header $netlist \
+        {*}[testbench $supplied $sizing $library] ".option reltol=1e-4" ".control"]
     set figures {}
     set short 32
     foreach name {R1 R2 R3} index {1 2 3} {
@@ -307,7 +311,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
         foreach other {1 2 3} {
             lappend setting [dict create sel 0 c [expr {$other == $index ? 1 << $unit_leg : 0}] d8 0]
         }
-        lassign [run unit$index $design $sizing $setting {0 0 0} $short 0] more names
+        lassign [run unit$index $supplied $sizing $setting {0 0 0} $short 0] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
@@ -317,12 +321,12 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
     dict for {label set} $sets {
         set setting [setting $rref [dict get $set alphas]]
         foreach tag [list ${label}_off ${label}_on1 ${label}_on2 ${label}_on3] words [list {0 0 0} [list $full 0 0] [list 0 $full 0] [list 0 0 $full]] {
-            lassign [run $tag $design $sizing $setting $words $short 0] more names
+            lassign [run $tag $supplied $sizing $setting $words $short 0] more names
             lappend lines {*}$more
             lappend figures {*}$names
         }
         set words [lmap item $setting {expr {[dict get $item d8] << 9}}]
-        lassign [run ${label}_mod $design $sizing $setting $words $sequence 1] more names
+        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence 1] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
@@ -384,4 +388,42 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
     }
     dict set results model_error_ppm [expr {[dict get $results gap_worst] - $model}]
     return $results
+}
+
+# Run the balance bench on the extracted cell at the crossing corners, outside CI
+proc ::dancap::cell::tco_bal::crossings {design} {
+    set netlist_path [::dancap::build extracted tco_bal.spice]
+    if {![file readable $netlist_path]} {
+        error "no extracted netlist at $netlist_path: run 'signoff extract signoff/tco.toml tco_bal' first"
+    }
+    set netlist [::dancap::slurp $netlist_path]
+    set bounds [dict create]
+    set config [file join $::dancap::root signoff tco.toml]
+    foreach {row figure} {balance_static static_error_pct period_model model_error_ppm buffer_offset buffer_offset_mv} {
+        dict set bounds $figure [list [::dancap::limits::bound $row min $config] [::dancap::limits::bound $row max $config]]
+    }
+    set lines [list [format "%-7s %6s %6s %10s %10s %10s %10s %10s" corner temp vdd static_% model_ppm buffer_mV gap_nom gap_worst]]
+    set failures {}
+    foreach crossing [::dancap::kit::crossings] {
+        lassign $crossing corner temp vdd
+        set header [join [list [::dancap::kit::models [dict get $design kit] $corner] ".option seed=1" ".temp $temp"] \n]
+        set results [bench $design $corner $temp $header $netlist [::dancap::build crossings bal-$corner] $vdd]
+        lappend lines [format "%-7s %6s %6s %10.3f %10.1f %10.3f %10.1f %10.1f" $corner $temp $vdd \
+            [dict get $results static_error_pct] [dict get $results model_error_ppm] \
+            [dict get $results buffer_offset_mv] [dict get $results gap_nominal] [dict get $results gap_worst]]
+        dict for {figure bound} $bounds {
+            lassign $bound low high
+            set value [dict get $results $figure]
+            if {$value < $low || $value > $high} {
+                lappend failures "$corner: $figure [format %.3f $value] outside $low to $high"
+            }
+        }
+    }
+    set report [join $lines \n]
+    ::dancap::say $report
+    ::dancap::spit [::dancap::build crossings tco_bal.txt] "$report\n"
+    if {[llength $failures]} {
+        error "crossings fail: [join $failures {; }]"
+    }
+    ::dancap::say "crossings: tco_bal holds the balance_static, period_model and buffer_offset bounds"
 }
