@@ -7,6 +7,9 @@ namespace eval ::dancap::cell::tco_vref {
     # decoupling capacitance aimed at, F
     variable decoupling 3.5e-12
 
+    # largest error of V_REF/VDD from a quarter, %
+    variable ratio_tolerance_pct 0.1
+
     # largest MIM unit side, um
     variable unit_max 30.0
 
@@ -360,4 +363,32 @@ proc ::dancap::cell::tco_vref::table {results} {
             [expr {100.0 * ($ratio / 0.25 - 1.0)}] [expr {$current * 1e6}]]
     }
     return [join $lines \n]
+}
+
+# Run the bench on the extracted cell at every corner, temperature and
+# supply, and fail where V_REF/VDD leaves a quarter by more than the tolerance
+proc ::dancap::cell::tco_vref::crossings {design} {
+    variable ratio_tolerance_pct
+    set sizing [::dancap::sizing tco_vref $design]
+    set path [::dancap::build extracted tco_vref.spice]
+    if {![file readable $path]} {
+        error "no extracted netlist at $path: run 'signoff extract signoff/tco.toml tco_vref' first"
+    }
+    set vdd [dict get $design vdd]
+    set supplies [lmap scale {0.9 1.0 1.1} {format %.3g [expr {$scale * $vdd}]}]
+    set results [bench $design [::dancap::slurp $path] extracted [::dancap::kit::corner_names] \
+        [::dancap::design::temps $design] $supplies [::dancap::build crossings tco_vref]]
+    set report [table $results]
+    lassign [farthest $results] corner temp supply ratio
+    set error_pct [expr {100.0 * ($ratio / 0.25 - 1.0)}]
+    set ratios [lmap result $results {lindex $result 3}]
+    set spread_pct [expr {100.0 * ([tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]) / 0.25}]
+    append report \n [format "farthest: %s at %s C, %s V, %+.4f %% (%+.0f ppm of frequency); spread %.4f %%" \
+        $corner $temp $supply $error_pct [expr {1e4 * $error_pct * 0.25 * $vdd / (3.0 * $vdd / 16.0)}] $spread_pct]
+    ::dancap::say $report
+    ::dancap::spit [::dancap::build crossings tco_vref.txt] "$report\n"
+    if {abs($error_pct) > $ratio_tolerance_pct} {
+        error "crossings fail: V_REF/VDD is [format %.6f $ratio] at $corner, $temp C, $supply V, [format %+.4f $error_pct] % from a quarter"
+    }
+    ::dancap::say "crossings: tco_vref holds V_REF/VDD within $ratio_tolerance_pct % of a quarter"
 }
