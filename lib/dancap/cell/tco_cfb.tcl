@@ -19,11 +19,15 @@ namespace eval ::dancap::cell::tco_cfb {
         set rows [dict get $sizing rows]
         set columns [dict get $sizing columns]
 
+        # Contact only a 1 um strip down the middle of each top plate, since
+        # Magic extracts the metal4 over a plate as wiring to the bottom plate
+        set coverage [format %.3f [expr {100.0 * 1.0 / ($side - 2 * 0.2)}]]
+
         # Generate one unit apart and measure it
         set scratch 2000.0
         set area [list [expr {$scratch - 40}] [expr {$scratch - 40}] [expr {$scratch + 40}] [expr {$scratch + 40}]]
         box values [u $scratch] [u $scratch] [u $scratch] [u $scratch]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w $side l $side
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w $side l $side ccov $coverage
         lassign [extent m3 $area] m0 n0 m1 n1
         lassign [extent mimcap $area] p0 q0 p1 q1
         set pitch_x [expr {$m1 - $m0 + $gap}]
@@ -37,7 +41,7 @@ namespace eval ::dancap::cell::tco_cfb {
             set column [expr {($index - 1) % $columns}]
             set row [expr {($index - 1) / $columns}]
             box values [u $scratch] [u $scratch] [u $scratch] [u $scratch]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side ccov $coverage
             shift $name [expr {$column * $pitch_x - $m0}] [expr {$row * $pitch_y - $n0}]
         }
 

@@ -100,12 +100,13 @@ namespace eval ::dancap::cell::tco_vref {
         set side [dict get $sizing decoupling side]
         set scratch 1000.0
         set plates {}
+        set coverage [format %.3f [expr {100.0 * 1.0 / ($side - 2 * 0.2)}]]
         set column_left [expr {$right + 1.5}]
         set floor [expr {$bottom_rail + $rail_half + 1.5}]
         for {set index 1} {$index <= $units} {incr index} {
             set name CD$index
             box values [u $scratch] [u $scratch] [u $scratch] [u $scratch]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side ccov $coverage
             set area [list [expr {$scratch - 40}] [expr {$scratch - 40}] [expr {$scratch + 40}] [expr {$scratch + 40}]]
             lassign [extent m3 $area] m0 n0 m1 n1
             lassign [extent mimcap $area] p0 q0 p1 q1
