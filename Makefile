@@ -15,6 +15,9 @@ $(BUILD)/sizing/%.tcl: design/tco.tcl $(LIB)
 	@echo "stage: tables and sizing"
 	$(SIZER) size $*
 
+# Size each cell after the cells whose sizing it reads
+$(BUILD)/sizing/tco_cfb.tcl: $(BUILD)/sizing/tco_scr.tcl
+
 # Build the modulators' d_cosim library, kept under a hash of the Verilog
 digital:
 	@echo "stage: digital"
