@@ -6,7 +6,7 @@ set lsb [expr {2.0 ** -17}]
 set fdes 8e6
 
 # Build the trim table of F_i = F_DES / (R_i(T) / R_i(27 C)) at -30, 43 and 115 C
-proc card_table {devices} {
+proc card_table {devices {cards {}}} {
     set table {}
     foreach temp {-30 43 115} {
         set row {}
@@ -15,8 +15,9 @@ proc card_table {devices} {
                 lappend row $::fdes
                 continue
             }
-            set scale [expr {[::dancap::model::trim::card_scale $device $temp]
-                / [::dancap::model::trim::card_scale $device 27]}]
+            set card [expr {[dict exists $cards $device] ? [dict get $cards $device] : ""}]
+            set scale [expr {[::dancap::model::trim::card_scale $device $temp $card]
+                / [::dancap::model::trim::card_scale $device 27 $card]}]
             lappend row [expr {$::fdes / $scale}]
         }
         lappend table $row
@@ -104,13 +105,11 @@ test trim-solve-card-lapack {the card case against a library solve} -body {
 
 # The plan's card-case shares shift by 0.0025 on R2 when tc2 is rounded to two digits
 test trim-solve-card-rounded {the rounded tc2 of the plan give (0.312, -0.399, 1.088) and 519} -body {
-    set saved $::dancap::model::trim::cards
-    dict set ::dancap::model::trim::cards res_generic_nd tc2 6.6e-7
-    dict set ::dancap::model::trim::cards res_generic_pd tc2 2.2e-6
-    set solution [::dancap::model::trim::solve [card_table {res_xhigh_po res_generic_nd res_generic_pd}] $fdes]
+    set cards [dict create \
+        res_generic_nd [dict replace [::dancap::resistors::card sky130A tt R2] tc2 6.6e-7] \
+        res_generic_pd [dict replace [::dancap::resistors::card sky130A tt R3] tc2 2.2e-6]]
+    set solution [::dancap::model::trim::solve [card_table {res_xhigh_po res_generic_nd res_generic_pd} $cards] $fdes]
     list [rounded [dict get $solution alpha] %.3f] [format %.0f [dict get $solution cond]]
-} -cleanup {
-    set ::dancap::model::trim::cards $saved
 } -result {{0.312 -0.399 1.088} 519}
 
 test trim-solve-singular {an exactly singular matrix stops at a zero pivot} -body {
@@ -296,7 +295,7 @@ test trim-card-tref {every card is 1 at its own reference temperature} -body {
         [::dancap::model::trim::card_scale res_generic_pd 30]
 } -result {1.0 1.0 1.0}
 
-test trim-card-kit {the constants equal the kit's combined library} -body {
+test trim-card-kit {the cards the resistor tables read equal the kit's combined library} -body {
     set body {\.model resbody r tc1 = \{(-?[0-9.]+e-?[0-9]+)-([0-9.]+e-?[0-9]+)\*sw_sky130_fd_pr__res_xhigh_po_rs\} tc2 = ([-0-9.e]+) tnom = ([0-9.]+)}
     if {![regexp -line -- $body [::dancap::slurp [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_resistors.spice]] -> base slope tc2 tnom]} {
         error "no res_xhigh_po body card"
@@ -313,7 +312,7 @@ test trim-card-kit {the constants equal the kit's combined library} -body {
     set mismatches {}
     dict for {device values} $kit {
         foreach name {tc1 tc2 tref} value $values {
-            set ours [dict get $::dancap::model::trim::cards $device $name]
+            set ours [dict get [::dancap::resistors::card sky130A tt [dict get $::dancap::model::trim::devices $device]] $name]
             if {abs($value - $ours) > 1e-9 * max(1.0, abs($ours))} {
                 lappend mismatches "$device $name: kit $value, ours $ours"
             }

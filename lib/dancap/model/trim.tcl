@@ -1,16 +1,8 @@
 # Three-point trim solver
 
 namespace eval ::dancap::model::trim {
-    # Temperature coefficients of the resistor bodies, from the kit's combined
-    # ngspice library (sky130A/libs.tech/combined/continuous/models_resistors.spice).
-    # res_xhigh_po is the resbody model, tc1 = -1.47e-3 - 5e-7 rs with the nominal
-    # rs of 2000 ohm/sq (parameters_res_nom.spice), tnom 25. The diffusion
-    # resistors are the rndiff and rpdiff models (tc1rsn, tc2rsn, tc1rsp, tc2rsp).
-    variable cards {
-        res_xhigh_po   {tc1 -2.47e-3 tc2 2.7e-6   tref 25.0}
-        res_generic_nd {tc1 1.422e-3 tc2 6.569e-7 tref 30.0}
-        res_generic_pd {tc1 1.259e-3 tc2 2.204e-6 tref 30.0}
-    }
+    # the paths' devices, whose cards the resistor tables read from the kit
+    variable devices {res_xhigh_po R1 res_generic_nd R2 res_generic_pd R3}
 
     # Paths in order: name, fine leg as a fraction of the unit leg, top static code
     variable paths {
@@ -300,7 +292,10 @@ proc ::dancap::model::trim::range_factor {nominal optimum {paths {}}} {
 }
 
 # Fail when the range factor is below the limit; allow rounding of a factor at the limit
-proc ::dancap::model::trim::check_range {result {limit 1.2}} {
+proc ::dancap::model::trim::check_range {result {limit ""}} {
+    if {$limit eq ""} {
+        set limit [::dancap::limits::bound trim_range min]
+    }
     set k [dict get $result k]
     if {$k < $limit * (1.0 - 1e-12)} {
         error "trim range factor [format %.10g $k] on path [dict get $result path] is below $limit"
@@ -309,13 +304,15 @@ proc ::dancap::model::trim::check_range {result {limit 1.2}} {
 }
 
 # Return the card's resistance factor 1 + tc1 dT + tc2 dT^2 at a temperature
-proc ::dancap::model::trim::card_scale {device temp} {
-    variable cards
-    if {![dict exists $cards $device]} {
+proc ::dancap::model::trim::card_scale {device temp {card ""}} {
+    variable devices
+    if {![dict exists $devices $device]} {
         error "no card temperature coefficients for '$device'"
     }
     set temp [number $temp "temperature"]
-    set card [dict get $cards $device]
+    if {$card eq ""} {
+        set card [::dancap::resistors::card $::dancap::resistors::kit tt [dict get $devices $device]]
+    }
     set delta [expr {$temp - [dict get $card tref]}]
     return [expr {1.0 + [dict get $card tc1] * $delta + [dict get $card tc2] * $delta * $delta}]
 }
