@@ -5,7 +5,7 @@ namespace eval ::dancap {
     variable root [file dirname [file dirname $libdir]]
 
     # cells in the order they are built
-    variable cells {tco_scr}
+    variable cells {tco_scr tco_rref}
 }
 
 # Return a path under the build folder, by default build/ in the project

@@ -1,0 +1,153 @@
+# Reference path cell tests
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root lib dancap cell tco_rref.tcl]
+
+set start [::dancap::cell::tco_rref::size $design_input]
+set text [::dancap::cell::tco_rref::netlist $start]
+
+# Return the element lines of a netlist
+proc elements {text} {
+    return [lsearch -all -inline -glob [split $text \n] X*]
+}
+
+# Return the summed length of a leg's bars over the path's unit length
+proc units_of {text path leg} {
+    set total 0.0
+    foreach line [lsearch -all -inline -regexp [elements $text] "^XR${path}${leg}_\\d+ "] {
+        regexp {L=(\S+)} $line -> length
+        set total [expr {$total + $length}]
+    }
+    return [expr {round($total / [dict get $::start paths $path l] * 1000) / 1000.0}]
+}
+
+# Return a sizing with one value replaced
+proc sizing_with {path keys value} {
+    set sizing $::start
+    dict set sizing paths $path {*}$keys $value
+    return $sizing
+}
+
+# Hand R_on per um at 125 C, tt, from ngspice with W = 1 um, L = 0.15 um
+set hand {near 1.67e3 low 1.08e3 high 3.60e3}
+
+test rref-ports {the subcircuit has the ports in order} -body {
+    regexp -line {^\.subckt tco_rref (.*)$} $text -> ports
+    set ports
+} -result {VDD VSS VFB VBUF S1 S2 S3 SEL1 SEL2 SEL3 B1_0 B1_1 B1_2 B1_3 B1_4 B2_0 B2_1 B2_2 B2_3 B3_0 B3_1 B3_2 B3_3}
+
+test rref-units-r1 {R1 has a 16-unit fine leg and static legs of 16 8 4 2 1 units} -body {
+    lmap leg {f s0 s1 s2 s3 s4} {units_of $text 1 $leg}
+} -result {16.0 16.0 8.0 4.0 2.0 1.0}
+
+test rref-units-diffusion {R2 and R3 have 8-unit fine legs and static legs of 8 4 2 1 units} -body {
+    list [lmap leg {f s0 s1 s2 s3} {units_of $text 2 $leg}] [lmap leg {f s0 s1 s2 s3} {units_of $text 3 $leg}]
+} -result {{8.0 8.0 4.0 2.0 1.0} {8.0 8.0 4.0 2.0 1.0}}
+
+test rref-bars {R1 is 47 units plus two dummies, R2 23 units of 8 bars and R3 23 of 5, plus two dummy bars each} -body {
+    lmap path {1 2 3} {llength [lsearch -all -regexp [elements $text] "^XR(D)?${path}"]}
+} -result {49 186 117}
+
+test rref-kit-only {every element is a kit device and none has m=} -body {
+    set kit [lmap kind {nfet pfet xhigh nd pd} {::dancap::kit::device $kind}]
+    set odd {}
+    foreach line [elements $text] {
+        set model [lsearch -inline -glob $line sky130_fd_pr__*]
+        if {$model ni $kit || [regexp -nocase {\sm=} $line]} {
+            lappend odd $line
+        }
+    }
+    list [llength [elements $text]] $odd
+} -match glob -result {* {}}
+
+test rref-fingers {the near switch of R1's 1-unit leg is its fingers in parallel between n1_4 and VFB, gated by B1_4, as wide as sized} -body {
+    set lines [lsearch -all -inline -glob [elements $text] {XMN1_4_*}]
+    set width 0.0
+    set nets {}
+    foreach line $lines {
+        regexp {W=(\S+)} $line -> finger
+        set width [expr {$width + $finger}]
+        lappend nets [lrange $line 1 4]
+    }
+    list [lsort -unique $nets] [expr {$width >= [lindex [dict get $start paths 1 switch near] 4]}] [expr {[llength $lines] > 1}]
+} -result {{{n1_4 B1_4 VFB VSS}} 1 1}
+
+test rref-ron-budget {the start widths keep every leg's switches within 0.05 % with hand R_on} -body {
+    lassign [::dancap::cell::tco_rref::worst_share [::dancap::cell::tco_rref::ron_shares $start $hand]] path leg share
+    expr {$share <= 0.0005}
+} -result 1
+
+test rref-ron-hand {the 100 kohm leg of R1 at 68 um: (1.67 k + 3.60 k)/68 over 100 kohm is 0.0775 % against its pfet side} -body {
+    set shares [::dancap::cell::tco_rref::ron_shares [sizing_with 1 {switch pass_p} {9.00 18.00 36.00 72.00 68.00}] $hand]
+    format %.4f [expr {100 * [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $shares 1] s4] 2]}]
+} -result 0.0775
+
+test rref-ron-past {a near switch 3 % narrower than the start puts the leg past 0.05 %} -body {
+    set widths [dict get $start paths 2 switch near]
+    lset widths 3 [format %.2f [expr {[lindex $widths 3] * 0.97}]]
+    lassign [::dancap::cell::tco_rref::worst_share [::dancap::cell::tco_rref::ron_shares [sizing_with 2 {switch near} $widths] $hand]] path leg share
+    list $path $leg [expr {$share > 0.0005}]
+} -result {2 s3 1}
+
+test rref-worst-orders {the greatest share is taken in either order} -body {
+    list [::dancap::cell::tco_rref::worst_share {{1 s0 2e-4} {2 s1 4e-4}}] \
+        [::dancap::cell::tco_rref::worst_share {{2 s1 4e-4} {1 s0 2e-4}}]
+} -result {{2 s1 4e-4} {2 s1 4e-4}}
+
+test rref-worst-garbled {a share that is no number is an error} -body {
+    ::dancap::cell::tco_rref::worst_share {{1 s0 abc}}
+} -returnCodes error -match glob -result {*is no number*}
+
+test rref-ron-hand-missing {a missing hand R_on is an error} -body {
+    ::dancap::cell::tco_rref::ron_shares $start {near 1.67e3 low 1.08e3}
+} -returnCodes error -match glob -result {*hand value 'high'}
+
+test rref-legs-not-halving {static legs that skip a power of two fail} -body {
+    ::dancap::cell::tco_rref::netlist [sizing_with 1 legs {16 8 2 1 1}]
+} -returnCodes error -match glob -result {*do not halve*}
+
+test rref-legs-short {static legs that stop above one unit fail} -body {
+    ::dancap::cell::tco_rref::netlist [sizing_with 2 legs {8 4 2}]
+} -returnCodes error -match glob -result {*do not halve*}
+
+test rref-fine-not-power {a fine leg of 12 units fails} -body {
+    ::dancap::cell::tco_rref::netlist [sizing_with 3 fine 12]
+} -returnCodes error -match glob -result {*not a power of two}
+
+test rref-missing-key {a path without its bars per unit fails} -body {
+    set sizing $start
+    dict unset sizing paths 2 segments
+    ::dancap::cell::tco_rref::netlist $sizing
+} -returnCodes error -result {tco_rref path 2 has no 'segments'}
+
+test rref-missing-switch {a path without its SEL pfet width fails} -body {
+    set sizing $start
+    dict unset sizing paths 1 switch sel_p
+    ::dancap::cell::tco_rref::netlist $sizing
+} -returnCodes error -result {tco_rref path 1 has no switch 'sel_p'}
+
+test rref-switch-count {fewer near-switch widths than legs fail} -body {
+    ::dancap::cell::tco_rref::netlist [sizing_with 1 {switch near} {4.0 8.0}]
+} -returnCodes error -match glob -result {*2 near widths for 5 legs}
+
+test rref-unknown-kind {an unknown resistor kind fails} -body {
+    ::dancap::cell::tco_rref::netlist [sizing_with 1 device nokit]
+} -returnCodes error -match glob -result {*unknown resistor kind 'nokit'*}
+
+test rref-centroid {every leg of R1's order has its centroid on the array's centre} -body {
+    set order [::dancap::cell::tco_rref::arrangement {f 16 s0 16 s1 8 s2 4 s3 2 s4 1}]
+    set centre [expr {([llength $order] - 1) / 2.0}]
+    set offsets {}
+    foreach leg {f s0 s1 s2 s3 s4} {
+        set places [lsearch -all $order $leg]
+        lappend offsets [expr {[::tcl::mathop::+ {*}$places] / double([llength $places]) - $centre}]
+    }
+    list [llength $order] $offsets
+} -result {47 {0.0 0.0 0.0 0.0 0.0 0.0}}
+
+test rref-switch-rule {a 100 kohm leg gets 2 x 1.7 kohm um / (0.0005 x 100 kohm) = 68 um, a huge leg the least width} -body {
+    list [::dancap::cell::tco_rref::switch_w 1.7e3 100e3] [::dancap::cell::tco_rref::switch_w 1.7e3 1e12]
+} -result {68.00 0.42}
+
+file delete -force $::env(DANCAP_BUILD)
+cleanupTests
