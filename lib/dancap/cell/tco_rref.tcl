@@ -101,7 +101,6 @@ namespace eval ::dancap::cell::tco_rref {
         }
 
         # Place the bars along x and measure one of each kind
-        set pins {}
         set x 0.0
         set bar_places {}
         set array_top 0.0
