@@ -273,5 +273,32 @@ test resistors-pd-uncleared {a pd unit left with its body diodes' series resista
     ::dancap::resistors::fit $design tt $units $raw
 } -returnCodes error -match glob -result {resistor table: R3 reads * against its card's *}
 
+# Check once that a unit drawn as its segments in series reads as the single device of the tables
+test resistors-segments-dc {a unit drawn in segments reads the single device's DC value within 0.1 %} -body {
+    set units [::dancap::resistors::units $design]
+    set lines [list "* segmented units against single ones" [::dancap::kit::models $kit tt] "Vdd vdd 0 1.8"]
+    set pd {}
+    set measures {}
+    foreach device {R2 R3} {
+        set name [string tolower $device]
+        set body [::dancap::resistors::body $device]
+        set length [dict get $units $device l]
+        lappend lines "V${name}o ${name}o 0 0.45" "V${name}s ${name}s 0 0.45" \
+            [::dancap::resistors::unit_line ${name}o $device ${name}o 0 $body $length] \
+            [::dancap::resistors::segment_lines ${name}s $device ${name}s 0 $body $length]
+        if {$device eq "R3"} {
+            lappend pd ${name}o {*}[::dancap::resistors::segment_names ${name}s $device]
+        }
+        lappend measures "let ratio_$name = i(v${name}s)/i(v${name}o)" "echo \"dancap ratio_$name = \$&ratio_$name\""
+    }
+    lappend lines "* rref_pd_model: clear the series resistance of the res_generic_pd body diodes" \
+        ".control" {*}[::dancap::resistors::clear_pd $pd] "op" {*}$measures ".endc" ".end"
+    set deck [join $lines \n]
+    ::dancap::resistors::check_pd $deck
+    set raw [::dancap::runner::run resistors-segments $deck {ratio_r2 ratio_r3}]
+    list [expr {abs([dict get $raw ratio_r2] - 1) < 1e-3}] [expr {abs([dict get $raw ratio_r3] - 1) < 1e-3}] \
+        [llength [::dancap::resistors::segment_names x R2]] [llength [::dancap::resistors::segment_names x R3]]
+} -result {1 1 8 5}
+
 file delete -force $::env(DANCAP_BUILD)
 cleanupTests

@@ -3,9 +3,9 @@
 namespace eval ::dancap::resistors {
     # name each unit's kit device, width, body, model card and sheet resistance
     variable devices {
-        R1 {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 body vss card resbody sheet 2000 junctions 0}
-        R2 {model sky130_fd_pr__res_generic_nd w 0.42 body vss card rndiff sheet 120 junctions 1}
-        R3 {model sky130_fd_pr__res_generic_pd w 0.42 body vdd card rpdiff sheet 197 junctions 1}
+        R1 {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 body vss card resbody sheet 2000 junctions 0 segments 1}
+        R2 {model sky130_fd_pr__res_generic_nd w 0.42 body vss card rndiff sheet 120 junctions 1 segments 8}
+        R3 {model sky130_fd_pr__res_generic_pd w 0.42 body vdd card rpdiff sheet 197 junctions 1 segments 5}
     }
 
     # take the tt card of this kit when card_scale is given none
@@ -39,6 +39,31 @@ proc ::dancap::resistors::unit_line {name device a b body length} {
         append line " w=[dict get $entry w]"
     }
     return "$line l=[format %.2f $length]"
+}
+
+# Return a unit drawn as the device's segments in series, each a bar of equal length
+proc ::dancap::resistors::segment_lines {name device a b body length} {
+    variable devices
+    set names [segment_names $name $device]
+    set count [llength $names]
+    set lines {}
+    set from $a
+    foreach segment $names index [lsearch -all $names *] {
+        set to [expr {$index == $count - 1 ? $b : "${name}_$index"}]
+        lappend lines [unit_line $segment $device $from $to $body [expr {$length / $count}]]
+        set from $to
+    }
+    return [join $lines \n]
+}
+
+# Return the instance names of a unit's bars, drawn as the device's segments in series
+proc ::dancap::resistors::segment_names {name device} {
+    variable devices
+    set count [dict get $devices $device segments]
+    if {$count == 1} {
+        return [list $name]
+    }
+    return [lmap index [lsearch -all [lrepeat $count x] x] {string cat $name s $index}]
 }
 
 # Return the bare card resistor of a diffusion unit, with no junctions
@@ -275,7 +300,8 @@ proc ::dancap::resistors::units {design} {
     # estimate from the sheet resistance, then a second point 20 % longer
     set trial [dict create]
     dict for {device entry} $devices {
-        set first [expr {round($target / [dict get $entry sheet] * [dict get $entry w] / $grid) * $grid}]
+        set step [expr {$grid * [dict get $entry segments]}]
+        set first [expr {round($target / [dict get $entry sheet] * [dict get $entry w] / $step) * $step}]
         dict set trial $device [list $first [expr {1.2 * $first}]]
     }
     set raw [cached_run resistors-units [unit_deck $design $trial] \
@@ -290,7 +316,8 @@ proc ::dancap::resistors::units {design} {
             error "unit search: $device does not grow with length ($ra at $la um, $rb at $lb um)"
         }
         set length [expr {$la + ($target - $ra) * ($lb - $la) / ($rb - $ra)}]
-        dict set lengths $device [list [expr {round($length / $grid) * $grid}]]
+        set step [expr {$grid * [dict get $devices $device segments]}]
+        dict set lengths $device [list [expr {round($length / $step) * $step}]]
     }
 
     # check the rounded lengths in a second run

@@ -6,10 +6,6 @@ namespace eval ::dancap::model::paths {
 
     # Chebyshev nodes of -40 to 125 C, where the trim measures
     variable trim_temps {-30 43 115}
-
-    # share of the 0.05 % switch budget taken by each leg's own switches, the
-    # rest by the path's SEL pair
-    variable leg_share 0.5
 }
 
 # Interpolate a value given at a few temperatures, linearly, clamped at the ends
@@ -125,7 +121,6 @@ proc ::dancap::model::paths::legs {fine shares nominal factor} {
 proc ::dancap::model::paths::size {design resistors scr switches} {
     variable names
     variable cases
-    variable leg_share
     set factor [::dancap::limits::bound trim_range min]
     set fractions [dict get $design fine_fraction]
     set leak_max [dict get $design leak_share_max]
@@ -164,7 +159,7 @@ proc ::dancap::model::paths::size {design resistors scr switches} {
     set switch_r [dict create]
     dict for {name unit} $units {
         set r [dict get $unit r]
-        set leg_ron [expr {$leg_share * $budget * $r}]
+        set leg_ron [expr {$budget * $r}]
         set w_top [width_for $ron_n [expr {$leg_ron / 2.0}]]
         set w_far [width_for [expr {max($ron_n, $ron_p)}] [expr {$leg_ron / 2.0}]]
         dict set switch_r $name [expr {$ron_n / $w_top + max($ron_n, $ron_p) / $w_far}]
@@ -207,20 +202,20 @@ proc ::dancap::model::paths::size {design resistors scr switches} {
                 set parallel [expr {1 << ($k - $unit_bits)}]
             }
             set r_leg [expr {[dict get $unit r] * $series / double($parallel)}]
-            set leg_ron [expr {$leg_share * $budget * $r_leg}]
+            set leg_ron [expr {$budget * $r_leg}]
             lappend legs [dict create series $series parallel $parallel r $r_leg \
                 w_top [width_for $ron_n [expr {$leg_ron / 2.0}]] \
                 w_far [width_for [expr {max($ron_n, $ron_p)}] [expr {$leg_ron / 2.0}]] \
                 leak_share [expr {$series ** 2 * [dict get $unit leak_share]}]]
         }
         set r_fine [expr {[dict get $unit r] * $fine_units}]
-        set fine_ron [expr {$leg_share * $budget * $r_fine}]
+        set fine_ron [expr {$budget * $r_fine}]
         set r_path [expr {[dict get $unit r] / (((1 << $count)) * $f)}]
         dict set paths $name [dict create unit $unit fine $f cmax [expr {(1 << $count) - 1}] \
             fine_units $fine_units legs $legs \
             w_steer [width_for $ron_n [expr {$fine_ron / 2.0}]] \
-            w_sel_n [width_for $ron_n [expr {(1 - $leg_share) * $budget * $r_path}]] \
-            w_sel_p [width_for $ron_p [expr {(1 - $leg_share) * $budget * $r_path}]] \
+            w_sel_n [width_for $ron_n [expr {$budget * $r_path}]] \
+            w_sel_p [width_for $ron_p [expr {$budget * $r_path}]] \
             fine_leak_share [expr {$fine_units ** 2 * [dict get $unit leak_share]}]]
     }
     return [dict create paths $paths solutions $solutions switch_r $switch_r factor $factor]
@@ -388,7 +383,8 @@ proc ::dancap::model::paths::sizing {design} {
         dict set switch sel_n [dict get $path w_sel_n]
         dict set switch sel_p [dict get $path w_sel_p]
         dict set drawn $index [dict create device $kind w [::dancap::kit::min_width $kind] \
-            l [dict get $path unit l] fine [dict get $path fine_units] legs $legs switch $switch]
+            l [dict get $path unit l] segments [llength [::dancap::resistors::segment_names x $name]] \
+            fine [dict get $path fine_units] legs $legs switch $switch]
     }
     return [dict create paths $drawn model $model ratio [dict get $picked ratio] \
         pick [dict get $picked pick] wander_ppm $wander wander_strict_ppm $strict lock_model_s $lock \
