@@ -345,9 +345,23 @@ namespace eval ::dancap::cell::tco_scr {
             set y [dict get $track_y $key]
             pin $net $index m2 $x0 [expr {$y - $half_wire}] [expr {$x0 + 0.5}] [expr {$y + $half_wire}]
         }
-        foreach {net index name} {PHA 5 MDA1N PHB 6 MDB1N} {
+        # Run each phase input from its driver's gate contact on local
+        # interconnect under the gate tracks, past the row's end, then on
+        # metal1 out to the cell's side
+        select top cell
+        lassign [lmap value [select bbox] {expr {$value * $grid}}] cell_x0 - cell_x1
+        select clear
+        foreach {net index name side} {PHA 5 MDA1N -1 PHB 6 MDB1N 1} {
             set x [at $name centre]
-            pin $net $index m1 [expr {$x - $half_wire}] [expr {$channel_y - 0.2}] [expr {$x + $half_wire}] [expr {$channel_y + 0.2}]
+            set pad [at $name gate_y]
+            set y [expr {$pad + 0.37}]
+            set turn [expr {$side < 0 ? $block_left - 0.6 : $block_right + 0.6}]
+            set end [expr {$side < 0 ? $cell_x0 : $cell_x1}]
+            rect li [expr {$x - 0.085}] $pad [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect li $x [expr {$y - 0.085}] [expr {$turn - $side * 0.085}] [expr {$y + 0.085}]
+            rect mcon [expr {$turn - 0.085}] [expr {$y - 0.085}] [expr {$turn + 0.085}] [expr {$y + 0.085}]
+            rect m1 [expr {$turn - $side * 0.15}] [expr {$y - 0.13}] $end [expr {$y + 0.13}]
+            pin $net $index m1 [expr {$end - $side * 0.5}] [expr {$y - 0.13}] $end [expr {$y + 0.13}]
         }
 
         # Save the cells and the abstract
