@@ -3,6 +3,584 @@
 namespace eval ::dancap::cell::tco_bal {
     # the blocks, in the order they are placed
     variable blocks {tco_scr tco_cfb tco_rref tco_vref tco_buf tco_bias}
+
+    # Drawing run inside Magic once cell, sizing, placed, gates and outer are
+    # set. The blocks stand in a row on y = 0, each port led straight out of
+    # its block on its own layer to the nearest side with a free path, then on
+    # metal2 to a channel of metal3 tracks below the row, one per net; ports
+    # led upwards reach a second channel above the row, which a spine of
+    # metal2 left of the row joins to the first. The gates, the EN inverter
+    # and the hold switch stand in a row of slots below the channel.
+    variable drawing {
+        # Set up the cell
+        namespace import -force ::dancap::draw::*
+        ::dancap::draw::setup $cell
+        set grid $::dancap::draw::grid
+        set space [rule mmetal_spacing]
+        set wire [rule wire]
+        set half_wire [expr {$wire / 2}]
+        set rail_half [rule rail_half]
+        set tap_half [rule tap_half]
+        set contact [rule contact_size]
+        set column_half [expr {$contact / 2 + 0.03}]
+
+        # Set the routing pitches and clearances
+        set track_pitch 1.0
+        set track_half 0.25
+        set rail_width 2.0
+        set drop_pitch 0.8
+        set out 0.6
+        set margin 2.0
+        set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
+        set names {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
+
+        proc um {values} {
+            return [lmap value $values {expr {$value * $::grid}}]
+        }
+
+        # Return 1 when no paint of a layer lies in an area
+        proc free {layer x0 y0 x1 y1} {
+            if {$x1 - $x0 < 0.001 || $y1 - $y0 < 0.001} {
+                return 1
+            }
+            rect_box $x0 $y0 $x1 $y1
+            select clear
+            select area $layer
+            set found [select bbox]
+            select clear
+            return [expr {$found eq {0 0 1 1}}]
+        }
+        proc rect_box {x0 y0 x1 y1} {
+            box values [u $x0] [u $y0] [u $x1] [u $y1]
+        }
+
+        # Return the bounding box of an instance
+        proc bounds {name} {
+            select clear
+            select cell $name
+            set found [um [select bbox]]
+            select clear
+            return $found
+        }
+
+        # Read the layer of every port label of a block from its file
+        proc label_layers {block} {
+            set layers [dict create]
+            set channel [open $block.mag]
+            set text [read $channel]
+            close $channel
+            foreach line [split $text \n] {
+                if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} {
+                    dict set layers $name $layer
+                }
+            }
+            return $layers
+        }
+
+        # Step from a layer to metal2 with a via stack at a point
+        proc stack {layer x y} {
+            switch -- $layer {
+                m1 { via1 $x $y }
+                m2 { }
+                m3 { via2 $x $y }
+                m4 { via3 $x $y; via2 $x $y }
+                default { error "no via stack from $layer" }
+            }
+        }
+
+        # Draw a wire of a layer at least its least width
+        proc wire_rect {layer x0 y0 x1 y1} {
+            set least [expr {$layer eq "m3" || $layer eq "m4" ? 0.3 : 0.26}]
+            if {abs($x1 - $x0) < $least} {
+                set middle [expr {($x0 + $x1) / 2}]
+                set x0 [expr {$middle - $least / 2}]
+                set x1 [expr {$middle + $least / 2}]
+            }
+            if {abs($y1 - $y0) < $least} {
+                set middle [expr {($y0 + $y1) / 2}]
+                set y0 [expr {$middle - $least / 2}]
+                set y1 [expr {$middle + $least / 2}]
+            }
+            rect $layer $x0 $y0 $x1 $y1
+        }
+
+        # Place the blocks in a row, each led out from its ports
+        set pins {}
+        set cursor 0.0
+        set previous_right 0
+        foreach {block connections} $placed {
+            if {![file exists $block.mag]} {
+                error "no layout of $block: run 'dancap_sizer layout $block' first"
+            }
+            set layers [label_layers $block]
+            box values [u $cursor] 0 [u $cursor] 0
+            getcell $block
+            identify X$block
+            select clear
+            select cell X$block
+            expand
+            select clear
+            lassign [bounds X$block] bx0 by0 bx1 by1
+
+            # Find each port's label and the nearest side with a free path
+            set found {}
+            set lefts 0
+            foreach {port net} $connections {
+                if {![dict exists $layers $port]} {
+                    error "$block has no label of port $port"
+                }
+                set layer [dict get $names [dict get $layers $port]]
+                if {[catch {findlabel X$block/$port}]} {
+                    error "$block: no label $port found in the placed instance"
+                }
+                lassign [um [box values]] lx0 ly0 lx1 ly1
+                set gap [dict get $spacing $layer]
+                set ways [lsort -real -index 1 [list \
+                    [list down [expr {$ly0 - $by0}] [list [expr {$lx0 - $gap}] $by0 [expr {$lx1 + $gap}] [expr {$ly0 - 0.005}]]] \
+                    [list left [expr {$lx0 - $bx0 + 0.01}] [list $bx0 [expr {$ly0 - $gap}] [expr {$lx0 - 0.005}] [expr {$ly1 + $gap}]]] \
+                    [list right [expr {$bx1 - $lx1 + 0.01}] [list [expr {$lx1 + 0.005}] [expr {$ly0 - $gap}] $bx1 [expr {$ly1 + $gap}]]] \
+                    [list up [expr {$by1 - $ly1 + 0.02}] [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
+                set way ""
+                foreach candidate $ways {
+                    if {[free $layer {*}[lindex $candidate 2]]} {
+                        set way [lindex $candidate 0]
+                        break
+                    }
+                }
+                if {$way eq ""} {
+                    error "$block: port $port on $layer has no free path to a side of the block"
+                }
+                if {$way eq "left"} {
+                    incr lefts
+                }
+                lappend found [dict create block $block port $port net $net layer $layer way $way \
+                    x0 $lx0 y0 $ly0 x1 $lx1 y1 $ly1]
+            }
+
+            # Shift the block right to leave room for the drops on its left
+            set shift_x [expr {$lefts * $drop_pitch + ($previous_right > 0 || $lefts > 0 ? $margin : 0.0)}]
+            if {$shift_x > 0} {
+                shift X$block $shift_x 0.0
+                set found [lmap pin $found {
+                    dict set pin x0 [expr {[dict get $pin x0] + $shift_x}]
+                    dict set pin x1 [expr {[dict get $pin x1] + $shift_x}]
+                    set pin
+                }]
+                set bx0 [expr {$bx0 + $shift_x}]
+                set bx1 [expr {$bx1 + $shift_x}]
+            }
+
+            # Give the side drops their places, the lowest port nearest the block
+            set rights 0
+            foreach side {left right} {
+                set order [lsort -real -index 1 [lmap pin $found {
+                    expr {[dict get $pin way] eq $side ? [list $pin [dict get $pin y0]] : [continue]}
+                }]]
+                set index 0
+                foreach item $order {
+                    set pin [lindex $item 0]
+                    incr index
+                    if {$side eq "left"} {
+                        set x [expr {$bx0 - $out - ($index - 1) * $drop_pitch}]
+                    } else {
+                        set x [expr {$bx1 + $out + ($index - 1) * $drop_pitch}]
+                        incr rights
+                    }
+                    set found [lmap other $found {
+                        expr {$other eq $pin ? [dict set other drop $x] : $other}
+                    }]
+                }
+            }
+            foreach pin $found {
+                dict set pin bx0 $bx0
+                dict set pin bx1 $bx1
+                dict set pin by0 $by0
+                dict set pin by1 $by1
+                lappend pins $pin
+            }
+            set previous_right [expr {$rights > 0}]
+            set cursor [expr {$bx1 + $rights * $drop_pitch + $margin}]
+        }
+        set row_right $cursor
+        set row_top [tcl::mathfunc::max {*}[lmap pin $pins {dict get $pin by1}]]
+
+        # List the nets of the lower channel: supplies first and last
+        set nets {VDD}
+        foreach pin $pins {
+            set net [dict get $pin net]
+            if {$net ni $nets && $net ne "VSS"} {
+                lappend nets $net
+            }
+        }
+        foreach port $outer {
+            if {$port ni $nets && $port ne "VSS" && ![regexp {^(S[123]|B[123]\[\d+\])$} $port]} {
+                lappend nets $port
+            }
+        }
+        foreach gate $gates {
+            if {[lindex $gate 1] ni $nets} {
+                lappend nets [lindex $gate 1]
+            }
+        }
+        lappend nets VSS
+        set track_y [dict create]
+        set track_w [dict create]
+        set y -1.5
+        foreach net $nets {
+            set width [expr {$net in {VDD VSS} ? $rail_width : 2 * $track_half}]
+            dict set track_y $net [expr {$y - $width / 2}]
+            dict set track_w $net $width
+            set y [expr {$y - $width - ($track_pitch - 2 * $track_half)}]
+        }
+        set channel_bottom $y
+
+        # Lead each port out of its block and record the metal2 verticals
+        set verticals {}
+        set upper {}
+        foreach pin $pins {
+            dict with pin {
+                set cx [expr {($x0 + $x1) / 2}]
+                set cy [expr {($y0 + $y1) / 2}]
+                switch -- $way {
+                    down {
+                        set vy [expr {$by0 - $out}]
+                        wire_rect $layer $x0 $vy $x1 $y1
+                        stack $layer $cx $vy
+                        lappend verticals [list $net $cx $vy lower]
+                    }
+                    up {
+                        set vy [expr {$by1 + $out}]
+                        wire_rect $layer $x0 $y0 $x1 $vy
+                        stack $layer $cx $vy
+                        lappend verticals [list $net $cx $vy upper]
+                        if {$net ni $upper} {
+                            lappend upper $net
+                        }
+                    }
+                    left - right {
+                        if {$way eq "left"} {
+                            wire_rect $layer $drop $y0 $x1 $y1
+                        } else {
+                            wire_rect $layer $x0 $y0 $drop $y1
+                        }
+                        stack $layer $drop $cy
+                        lappend verticals [list $net $drop $cy lower]
+                    }
+                }
+            }
+        }
+
+        # Set the upper channel and the spine
+        set upper_y [dict create]
+        set y [expr {$row_top + 1.5}]
+        foreach net $upper {
+            set width [expr {$net in {VDD VSS} ? $rail_width : 2 * $track_half}]
+            dict set upper_y $net [expr {$y + $width / 2}]
+            dict set track_w $net $width
+            set y [expr {$y + $width + ($track_pitch - 2 * $track_half)}]
+        }
+        set row_left [tcl::mathfunc::min 0.0 {*}[lmap item $verticals {lindex $item 1}]]
+        set spine [dict create]
+        set x [expr {$row_left - $margin}]
+        foreach net $upper {
+            dict set spine $net $x
+            set x [expr {$x - $drop_pitch}]
+        }
+        set left_edge [expr {$x - $margin}]
+
+        # Lay out the gate row: slots of gates, then the EN inverter and the hold switch
+        set pitch 1.1
+        set slot_count [expr {3 * [llength $gates] + 2}]
+        set row_width [expr {($slot_count + 2) * $pitch + 2 * $margin}]
+        set lower_x [lmap item $verticals {expr {[lindex $item 3] eq "lower" ? [lindex $item 1] : [continue]}}]
+        set start [expr {[llength $upper] ? [dict get $spine [lindex $upper 0]] + $drop_pitch : $row_left - $margin}]
+        foreach x [lsort -real $lower_x] {
+            if {$x + $drop_pitch > $start && $x - $drop_pitch < $start + $row_width} {
+                set start [expr {$x + $drop_pitch}]
+            }
+        }
+        set gx [expr {$start + $margin + 2 * $pitch}]
+        # Set the heights of the gate row, N diffusion tops at gy
+        set before [cellname list allcells]
+        set driver [dict get $sizing driver]
+        set hold [dict get $sizing hold]
+        set widest_n [expr {max([dict get $driver wn], [dict get $hold w])}]
+        set n_band -0.21
+        set band_half 0.13
+        set y_in 0.75
+        set y_mid 1.23
+        set y_en 1.71
+        set y_out 2.19
+        set p_bottom 3.25
+        set p_band [expr {$p_bottom + 0.21}]
+        set vss_local [expr {-$widest_n - 0.55}]
+        set vdd_local [expr {$p_bottom + [dict get $driver wp] + 0.55}]
+        set well_top [expr {$vdd_local + $tap_half + 0.25}]
+        set gy [expr {$channel_bottom - 1.0 - $well_top}]
+        set vss_y [expr {$gy + $vss_local}]
+        set vdd_y [expr {$gy + $vdd_local}]
+        set bottom_edge [expr {$vss_y - $rail_half - 1.0}]
+
+        # List the devices: name row slot width gate left right
+        set devices {}
+        set slot 0
+        foreach gate $gates {
+            lassign $gate in gated
+            set tag [string map {[ _ ] {}} $in]
+            set mid ${gated}_n
+            set x x$tag
+            lappend devices \
+                [list MG${tag}B N $slot wn EN VSS $x] [list MG${tag}D P $slot wp EN VDD $mid] \
+                [list MG${tag}A N [expr {$slot + 1}] wn $in $x $mid] [list MG${tag}C P [expr {$slot + 1}] wp $in $mid VDD] \
+                [list MG${tag}N N [expr {$slot + 2}] wn $mid VSS $gated] [list MG${tag}P P [expr {$slot + 2}] wp $mid VDD $gated]
+            incr slot 3
+        }
+        set inverter_slot $slot
+        set hold_slot [expr {$slot + 1}]
+        lappend devices [list MENN N $inverter_slot wn EN VSS en_n] [list MENP P $inverter_slot wp EN VDD en_n] \
+            [list MHOLD N $hold_slot hold en_n VFB VREF]
+
+        # Generate each device apart, measure it and move it to its slot
+        set geometry [dict create]
+        set scratch -2000.0
+        foreach entry $devices {
+            lassign $entry name row slot size gate left right
+            set model [expr {$row eq "N" ? "nfet" : "pfet"}]
+            set width [expr {$size eq "hold" ? [dict get $hold w] : [dict get $driver $size]}]
+            set length [expr {$size eq "hold" ? [dict get $hold l] : [dict get $driver l]}]
+            set top [expr {$row eq "N"}]
+            box values [u $scratch] [u -2000.0] [u $scratch] [u -2000.0]
+            magic::gencell sky130::sky130_fd_pr__${model}_01v8 $name \
+                w $width l $length nf 1 guard 0 topc $top botc [expr {!$top}]
+            set area [list [expr {$scratch - 3}] -2003.0 [expr {$scratch + 3}] -1997.0]
+            lassign [extent [string index $model 0]diff $area] x0 y0 x1 y1
+            lassign [extent [string index $model 0]diffc $area] c0 - c1
+            lassign [extent polycont $area] p0 g0 p1 g1
+            set x [expr {$gx + $slot * $pitch}]
+            set dy [expr {$row eq "N" ? $gy - $y1 : $gy + $p_bottom - $y0}]
+            shift $name [expr {$x - ($x0 + $x1) / 2}] $dy
+            dict set geometry $name [dict create row $row x $x bottom [expr {$y0 + $dy}] top [expr {$y1 + $dy}] \
+                offset [expr {($c1 - $c0 - $contact) / 2}] gate_y [expr {($g0 + $g1) / 2 + $dy}] \
+                pad_x [expr {($p1 - $p0) / 2 + 0.06}] slot $slot gate $gate left $left right $right]
+            set scratch [expr {$scratch + 20.0}]
+        }
+        proc at {name key} {
+            return [dict get $::geometry $name $key]
+        }
+        proc side {name which} {
+            set sign [expr {$which eq "left" ? -1 : 1}]
+            return [expr {[at $name x] + $sign * [at $name offset]}]
+        }
+        proc bar {row first second} {
+            set middle [expr {$row eq "N" ? $::gy + $::n_band : $::gy + $::p_band}]
+            rect m1 [expr {min($first, $second) - $::column_half}] [expr {$middle - $::band_half}] \
+                [expr {max($first, $second) + $::column_half}] [expr {$middle + $::band_half}]
+        }
+        proc extend {name which y} {
+            set x [side $name $which]
+            set from [expr {$y < [at $name bottom] ? [at $name bottom] : [at $name top]}]
+            rect m1 [expr {$x - $::column_half}] $from [expr {$x + $::column_half}] $y
+        }
+        # Return the x of a metal1 strip beside a gate pad, towards a side
+        proc beside {name which} {
+            set sign [expr {$which eq "left" ? -1 : 1}]
+            return [expr {[at $name x] + $sign * ([at $name pad_x] + $::space + $::half_wire)}]
+        }
+        proc strip {x y0 y1} {
+            rect m1 [expr {$x - $::half_wire}] [expr {min($y0, $y1)}] [expr {$x + $::half_wire}] [expr {max($y0, $y1)}]
+        }
+        proc level {value} {
+            return [expr {$::gy + $value}]
+        }
+
+        # Wire each gate
+        set risers {}
+        set inputs {}
+        set en_x {}
+        foreach gate $gates {
+            lassign $gate in gated
+            set tag [string map {[ _ ] {}} $in]
+            foreach {n p} [list MG${tag}B MG${tag}D MG${tag}A MG${tag}C MG${tag}N MG${tag}P] {
+                strip [at $n x] [at $n gate_y] [at $p gate_y]
+            }
+            # Tie the sources to the rails and join the NAND's series node and the PMOS drains
+            extend MG${tag}B left $vss_y
+            extend MG${tag}N left $vss_y
+            extend MG${tag}D left $vdd_y
+            extend MG${tag}C right $vdd_y
+            extend MG${tag}P left $vdd_y
+            bar N [side MG${tag}B right] [side MG${tag}A left]
+            bar P [side MG${tag}D right] [side MG${tag}C left]
+
+            # Join the NAND output from both rows to the inverter gate
+            set p_stub [expr {([at MG${tag}D x] + [at MG${tag}C x]) / 2}]
+            strip $p_stub [level $p_band] [expr {[level $y_mid] - 0.16}]
+            set n_stub [beside MG${tag}A right]
+            strip $n_stub [level $n_band] [expr {[level $y_mid] + 0.16}]
+            bar N [side MG${tag}A right] $n_stub
+            rect m1 $n_stub [expr {[level $y_mid] - $half_wire}] [expr {[at MG${tag}N x] + $half_wire}] [expr {[level $y_mid] + $half_wire}]
+            via1 $p_stub [level $y_mid]
+            via1 $n_stub [level $y_mid]
+            rect m2 [expr {$p_stub - 0.16}] [expr {[level $y_mid] - 0.13}] [expr {$n_stub + 0.16}] [expr {[level $y_mid] + 0.13}]
+
+            # Join the inverter's drains and lead the gated control up
+            set out_x [beside MG${tag}N right]
+            strip $out_x [expr {[level $n_band] - $band_half}] [expr {[level $p_band] + $band_half}]
+            bar N [side MG${tag}N right] $out_x
+            bar P [side MG${tag}P right] $out_x
+            via1 $out_x [level $y_out]
+            lappend risers [list $gated $out_x [level $y_out]]
+
+            # Land EN and lead the input down to the cell's lower edge
+            via1 [at MG${tag}B x] [level $y_en]
+            lappend en_x [at MG${tag}B x]
+            set x [at MG${tag}A x]
+            via1 $x [level $y_in]
+            rect m2 [expr {$x - 0.13}] $bottom_edge [expr {$x + 0.13}] [level $y_in]
+            lappend inputs [list $in $x]
+        }
+
+        # Wire the EN inverter and the hold switch
+        strip [at MENN x] [at MENN gate_y] [at MENP gate_y]
+        extend MENN left $vss_y
+        extend MENP left $vdd_y
+        set en_n_x [beside MENN right]
+        strip $en_n_x [expr {[level $n_band] - $band_half}] [expr {[level $p_band] + $band_half}]
+        bar N [side MENN right] $en_n_x
+        bar P [side MENP right] $en_n_x
+        via1 [at MENN x] [level $y_en]
+        lappend en_x [at MENN x]
+        strip [at MHOLD x] [at MHOLD gate_y] [expr {[level $y_out] + $half_wire}]
+        rect m1 $en_n_x [expr {[level $y_out] - $half_wire}] [at MHOLD x] [expr {[level $y_out] + $half_wire}]
+        set hold_bottom [at MHOLD bottom]
+        set hold_top [at MHOLD top]
+        set vfb_y [expr {$hold_bottom + 0.25 * ($hold_top - $hold_bottom)}]
+        set vref_y [expr {$hold_bottom + 0.75 * ($hold_top - $hold_bottom)}]
+        if {$vref_y - $vfb_y < 0.4} {
+            error "the hold switch is too narrow for its two vias"
+        }
+        via1 [side MHOLD left] $vfb_y
+        via1 [side MHOLD right] $vref_y
+        # Step the VREF riser right, clear of the VFB one
+        set vref_x [expr {[side MHOLD right] + $drop_pitch}]
+        rect m2 [side MHOLD right] [expr {$vref_y - 0.13}] [expr {$vref_x + 0.13}] [expr {$vref_y + 0.13}]
+        lappend risers [list VFB [side MHOLD left] $vfb_y] [list VREF $vref_x $vref_y]
+
+        # Draw the EN track, its riser, and the supply risers
+        set en_left [expr {$gx - 1.5 * $pitch}]
+        rect m2 [expr {$en_left - 0.13}] [expr {[level $y_en] - 0.13}] [expr {[lindex $en_x end] + 0.16}] [expr {[level $y_en] + 0.13}]
+        lappend risers [list EN $en_left [level $y_en]]
+        set row_end [expr {$gx + $hold_slot * $pitch + [at MHOLD offset] + 2 * $drop_pitch}]
+        via1 $row_end $vss_y
+        lappend risers [list VSS $row_end $vss_y]
+        via1 [expr {$row_end + $drop_pitch}] $vdd_y
+        lappend risers [list VDD [expr {$row_end + $drop_pitch}] $vdd_y]
+
+        # Draw the wells, taps and rails of the gate row
+        set rail_left [expr {$en_left - 1.0}]
+        set rail_right [expr {$row_end + $drop_pitch + 1.0}]
+        rect nwell $rail_left [level 1.4] $rail_right [level $well_top]
+        tap nsd nsc $rail_left $rail_right $vdd_y
+        tap psd psc $rail_left $rail_right $vss_y
+
+        # Run the risers up to their tracks
+        foreach riser $risers {
+            lassign $riser net x y
+            set to [dict get $track_y $net]
+            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $to
+            via2 $x $to
+            lappend verticals [list $net $x $to riser $y]
+        }
+
+        # Run the block drops to their tracks, the upper ones to the upper channel
+        set reach [dict create]
+        foreach item $verticals {
+            lassign $item net x y kind
+            if {$kind eq "riser"} {
+                dict lappend reach $net $x
+                continue
+            }
+            set to [expr {$kind eq "upper" ? [dict get $upper_y $net] : [dict get $track_y $net]}]
+            rect m2 [expr {$x - 0.13}] [expr {min($y, $to)}] [expr {$x + 0.13}] [expr {max($y, $to)}]
+            via2 $x $to
+            if {$kind eq "lower"} {
+                dict lappend reach $net $x
+            } else {
+                dict lappend reach upper:$net $x
+            }
+        }
+
+        # Check that no two metal2 verticals of different nets come close
+        set spans {}
+        foreach item $verticals {
+            lassign $item net x y kind from
+            set to [expr {$kind eq "upper" ? [dict get $upper_y $net] : [dict get $track_y $net]}]
+            if {$kind eq "riser"} {
+                set y $from
+            }
+            lappend spans [list $net $x [expr {min($y, $to) - 0.5}] [expr {max($y, $to) + 0.5}]]
+        }
+        foreach first $spans {
+            foreach second $spans {
+                lassign $first net_a x_a low_a high_a
+                lassign $second net_b x_b low_b high_b
+                if {$net_a ne $net_b && abs($x_a - $x_b) < 0.6 && $low_a < $high_b && $low_b < $high_a} {
+                    error "metal2 verticals of $net_a and $net_b meet at x [format %.2f $x_a]"
+                }
+            }
+        }
+
+        # Draw the spine and the upper tracks
+        foreach net $upper {
+            set x [dict get $spine $net]
+            set top [dict get $upper_y $net]
+            set bottom [dict get $track_y $net]
+            rect m2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+            via2 $x $top
+            via2 $x $bottom
+            dict lappend reach $net $x
+            set places [concat $x [dict get $reach upper:$net]]
+            set half [expr {[dict get $track_w $net] / 2}]
+            rect m3 [expr {[tcl::mathfunc::min {*}$places] - 0.3}] [expr {$top - $half}] \
+                [expr {[tcl::mathfunc::max {*}$places] + 0.3}] [expr {$top + $half}]
+        }
+
+        # Draw the lower tracks from the left edge, and label the ports of the network
+        set index 0
+        set labelled {}
+        foreach port $outer {
+            incr index
+            set use [expr {$port eq "VDD" ? "power" : $port eq "VSS" ? "ground" : ""}]
+            if {[dict exists $track_y $port]} {
+                set y [dict get $track_y $port]
+                set half [expr {[dict get $track_w $port] / 2}]
+                pin $port $index m3 $left_edge [expr {$y - $half}] [expr {$left_edge + 1.0}] [expr {$y + $half}] $use
+                lappend labelled $port
+            } else {
+                set match [lsearch -exact -index 0 -inline $inputs $port]
+                if {$match eq ""} {
+                    error "port $port of tco_bal has no track and no gate input"
+                }
+                set x [lindex $match 1]
+                pin $port $index m2 [expr {$x - 0.13}] $bottom_edge [expr {$x + 0.13}] [expr {$bottom_edge + 0.5}]
+            }
+        }
+        foreach net $nets {
+            if {![dict exists $reach $net] && $net ni $labelled} {
+                error "net $net reaches no port and no block"
+            }
+            set places [concat [expr {$net in $labelled ? $left_edge : [dict get $reach $net]}] [dict get $reach $net]]
+            set y [dict get $track_y $net]
+            set half [expr {[dict get $track_w $net] / 2}]
+            rect m3 [expr {[tcl::mathfunc::min {*}$places] - 0.3}] [expr {$y - $half}] \
+                [expr {[tcl::mathfunc::max {*}$places] + 0.3}] [expr {$y + $half}]
+        }
+
+        # Save the top cell and the devices drawn here, and the abstract
+        set own [lmap name [cellname list allcells] {expr {$name in $before ? [continue] : $name}}]
+        writeall force $cell {*}$own
+        lef write $cell
+    }
 }
 
 # Return the port list of a subcircuit text
@@ -384,4 +962,30 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder} {
     }
     dict set results model_error_ppm [expr {[dict get $results gap_worst] - $model}]
     return $results
+}
+
+# Draw tco_bal in Magic from its blocks' layouts and return its LEF
+proc ::dancap::cell::tco_bal::draw {design sizing outdir} {
+    variable drawing
+    variable blocks
+    set placed {}
+    foreach block $blocks {
+        if {![file exists [file join $outdir $block.mag]]} {
+            error "no layout of $block in $outdir: run 'dancap_sizer layout $block' first"
+        }
+        set connections {}
+        foreach port [dict get $sizing ports $block] {
+            lappend connections $port [net $port]
+        }
+        lappend placed $block $connections
+    }
+    set gates {}
+    foreach port [dict get $sizing ports tco_rref] {
+        set gated [net $port]
+        if {[string match *_g $gated]} {
+            lappend gates [list [outside $gated] $gated]
+        }
+    }
+    return [::dancap::magic::draw tco_bal [list sizing $sizing placed $placed gates $gates outer [outer $sizing]] \
+        $drawing $outdir]
 }
