@@ -414,7 +414,8 @@ namespace eval ::dancap::cell::tco_bal {
 
             # Join the NAND output from both rows to the inverter gate
             set p_stub [expr {([at MG${tag}D x] + [at MG${tag}C x]) / 2}]
-            strip $p_stub [level $p_band] [expr {[level $y_mid] - 0.16}]
+            # Keep the PMOS stub narrow where it passes between the drain columns
+            rect m1 [expr {$p_stub - 0.07}] [expr {[level $y_mid] - 0.16}] [expr {$p_stub + 0.07}] [level $p_band]
             set n_stub [beside MG${tag}A right]
             strip $n_stub [level $n_band] [expr {[level $y_mid] + 0.16}]
             bar N [side MG${tag}A right] $n_stub
