@@ -224,3 +224,470 @@ proc ::dancap::cell::tco_bias::bench {design sizing {jobs 2}} {
     }
     return $results
 }
+
+namespace eval ::dancap::cell::tco_bias {
+    # widest row of devices before another row is started, um
+    variable row_limit 40.0
+
+    # Drawing run inside Magic once cell, rows and ports are set. Every row
+    # lies on a tap rail, above a channel of metal2 tracks for its lower
+    # terminals (drains, sources, resistor bottoms, MIM plates) and below a
+    # channel for its upper terminals (gates, resistor tops). Metal1 stubs
+    # drop from each terminal to its net's track, and metal3 risers at the
+    # left join the tracks and rails of a net and carry the ports to the
+    # bottom edge.
+    variable drawing {
+        # Set up the cell
+        namespace import -force ::dancap::draw::*
+        ::dancap::draw::setup $cell
+
+        # Take the rule values
+        set column_half [expr {[rule contact_size] / 2 + 0.03}]
+        set wire [rule wire]
+        set half_wire [expr {$wire / 2}]
+        set via_reach [rule via_reach]
+        set stack_half [rule stack_half]
+
+        # Set the pitches and clearances
+        set track_pitch 0.48
+        set riser_pitch 0.9
+        set riser_half 0.2
+        set gaps {n 0.4 p 0.4 res 0.8 mim 1.5}
+        set well_clear 1.4
+        set scratch -2000.0
+
+        # Collect the nets of every channel and rail
+        set channels [dict create]
+        set rails [dict create]
+        set index 0
+        foreach row $rows {
+            foreach part [dict get $row parts] {
+                foreach {net side} [dict get $part sides] {
+                    dict lappend channels $index/$side $net
+                }
+            }
+            if {[dict get $row kind] ne "mim"} {
+                dict set rails $index [dict get $row body]
+            }
+            incr index
+        }
+        set reach [dict create]
+        dict for {key nets} $channels {
+            dict set channels $key [lsort -unique $nets]
+            foreach net [dict get $channels $key] {
+                dict incr reach $net
+            }
+        }
+        dict for {key net} $rails {
+            dict incr reach $net
+        }
+
+        # Give a riser to every port and every net met in two places
+        set risers $ports
+        foreach net [lsort [dict keys $reach]] {
+            if {[dict get $reach $net] > 1 && $net ni $risers} {
+                lappend risers $net
+            }
+        }
+        set riser_x [dict create]
+        set x 0.6
+        foreach net $risers {
+            dict set riser_x $net $x
+            set x [expr {$x + $riser_pitch}]
+        }
+        set left [expr {$x + 0.8}]
+
+        # Return the terminals of a placed device: {net x y side half}
+        proc terminals {part box} {
+            lassign $box x0 y0 x1 y1
+            set nets [dict get $part nets]
+            switch -- [dict get $part kind] {
+                n - p {
+                    set diff [dict get $part kind]diff
+                    lassign [extent $diff $box] d0 e0 d1 e1
+                    set middle [expr {($d0 + $d1) / 2}]
+                    set y [expr {($e0 + $e1) / 2}]
+                    lassign [extent ${diff}c [list $d0 $e0 $middle $e1]] a0 - a1
+                    lassign [extent ${diff}c [list $middle $e0 $d1 $e1]] b0 - b1
+                    lassign [extent polycont $box] g0 h0 g1 h1
+                    lassign $nets drain gate source
+                    return [list \
+                        [list $drain [expr {($a0 + $a1) / 2}] $y down $::column_half] \
+                        [list $source [expr {($b0 + $b1) / 2}] $y down $::column_half] \
+                        [list $gate [expr {($g0 + $g1) / 2}] [expr {($h0 + $h1) / 2}] up $::half_wire]]
+                }
+                res {
+                    lassign [extent m1 [list $x0 $y0 [expr {$x0 + 2.0}] $y1]] a0 b0 a1 b1
+                    lassign [extent m1 [list [expr {$x1 - 2.0}] $y0 $x1 $y1]] c0 d0 c1 d1
+                    return [list \
+                        [list [lindex $nets 0] [expr {($a0 + $a1) / 2}] [expr {($b0 + $b1) / 2}] down $::half_wire] \
+                        [list [lindex $nets 1] [expr {($c0 + $c1) / 2}] [expr {($d0 + $d1) / 2}] up $::half_wire]]
+                }
+                mim {
+                    lassign [extent m3 $box] m0 n0 m1 n1
+                    lassign [extent mimcap $box] c0 d0 c1 d1
+                    lassign $nets top bottom
+
+                    # Tie the bottom plate on its wider margin, the top plate on the other side
+                    if {$m1 - $c1 >= $c0 - $m0} {
+                        set tie_x [expr {($c1 + $m1) / 2}]
+                        set top_x [expr {$c0 + 1.0}]
+                    } else {
+                        set tie_x [expr {($m0 + $c0) / 2}]
+                        set top_x [expr {$c1 - 1.0}]
+                    }
+                    set tie_y [expr {$n0 + 0.4}]
+                    via2 $tie_x $tie_y
+                    via1 $tie_x $tie_y
+
+                    # Bring the top plate out below the bottom plate on metal4
+                    set top_y [expr {$n0 - 0.6}]
+                    rect m4 [expr {$top_x - 0.2}] [expr {$top_y - 0.165}] [expr {$top_x + 0.2}] [expr {$d0 + 0.6}]
+                    via3 $top_x $top_y
+                    via2 $top_x $top_y
+                    via1 $top_x $top_y
+                    return [list \
+                        [list $top $top_x $top_y down $::half_wire] \
+                        [list $bottom $tie_x $tie_y down $::half_wire]]
+                }
+            }
+        }
+
+        # Place a device from its generator with its lower left corner at x, y
+        proc place {part x y} {
+            set name [dict get $part name]
+            set model [dict get $part model]
+            box values [u $::scratch] [u -2000.0] [u $::scratch] [u -2000.0]
+            switch -- [dict get $part kind] {
+                n - p {
+                    magic::gencell sky130::$model $name w [dict get $part w] l [dict get $part l] \
+                        nf 1 guard 0 topc 1 botc 0
+                }
+                res {
+                    # Turn the resistor along the row to keep the row low
+                    magic::gencell sky130::$model $name l [dict get $part l] guard 0
+                    select clear
+                    select cell $name
+                    clockwise 90
+                }
+                mim {
+                    magic::gencell sky130::$model $name w [dict get $part w] l [dict get $part l]
+                }
+            }
+            set ::scratch [expr {$::scratch + 100.0}]
+            select clear
+            select cell $name
+            lassign [lmap value [select bbox] {expr {$value * $::dancap::draw::grid}}] x0 y0 x1 y1
+            select clear
+            shift $name [expr {$x - $x0}] [expr {$y - $y0}]
+            return [list $x $y [expr {$x + $x1 - $x0}] [expr {$y + $y1 - $y0}]]
+        }
+
+        # Stack the rows from the bottom edge
+        set y 0.4
+        set clear -100.0
+        set right $left
+        set terminals {}
+        set tracks [dict create]
+        set taps {}
+        set wells {}
+        set index 0
+        foreach row $rows {
+            set kind [dict get $row kind]
+            if {$kind eq "mim"} {
+                set first [expr {max($y, $clear) + 0.5}]
+            } else {
+                set tap_y [expr {max($y + 0.6, $clear + 0.6)}]
+                lappend taps [list $kind $tap_y [dict get $row body]]
+                set first [expr {$tap_y + 0.85}]
+            }
+
+            # Lay the lower tracks
+            set last [expr {$first - $track_pitch}]
+            if {[dict exists $channels $index/down]} {
+                foreach net [dict get $channels $index/down] {
+                    set last [expr {$last + $track_pitch}]
+                    dict set tracks $index/down $net $last
+                }
+            }
+
+            # Place the devices in their order along the row
+            set base [expr {$last + ($kind eq "mim" ? 1.3 : 0.55)}]
+            set top $base
+            set x $left
+            foreach part [dict get $row parts] {
+                set box [place $part $x $base]
+                lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index}]
+                set x [expr {[lindex $box 2] + [dict get $gaps $kind]}]
+                set top [expr {max($top, [lindex $box 3])}]
+            }
+            set right [expr {max($right, $x)}]
+
+            # Lay the upper tracks
+            set y $top
+            if {[dict exists $channels $index/up]} {
+                set y [expr {$top + 0.55}]
+                foreach net [dict get $channels $index/up] {
+                    dict set tracks $index/up $net $y
+                    set y [expr {$y + $track_pitch}]
+                }
+            }
+            if {$kind eq "p"} {
+                lappend wells [list [expr {$tap_y - 0.5}] [expr {$top + 0.1}]]
+                set clear [expr {$top + 0.1 + $well_clear}]
+            }
+            incr index
+        }
+
+        # Drop a metal1 stub from every terminal to its track
+        set reached [dict create]
+        foreach terminal $terminals {
+            lassign $terminal index net x y side half
+            set track_y [dict get $tracks $index/$side $net]
+            rect m1 [expr {$x - $half}] [expr {min($y, $track_y)}] [expr {$x + $half}] [expr {max($y, $track_y)}]
+            via1 $x $track_y
+            dict lappend reached [list $index/$side $net] $x
+        }
+
+        # Draw the tracks out to their risers
+        set riser_y [dict create]
+        dict for {key xs} $reached {
+            lassign $key channel net
+            if {[dict exists $riser_x $net]} {
+                lappend xs [dict get $riser_x $net]
+            } elseif {[llength $xs] < 2} {
+                continue
+            }
+            set track_y [dict get $tracks $channel $net]
+            rect m2 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}] [expr {$track_y - $half_wire}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}] [expr {$track_y + $half_wire}]
+            if {[dict exists $riser_x $net]} {
+                via2 [dict get $riser_x $net] $track_y
+                dict lappend riser_y $net $track_y
+            }
+        }
+
+        # Draw the taps with their rails, and the n-wells
+        set right [expr {$right + 0.4}]
+        foreach tap $taps {
+            lassign $tap kind tap_y net
+            if {$kind eq "p"} {
+                tap nsd nsc 0.0 $right $tap_y
+            } else {
+                tap psd psc 0.0 $right $tap_y
+            }
+            if {[dict exists $riser_x $net]} {
+                via1 [dict get $riser_x $net] $tap_y
+                via2 [dict get $riser_x $net] $tap_y
+                dict lappend riser_y $net $tap_y
+            }
+        }
+        foreach well $wells {
+            lassign $well y0 y1
+            rect nwell 0.0 $y0 $right $y1
+        }
+
+        # Run the risers, the ports down to the bottom edge
+        foreach net $risers {
+            set x [dict get $riser_x $net]
+            set ys [dict get $riser_y $net]
+            if {$net in $ports} {
+                lappend ys 0.0
+            }
+            rect m3 [expr {$x - $riser_half}] [expr {[tcl::mathfunc::min {*}$ys] - $stack_half}] \
+                [expr {$x + $riser_half}] [expr {[tcl::mathfunc::max {*}$ys] + $stack_half}]
+        }
+
+        # Label the ports in the order of the schematic
+        set number 0
+        foreach net $ports {
+            set x [dict get $riser_x $net]
+            pin $net [incr number] m3 [expr {$x - $riser_half}] 0.0 [expr {$x + $riser_half}] 0.6 \
+                [expr {$net eq "VDD" ? "power" : $net eq "VSS" ? "ground" : ""}]
+        }
+
+        # Save the cells and the abstract
+        writeall force
+        lef write $cell
+    }
+}
+
+# Return the devices of a subcircuit's text as dicts: name group kind model nets sides w l
+proc ::dancap::cell::tco_bias::parts {text} {
+    set parts {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match {[Xx]*} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set at [lsearch -glob $words sky130_fd_pr__*]
+        if {$at < 0} {
+            error "layout: no kit device in '$line'"
+        }
+        set model [lindex $words $at]
+        set nets [lrange $words 1 [expr {$at - 1}]]
+        set values [dict create]
+        foreach word [lrange $words [expr {$at + 1}] end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            }
+        }
+        set name [string range [lindex $words 0] 1 end]
+        switch -glob -- $model {
+            *nfet* { set kind n ; set count 4 }
+            *pfet* { set kind p ; set count 4 }
+            *res_xhigh_po* { set kind res ; set count 3 }
+            *cap_mim* { set kind mim ; set count 2 }
+            default { error "layout: no generator for $model in '$line'" }
+        }
+        if {[llength $nets] != $count} {
+            error "layout: $name has [llength $nets] nets, not $count"
+        }
+        if {[dict exists $values nf] && [dict get $values nf] != 1} {
+            error "layout: $name has nf=[dict get $values nf]; each finger must be its own instance"
+        }
+        set w [expr {$kind eq "res" ? 0.35 : [dict get $values w]}]
+        set l [dict get $values l]
+
+        # Send each terminal to the channel below or above the row
+        switch -- $kind {
+            n - p { set sides [list [lindex $nets 0] down [lindex $nets 2] down [lindex $nets 1] up] }
+            res { set sides [list [lindex $nets 0] down [lindex $nets 1] up] }
+            mim { set sides [list [lindex $nets 0] down [lindex $nets 1] down] }
+        }
+        set group $name
+        regexp {^(.*)_[0-9]+$} $name -> group
+        lappend parts [dict create name $name group $group kind $kind model $model \
+            nets $nets sides $sides w $w l $l body [lindex $nets end]]
+    }
+    return $parts
+}
+
+# Fail unless the parts hold every device of the sizing at its size and finger count
+proc ::dancap::cell::tco_bias::check_parts {sizing parts} {
+    set cell [dict get $sizing cell]
+    set found [dict create]
+    foreach part $parts {
+        set group [dict get $part group]
+        if {![dict exists $sizing devices $group]} {
+            set group [dict get $part name]
+        }
+        if {![dict exists $sizing devices $group]} {
+            error "$cell layout: netlist device [dict get $part name] is not in the sizing"
+        }
+        set entry [dict get $sizing devices $group]
+        foreach key {w l} {
+            if {[dict get $part kind] eq "res" && $key eq "w"} continue
+            if {abs([dict get $part $key] - [dict get $entry $key]) > 1e-6} {
+                error "$cell layout: [dict get $part name] has $key [dict get $part $key], the sizing [dict get $entry $key]"
+            }
+        }
+        dict incr found $group
+    }
+    dict for {name entry} [dict get $sizing devices] {
+        set count [expr {[dict exists $found $name] ? [dict get $found $name] : 0}]
+        if {$count != [dict get $entry fingers]} {
+            error "$cell layout: $name has $count instances in the netlist, [dict get $entry fingers] fingers in the sizing"
+        }
+    }
+}
+
+# Return the estimated width of a part along its row, um
+proc ::dancap::cell::tco_bias::part_width {part} {
+    switch -- [dict get $part kind] {
+        n { return [expr {[dict get $part l] + 1.0}] }
+        p { return [expr {[dict get $part l] + 1.4}] }
+        res { return [expr {[dict get $part l] + 5.2}] }
+        mim { return [expr {[dict get $part w] + 3.0}] }
+    }
+}
+
+# Order the parts of one kind: devices of one size in a cluster, their
+# fingers spread evenly among each other so that mirrors and pairs interleave
+proc ::dancap::cell::tco_bias::interleave {parts} {
+    set clusters [dict create]
+    foreach part $parts {
+        dict lappend clusters [list [dict get $part model] [dict get $part w] [dict get $part l]] $part
+    }
+    set ordered {}
+    dict for {size members} $clusters {
+        set groups [dict create]
+        foreach part $members {
+            dict lappend groups [dict get $part group] $part
+        }
+        set places {}
+        set rank 0
+        dict for {group fingers} $groups {
+            set count [llength $fingers]
+            set index 0
+            foreach part $fingers {
+                lappend places [list [expr {($index + 0.5) / $count}] $rank $part]
+                incr index
+            }
+            incr rank
+        }
+        foreach place [lsort -real -index 0 [lsort -integer -index 1 $places]] {
+            lappend ordered [lindex $place 2]
+        }
+    }
+    return $ordered
+}
+
+# Return the rows from the bottom: NMOS, resistors, PMOS by well, MIM; each
+# row is a dict of kind, body and parts, a new row started past the limit
+proc ::dancap::cell::tco_bias::rows {parts limit} {
+    set substrate ""
+    set kinds [dict create]
+    foreach part $parts {
+        set kind [dict get $part kind]
+        set body [dict get $part body]
+        if {$kind in {n res}} {
+            if {$substrate eq ""} {
+                set substrate $body
+            } elseif {$body ne $substrate} {
+                error "layout: [dict get $part name] has its body on $body, not on the substrate net $substrate"
+            }
+        }
+        if {$kind eq "mim"} {
+            set body ""
+        }
+        dict lappend kinds [list $kind $body] $part
+    }
+    set rows {}
+    foreach kind {n res p mim} {
+        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $kinds] $kind]] {
+            set row {}
+            set width 0.0
+            foreach part [interleave [dict get $kinds $key]] {
+                set step [part_width $part]
+                if {[llength $row] && $width + $step > $limit} {
+                    lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
+                    set row {}
+                    set width 0.0
+                }
+                lappend row $part
+                set width [expr {$width + $step}]
+            }
+            lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
+        }
+    }
+    return $rows
+}
+
+# Draw a cell from its sizing and netlist text with the shared row drawing; return the LEF text
+proc ::dancap::cell::tco_bias::layout {cell sizing text outdir} {
+    variable drawing
+    variable row_limit
+    if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
+        error "$cell layout: the netlist has no .subckt line"
+    }
+    set parts [parts $text]
+    check_parts $sizing $parts
+    set rows [rows $parts $row_limit]
+    ::dancap::say "layout: $cell has [llength $parts] devices in [llength $rows] rows"
+    return [::dancap::magic::draw $cell [list rows $rows ports [string trim $ports]] $drawing $outdir]
+}
+
+# Draw tco_bias in Magic and return its LEF text
+proc ::dancap::cell::tco_bias::draw {design sizing outdir} {
+    return [layout tco_bias $sizing [netlist $sizing] $outdir]
+}
