@@ -252,7 +252,7 @@ namespace eval ::dancap::cell::tco_bias {
         set track_pitch 0.48
         set riser_pitch 0.9
         set riser_half 0.2
-        set gaps {n 0.4 p 0.4 res 0.8 mim 1.5}
+        set gaps {n 0.4 p 0.4 res 1.0 mim 1.5}
         set well_clear 1.4
         set scratch -2000.0
 
@@ -340,8 +340,9 @@ namespace eval ::dancap::cell::tco_bias {
                     via2 $tie_x $tie_y
                     via1 $tie_x $tie_y
 
-                    # Bring the top plate out below the bottom plate on metal4
-                    set top_y [expr {$n0 - 0.6}]
+                    # Bring the top plate out below the bottom plate on metal4, its
+                    # stack 1.2 um clear of the bottom plate (capm.2b)
+                    set top_y [expr {$n0 - 1.5}]
                     rect m4 [expr {$top_x - 0.2}] [expr {$top_y - 0.165}] [expr {$top_x + 0.2}] [expr {$d0 + 0.6}]
                     via3 $top_x $top_y
                     via2 $top_x $top_y
@@ -412,16 +413,23 @@ namespace eval ::dancap::cell::tco_bias {
             }
 
             # Place the devices in their order along the row
-            set base [expr {$last + ($kind eq "mim" ? 1.3 : 0.55)}]
+            set base [expr {$last + ($kind eq "mim" ? 2.2 : 0.55)}]
             set top $base
             set x $left
+            set edge ""
+            set before 0.0
             foreach part [dict get $row parts] {
+                set gap [dict get $gaps [dict get $part kind]]
+                if {$edge ne ""} {
+                    set x [expr {$edge + max($gap, $before)}]
+                }
                 set box [place $part $x $base]
                 lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index}]
-                set x [expr {[lindex $box 2] + [dict get $gaps $kind]}]
+                set edge [lindex $box 2]
+                set before $gap
                 set top [expr {max($top, [lindex $box 3])}]
             }
-            set right [expr {max($right, $x)}]
+            set right [expr {max($right, $edge)}]
 
             # Lay the upper tracks
             set y $top
@@ -601,9 +609,9 @@ proc ::dancap::cell::tco_bias::part_width {part} {
     }
 }
 
-# Order the parts of one kind: devices of one size in a cluster, their
-# fingers spread evenly among each other so that mirrors and pairs interleave
-proc ::dancap::cell::tco_bias::interleave {parts} {
+# Return the parts in clusters of one size, the fingers of each cluster spread
+# evenly among each other so that mirrors and pairs interleave
+proc ::dancap::cell::tco_bias::clusters {parts} {
     set clusters [dict create]
     foreach part $parts {
         dict lappend clusters [list [dict get $part model] [dict get $part w] [dict get $part l]] $part
@@ -625,15 +633,15 @@ proc ::dancap::cell::tco_bias::interleave {parts} {
             }
             incr rank
         }
-        foreach place [lsort -real -index 0 [lsort -integer -index 1 $places]] {
-            lappend ordered [lindex $place 2]
-        }
+        lappend ordered [lmap place [lsort -real -index 0 [lsort -integer -index 1 $places]] {lindex $place 2}]
     }
     return $ordered
 }
 
-# Return the rows from the bottom: NMOS, resistors, PMOS by well, MIM; each
-# row is a dict of kind, body and parts, a new row started past the limit
+# Return the rows from the bottom: NMOS and resistors on the substrate, PMOS
+# by well, MIM; each row is a dict of kind, body and parts. A cluster starts
+# a new row where it would pass the limit, which grows to keep every
+# multi-finger device in one row.
 proc ::dancap::cell::tco_bias::rows {parts limit} {
     set substrate ""
     set kinds [dict create]
@@ -646,26 +654,61 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
             } elseif {$body ne $substrate} {
                 error "layout: [dict get $part name] has its body on $body, not on the substrate net $substrate"
             }
+            set kind n
         }
         if {$kind eq "mim"} {
             set body ""
         }
         dict lappend kinds [list $kind $body] $part
     }
+    # Widen the limit to the widest cluster that holds a multi-finger device
+    dict for {key members} $kinds {
+        foreach cluster [clusters $members] {
+            set width 0.0
+            set names {}
+            foreach part $cluster {
+                set width [expr {$width + [part_width $part]}]
+                lappend names [dict get $part group]
+            }
+            if {[llength [lsort -unique $names]] < [llength $names]} {
+                set limit [expr {max($limit, $width)}]
+            }
+        }
+    }
+
+    set groups [dict create]
+    dict for {key members} $kinds {
+        set sized {}
+        foreach cluster [clusters $members] {
+            set width 0.0
+            foreach part $cluster {
+                set width [expr {$width + [part_width $part]}]
+            }
+
+            # Split a cluster wider than the limit into equal runs, each still interleaved
+            set runs [expr {int(ceil($width / $limit))}]
+            set size [expr {int(ceil([llength $cluster] / double($runs)))}]
+            for {set first 0} {$first < [llength $cluster]} {incr first $size} {
+                set run [lrange $cluster $first [expr {$first + $size - 1}]]
+                lappend sized [list [expr {$width * [llength $run] / [llength $cluster]}] $run]
+            }
+        }
+        dict set groups $key $sized
+    }
     set rows {}
-    foreach kind {n res p mim} {
-        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $kinds] $kind]] {
+    foreach kind {n p mim} {
+        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $groups] $kind]] {
             set row {}
             set width 0.0
-            foreach part [interleave [dict get $kinds $key]] {
-                set step [part_width $part]
-                if {[llength $row] && $width + $step > $limit} {
+            foreach sized [dict get $groups $key] {
+                lassign $sized cluster_width cluster
+                if {[llength $row] && $width + $cluster_width > $limit} {
                     lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
                     set row {}
                     set width 0.0
                 }
-                lappend row $part
-                set width [expr {$width + $step}]
+                lappend row {*}$cluster
+                set width [expr {$width + $cluster_width}]
             }
             lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
         }

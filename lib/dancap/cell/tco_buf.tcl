@@ -387,3 +387,11 @@ proc ::dancap::cell::tco_buf::check_toggle {results {limit 1e-3}} {
     }
     return $worst
 }
+
+# Draw tco_buf in Magic with the bias cell's row drawing and return its LEF text
+proc ::dancap::cell::tco_buf::draw {design sizing outdir} {
+    return [::dancap::cell::tco_bias::layout tco_buf $sizing [netlist $sizing] $outdir]
+}
+
+# Load the bias cell, whose writers and figures the buffer shares
+::dancap::cell tco_bias
