@@ -38,14 +38,17 @@ namespace eval ::dancap::cell::tco_bal {
             return [lmap value $values {expr {$value * $::grid}}]
         }
 
-        # Return 1 when no paint of a layer lies in an area
-        proc free {layer x0 y0 x1 y1} {
+        # Return 1 when no paint of a layer lies in an area, but for the net
+        # under a label
+        proc free {label layer x0 y0 x1 y1} {
             if {$x1 - $x0 < 0.001 || $y1 - $y0 < 0.001} {
                 return 1
             }
             rect_box $x0 $y0 $x1 $y1
             select clear
             select area $layer
+            rect_box {*}$label
+            select less net
             set found [select bbox]
             select clear
             return [expr {$found eq {0 0 1 1}}]
@@ -142,7 +145,7 @@ namespace eval ::dancap::cell::tco_bal {
                     [list up [expr {$by1 - $ly1 + 0.02}] [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
                 set way ""
                 foreach candidate $ways {
-                    if {[free $layer {*}[lindex $candidate 2]]} {
+                    if {[free [list $lx0 $ly0 $lx1 $ly1] $layer {*}[lindex $candidate 2]]} {
                         set way [lindex $candidate 0]
                         break
                     }
