@@ -12,11 +12,16 @@ all: signoff
 size: $(CELLS:%=$(BUILD)/sizing/%.tcl)
 
 $(BUILD)/sizing/%.tcl: design/tco.tcl $(LIB)
-	@echo "stage: tables and sizing"
+	@echo "stage: size $*"
 	$(SIZER) size $*
 
 # Size each cell after the cells whose sizing it reads
-$(BUILD)/sizing/tco_cfb.tcl: $(BUILD)/sizing/tco_scr.tcl
+BLOCKS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf
+$(BUILD)/sizing/tco_rref.tcl: $(BUILD)/sizing/tco_scr.tcl
+$(BUILD)/sizing/tco_cfb.tcl: $(BUILD)/sizing/tco_scr.tcl $(BUILD)/sizing/tco_rref.tcl
+$(BUILD)/sizing/tco_buf.tcl: $(BUILD)/sizing/tco_bias.tcl
+$(BUILD)/sizing/tco_bal.tcl: $(BLOCKS:%=$(BUILD)/sizing/%.tcl)
+$(BUILD)/layout/tco_bal.mag: $(BLOCKS:%=$(BUILD)/layout/%.mag)
 
 # Build the modulators' d_cosim library, kept under a hash of the Verilog
 digital:
@@ -26,13 +31,13 @@ digital:
 netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: $(BUILD)/sizing/%.tcl
-	@echo "stage: netlist"
+	@echo "stage: netlist $*"
 	$(SIZER) netlist $*
 
 layout: $(CELLS:%=$(BUILD)/layout/%.mag)
 
 $(BUILD)/layout/%.mag: $(BUILD)/sizing/%.tcl
-	@echo "stage: layout"
+	@echo "stage: layout $*"
 	$(SIZER) layout $*
 
 signoff: digital netlist layout

@@ -28,7 +28,7 @@ proc vref_units {text} {
 
 test cells-cfb-hand {C_FB at ratio 64 is 64 x 416.7 fF within the unit quantization, from 16 units of 28.72 um} -body {
     puts "tests: sizing tco_cfb at ratio 64"
-    set sizing [::dancap::cell::tco_cfb::size $design_input]
+    set sizing [::dancap::cell::tco_cfb::size $design_input 64]
     set hand [expr {64 * 125e-9 / (3 * 100e3)}]
     list [dict get $sizing units] [dict get $sizing side] \
         [expr {abs([dict get $sizing cfb] / $hand - 1.0) <= [quantization [dict get $sizing side]]}] \
@@ -37,38 +37,38 @@ test cells-cfb-hand {C_FB at ratio 64 is 64 x 416.7 fF within the unit quantizat
 
 test cells-cfb-ratios {ratios 16, 64 and 128 give 2 x 2, 4 x 4 and 5 x 6 units} -body {
     lmap ratio {16 64 128} {
-        set sizing [::dancap::cell::tco_cfb::size [design_with [list cfb_ratio $ratio]]]
+        set sizing [::dancap::cell::tco_cfb::size $design_input $ratio]
         list [dict get $sizing units] [dict get $sizing rows] [dict get $sizing columns]
     }
 } -result {{4 2 2} {16 4 4} {30 5 6}}
 
 test cells-cfb-largest-unit {no unit exceeds 30 um at ratio 128} -body {
-    set sizing [::dancap::cell::tco_cfb::size [design_with {cfb_ratio 128}]]
+    set sizing [::dancap::cell::tco_cfb::size $design_input 128]
     expr {[dict get $sizing side] <= 30.0}
 } -result 1
 
 test cells-cfb-zero {a ratio of 0 gives no units and fails} -body {
-    ::dancap::cell::tco_cfb::size [design_with {cfb_ratio 0}]
-} -returnCodes error -match glob -result {cfb_ratio must be a positive number*}
+    ::dancap::cell::tco_cfb::size $design_input 0
+} -returnCodes error -match glob -result {the C_FB/C_R ratio must be a positive number*}
 
 test cells-cfb-negative {a negative ratio fails} -body {
-    ::dancap::cell::tco_cfb::size [design_with {cfb_ratio -64}]
-} -returnCodes error -match glob -result {cfb_ratio must be a positive number*}
+    ::dancap::cell::tco_cfb::size $design_input -64
+} -returnCodes error -match glob -result {the C_FB/C_R ratio must be a positive number*}
 
 test cells-cfb-garbled {a ratio that is no number fails} -body {
-    ::dancap::cell::tco_cfb::size [design_with {cfb_ratio 6x4}]
-} -returnCodes error -match glob -result {cfb_ratio must be a positive number, not '6x4'}
+    ::dancap::cell::tco_cfb::size $design_input 6x4
+} -returnCodes error -match glob -result {the C_FB/C_R ratio must be a positive number, not '6x4'}
 
 test cells-cfb-units-garbled {a capacitance that is no number gives no units and fails} -body {
     ::dancap::cell::tco_cfb::units_for {}
 } -returnCodes error -match glob -result {*the ratio gives no units}
 
 test cells-cfb-unit-too-small {a ratio whose unit rounds to 1.99 um fails} -body {
-    ::dancap::cell::tco_cfb::size [design_with {cfb_ratio 0.02198}]
+    ::dancap::cell::tco_cfb::size $design_input 0.02198
 } -returnCodes error -match glob -result {*needs a unit of 1.99 um, below the least MIM side of 2.0 um}
 
 test cells-cfb-unit-least {a ratio whose unit rounds to 2.01 um passes} -body {
-    dict get [::dancap::cell::tco_cfb::size [design_with {cfb_ratio 0.0224}]] side
+    dict get [::dancap::cell::tco_cfb::size $design_input 0.0224] side
 } -result 2.01
 
 test cells-cfb-cr-from-scr {C_R comes from a tco_scr sizing of the same design input} -setup {
@@ -96,7 +96,7 @@ test cells-cfb-cr-missing {a tco_scr sizing without C_R at tt, 27 C fails} -setu
 } -returnCodes error -result {the tco_scr sizing has no C_R at tt, 27 C}
 
 test cells-cfb-netlist {the netlist holds one MIM per unit between VFB and VSS} -body {
-    set text [::dancap::cell::tco_cfb::netlist [::dancap::cell::tco_cfb::size $design_input]]
+    set text [::dancap::cell::tco_cfb::netlist [::dancap::cell::tco_cfb::size $design_input 64]]
     set mim [::dancap::kit::device mim]
     list [lindex [regexp -inline -line {^\.subckt .*$} $text] 0] \
         [llength [regexp -all -inline -line "^XC\\d+ VFB VSS $mim W=28.72 L=28.72$" $text]] \
@@ -104,7 +104,7 @@ test cells-cfb-netlist {the netlist holds one MIM per unit between VFB and VSS} 
 } -result {{.subckt tco_cfb VFB VSS} 16 16}
 
 test cells-cfb-report {the report gives C_FB, the units and the ratio} -body {
-    set report [::dancap::cell::tco_cfb::report [::dancap::cell::tco_cfb::size $design_input]]
+    set report [::dancap::cell::tco_cfb::report [::dancap::cell::tco_cfb::size $design_input 64]]
     list [regexp {C_FB\s+26\.67\d pF} $report] [regexp {units\s+16, 4 rows of 4, 28\.72 x 28\.72 um} $report] \
         [regexp {ratio\s+64 set} $report]
 } -result {1 1 1}

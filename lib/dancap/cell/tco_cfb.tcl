@@ -107,10 +107,13 @@ proc ::dancap::cell::tco_cfb::units_for {capacitance} {
 }
 
 # Size C_FB from the ratio of the design input and C_R
-proc ::dancap::cell::tco_cfb::size {design} {
-    set ratio [dict get $design cfb_ratio]
+proc ::dancap::cell::tco_cfb::size {design {ratio ""}} {
+    # take the ratio that the period model picked with the reference paths
+    if {$ratio eq ""} {
+        set ratio [dict get [::dancap::sizing tco_rref $design] ratio]
+    }
     if {![string is double -strict $ratio] || $ratio <= 0} {
-        error "cfb_ratio must be a positive number, not '$ratio'"
+        error "the C_FB/C_R ratio must be a positive number, not '$ratio'"
     }
     lassign [cr $design] cr source
     set target [expr {$ratio * $cr}]
