@@ -755,7 +755,7 @@ proc ::dancap::cell::tco_bal::testbench {design sizing library} {
 
 # Return the control lines of one run: set the paths and words, run, and print the
 # mean of V_FB and V_REF over whole periods, and V_BUF - V_FB at sampled toggle instants
-proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample} {
+proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample {clear {}}} {
     variable settle
     variable samples
     variable step_ns
@@ -779,7 +779,7 @@ proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample
     }
     set from [expr {$start + (2 + $settle) * $period + 0.5 * $period}]
     set to [expr {$from + $length * $period}]
-    lappend lines "reset" [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns] \
+    lappend lines "reset" {*}$clear [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns] \
         [format "meas tran vfb_$tag avg v(vfb) from=%.6g to=%.6g" $from $to] \
         [format "meas tran vref_$tag avg v(vref) from=%.6g to=%.6g" $from $to] \
         "echo \"dancap $tag.vfb = \$&vfb_$tag\"" \
@@ -796,6 +796,19 @@ proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample
         }
     }
     return [list $lines $figures]
+}
+
+# Return the altermod lines that clear the body diodes' series resistance of every
+# res_generic_pd in the cell's netlist, which ngspice-45 reads off its card otherwise
+proc ::dancap::cell::tco_bal::clear_pd {netlist} {
+    set pd [::dancap::kit::device pd]
+    set lines {}
+    foreach {line name} [regexp -all -inline -line -nocase "^(x\\S+)\\s.*\\y$pd\\y" $netlist] {
+        foreach diode {xd0 xd1} {
+            lappend lines "altermod xdut.[string tolower $name].$diode:diodeint rs=0"
+        }
+    }
+    return $lines
 }
 
 # Return the balance frequency of a test-clock reading: the clock scaled so that the
@@ -877,14 +890,19 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     set rref [::dancap::sizing tco_rref $design]
     set scr [::dancap::sizing tco_scr $design]
     set table [dict get [::dancap::resistors::build $design [list $corner]] $corner]
-    set entry [::dancap::cell::tco_scr::entry $design $corner $temp]
+    set entry [[::dancap::cell tco_scr]::entry $design $corner $temp]
     set cr [dict get $entry ceff]
     set library [::dancap::digital::library]
     set sets [word_sets $design $rref $scr $table $corner $temp $cr]
 
     # static F_i of each path's unit leg, the others off
+    set clear [clear_pd $netlist]
+    if {![llength $clear]} {
+        error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"
+    }
     set lines [list "* balance bench, $corner at $temp C, $vdd V" $header $netlist \
-        {*}[testbench $supplied $sizing $library] ".option reltol=1e-4" ".control"]
+        {*}[testbench $supplied $sizing $library] ".option reltol=1e-4" \
+        "* rref_pd_model: every run clears the series resistance of the res_generic_pd body diodes" ".control"]
     set figures {}
     set short 32
     foreach name {R1 R2 R3} index {1 2 3} {
@@ -893,7 +911,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
         foreach other {1 2 3} {
             lappend setting [dict create sel 0 c [expr {$other == $index ? 1 << $unit_leg : 0}] d8 0]
         }
-        lassign [run unit$index $supplied $sizing $setting {0 0 0} $short 0] more names
+        lassign [run unit$index $supplied $sizing $setting {0 0 0} $short 0 $clear] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
@@ -903,12 +921,12 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     dict for {label set} $sets {
         set setting [setting $rref [dict get $set alphas]]
         foreach tag [list ${label}_off ${label}_on1 ${label}_on2 ${label}_on3] words [list {0 0 0} [list $full 0 0] [list 0 $full 0] [list 0 0 $full]] {
-            lassign [run $tag $supplied $sizing $setting $words $short 0] more names
+            lassign [run $tag $supplied $sizing $setting $words $short 0 $clear] more names
             lappend lines {*}$more
             lappend figures {*}$names
         }
         set words [lmap item $setting {expr {[dict get $item d8] << 9}}]
-        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence 1] more names
+        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence 1 $clear] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
