@@ -74,7 +74,7 @@ test buf-fingers {every device of both cells has w, l and whole fingers} -body {
 test buf-fingers-written {a device of n fingers is written as n instances} -body {
     set text [::dancap::cell::tco_buf::netlist $buffer]
     list [regexp -all -line {^XMTAIL_\d+ } $text] [dict get $buffer devices MTAIL fingers]
-} -match glob -result {8 8}
+} -match glob -result {2 2}
 
 test buf-missing-device {a sizing without a device is an error} -body {
     ::dancap::cell::tco_buf::netlist [dict remove $buffer devices]

@@ -9,17 +9,25 @@ namespace eval ::dancap::cell::tco_buf {
     # load on V_BUF: wiring plus the fine-leg steering junctions
     variable c_wire 0.3e-12
     variable c_junction 0.05e-12
-    # ramp lag allowed at the toggle instant, V
-    variable lag_budget 0.5e-3
-    # GBW lost from tt to ss: bias resistor and MIM both high
-    variable corner_factor 1.3
-    variable cc 0.15e-12
-    variable gm_id_pair 20.0
+    # charge that the SCR's steering switches inject into V_BUF as they turn
+    # off at the clock edge, fitted to the toggle run at tt, 27 C, 1.8 V
+    variable q_kick 0.7e-15
+    # share of the toggle limit left to that kick
+    variable kick_budget 0.4e-3
+    # first-stage and output currents in units of the bias current
+    variable tail_units 2
+    variable out_units 3
+    # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
+    variable gm_id_pair 22.0
     variable gm_id_out 20.0
-    # second pole over GBW that the output stage is sized for
-    variable pole_ratio 0.85
-    # output NMOS fingers per load finger, fitted for zero offset at tt, 27 C
-    variable out_ratio 0.8
+    # NMOS mirror and output unit finger, um
+    variable nmos_w 1.0
+    variable nmos_l 0.5
+    # input pair finger length, um
+    variable pair_l 2.0
+    # natural frequency and damping of the closed loop at tt
+    variable omega_n 7.0e7
+    variable damping 1.0
     variable share_rise 2e-9
 
     # bench: periods simulated and the toggles sampled at the end
@@ -43,57 +51,64 @@ proc ::dancap::cell::tco_buf::sawtooth {design {ratio ""}} {
     return [list $low [expr {$low + $step}] [expr {$step / $ramp}]]
 }
 
-# Return the sizing of the cell: every device's model, w, l and fingers
+# Return the sizing of the cell: every device's model, w, l and fingers.
+# The output NMOS drives V_BUF as a current into the load and a capacitor CF
+# from V_FB to V_BUF; the first stage ends in RZ and CC to VSS, so the loop
+# has two integrators and a zero and tracks the V_FB ramp without lag.
 proc ::dancap::cell::tco_buf::size {design} {
     variable c_wire
     variable c_junction
-    variable lag_budget
-    variable corner_factor
-    variable cc
+    variable q_kick
+    variable kick_budget
+    variable tail_units
+    variable out_units
     variable gm_id_pair
     variable gm_id_out
-    variable pole_ratio
-    variable out_ratio
+    variable omega_n
+    variable damping
+    variable nmos_w
+    variable nmos_l
+    variable pair_l
     foreach key {vdd f_out n cfb_ratio dead_time} {
         if {![dict exists $design $key]} {
             error "tco_buf sizing: the design has no $key"
         }
     }
     set i_ref $::dancap::cell::tco_bias::i_ref
-
-    # Set the unity-gain frequency from the ramp lag, slope/omega_u, at ss
+    set ohm_per_um $::dancap::cell::tco_bias::ohm_per_um
     lassign [sawtooth $design] low high slope
-    set omega [expr {$corner_factor * $slope / $lag_budget}]
-    set gm_pair [expr {$omega * $cc}]
-    set tail [expr {max(2, int(ceil(2.0 * $gm_pair / $gm_id_pair / $i_ref)))}]
-    set tail [expr {$tail + $tail % 2}]
 
-    # Size the output stage for the second pole on the load
+    # Hold V_BUF against the switches' kick with CF on the V_FB side
     set c_load [expr {$c_wire + $c_junction}]
-    set gm_out [expr {$pole_ratio * $omega * ($c_load + $cc)}]
-    set out [expr {max(2, int(ceil($gm_out / $gm_id_out / $i_ref)))}]
+    set c_total [expr {max($c_load, $q_kick / $kick_budget)}]
+    set cf [expr {$c_total - $c_load}]
 
-    # Put the zero of the Miller path on the second pole
-    set rz [expr {(1.0 + $c_load / $cc) / $gm_out}]
-    set rz_segments [expr {max(1, int(ceil($rz / $::dancap::cell::tco_bias::ohm_per_um / 10.0)))}]
-    set rz_l [expr {round(100.0 * $rz / $::dancap::cell::tco_bias::ohm_per_um / $rz_segments) / 100.0}]
+    # Set CC and RZ for the natural frequency and damping on the whole load
+    set gm_pair [expr {$gm_id_pair * $tail_units * $i_ref / 2.0}]
+    set gm_out [expr {$gm_id_out * $out_units * $i_ref}]
+    set cc [expr {$gm_pair * $gm_out / ($omega_n * $omega_n * $c_total)}]
+    set rz [expr {2.0 * $damping / ($omega_n * $cc)}]
+    set rz_segments [expr {max(1, int(ceil($rz / $ohm_per_um / 10.0)))}]
+    set rz_l [expr {round(100.0 * $rz / $ohm_per_um / $rz_segments) / 100.0}]
     set cc_side [expr {round(100.0 * sqrt($cc / 2e-15)) / 100.0}]
+    set cf_side [expr {round(100.0 * sqrt($cf / 2e-15)) / 100.0}]
 
-    # Keep one finger per microampere so mirror and pair densities match
+    # Keep one finger per bias unit so mirror and output densities match
     set devices [dict create \
         MBIAS {model pfet w 2.0 l 1.0 fingers 1} \
-        MTAIL [list model pfet w 2.0 l 1.0 fingers $tail] \
-        MLOAD [list model pfet w 2.0 l 1.0 fingers $out] \
-        MINP [list model plvt w 6.0 l 1.0 fingers $tail] \
-        MINN [list model plvt w 6.0 l 1.0 fingers $tail] \
-        MMD [list model nfet w 1.0 l 1.5 fingers [expr {$tail / 2}]] \
-        MMO [list model nfet w 1.0 l 1.5 fingers [expr {$tail / 2}]] \
-        MOUT [list model nfet w 1.0 l 0.5 fingers [expr {max(1, round($out_ratio * $out))}]] \
+        MTAIL [list model pfet w 2.0 l 1.0 fingers $tail_units] \
+        MLOAD [list model pfet w 2.0 l 1.0 fingers $out_units] \
+        MINP [list model plvt w 6.0 l $pair_l fingers $tail_units] \
+        MINN [list model plvt w 6.0 l $pair_l fingers $tail_units] \
+        MMD [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
+        MMO [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
+        MOUT [list model nfet w $nmos_w l $nmos_l fingers $out_units] \
         CC [list model mim w $cc_side l $cc_side fingers 1] \
-        RZ [list model res w 0.35 l $rz_l fingers $rz_segments]]
-    return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail * $i_ref}] \
-        i_out [expr {$out * $i_ref}] gbw [expr {$omega / (2 * acos(-1))}] \
-        slope $slope c_load $c_load devices $devices]
+        RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
+        CF [list model mim w $cf_side l $cf_side fingers 1]]
+    return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail_units * $i_ref}] \
+        i_out [expr {$out_units * $i_ref}] cc $cc rz $rz cf $cf c_load $c_load \
+        omega_n $omega_n slope $slope devices $devices]
 }
 
 # Write the subcircuit and return its text; a feedback node other than VBUF
@@ -115,16 +130,17 @@ proc ::dancap::cell::tco_buf::netlist {sizing {feedback VBUF}} {
     lappend lines {*}[${bias}::device $sizing MTAIL tail IBIAS VDD VDD]
     lappend lines {*}[${bias}::device $sizing MLOAD VBUF IBIAS VDD VDD]
 
-    # first stage: PMOS pair, NMOS mirror
+    # first stage: PMOS pair, NMOS mirror, ending in RZ and CC to VSS
     lappend lines {*}[${bias}::device $sizing MINP first VFB tail VDD]
     lappend lines {*}[${bias}::device $sizing MINN mirror $feedback tail VDD]
     lappend lines {*}[${bias}::device $sizing MMD mirror mirror VSS VSS]
     lappend lines {*}[${bias}::device $sizing MMO first mirror VSS VSS]
+    lappend lines {*}[${bias}::resistor $sizing RZ first zero VSS]
+    lappend lines {*}[${bias}::capacitor $sizing CC zero VSS]
 
-    # output stage and Miller path
+    # output stage and the capacitor from V_FB
     lappend lines {*}[${bias}::device $sizing MOUT VBUF first VSS VSS]
-    lappend lines {*}[${bias}::resistor $sizing RZ first miller VSS]
-    lappend lines {*}[${bias}::capacitor $sizing CC miller VBUF]
+    lappend lines {*}[${bias}::capacitor $sizing CF VFB VBUF]
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
@@ -213,13 +229,14 @@ proc ::dancap::cell::tco_buf::toggle_deck {design sizing bias corner temp vdd ra
         [::dancap::kit::models [dict get $design kit] $corner] \
         [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing] \
         ".option temp=$temp" {*}[sources $design $vdd $ratio] \
-        "Xbias vdd 0 en ibias tco_bias" \
-        "Xbuf vdd 0 vfb vbuf ibias tco_buf" \
+        "Vmb vdd vddb 0" \
+        "Xbias vddb 0 en ibias tco_bias" \
+        "Xbuf vddb 0 vfb vbuf ibias tco_buf" \
         {*}[load t vbuf vfb vdd tran] \
         ".control" \
         "tran 20p [expr {$periods * $period}] 0 50p" \
         "let err = v(vbuf) - v(vfb)" \
-        "let idd = -i(vdd)"]
+        "let idd = i(vmb)"]
 
     # Sample just ahead of each toggle edge of the last periods
     for {set index 1} {$index <= $sampled} {incr index} {
