@@ -105,7 +105,7 @@ Findings of the first review
      - The F2 and F3 columns differ only by their tc1 (1.422e-3 against 1.259e-3) and tc2, and the solution is α ≈ (0.82, −0.01, −0.02).
      - medium
      - The program reports the condition number, and a unit test with the card TC of res_xhigh_po exercises SEL = 1. Row C1 extends this from the solver to the sized core.
-     - The Tcl trim solver tests, with the trim solver, not built yet.
+     - tests/trim.test solves the card case (R1 on its card TC, the diffusion resistors on theirs, at −30, 43 and 115 °C) to shares of 0.3120, −0.3967 and 1.0850 with a condition number of 516.9, and checks that R2 gets SEL = 1. It also holds a hand 3 × 3 case, a singular matrix and a garbled input. The path sizing prints the condition number at every corner in both cases (build/sizing/tco_rref.txt).
 
 Cases of the second review
 --------------------------
@@ -148,6 +148,52 @@ All four cases hold. Cases 1 and 4 were run in ngspice on the installed sky130A 
      - Probe nd_turn_on_charge.sp. The rule goes into the descriptions of tco_rref, tco_buf and the period model, which are not built yet, and C4 stands on the pending list under tco_rref.
 
 Note that the kit model puts half of a diffusion resistor's junction at each of its two ends, so one long device overstates the turn-on charge of a distributed resistor. A path drawn as an array of unit segments comes closer to the distributed value, which is why C4 gives both figures.
+
+Findings of the third review
+----------------------------
+
+The third review read the revised reference paths. Each row names the test, run or pending row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 7 24 23
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The start values of R1 and R3 cannot reach 8 MHz at the high passive corner
+     - R1 rises 15.0 % and C_R 12.95 % at ss, so the flat case needs α1 = 1.14, past a path that ends at 1.
+     - high
+     - The program sizes the static legs of each path from the union of the flat and the card case at tt, ss and ff, so that every share the trim needs is reached with the specification's range factor of 1.2.
+     - The path sizing (lib/dancap/model/paths.tcl) prints per corner and case the shares, the static codes and fine words and the range factor k, and fails where a path cannot reach a share. In ``make`` of 2026-12-21 the flat case needs α1 = 1.300 at ss and the card case α3 = 1.456 at ss, and k is 2.55 or more everywhere (build/sizing/tco_rref.txt). tests/paths.test holds the leg count against hand cases just past their ends. The locked rows trim_range and trim_range_card come with the trim bench and stand on the pending list.
+   * - T2
+     - Whole-path bits put the modulators' idle tones inside the loop bandwidth
+     - One reversed bit of R2 moves 0.56 pC against a 0.57 pC share, and the 4 µs windows span 2475 ppm after lock.
+     - high
+     - Static binary legs with one modulated fine leg per path (1/16 of the unit on R1, 1/8 on R2 and R3), and a bandwidth step from 40 kHz to 12 kHz after 120 periods.
+     - Own row lock_wander, from the period model in closed-loop mode on every corner's trim words in both cases, printed by the balance bench. tests/period.test checks the model against a hand case, a closed form and an ideal ngspice run.
+   * - T3
+     - A Newton fine trim through the static F_i diverges in the flat case
+     - A 3 MΩ n-diffusion leg leaks 76.7 nA at 115 °C, so the static F2 reads 51 % high and the iteration grows.
+     - high
+     - The fine trim takes its Jacobian from modulated finite differences. No fine leg leaks more than leak_share_max (20 %) of its own current at 125 °C, and the path sizing prints every leg's share.
+     - The leakage bound is in the path sizing (the R2 fine leg sits at 19.8 %). The modulated Jacobian and its unit test belong to the trim bench and stand in the pending row of trim_error.
+   * - T4
+     - The restart from a held state doubles lock time
+     - V_FB starting at 1.8 V puts 36 pC on the integrator, which hits its rail.
+     - medium
+     - While EN is low tco_bal holds V_FB at V_REF through MHOLD, and its gates hold every fine leg on V_BUF and every static leg off.
+     - tco_bal's schematic and layout (LVS in the sign-off run). The restart case belongs to the lock bench and stands in the pending row of lock_time.
+   * - T5
+     - A buffer that meets a mean-offset row can still break the linearity limit
+     - The V_FB sawtooth leaves about 10 mV at each toggle when the buffer holds only the mean.
+     - medium
+     - tco_buf is a two-integrator loop with 1.4 pF from V_FB to V_BUF, which holds V_BUF on the sawtooth and against the steering switches' charge.
+     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner.
 
 Probe decks
 -----------

@@ -32,29 +32,68 @@ proc node {c g0 fines fractions {vdd 1.8}} {
     return [expr {$vdd * $c / ($c + $g)}]
 }
 
-test bal-static-exact {the static V_FB from fine legs off and on equals the exact node for legs to ground} -body {
+test bal-static-exact {the static V_FB from the fine legs off equals the exact node for legs to ground} -body {
     set c 3.333e-6
     set g0 9e-6
     set fines {0.625e-6 1.25e-6 1.25e-6}
     set fractions {0.3 0.5 0.9}
     set off [node $c $g0 $fines {0 0 0}]
-    set ons [lmap i {0 1 2} {node $c $g0 $fines [lreplace {0 0 0} $i $i 1]}]
     set exact [node $c $g0 $fines $fractions]
-    set estimate [::dancap::cell::tco_bal::static_vfb $off $ons $fractions [expr {$c + $g0}] $fines]
-    # a linear mix of the voltages would miss by about 0.9 mV here
+    set estimate [::dancap::cell::tco_bal::static_vfb $off [expr {$c + $g0}] $fractions $fines {0 0 0} {0 0 0}]
+    # a mix of the voltages with each leg on alone would miss by about 0.9 mV here
     set linear $off
-    foreach on $ons d $fractions {
-        set linear [expr {$linear + $d * ($on - $off)}]
+    foreach i {0 1 2} d $fractions {
+        set linear [expr {$linear + $d * ([node $c $g0 $fines [lreplace {0 0 0} $i $i 1]] - $off)}]
     }
     list [expr {abs($estimate - $exact) < 1e-9}] [expr {abs($linear - $exact) > 3e-4}]
 } -result {1 1}
 
-test bal-setting-round {an 8-bit fine word rounds the 17-bit word and carries into the static code} -body {
+test bal-static-reversed {a reversed fine leg with a leakage gives the exact node} -body {
+    # node: c (VDD - V) + d g (VDD - V) - g0 V + d I = 0
+    set c 3.333e-6
+    set g0 9e-6
+    set g 1.25e-6
+    set d 0.4
+    set leak -5e-8
+    set off [expr {1.8 * $c / ($c + $g0)}]
+    set exact [expr {(1.8 * ($c + $d * $g) + $d * $leak) / ($c + $g0 + $d * $g)}]
+    set estimate [::dancap::cell::tco_bal::static_vfb $off [expr {$c + $g0}] [list 0 0 $d] [list 0 0 $g] {0 0 1.8} [list 0 0 $leak]]
+    expr {abs($estimate - $exact) < 1e-12}
+} -result 1
+
+test bal-settled-hand {two windows of an exponential give its end value, whichever way it runs} -body {
+    # v = 0.45 + 1 mV exp(-t/1.5 us), windows of 1 us from t = 0
+    set tau 1.5e-6
+    set mean [list apply {{a b tau} {expr {0.45 + 1e-3 * $tau * (exp(-$a / $tau) - exp(-$b / $tau)) / ($b - $a)}}}]
+    set m1 [{*}$mean 0 1e-6 $tau]
+    set m2 [{*}$mean 1e-6 2e-6 $tau]
+    set up [::dancap::cell::tco_bal::settled $m1 $m2 1e-6 $tau]
+    set down [::dancap::cell::tco_bal::settled [expr {0.9 - $m1}] [expr {0.9 - $m2}] 1e-6 $tau]
+    list [format %.9f $up] [format %.9f $down]
+} -result {0.450000000 0.450000000}
+
+test bal-settled-garbled {a window or time constant of zero, or no number, is an error} -body {
+    list [catch {::dancap::cell::tco_bal::settled 0.45 0.45 0 1e-6}] [catch {::dancap::cell::tco_bal::settled 0.45 0.45 1e-6 0}] \
+        [catch {::dancap::cell::tco_bal::settled 0.45 nan 1e-6 1e-6}]
+} -result {1 1 1}
+
+test bal-tau-plan {the V_FB time constant at C_FB/C_R 48 and balance is 12 T, eq. 2.19} -body {
+    # (C_FB + C_R)/(C_R F + G) with G = 3 C_R F gives (49/4) T = 1.531 us at 8 MHz
+    set cr [expr {125e-9 / 300e3}]
+    format %.4g [::dancap::cell::tco_bal::tau [expr {48 * $cr}] $cr 8e6 [expr {3 * $cr * 8e6}]]
+} -result 1.531e-06
+
+test bal-preset-balance {the preset of a conductance that balances the clock is VDD/4} -body {
+    set cr [expr {125e-9 / 300e3}]
+    format %.6f [::dancap::cell::tco_bal::preset 8e6 1.8 $cr [expr {3 * $cr * 8e6}]]
+} -result 0.450000
+
+test bal-setting-round {a 4-bit fine word rounds the 17-bit word and carries into the static code} -body {
     set rref {model {paths {R1 {fine 0.0625 cmax 31} R2 {fine 0.125 cmax 15} R3 {fine 0.125 cmax 15}}}}
     # R1: 1.0 + 255.7/256 of a fine leg rounds up to the next code; R2 reversed by a third
     set alphas [list [expr {0.0625 * (16 + 255.7 / 256.0)}] [expr {-3 * 0.125 * 0.5}] 0.0]
     ::dancap::cell::tco_bal::setting $rref $alphas
-} -result {{sel 0 c 17 d8 0} {sel 1 c 0 d8 128} {sel 0 c 0 d8 0}}
+} -result {{sel 0 c 17 d 0} {sel 1 c 0 d 8} {sel 0 c 0 d 0}}
 
 test bal-net-names {block ports map onto the network's nets, and an unknown port is an error} -body {
     list [lmap port {VDD IBIAS S2 SEL3 B1_4 B2[3] VFB} {::dancap::cell::tco_bal::net $port}] \

@@ -692,57 +692,91 @@ proc ::dancap::cell::tco_bal::netlist {sizing} {
 }
 
 namespace eval ::dancap::cell::tco_bal {
-    # periods before each measured sequence, the sequence, and toggle instants sampled in it
-    variable settle 96
-    variable sequence 256
-    variable samples 32
-    variable step_ns 0.5
+    # Fine words are rounded to this many bits, so a modulated run repeats
+    # every 2^bits periods
+    variable bits 4
+
+    # periods held at the preset, left to settle, and in each of the two
+    # measured windows of a static run; a modulated window is one sequence
+    variable hold 2
+    variable settle 4
+    variable window 8
+    variable samples 16
+    variable step_ns 2
+    variable edge 300e-12
 }
 
-# Return the static code and 8-bit fine word of every path for a set of shares
+# Return the static code and rounded fine word of every path for a set of shares
 proc ::dancap::cell::tco_bal::setting {rref alphas} {
+    variable bits
+    set steps [expr {1 << $bits}]
     set result {}
     foreach name {R1 R2 R3} alpha $alphas {
         set path [dict get $rref model paths $name]
         set word [::dancap::model::trim::word $alpha [list $name [dict get $path fine] [dict get $path cmax]]]
-        # Round the fine word to 8 bits and carry into the static code, as the trim does
-        set code [expr {[dict get $word c] * 256 + round([dict get $word d] / 512.0)}]
+        # Round the 17-bit fine word and carry into the static code, as the trim does
+        set code [expr {[dict get $word c] * $steps + round([dict get $word d] / double(1 << (17 - $bits)))}]
         set cmax [dict get $path cmax]
-        if {$code > ($cmax + 1) * 256 - 1} {
-            set code [expr {($cmax + 1) * 256 - 1}]
+        if {$code > ($cmax + 1) * $steps - 1} {
+            set code [expr {($cmax + 1) * $steps - 1}]
         }
-        lappend result [dict create sel [dict get $word sel] c [expr {$code / 256}] d8 [expr {$code % 256}]]
+        lappend result [dict create sel [dict get $word sel] c [expr {$code / $steps}] d [expr {$code % $steps}]]
     }
     return $result
 }
 
-# Return the testbench around the extracted cell, its controls as parameters
+# Return the 17-bit modulator word of a rounded fine word
+proc ::dancap::cell::tco_bal::word17 {d} {
+    variable bits
+    return [expr {$d << (17 - $bits)}]
+}
+
+# Return shares with their fine words rounded, as the bench runs them
+proc ::dancap::cell::tco_bal::rounded {rref alphas} {
+    variable bits
+    set result {}
+    foreach name {R1 R2 R3} item [setting $rref $alphas] {
+        set fine [dict get $rref model paths $name fine]
+        set units [expr {[dict get $item c] + [dict get $item d] / double(1 << $bits)}]
+        lappend result [expr {([dict get $item sel] ? -3.0 : 1.0) * $units * $fine}]
+    }
+    return $result
+}
+
+# Return the testbench around the extracted cell, its controls as parameters. EN is
+# high from the operating point on, so the bias and the buffer start settled, and
+# for the first periods ideal switches hold V_FB and V_REF at the preset of each run
 proc ::dancap::cell::tco_bal::testbench {design sizing library} {
+    variable edge
+    variable hold
     set vdd [dict get $design vdd]
     set period [::dancap::design::period $design]
     set clock [expr {1.0 / [dict get $design f_out]}]
-    set edge 100e-12
+    set release [expr {$hold * $period}]
     set params {}
     foreach port [outer $sizing] {
         if {[regexp {^(SEL[123]|B[123]\[\d+\])$} $port]} {
-            lappend params [string map {[ _ ] {}} [string tolower $port]]=0
+            lappend params [param $port]=0
         }
     }
-    set lines [list ".param vdd=$vdd [join $params]" \
+    set lines [list ".param vdd=$vdd vfb0=[expr {$vdd / 4}] vref0=[expr {$vdd / 4}] [join $params]" \
         "Vdd vdd 0 {vdd}" \
         [format "Vclock ckext 0 PULSE(0 {vdd} %.6g %g %g %.6g %.6g)" [expr {$clock / 2 - $edge / 2}] \
             $edge $edge [expr {$clock / 2 - $edge}] $clock] \
-        [format "Ven en 0 PWL(0 0 %.6g 0 %.6g {vdd})" [expr {2 * $period}] [expr {2 * $period + $edge}]]]
+        "Ven en 0 {vdd}" \
+        [format "Vpreset preset 0 PWL(0 1 %.6g 1 %.6g 0)" $release [expr {$release + $edge}]] \
+        ".model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e15" \
+        "Vfb0 fb0 0 {vfb0}" "Sfb0 vfb fb0 preset 0 preset_switch" \
+        "Vref0 ref0 0 {vref0}" "Sref0 vref ref0 preset 0 preset_switch"]
     lappend lines {*}[::dancap::digital::lines $design $library \
         {clock ckext en en pha pha phb phb chop chop s1 s1 s2 s2 s3 s3} {0 0 0} $edge]
     set nets {}
     foreach port [outer $sizing] {
         switch -regexp -- $port {
             {^(SEL[123]|B[123]\[\d+\])$} {
-                set param [string map {[ _ ] {}} [string tolower $port]]
-                set node c_$param
-                lappend lines "V$param $node 0 {vdd*$param}"
-                lappend nets $node
+                set name [param $port]
+                lappend lines "V$name c_$name 0 {vdd*$name}"
+                lappend nets c_$name
             }
             {^VDD$} { lappend nets vdd }
             {^VSS$} { lappend nets 0 }
@@ -753,9 +787,16 @@ proc ::dancap::cell::tco_bal::testbench {design sizing library} {
     return $lines
 }
 
-# Return the control lines of one run: set the paths and words, run, and print the
-# mean of V_FB and V_REF over whole periods, and V_BUF - V_FB at sampled toggle instants
-proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample {clear {}}} {
+# Return the parameter name of a control port
+proc ::dancap::cell::tco_bal::param {port} {
+    return [string map {[ _ ] {}} [string tolower $port]]
+}
+
+# Return the control lines of one run and the figures it prints: set the paths, words
+# and presets, run, and print the means of V_FB and V_REF over two windows of whole
+# periods, and V_BUF - V_FB at sampled toggle instants
+proc ::dancap::cell::tco_bal::run {tag design sizing setting words length presets sample clear} {
+    variable hold
     variable settle
     variable samples
     variable step_ns
@@ -764,38 +805,68 @@ proc ::dancap::cell::tco_bal::run {tag design sizing setting words length sample
     set lines {}
     foreach port [outer $sizing] {
         if {[regexp {^(SEL[123]|B[123]\[\d+\])$} $port]} {
-            set param [string map {[ _ ] {}} [string tolower $port]]
+            set name [param $port]
             set value 0
-            if {[regexp {^sel([123])$} $param -> path]} {
+            if {[regexp {^sel([123])$} $name -> path]} {
                 set value [dict get [lindex $setting $path-1] sel]
-            } elseif {[regexp {^b([123])_(\d+)$} $param -> path leg]} {
+            } elseif {[regexp {^b([123])_(\d+)$} $name -> path leg]} {
                 set value [expr {([dict get [lindex $setting $path-1] c] >> $leg) & 1}]
             }
-            lappend lines "alterparam $param=$value"
+            lappend lines "alterparam $name=$value"
         }
     }
     foreach index {1 2 3} word $words {
         lappend lines "alterparam dsm_word$index=$word"
     }
-    set from [expr {$start + (2 + $settle) * $period + 0.5 * $period}]
-    set to [expr {$from + $length * $period}]
-    lappend lines "reset" {*}$clear [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns] \
-        [format "meas tran vfb_$tag avg v(vfb) from=%.6g to=%.6g" $from $to] \
-        [format "meas tran vref_$tag avg v(vref) from=%.6g to=%.6g" $from $to] \
-        "echo \"dancap $tag.vfb = \$&vfb_$tag\"" \
-        "echo \"dancap $tag.vref = \$&vref_$tag\""
-    set figures [list $tag.vfb $tag.vref]
+    lassign $presets vfb0 vref0
+    lappend lines [format "alterparam vfb0=%.9g" $vfb0] [format "alterparam vref0=%.9g" $vref0]
+
+    # each window starts half a period after a clock edge
+    set from [expr {$start + ($hold + $settle + 0.5) * $period}]
+    set middle [expr {$from + $length * $period}]
+    set to [expr {$middle + $length * $period}]
+    lappend lines "reset" {*}$clear [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns]
+    set figures {}
+    foreach {window a b} [list 1 $from $middle 2 $middle $to] {
+        foreach node {vfb vref} {
+            lappend lines [format "meas tran ${node}${window}_$tag avg v($node) from=%.6g to=%.6g" $a $b] \
+                "echo \"dancap $tag.$node$window = \$&${node}${window}_$tag\""
+            lappend figures $tag.$node$window
+        }
+    }
     if {$sample} {
-        set every [expr {$length / $samples}]
-        for {set k 0} {$k < $samples} {incr k} {
+        lappend lines "let ebuf = v(vbuf) - v(vfb)"
+        set every [expr {max(1, (2 * $length) / $samples)}]
+        for {set k 0} {$k < 2 * $length} {incr k $every} {
             # the toggle instant: just after the clock edge, before the share
-            set at [expr {$start + (2 + $settle + $k * $every + 1) * $period + 50e-12}]
-            lappend lines [format "meas tran e${k}_$tag find v(vbuf,vfb) at=%.6g" $at] \
+            set at [expr {$start + ($hold + $settle + 1 + $k) * $period + 50e-12}]
+            lappend lines [format "meas tran e${k}_$tag find ebuf at=%.6g" $at] \
                 "echo \"dancap $tag.e$k = \$&e${k}_$tag\""
             lappend figures $tag.e$k
         }
     }
     return [list $lines $figures]
+}
+
+# Return the settled mean of two equal windows of a single-exponential approach
+# with time constant tau: m2 = v + a r, m1 = v + a with r = exp(-length/tau)
+proc ::dancap::cell::tco_bal::settled {m1 m2 length tau} {
+    foreach value [list $m1 $m2 $length $tau] {
+        if {![string is double -strict $value]} {
+            error "tco_bal: '$value' is no number to settle"
+        }
+    }
+    if {$length <= 0 || $tau <= 0} {
+        error "tco_bal: a window of $length s and a time constant of $tau s can't settle"
+    }
+    set r [expr {exp(-$length / $tau)}]
+    return [expr {($m2 - $r * $m1) / (1.0 - $r)}]
+}
+
+# Return the time constant of V_FB: C_FB over the test clock's C_R F and every
+# conductance on the node
+proc ::dancap::cell::tco_bal::tau {cfb cr f_test conductance} {
+    return [expr {($cfb + $cr) / ($cr * $f_test + $conductance)}]
 }
 
 # Return the altermod lines that clear the body diodes' series resistance of every
@@ -822,13 +893,19 @@ proc ::dancap::cell::tco_bal::balance {f_test vdd vfb vref} {
     return [expr {$f_test * ($vref / ($vdd - $vref)) / ($vfb / ($vdd - $vfb))}]
 }
 
-# Return the static V_FB of a setting from its fine legs off and each alone on, linear
-# in the node current: I_off(V) = -K (V - V_off), fine leg i adds G_i (V_on,i - V) more
-proc ::dancap::cell::tco_bal::static_vfb {off ons fractions slope fines} {
+# Return V_FB where the test clock balances a conductance: V = VDD x/(1 + x)
+proc ::dancap::cell::tco_bal::preset {f_test vdd cr conductance} {
+    set x [expr {$cr * $f_test / $conductance}]
+    return [expr {$vdd * $x / (1.0 + $x)}]
+}
+
+# Return the static V_FB of a setting from its fine legs off, linear in the node
+# current: I_off(V) = -K (V - V_off), and fine leg i adds D_i (G_i (V_far,i - V) + I_i)
+proc ::dancap::cell::tco_bal::static_vfb {off slope fractions fines fars leaks} {
     set top [expr {$slope * $off}]
     set bottom $slope
-    foreach on $ons d $fractions g $fines {
-        set top [expr {$top + $d * ($slope * ($on - $off) + $g * $on)}]
+    foreach d $fractions g $fines far $fars leak $leaks {
+        set top [expr {$top + $d * ($g * $far + $leak)}]
         set bottom [expr {$bottom + $d * $g}]
     }
     return [expr {$top / $bottom}]
@@ -839,25 +916,26 @@ proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
     return [expr {1e6 * ($vfb - $vref) / (3.0 * $vdd / 16.0)}]
 }
 
-# Return the shares of the word sets the bench runs: the design's nominal words (the
-# flat case at tt, which ngspice simulates) and the period model's worst words at this
-# corner and temperature; also the model's gap of each
-proc ::dancap::cell::tco_bal::word_sets {design rref scr table corner temp cr} {
-    set params [::dancap::model::paths::model_params $design $scr [dict get $rref ratio]]
-    dict set params cr $cr
+# Return the word sets the bench runs with the period model's figures of each: the
+# design's nominal words (the flat case at tt, which ngspice simulates) and the words
+# with the model's largest gap at this corner and temperature
+proc ::dancap::cell::tco_bal::word_sets {design rref table temp params} {
     set sets [dict create]
     set worst ""
     dict for {case corners} [dict get $rref model solutions] {
         dict for {name solution} $corners {
-            set alphas [dict get $solution alpha]
-            set rounded [rounded $rref $alphas]
-            set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $rounded $temp flat]
-            set gap [dict get [::dancap::model::period::gap [dict replace $params paths $paths]] gap_ppm]
+            set alphas [rounded $rref [dict get $solution alpha]]
+            set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $alphas $temp flat]
+            set point [dict replace $params paths $paths]
+            set gap [::dancap::model::period::gap $point]
+            set off [::dancap::model::period::testclock [dict replace $point paths [off $paths]] static]
+            set entry [dict create alphas $alphas from "$case $name" gap [dict get $gap gap_ppm] \
+                modulated [dict get $gap mean_modulated] off [dict get $off mean_vfb] paths $paths]
             if {$case eq "flat" && $name eq "tt"} {
-                dict set sets nominal [dict create alphas $rounded gap $gap from "$case $name"]
+                dict set sets nominal $entry
             }
-            if {$worst eq "" || abs($gap) > abs([dict get $worst gap])} {
-                set worst [dict create alphas $rounded gap $gap from "$case $name"]
+            if {$worst eq "" || abs([dict get $entry gap]) > abs([dict get $worst gap])} {
+                set worst $entry
             }
         }
     }
@@ -865,84 +943,116 @@ proc ::dancap::cell::tco_bal::word_sets {design rref scr table corner temp cr} {
     return $sets
 }
 
-# Return shares with the fine words rounded to 8 bits, as the bench runs them
-proc ::dancap::cell::tco_bal::rounded {rref alphas} {
-    set result {}
-    foreach name {R1 R2 R3} setting [setting $rref $alphas] {
-        set fine [dict get $rref model paths $name fine]
-        set units [expr {([dict get $setting c] * 256 + [dict get $setting d8]) / 256.0}]
-        lappend result [expr {([dict get $setting sel] ? -3.0 : 1.0) * $units * $fine}]
+# Return model paths with every fine leg off
+proc ::dancap::cell::tco_bal::off {paths} {
+    dict for {index path} $paths {
+        dict set paths $index word 0.0
     }
-    return $result
+    return $paths
 }
 
 # Run the balance bench on a netlist at one corner and return its figures
 proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {vdd ""}} {
-    variable settle
-    variable sequence
+    variable window
+    variable bits
     if {$vdd eq ""} {
         set vdd [dict get $design vdd]
     }
     # sizings belong to the design input; the deck runs at the supply given
     set supplied [dict replace $design vdd $vdd]
     set f_test [dict get $design f_out]
+    set period [::dancap::design::period $design]
     set sizing [::dancap::sizing tco_bal $design]
     set rref [::dancap::sizing tco_rref $design]
-    set scr [::dancap::sizing tco_scr $design]
+    set cfb_sizing [::dancap::sizing tco_cfb $design]
     set table [dict get [::dancap::resistors::build $design [list $corner]] $corner]
-    set entry [[::dancap::cell tco_scr]::entry $design $corner $temp]
-    set cr [dict get $entry ceff]
+    set cr [dict get [[::dancap::cell tco_scr]::entry $design $corner $temp] ceff]
+    set cfb [expr {[dict get $cfb_sizing ratio] * $cr}]
     set library [::dancap::digital::library]
-    set sets [word_sets $design $rref $scr $table $corner $temp $cr]
-
-    # static F_i of each path's unit leg, the others off
+    set params [::dancap::model::paths::model_params $design [::dancap::sizing tco_scr $design] [dict get $rref ratio]]
+    dict set params cr $cr
+    dict set params vdd $vdd
+    set sets [word_sets $supplied $rref $table $temp $params]
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
         error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"
     }
+    set vref0 [expr {$vdd / 4.0}]
+    set sequence [expr {1 << $bits}]
+
+    # static F_i of each path's unit leg, the others off, from V_FB preset where the program puts it
     set lines [list "* balance bench, $corner at $temp C, $vdd V" $header $netlist \
         {*}[testbench $supplied $sizing $library] ".option reltol=1e-4" \
         "* rref_pd_model: every run clears the series resistance of the res_generic_pd body diodes" ".control"]
     set figures {}
-    set short 32
+    set predicted [dict create]
+    set taus [dict create]
     foreach name {R1 R2 R3} index {1 2 3} {
-        set unit_leg [expr {int(round(log([dict get $rref model paths $name fine_units]) / log(2)))}]
+        set path [dict get $rref model paths $name]
+        set unit_leg [expr {int(round(log([dict get $path fine_units]) / log(2)))}]
         set setting {}
         foreach other {1 2 3} {
-            lappend setting [dict create sel 0 c [expr {$other == $index ? 1 << $unit_leg : 0}] d8 0]
+            lappend setting [dict create sel 0 c [expr {$other == $index ? 1 << $unit_leg : 0}] d 0]
         }
-        lassign [run unit$index $supplied $sizing $setting {0 0 0} $short 0 $clear] more names
+
+        # the program's static F_i: the period model with this unit leg alone
+        set g [expr {1.0 / ([::dancap::resistors::resistance $table $name $temp flat] + [dict get $rref model switch_r $name])}]
+        set leak [expr {[::dancap::model::paths::interpolate [dict get $table $name leak] $temp]}]
+        set paths [dict create]
+        foreach other {1 2 3} {
+            dict set paths $other [dict create g_static [expr {$other == $index ? $g : 0.0}] g_fine 0.0 sel 0 \
+                word 0.0 leak [expr {$other == $index ? $leak : 0.0}] q_per_volt 0.0 q_fixed 0.0]
+        }
+        set model [dict get [::dancap::model::period::testclock [dict replace $params paths $paths] static] mean_vfb]
+        dict set predicted $name [balance $f_test $vdd $model $vref0]
+        dict set taus unit$index [tau $cfb $cr $f_test $g]
+        lassign [run unit$index $supplied $sizing $setting {0 0 0} $window [list $model $vref0] 0 $clear] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
 
-    # each word set: fine legs off, each alone on, and modulated
-    set full [expr {(1 << 17) - 1}]
+    # each word set with its fine legs off, then modulated, each from the model's mean
     dict for {label set} $sets {
         set setting [setting $rref [dict get $set alphas]]
-        foreach tag [list ${label}_off ${label}_on1 ${label}_on2 ${label}_on3] words [list {0 0 0} [list $full 0 0] [list 0 $full 0] [list 0 0 $full]] {
-            lassign [run $tag $supplied $sizing $setting $words $short 0 $clear] more names
-            lappend lines {*}$more
-            lappend figures {*}$names
+        set conductance 0.0
+        dict for {index path} [dict get $set paths] {
+            set conductance [expr {$conductance + [dict get $path g_static] + [dict get $path word] * [dict get $path g_fine]}]
         }
-        set words [lmap item $setting {expr {[dict get $item d8] << 9}}]
-        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence 1 $clear] more names
+        dict set taus $label [tau $cfb $cr $f_test $conductance]
+        lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0 $clear] more names
+        lappend lines {*}$more
+        lappend figures {*}$names
+        set words [lmap item $setting {word17 [dict get $item d]}]
+        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence [list [dict get $set modulated] $vref0] 1 $clear] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
     lappend lines ".endc" ".end"
     set raw [::dancap::runner::run bal-$corner [join $lines \n] $figures $folder]
 
-    # static F_i against the program's N / (3 R C_R)
+    # settle each run's means from its two windows
+    set means [dict create]
+    foreach run [lsort -unique [lmap figure $figures {lindex [split $figure .] 0}]] {
+        set label [lindex [split $run _] 0]
+        set key [expr {[string match unit* $run] ? $run : $label}]
+        set length [expr {[string match *_mod $run] ? $sequence : $window}]
+        foreach node {vfb vref} {
+            dict set means $run $node [settled [dict get $raw $run.${node}1] [dict get $raw $run.${node}2] \
+                [expr {$length * $period}] [dict get $taus $key]]
+        }
+    }
+
+    # static F_i against the program's period model
     set results [dict create]
     set worst_static 0.0
+    set units [dict create]
     foreach name {R1 R2 R3} index {1 2 3} {
-        set measured [balance $f_test $vdd [dict get $raw unit$index.vfb] [dict get $raw unit$index.vref]]
-        set r [expr {[::dancap::resistors::resistance $table $name $temp flat] + [dict get $rref model switch_r $name]}]
-        set predicted [expr {[dict get $design n] / (3.0 * $r * $cr)}]
-        set error [expr {100.0 * ($measured / $predicted - 1.0)}]
-        ::dancap::say [format "bal bench: %s unit balances at %.6g Hz, the program gives %.6g Hz (%+.3f %%)" $name $measured $predicted $error]
+        set measured [balance $f_test $vdd [dict get $means unit$index vfb] [dict get $means unit$index vref]]
+        set error [expr {100.0 * ($measured / [dict get $predicted $name] - 1.0)}]
+        ::dancap::say [format "bal bench: %s unit balances at %.6g Hz, the program gives %.6g Hz (%+.3f %%)" \
+            $name $measured [dict get $predicted $name] $error]
         dict set results f_$name $measured
+        dict set units $name [expr {3.0 * $cr * $measured / [dict get $design n]}]
         if {abs($error) > abs($worst_static)} {
             set worst_static $error
         }
@@ -952,28 +1062,31 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     # modulated minus static in the period model's figure, and the buffer at each toggle
     set worst_offset 0.0
     dict for {label set} $sets {
-        set vref [dict get $raw ${label}_mod.vref]
+        set vref [dict get $means ${label}_mod vref]
         set setting [setting $rref [dict get $set alphas]]
-        set c_t [expr {$cr * $f_test}]
-        set slope $c_t
+        set slope [expr {$cr * $f_test}]
         set fines {}
+        set fars {}
+        set leaks {}
         set fractions {}
-        foreach name {R1 R2 R3} item $setting {
+        foreach name {R1 R2 R3} item $setting index {1 2 3} {
             set path [dict get $rref model paths $name]
-            set g_unit [expr {1.0 / [::dancap::resistors::resistance $table $name $temp flat]}]
+            set g_unit [dict get $units $name]
             set slope [expr {$slope + [dict get $item c] * [dict get $path fine] * $g_unit}]
             lappend fines [expr {[dict get $path fine] * $g_unit}]
-            lappend fractions [expr {[dict get $item d8] / 256.0}]
+            lappend fars [expr {[dict get $item sel] ? $vdd : 0.0}]
+            set leak [::dancap::model::paths::interpolate [dict get $table $name leak] $temp]
+            lappend leaks [expr {[dict get $path fine_units] * $leak}]
+            lappend fractions [expr {[dict get $item d] / double($sequence)}]
         }
-        set static [static_vfb [dict get $raw ${label}_off.vfb] \
-            [lmap index {1 2 3} {dict get $raw ${label}_on$index.vfb}] $fractions $slope $fines]
-        set gap [expr {[figure $vdd [dict get $raw ${label}_mod.vfb] $vref] - [figure $vdd $static $vref]}]
+        set static [static_vfb [dict get $means ${label}_off vfb] $slope $fractions $fines $fars $leaks]
+        set gap [expr {[figure $vdd [dict get $means ${label}_mod vfb] $vref] - [figure $vdd $static $vref]}]
         ::dancap::say [format "bal bench: %s words (%s, shares %s): modulated minus static %+.1f ppm, the model gives %+.1f ppm" \
             $label [dict get $set from] [join [lmap a [dict get $set alphas] {format %+.4f $a}] " "] $gap [dict get $set gap]]
         dict set results gap_$label $gap
         dict set results model_gap_$label [dict get $set gap]
-        for {set k 0} {[dict exists $raw ${label}_mod.e$k]} {incr k} {
-            set error [dict get $raw ${label}_mod.e$k]
+        foreach figure [dict keys $raw ${label}_mod.e*] {
+            set error [dict get $raw $figure]
             if {abs($error) > abs($worst_offset)} {
                 set worst_offset $error
             }
@@ -988,32 +1101,6 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     }
     dict set results model_error_ppm [expr {[dict get $results gap_worst] - $model}]
     return $results
-}
-
-# Draw tco_bal in Magic from its blocks' layouts and return its LEF
-proc ::dancap::cell::tco_bal::draw {design sizing outdir} {
-    variable drawing
-    variable blocks
-    set placed {}
-    foreach block $blocks {
-        if {![file exists [file join $outdir $block.mag]]} {
-            error "no layout of $block in $outdir: run 'dancap_sizer layout $block' first"
-        }
-        set connections {}
-        foreach port [dict get $sizing ports $block] {
-            lappend connections $port [net $port]
-        }
-        lappend placed $block $connections
-    }
-    set gates {}
-    foreach port [dict get $sizing ports tco_rref] {
-        set gated [net $port]
-        if {[string match *_g $gated]} {
-            lappend gates [list [outside $gated] $gated]
-        }
-    }
-    return [::dancap::magic::draw tco_bal [list sizing $sizing placed $placed gates $gates outer [outer $sizing]] \
-        $drawing $outdir]
 }
 
 # Run the balance bench on the extracted cell at the crossing corners, outside CI

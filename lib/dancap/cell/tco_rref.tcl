@@ -17,7 +17,7 @@ namespace eval ::dancap::cell::tco_rref {
     }
 
     # widest finger of a drawn switch, um
-    variable finger {n 4.0 p 6.0}
+    variable finger {n 12.0 p 12.0}
 
     # Drawing run inside Magic with the sizing and its plan set. The three
     # arrays sit side by side on top, their bars joined into legs by metal2
