@@ -343,6 +343,19 @@ test period-judge-none {no ratio meeting the rules is an error with the best fig
     ::dancap::model::period::judge [rows_with 30000.0 0.0]
 } -returnCodes error -match glob -result {ratio pick: no candidate meets 2000.0 ppm*ratio 128*7500 ppm*}
 
+test period-judge-fallback {with no ratio meeting the rules the least worst gap is taken and marked unmet, in either order} -body {
+    # gaps of 30000, 7500 and 1875 ppm over the three ratios, with 1875 ppm of drift past the rule at 128
+    set rows [rows_with 30000.0 7500.0]
+    set forward [::dancap::model::period::judge $rows "" "" 1]
+    set backward [::dancap::model::period::judge [lreverse $rows] "" "" 1]
+    list [dict get $forward ratio] [dict get $forward met] [dict get $backward ratio] [dict get $backward met]
+} -result {128 0 128 0}
+
+test period-judge-fallback-tie {on equal worst gaps the smaller ratio is taken} -body {
+    set rows {{32 a -40 5000.0} {32 a 125 5000.0} {64 a -40 -5000.0} {64 a 125 -5000.0}}
+    list [dict get [::dancap::model::period::judge $rows "" "" 1] ratio] [dict get [::dancap::model::period::judge [lreverse $rows] "" "" 1] ratio]
+} -result {32 32}
+
 test period-judge-garbled {a garbled or one-temperature row is an error} -body {
     list [catch {::dancap::model::period::judge {{64 calm -40}}}] \
         [catch {::dancap::model::period::judge {{64 calm -40 abc} {64 calm 125 1.0}}}] \

@@ -919,13 +919,14 @@ proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
 # Return the word sets the bench runs with the period model's figures of each: the
 # design's nominal words (the flat case at tt, which ngspice simulates) and the words
 # with the model's largest gap at this corner and temperature
-proc ::dancap::cell::tco_bal::word_sets {design rref table temp params} {
+proc ::dancap::cell::tco_bal::word_sets {design rref table corner temp params} {
     set sets [dict create]
     set worst ""
     dict for {case corners} [dict get $rref model solutions] {
         dict for {name solution} $corners {
             set alphas [rounded $rref [dict get $solution alpha]]
-            set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $alphas $temp flat]
+            set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $alphas $temp flat \
+                [dict get $rref model toggles $corner]]
             set point [dict replace $params paths $paths]
             set gap [::dancap::model::period::gap $point]
             set off [::dancap::model::period::testclock [dict replace $point paths [off $paths]] static]
@@ -972,7 +973,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     set params [::dancap::model::paths::model_params $design [::dancap::sizing tco_scr $design] [dict get $rref ratio]]
     dict set params cr $cr
     dict set params vdd $vdd
-    set sets [word_sets $supplied $rref $table $temp $params]
+    set sets [word_sets $supplied $rref $table $corner $temp $params]
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
         error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"

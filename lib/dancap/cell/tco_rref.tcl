@@ -501,10 +501,16 @@ proc ::dancap::cell::tco_rref::size {design} {
     dict for {path values} [dict get $sized paths] {
         dict set sizing paths $path [dict merge [dict get $sizing paths $path] $values]
     }
-    foreach key {model ratio pick wander_ppm wander_strict_ppm lock_model_s report} {
-        dict set sizing $key [dict get $sized $key]
-    }
     check $sizing
+
+    # measure the fine legs' switching charge on this netlist, then pick C_FB/C_R with it
+    set model [dict get $sized model]
+    dict set model toggles [::dancap::model::paths::toggles $design [netlist $sizing] [ports $sizing]]
+    dict set sizing model $model
+    set picked [::dancap::model::paths::finish $design $model]
+    foreach key {ratio pick wander_ppm wander_strict_ppm lock_model_s report} {
+        dict set sizing $key [dict get $picked $key]
+    }
     return $sizing
 }
 

@@ -261,7 +261,7 @@ proc ::dancap::model::paths::report {sizing} {
 
 # Return the period model's paths for one set of shares at a corner and temperature:
 # the static code and fine word of each path, with its leakage, toggle charge and leg capacitance
-proc ::dancap::model::paths::model_paths {sizing table alphas temp case} {
+proc ::dancap::model::paths::model_paths {sizing table alphas temp case {toggles {}}} {
     variable names
     set result [dict create]
     foreach name $names index {1 2 3} alpha $alphas {
@@ -288,9 +288,23 @@ proc ::dancap::model::paths::model_paths {sizing table alphas temp case} {
         # leakage flows out of V_FB as the table's sign says; the fine leg's far units ride with V_FB
         dict set result $index [dict create g_static [expr {$static * $g_fine}] g_fine $g_fine \
             sel [dict get $word sel] word $fraction leak [expr {$on_units * $leak}] \
-            q_per_volt $ceff q_fixed 0.0 c_leg [expr {$ceff * [dict get $path fine_units]}]]
+            q_per_volt $ceff q_fixed [toggle_charge $toggles $index $temp] \
+            c_leg [expr {$ceff * [dict get $path fine_units]}]]
     }
     return $result
+}
+
+# Return the switching charge per turn-on of path index at a temperature, from one
+# corner's toggle table {temp {charge1 charge2 charge3}}; none without a table
+proc ::dancap::model::paths::toggle_charge {toggles index temp} {
+    if {![dict size $toggles]} {
+        return 0.0
+    }
+    set points [dict create]
+    dict for {at charges} $toggles {
+        dict set points $at [lindex $charges $index-1]
+    }
+    return [interpolate $points $temp]
 }
 
 # Return the word sets of the ratio pick: every corner's trim solution in both
@@ -301,7 +315,8 @@ proc ::dancap::model::paths::word_sets {design sizing resistors scr} {
         dict for {corner solution} $corners {
             set temps [dict create]
             foreach temp [list [dict get $design temp_min] [dict get $design temp_max]] {
-                dict set temps $temp [model_paths $sizing [dict get $resistors $corner] [dict get $solution alpha] $temp $case]
+                set toggles [expr {[dict exists $sizing toggles $corner] ? [dict get $sizing toggles $corner] : {}}]
+                dict set temps $temp [model_paths $sizing [dict get $resistors $corner] [dict get $solution alpha] $temp $case $toggles]
             }
             lappend sets [dict create name "$case $corner" temps $temps cr [cr $scr $corner 27]]
         }
@@ -327,7 +342,7 @@ proc ::dancap::model::paths::model_params {design scr ratio} {
 proc ::dancap::model::paths::pick {design sizing resistors scr} {
     set sets [word_sets $design $sizing $resistors $scr]
     set params [model_params $design $scr 64]
-    set pick [::dancap::model::period::pick_ratio $params [dict get $design cfb_ratios] $sets]
+    set pick [::dancap::model::period::pick_ratio $params [dict get $design cfb_ratios] $sets 1]
     set ratio [dict get $pick ratio]
     set loops [dict create]
     foreach set $sets {
@@ -339,28 +354,14 @@ proc ::dancap::model::paths::pick {design sizing resistors scr} {
     return [dict create ratio $ratio pick $pick loops $loops]
 }
 
-# Size the reference paths from every table and pick C_FB/C_R; return the sizing
-# in the form the tco_rref cell draws, with the model's figures beside it
+# Size the reference paths from every table; return the sizing in the form the
+# tco_rref cell draws, with the model's figures beside it
 proc ::dancap::model::paths::sizing {design} {
     variable names
     set scr [::dancap::sizing tco_scr $design]
     set resistors [::dancap::resistors::build $design]
     set switches [::dancap::tables::build $design [dict get $scr cr w]]
     set model [size $design $resistors $scr $switches]
-    set picked [pick $design $model $resistors $scr]
-
-    # take the wander of each closed-loop run long after lock, and the strict one
-    set wander 0.0
-    set strict 0.0
-    set lock 0.0
-    dict for {name loop} [dict get $picked loops] {
-        if {![dict get $loop locked]} {
-            error "paths: the closed loop of $name never locked in the period model"
-        }
-        set wander [expr {max($wander, [dict get $loop wander_late_ppm])}]
-        set strict [expr {max($strict, [dict get $loop wander_ppm])}]
-        set lock [expr {max($lock, [dict get $loop lock_time])}]
-    }
 
     # write the drawn paths: units, legs in series units, switch widths
     set drawn [dict create]
@@ -386,7 +387,168 @@ proc ::dancap::model::paths::sizing {design} {
             l [dict get $path unit l] segments [llength [::dancap::resistors::segment_names x $name]] \
             fine [dict get $path fine_units] legs $legs switch $switch]
     }
-    return [dict create paths $drawn model $model ratio [dict get $picked ratio] \
-        pick [dict get $picked pick] wander_ppm $wander wander_strict_ppm $strict lock_model_s $lock \
-        report "[report $model]\n\n[::dancap::model::period::report [dict get $picked pick] [dict get $picked loops]]"]
+    return [dict create paths $drawn model $model]
+}
+
+# Pick C_FB/C_R with the period model, the fine legs' switching charge counted, and
+# run the closed loop on every word set; return the figures and the report
+proc ::dancap::model::paths::finish {design model} {
+    set scr [::dancap::sizing tco_scr $design]
+    set resistors [::dancap::resistors::build $design]
+    set picked [pick $design $model $resistors $scr]
+
+    # take the wander of each closed-loop run long after lock, and the strict one
+    set wander 0.0
+    set strict 0.0
+    set lock 0.0
+    dict for {name loop} [dict get $picked loops] {
+        if {![dict get $loop locked]} {
+            error "paths: the closed loop of $name never locked in the period model"
+        }
+        set wander [expr {max($wander, [dict get $loop wander_late_ppm])}]
+        set strict [expr {max($strict, [dict get $loop wander_ppm])}]
+        set lock [expr {max($lock, [dict get $loop lock_time])}]
+    }
+    set toggles [lmap {corner table} [dict get $model toggles] {
+        format "%s: %s" $corner [join [lmap {temp charges} $table {
+            format "%s C %s fC" $temp [join [lmap q $charges {format %+.2f [expr {1e15 * $q}]}] /]
+        }] ", "]
+    }]
+    return [dict create ratio [dict get $picked ratio] pick [dict get $picked pick] \
+        wander_ppm $wander wander_strict_ppm $strict lock_model_s $lock \
+        report "[report $model]\n\nfine-leg switching charge per cycle into V_FB, R1/R2/R3\n[join $toggles \n]\n\n[::dancap::model::period::report [dict get $picked pick] [dict get $picked loops]]"]
+}
+
+namespace eval ::dancap::model::paths {
+    # toggle table: each fine leg goes to V_FB for one period in every
+    # six, after two quiet periods, with gate edges of this length
+    variable toggle_edge 300e-12
+    variable toggle_temps {-40 125}
+}
+
+# Return the deck that measures the net charge one on-off cycle of each fine leg
+# moves into V_FB beyond its resistive current, with V_FB and V_BUF held ideal
+proc ::dancap::model::paths::toggle_deck {design corner text ports} {
+    variable toggle_edge
+    variable toggle_temps
+    set vdd [dict get $design vdd]
+    set vfb [::dancap::design::vfb $design]
+    set period [::dancap::design::period $design]
+    set edge $toggle_edge
+    set lines [list "* fine-leg switching charge at corner $corner" [::dancap::kit::models [dict get $design kit] $corner] \
+        ".option reltol=1e-5 abstol=1e-14 chgtol=1e-18" $text \
+        "Vdd vdd 0 $vdd" "Vfb vfb 0 $vfb" "Vbuf vbuf 0 $vfb" ".param s1=0 s2=0 s3=0"]
+
+    # S_i high during period 2 i, from its clock edge, and each S held by a param for the DC runs
+    set nets {}
+    foreach port $ports {
+        switch -regexp -matchvar match -- $port {
+            {^VDD$} { lappend nets vdd }
+            {^VSS$} { lappend nets 0 }
+            {^VFB$} { lappend nets vfb }
+            {^VBUF$} { lappend nets vbuf }
+            {^B[123]} {
+                # Hold every static leg on, so that no leg floats at the operating point
+                lappend nets vdd
+            }
+            {^S([123])$} {
+                set i [lindex $match 1]
+                set on [expr {2 * $i * $period}]
+                # drive each S through the output resistance of a small gate
+                lappend lines [format "Vs$i s${i}_ideal 0 PULSE({vdd*s$i} {vdd} %.6g %g %g %.6g 1)" \
+                    $on $edge $edge [expr {$period - $edge}]] "Rs$i s${i}_ideal s$i 2k"
+                lappend nets s$i
+            }
+            default { lappend nets 0 }
+        }
+    }
+    lappend lines ".param vdd=$vdd" "Xr [join $nets] tco_rref"
+    set pd [::dancap::kit::device pd]
+    set clear {}
+    foreach {line name} [regexp -all -inline -line -nocase "^(x\\S+)\\s.*\\y$pd\\y" $text] {
+        foreach diode {xd0 xd1} {
+            lappend clear "altermod xr.[string tolower $name].$diode:diodeint rs=0"
+        }
+    }
+    lappend lines "* rref_pd_model: every run clears the series resistance of the res_generic_pd body diodes" ".control"
+    set stop [expr {8 * $period}]
+    foreach temp $toggle_temps tag {cold hot} {
+        # a reset reloads the circuit, so the temperature follows each one
+        foreach i {1 2 3} {
+            lappend lines "alterparam s$i=1" "reset" "option temp=$temp" {*}$clear "op" "let on${i}_$tag = i(vfb)" \
+                "echo \"dancap $tag.on$i = \$&on${i}_$tag\"" "alterparam s$i=0"
+        }
+        lappend lines "reset" "option temp=$temp" {*}$clear [format "tran 0.02n %.6g 0 0.5n" $stop]
+        foreach i {1 2 3} {
+            # the cycle's window: from before S rises to half a period after it falls
+            set from [expr {(2 * $i - 0.5) * $period}]
+            set to [expr {(2 * $i + 1.5) * $period}]
+            lappend lines [format "meas tran q${i}_$tag integ i(vfb) from=%.6g to=%.6g" $from $to] \
+                "echo \"dancap $tag.q$i = \$&q${i}_$tag\""
+        }
+        lappend lines [format "meas tran base_$tag integ i(vfb) from=%.6g to=%.6g" [expr {0.5 * $period}] [expr {1.5 * $period}]] \
+            "echo \"dancap $tag.base = \$&base_$tag\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the net charge into V_FB per on-off cycle of each fine leg at each corner
+# and temperature, {corner {temp {charge1 charge2 charge3}}}, cached by the deck's hash
+proc ::dancap::model::paths::toggles {design text ports {corners ""}} {
+    variable toggle_temps
+    if {$corners eq ""} {
+        set corners [::dancap::kit::corner_names]
+    }
+    package require sha1
+    set period [::dancap::design::period $design]
+    set folder [::dancap::build toggles]
+    file mkdir $folder
+    set result [dict create]
+    set runs {}
+    set jobs {}
+    foreach corner $corners {
+        set deck [toggle_deck $design $corner $text $ports]
+        set cache [file join $folder $corner-[string range [sha1::sha1 -hex $deck] 0 15].tcl]
+        if {[file readable $cache]} {
+            dict set result $corner [::dancap::slurp $cache]
+            ::dancap::say "toggles: $corner read from $cache"
+            continue
+        }
+        set figures {}
+        foreach tag {cold hot} {
+            foreach name {on1 on2 on3 q1 q2 q3 base} {
+                lappend figures $tag.$name
+            }
+        }
+        lappend runs [list toggles-$corner $deck $figures]
+        lappend jobs [list $corner $cache]
+    }
+    if {[llength $runs]} {
+        ::dancap::say "toggles: measuring the fine legs' switching charge at [join [lmap job $jobs {lindex $job 0}] {, }]"
+        foreach job $jobs raw [::dancap::runner::run_many $runs] {
+            lassign $job corner cache
+            set table [dict create]
+            foreach temp $toggle_temps tag {cold hot} {
+                dict set table $temp [lmap i {1 2 3} {
+                    cycle [dict get $raw $tag.q$i] [dict get $raw $tag.base] [dict get $raw $tag.on$i] $period
+                }]
+            }
+            ::dancap::spit $cache $table
+            dict set result $corner $table
+        }
+    }
+    return $result
+}
+
+# Return the net charge into V_FB of one cycle: the window's charge less the quiet
+# baseline for the period the leg is off, less the DC current with the leg on for the
+# period it is on. i(vfb) is the current the circuit drives into the held node
+proc ::dancap::model::paths::cycle {window base on period} {
+    foreach value [list $window $base $on $period] {
+        if {![string is double -strict $value]} {
+            error "paths: the toggle table has no number ('$value')"
+        }
+    }
+    return [expr {$window - $base - $on * $period}]
 }

@@ -525,7 +525,7 @@ proc ::dancap::model::period::judge_lock {edges n params} {
 
 # Decide the ratio from gap rows {ratio set temp gap_ppm}; the smallest ratio that meets
 # the gap and drift rules for every set wins, whatever the order of the rows
-proc ::dancap::model::period::judge {rows {gap_limit ""} {drift_limit ""}} {
+proc ::dancap::model::period::judge {rows {gap_limit ""} {drift_limit ""} {fallback 0}} {
     if {$gap_limit eq ""} {
         set gap_limit $::dancap::model::period::gap_limit
     }
@@ -573,6 +573,16 @@ proc ::dancap::model::period::judge {rows {gap_limit ""} {drift_limit ""}} {
             set chosen $ratio
         }
     }
+    if {$chosen eq "" && $fallback} {
+        # Take the ratio with the least worst gap, the smaller on a tie, and say that it is unmet
+        set best ""
+        foreach verdict $verdicts {
+            if {$best eq "" || abs([lindex [dict get $verdict worst_gap] 2]) < abs([lindex [dict get $best worst_gap] 2])} {
+                set best $verdict
+            }
+        }
+        return [dict merge $best [dict create verdicts $verdicts]]
+    }
     if {$chosen eq ""} {
         set best [lindex $verdicts end]
         error "ratio pick: no candidate meets $gap_limit ppm and $drift_limit ppm of drift; at\
@@ -600,7 +610,7 @@ proc ::dancap::model::period::check_set {set} {
 }
 
 # Pick the smallest C_FB/C_R from candidates for a list of word sets
-proc ::dancap::model::period::pick_ratio {params ratios sets} {
+proc ::dancap::model::period::pick_ratio {params ratios sets {fallback 0}} {
     if {![llength $ratios]} {
         error "ratio pick: no candidate ratios"
     }
@@ -623,7 +633,7 @@ proc ::dancap::model::period::pick_ratio {params ratios sets} {
             }
         }
     }
-    return [dict merge [judge $rows] [dict create rows $rows]]
+    return [dict merge [judge $rows "" "" $fallback] [dict create rows $rows]]
 }
 
 # Return the three paths for shares of G_REF, each path a binary static part of its fine
@@ -650,7 +660,11 @@ proc ::dancap::model::period::report {pick {loops {}}} {
         lappend lines [format "%-8s %-6s %-24s %8.1f %s %.1f" [dict get $verdict ratio] \
             [expr {[dict get $verdict met] ? "yes" : "no"}] "$name, $temp" $value $drift_name $drift]
     }
-    lappend lines "C_FB/C_R picked: [dict get $pick ratio]"
+    if {[dict get $pick met]} {
+        lappend lines "C_FB/C_R picked: [dict get $pick ratio]"
+    } else {
+        lappend lines "C_FB/C_R picked: [dict get $pick ratio], UNMET: no candidate holds the gap and drift rules, so the one with the least worst gap is taken"
+    }
     if {[llength $loops]} {
         lappend lines [format "%-16s %-8s %-12s %-14s %-14s %-14s %s" set locked "lock (us)" "wander (ppm)" \
             "sliding (ppm)" "late (ppm)" "F final (Hz)"]
