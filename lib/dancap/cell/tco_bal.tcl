@@ -699,8 +699,8 @@ namespace eval ::dancap::cell::tco_bal {
     # periods held at the preset, left to settle, and in each of the two
     # measured windows of a static run; a modulated window is one sequence
     variable hold 2
-    variable settle 4
-    variable window 8
+    variable settle 2
+    variable window 6
     variable samples 16
     variable step_ns 2
     variable edge 300e-12

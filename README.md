@@ -2,7 +2,7 @@
 
 dancap_sizer sizes, netlists and lays out switched-capacitor and gm-C circuits on the SKY130 1.8 V devices. Its first product is the analog core of an 8 MHz FLL-locked RC frequency reference. A ping-pong switched-capacitor resistor (SCR) is balanced against three delta-sigma switched resistors, a gm-C integrator closes the loop, and a current-starved ring VCO runs at the output frequency. The core is trimmed at three temperatures over −40 to 125 °C.
 
-The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds its first cell, the SCR (tco_scr), from the sizing tables through layout and sign-off. The other cells are listed in signoff/pending until they are built.
+The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). The integrator, the VCO and the whole core are listed in signoff/pending until they are built.
 
 ## Installing
 
@@ -11,7 +11,9 @@ You need the following on PATH:
 | Tool | Used for |
 |---|---|
 | tclsh 8.6 with tcllib | the program and its unit tests (tcltest) |
-| ngspice 45 | switch tables and benches |
+| ngspice 45 | tables and benches, with XSPICE and d_cosim |
+| Verilator | the modulators' library for d_cosim, built by `ngspice -- vlnggen` |
+| Icarus Verilog | the modulators' unit tests |
 | Magic 8.3 | layout, LEF, extraction |
 | Netgen, KLayout | LVS and DRC inside `signoff` |
 | `signoff` | the project's sign-off command (required) |
@@ -25,7 +27,7 @@ Run these from the project's root.
 | Command | What it does |
 |---|---|
 | `make` | sizes the cells, writes every netlist and layout into build/, and runs `signoff run signoff/tco.toml` |
-| `make test` | runs the unit tests, then `make` |
+| `make test` | runs the unit tests (Tcl, and the Icarus tests of the modulators), then `make`; a failing case named in tests/misses.txt is a listed miss and does not fail the run |
 | `make lock` | copies the locked specification into signoff/ (`rsync -rl --exclude pending ../shared/lock/ .`) |
 | `make crossings` | runs each cell's bench outside CI at the crossing corners (ss transistors with low passives at −40 °C, ff with high passives at 125 °C) and at ss with high passives at −40 °C, all at 1.62 V |
 | `make views` | copies the built LEF into lef/, the committed view that sign-off compares with each new build |
@@ -35,7 +37,8 @@ The program itself is `bin/dancap_sizer STEP ?CELL? ?--design FILE?`. Without a 
 
 | Step | Output |
 |---|---|
-| `tables` | switch tables at tt, ss and ff and at −40, 27 and 125 °C, cached in build/tables by a hash of their deck |
+| `tables` | switch tables at tt, ss and ff and at −40, 27 and 125 °C, and resistor tables of the three path devices at −40, −30, 27, 43, 115 and 125 °C, cached in build/tables and build/resistors by a hash of their deck |
+| `digital` | the d_cosim library of the three delta-sigma modulators (digital/tco_dsm.v), cached in build/digital by a hash of the Verilog |
 | `size` | build/sizing/CELL.tcl, stamped with a hash of the design input, and the cell's report in build/sizing/CELL.txt |
 | `netlist` | build/netlist/CELL.spice |
 | `layout` | build/layout/CELL.mag, drawn by Magic, and build/lef/CELL.lef |
@@ -61,6 +64,24 @@ which equals (T/C_R)(1 − x_c x_s)/((1 − x_c)(1 − x_s)) with x_p = exp(−�
 
 The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-overlapping phases against ideal V_FB and V_BUF sources at VDD/4. It measures R_SCR from the mean current into V_FB at the design period and at a short period where the coth–tanh term 2/sinh(γ) averages 4 %, and prints `error_pct`, the measured value over the program's less one, for both. It also prints `gamma_min`, the smaller γ of the two paths at the design period from the program's tables. doc/tco_scr.rst lists the sizes and the figures of the last recorded run.
 
+## Reference paths and C_FB
+
+`size tco_rref` sizes the three paths from the resistor and switch tables and the trim solver, in the flat case (res_xhigh_po as ngspice simulates it) and the card case (R1 scaled by its card TC), at tt, ss and ff. Each path has a fine leg of `fine_fraction` of its 100 kΩ unit leg and binary static legs from the fine leg up to the count that reaches every share the trim needs with the specification's range factor. Every switch in a leg keeps R_on below `path_ron` of the leg at every corner and temperature of the switch tables. No fine leg may leak more than `leak_share_max` of its own current at 125 °C. The step then measures the net charge that one on-off cycle of each fine leg moves into V_FB on the cell's own netlist (build/toggles), and the period model (lib/dancap/model/period.tcl) picks the smallest C_FB/C_R of `cfb_ratios` for which modulated minus static stays within 2000 ppm for every corner's trim words in both cases, and for which that difference moves by at most 200 ppm from −40 to 125 °C. Where no ratio meets both, it takes the one with the least worst gap and prints UNMET. It also runs the closed loop on every word set. build/sizing/tco_rref.txt holds the shares, codes and words, range factor and condition number per corner and case, the legs with their leakage, the switching charge, the ratio pick and the closed-loop runs.
+
+## Balance bench
+
+benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for two periods at the period model's mean, and settles the mean of V_FB from two windows of whole periods (or of whole modulator sequences) with the node's time constant. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `static_error_pct` | the static F_i of each path's unit leg, the others off, against the period model's; the path farthest off |
+| `gap_nominal`, `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the flat tt words and at the model's worst words, fine words rounded to 4 bits |
+| `model_error_ppm` | the bench's gap at the worst words less the model's |
+| `buffer_offset_mv` | V_BUF − V_FB at the toggle instants of the modulated runs, the sample farthest off |
+| `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words |
+
+The static estimate takes the run with every fine leg off and adds each fine leg's conductance (from the unit runs) and leakage (from the resistor tables) in proportion to its word, linear in the node current. `make crossings` runs the bench at the crossing corners.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -68,11 +89,12 @@ The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-over
 | bin/dancap_sizer | command entry, which only dispatches a step to the cells |
 | lib/dancap/ | Tcl package: kit devices and corners, design input, specification limits, ngspice runner, switch tables, netlist primitives, Magic runner, drawing primitives (draw.tcl, sourced inside Magic) and extraction reader |
 | lib/dancap/cell/ | one file and namespace per cell, each with the procs size, netlist, draw and bench |
-| lib/dancap/model/ | system models: the three-point trim solver |
+| lib/dancap/model/ | system models: the three-point trim solver, the reference path sizing and the period model |
+| digital/ | the modulators in Verilog and their Icarus testbench |
 | design/tco.tcl | design input |
 | benches/ | sign-off benches; benches/probes/ holds single-block probe decks |
 | lef/ | committed LEF abstracts, generated by `make views` |
 | signoff/ | tco.toml, the locked tco.limits.toml, pending |
 | tests/ | unit tests; tests/cases/ for the project's own inputs, tests/faults/ for planted faults |
-| doc/ | datasheet of tco_scr (doc/tco_scr.rst) and the design review table |
+| doc/ | datasheets of tco_scr and tco_bal, and the design review table |
 | build/ | everything generated (never committed) |
