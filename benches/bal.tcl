@@ -5,26 +5,16 @@ set here [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $here lib]
 package require dancap
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this bench from signoff"
-    }
-    return $::env($name)
-}
-
 proc main {} {
-    set header [::dancap::slurp [need SIGNOFF_HEADER]]
-    set netlist [::dancap::slurp [need SIGNOFF_NETLIST]]
-    set folder [file join [need SIGNOFF_DIR] bal]
-    set temp [format %g [need SIGNOFF_TEMP]]
-    set passives [string map {typ nom} [list [need SIGNOFF_RES] [need SIGNOFF_CAP]]]
-    set corner [::dancap::kit::corner_of [need SIGNOFF_PROCESS] {*}$passives]
+    set header [::dancap::slurp [::dancap::signoff_env SIGNOFF_HEADER]]
+    set netlist [::dancap::slurp [::dancap::signoff_env SIGNOFF_NETLIST]]
+    set folder [file join [::dancap::signoff_env SIGNOFF_DIR] bal]
+    set temp [format %g [::dancap::signoff_env SIGNOFF_TEMP]]
+    set corner [::dancap::signoff_corner]
     set design [::dancap::design::read [::dancap::design::default]]
-    if {abs([need SIGNOFF_VDD] - [dict get $design vdd]) > 1e-9} {
-        error "the bench runs at the design's supply, not [need SIGNOFF_VDD] V"
-    }
+    set vdd [::dancap::signoff_env SIGNOFF_VDD]
     set bal [::dancap::cell tco_bal]
-    set results [${bal}::bench $design $corner $temp $header $netlist $folder]
+    set results [${bal}::bench $design $corner $temp $header $netlist $folder $vdd]
 
     # print the figures that the rows judge
     foreach name {static_error_pct model_error_ppm buffer_offset_mv gap_nominal gap_worst model_gap_worst} {

@@ -5,21 +5,13 @@ set here [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $here lib]
 package require dancap
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; run this bench from signoff"
-    }
-    return $::env($name)
-}
-
 proc main {} {
-    set header [::dancap::slurp [need SIGNOFF_HEADER]]
-    set netlist [::dancap::slurp [need SIGNOFF_NETLIST]]
-    set folder [file join [need SIGNOFF_DIR] scr]
-    set vdd [need SIGNOFF_VDD]
-    set temp [need SIGNOFF_TEMP]
-    set passives [string map {typ nom} [list [need SIGNOFF_RES] [need SIGNOFF_CAP]]]
-    set corner [::dancap::kit::corner_of [need SIGNOFF_PROCESS] {*}$passives]
+    set header [::dancap::slurp [::dancap::signoff_env SIGNOFF_HEADER]]
+    set netlist [::dancap::slurp [::dancap::signoff_env SIGNOFF_NETLIST]]
+    set folder [file join [::dancap::signoff_env SIGNOFF_DIR] scr]
+    set vdd [::dancap::signoff_env SIGNOFF_VDD]
+    set temp [::dancap::signoff_env SIGNOFF_TEMP]
+    set corner [::dancap::signoff_corner]
 
     set design [::dancap::design::read [::dancap::design::default]]
     set scr [::dancap::cell tco_scr]

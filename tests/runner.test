@@ -54,6 +54,23 @@ test runner-run-missing {a figure the deck never prints fails the run} -body {
     ::dancap::runner::run missing [deck_of good.sp] {v_b v_c}
 } -returnCodes error -match glob -result {*figure v_c is missing*}
 
+test runner-cached {a cached deck runs once and is read back after} -body {
+    set folder [::dancap::build cachetest]
+    set jobs [list [list a [deck_of good.sp] {v_b}]]
+    set fit [list apply {{tag raw} {format %.4f [dict get $raw v_b]}}]
+    set first [::dancap::runner::cached cachetest $folder $jobs $fit]
+    set files [llength [glob -directory $folder a-*.tcl]]
+    set second [::dancap::runner::cached cachetest $folder $jobs [list apply {{tag raw} {error "ran again"}}]]
+    list $first $files $second
+} -result {{a 0.7500} 1 {a 0.7500}}
+
+test runner-cached-fit-error {a fit that fails leaves no cache behind} -body {
+    set folder [::dancap::build cachetest2]
+    set jobs [list [list a [deck_of good.sp] {v_b}]]
+    list [catch {::dancap::runner::cached cachetest $folder $jobs [list apply {{tag raw} {error "garbled"}}]} message] \
+        $message [llength [glob -nocomplain -directory $folder a-*.tcl]]
+} -result {1 garbled 0}
+
 test runner-no-ngspice {a missing ngspice fails} -setup {
     set saved $::env(PATH)
     set ::env(PATH) /nonexistent

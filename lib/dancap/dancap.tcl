@@ -73,6 +73,20 @@ proc ::dancap::sizing {cell design} {
     return $sizing
 }
 
+# Return a setting that signoff gives a bench command
+proc ::dancap::signoff_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench from signoff"
+    }
+    return $::env($name)
+}
+
+# Return the table corner that signoff's process and passive settings name
+proc ::dancap::signoff_corner {} {
+    set passives [string map {typ nom} [list [signoff_env SIGNOFF_RES] [signoff_env SIGNOFF_CAP]]]
+    return [::dancap::kit::corner_of [signoff_env SIGNOFF_PROCESS] {*}$passives]
+}
+
 # Load a cell's namespace once and return it
 proc ::dancap::cell {name} {
     variable cells

@@ -557,47 +557,20 @@ proc ::dancap::resistors::fit {design corner units raw} {
 
 # Build or read the tables of every corner, cached by the hash of each deck
 proc ::dancap::resistors::build {design {corners ""}} {
+    variable temps
     if {$corners eq ""} {
         set corners [::dancap::kit::corner_names]
     }
-    package require sha1
     set units [units $design]
-    set folder [::dancap::build resistors]
-    file mkdir $folder
-    set tables [dict create]
-    set todo {}
+    set jobs {}
     foreach corner $corners {
         set deck [deck $design $corner $units]
         check_pd $deck
-        set hash [string range [sha1::sha1 -hex $deck] 0 15]
-        set cache [file join $folder $corner-$hash.tcl]
-        if {[file readable $cache]} {
-            dict set tables $corner [::dancap::slurp $cache]
-            ::dancap::say "resistors: $corner read from $cache"
-        } else {
-            lappend todo [list $corner $deck $cache]
-        }
+        lappend jobs [list $corner $deck [figures $design $corner $units]]
     }
-
-    if {[llength $todo]} {
-        variable temps
-        ::dancap::say "resistors: sweeping [join [lmap job $todo {lindex $job 0}] {, }] at [join $temps {, }] C"
-        set runs [lmap job $todo {
-            lassign $job corner deck
-            list resistors-$corner $deck [figures $design $corner $units]
-        }]
-        set results [::dancap::runner::run_many $runs [expr {min(3, [::dancap::runner::jobs])}]]
-        foreach job $todo raw $results {
-            lassign $job corner deck cache
-            set table [fit $design $corner $units $raw]
-            set channel [open $cache w]
-            puts -nonewline $channel $table
-            close $channel
-            dict set tables $corner $table
-            ::dancap::say "resistors: $corner written to $cache"
-        }
-    }
-    return $tables
+    return [::dancap::runner::cached resistors [::dancap::build resistors] $jobs \
+        [list apply {{design units corner raw} {::dancap::resistors::fit $design $corner $units $raw}} $design $units] \
+        [expr {min(3, [::dancap::runner::jobs])}]]
 }
 
 # Return a unit's resistance at a temperature, flat as simulated or with R1 on its card

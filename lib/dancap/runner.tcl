@@ -169,3 +169,41 @@ proc ::dancap::runner::finish {channel job} {
     incr state(pending) -1
     set state(done) $index
 }
+
+# Run decks whose results are cached in a folder by a hash of each deck, and return
+# tag -> table. Each job is {tag deck figures}; fit is a command prefix that turns
+# a tag and its raw figures into the table that the cache keeps
+proc ::dancap::runner::cached {kind folder jobs fit {limit 0}} {
+    package require sha1
+    file mkdir $folder
+    set tables [dict create]
+    set todo {}
+    foreach job $jobs {
+        lassign $job tag deck figures
+        set cache [file join $folder $tag-[string range [sha1::sha1 -hex $deck] 0 15].tcl]
+        if {[file readable $cache]} {
+            dict set tables $tag [::dancap::slurp $cache]
+            ::dancap::say "$kind: $tag read from $cache"
+        } else {
+            lappend todo [list $tag $deck $figures $cache]
+        }
+    }
+    if {![llength $todo]} {
+        return $tables
+    }
+    ::dancap::say "$kind: running [join [lmap job $todo {lindex $job 0}] {, }]"
+    set runs [lmap job $todo {
+        lassign $job tag deck figures
+        list $kind-$tag $deck $figures
+    }]
+    foreach job $todo raw [run_many $runs $limit] {
+        lassign $job tag deck figures cache
+        set table [{*}$fit $tag $raw]
+        set channel [open $cache w]
+        puts -nonewline $channel $table
+        close $channel
+        dict set tables $tag $table
+        ::dancap::say "$kind: $tag written to $cache"
+    }
+    return $tables
+}

@@ -200,41 +200,7 @@ proc ::dancap::tables::build {design mim_w {corners ""}} {
     if {$corners eq ""} {
         set corners [::dancap::kit::corner_names]
     }
-    package require sha1
-    set folder [::dancap::build tables]
-    file mkdir $folder
-    set tables [dict create]
-    set todo {}
-    foreach corner $corners {
-        set deck [deck $design $corner $mim_w]
-        set hash [string range [sha1::sha1 -hex $deck] 0 15]
-        set cache [file join $folder $corner-$hash.tcl]
-        if {[file readable $cache]} {
-            set channel [open $cache]
-            dict set tables $corner [read $channel]
-            close $channel
-            ::dancap::say "tables: $corner read from $cache"
-        } else {
-            lappend todo [list $corner $deck $cache]
-        }
-    }
-
-    set runs [lmap job $todo {
-        lassign $job corner deck cache
-        list tables-$corner $deck [figures $design]
-    }]
-    if {[llength $runs]} {
-        ::dancap::say "tables: sweeping [join [lmap job $todo {lindex $job 0}] {, }] at [join [::dancap::design::temps $design] {, }] C"
-        set results [::dancap::runner::run_many $runs]
-        foreach job $todo raw $results {
-            lassign $job corner deck cache
-            set table [fit $design $raw]
-            set channel [open $cache w]
-            puts -nonewline $channel $table
-            close $channel
-            dict set tables $corner $table
-            ::dancap::say "tables: $corner written to $cache"
-        }
-    }
-    return $tables
+    set jobs [lmap corner $corners {list $corner [deck $design $corner $mim_w] [figures $design]}]
+    return [::dancap::runner::cached tables [::dancap::build tables] $jobs \
+        [list apply {{design corner raw} {::dancap::tables::fit $design $raw}} $design]]
 }

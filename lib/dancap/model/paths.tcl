@@ -496,49 +496,30 @@ proc ::dancap::model::paths::toggle_deck {design corner text ports} {
 # Return the net charge into V_FB per on-off cycle of each fine leg at each corner
 # and temperature, {corner {temp {charge1 charge2 charge3}}}, cached by the deck's hash
 proc ::dancap::model::paths::toggles {design text ports {corners ""}} {
-    variable toggle_temps
     if {$corners eq ""} {
         set corners [::dancap::kit::corner_names]
     }
-    package require sha1
-    set period [::dancap::design::period $design]
-    set folder [::dancap::build toggles]
-    file mkdir $folder
-    set result [dict create]
-    set runs {}
-    set jobs {}
-    foreach corner $corners {
-        set deck [toggle_deck $design $corner $text $ports]
-        set cache [file join $folder $corner-[string range [sha1::sha1 -hex $deck] 0 15].tcl]
-        if {[file readable $cache]} {
-            dict set result $corner [::dancap::slurp $cache]
-            ::dancap::say "toggles: $corner read from $cache"
-            continue
-        }
-        set figures {}
-        foreach tag {cold hot} {
-            foreach name {on1 on2 on3 q1 q2 q3 base} {
-                lappend figures $tag.$name
-            }
-        }
-        lappend runs [list toggles-$corner $deck $figures]
-        lappend jobs [list $corner $cache]
-    }
-    if {[llength $runs]} {
-        ::dancap::say "toggles: measuring the fine legs' switching charge at [join [lmap job $jobs {lindex $job 0}] {, }]"
-        foreach job $jobs raw [::dancap::runner::run_many $runs] {
-            lassign $job corner cache
-            set table [dict create]
-            foreach temp $toggle_temps tag {cold hot} {
-                dict set table $temp [lmap i {1 2 3} {
-                    cycle [dict get $raw $tag.q$i] [dict get $raw $tag.base] [dict get $raw $tag.on$i] $period
-                }]
-            }
-            ::dancap::spit $cache $table
-            dict set result $corner $table
+    set figures {}
+    foreach tag {cold hot} {
+        foreach name {on1 on2 on3 q1 q2 q3 base} {
+            lappend figures $tag.$name
         }
     }
-    return $result
+    set jobs [lmap corner $corners {list $corner [toggle_deck $design $corner $text $ports] $figures}]
+    return [::dancap::runner::cached toggles [::dancap::build toggles] $jobs \
+        [list ::dancap::model::paths::toggle_table [::dancap::design::period $design]]]
+}
+
+# Turn the raw figures of one corner's toggle deck into {temp {charge1 charge2 charge3}}
+proc ::dancap::model::paths::toggle_table {period corner raw} {
+    variable toggle_temps
+    set table [dict create]
+    foreach temp $toggle_temps tag {cold hot} {
+        dict set table $temp [lmap i {1 2 3} {
+            cycle [dict get $raw $tag.q$i] [dict get $raw $tag.base] [dict get $raw $tag.on$i] $period
+        }]
+    }
+    return $table
 }
 
 # Return the net charge into V_FB of one cycle: the window's charge less the quiet
