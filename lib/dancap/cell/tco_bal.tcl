@@ -1104,6 +1104,32 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     return $results
 }
 
+# Draw tco_bal in Magic from its blocks' layouts and return its LEF
+proc ::dancap::cell::tco_bal::draw {design sizing outdir} {
+    variable drawing
+    variable blocks
+    set placed {}
+    foreach block $blocks {
+        if {![file exists [file join $outdir $block.mag]]} {
+            error "no layout of $block in $outdir: run 'dancap_sizer layout $block' first"
+        }
+        set connections {}
+        foreach port [dict get $sizing ports $block] {
+            lappend connections $port [net $port]
+        }
+        lappend placed $block $connections
+    }
+    set gates {}
+    foreach port [dict get $sizing ports tco_rref] {
+        set gated [net $port]
+        if {[string match *_g $gated]} {
+            lappend gates [list [outside $gated] $gated]
+        }
+    }
+    return [::dancap::magic::draw tco_bal [list sizing $sizing placed $placed gates $gates outer [outer $sizing]] \
+        $drawing $outdir]
+}
+
 # Run the balance bench on the extracted cell at the crossing corners, outside CI
 proc ::dancap::cell::tco_bal::crossings {design} {
     set netlist_path [::dancap::build extracted tco_bal.spice]

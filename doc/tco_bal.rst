@@ -1,0 +1,66 @@
+tco_bal datasheet
+=================
+
+tco_bal is the balance network of the TCO core. The SCR (tco_scr) shares one C_R into V_FB every feedback period, and the reference resistor (tco_rref) pulls it back through three paths of res_xhigh_po, res_generic_nd and res_generic_pd. C_FB (tco_cfb) averages V_FB, and the divider tco_vref sets V_REF = VDD/4. The buffer tco_buf copies V_FB onto V_BUF, where the SCR's steering switches and every fine leg that is off are held, and tco_bias biases it. In lock the mean of V_FB equals V_REF, so F_OUT = N/(3 R_REF C_R).
+
+The cell also holds the gates that make EN the master of every path control: while EN is low every fine leg is steered to V_BUF, every static leg is off, and V_FB is held at V_REF by the switch MHOLD, so that the loop restarts from a held state near lock.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground
+   * - EN
+     - input
+     - high to run; low holds V_FB at V_REF and turns every path control off
+   * - PHA, PHB
+     - input
+     - SCR phases, non-overlapping, each high for T less the dead time every 2T
+   * - S1, S2, S3
+     - input
+     - fine-leg bits of the three modulators, high steers the fine leg onto V_FB
+   * - SEL1, SEL2, SEL3
+     - input
+     - static path signs; high connects the path's far end to VDD (a reversed path)
+   * - B1[0..4], B2[0..3], B3[0..3]
+     - input
+     - static legs; leg k of a path has 2^k times the fine leg's conductance
+   * - VFB
+     - inout
+     - integrating node, labelled in the top cell
+   * - VREF
+     - output
+     - VDD/4 from the divider, labelled in the top cell
+   * - VBUF
+     - output
+     - buffered copy of V_FB, labelled in the top cell
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - tco_scr
+     - two C_R halves with T-switches and half-size dummies (doc/tco_scr.rst)
+   * - tco_rref
+     - per path a common-centroid array of 100 kΩ units with a dummy bar at each end, binary static legs disconnected at both ends when off, a fine leg steered at its V_FB end by a T-switch, and the path's SEL pair on its far node
+   * - tco_cfb
+     - C_FB as an array of equal cap_mim_m3_1 units at the ratio that the period model picks
+   * - tco_vref
+     - eight 250 kΩ res_xhigh_po units (six over two) in a common-centroid row with a dummy at each end, and 3.5 pF of MIM decoupling
+   * - tco_buf
+     - two-integrator unity-gain buffer with 1.4 pF from V_FB to V_BUF
+   * - tco_bias
+     - beta multiplier on a res_xhigh_po resistor with start-up, off while EN is low
+
+The sizes of every block are in build/sizing/BLOCK.txt after ``make size``. The reference paths' report lists the shares, codes, words, range factor and condition number per corner and temperature case, every leg's switches and leakage, the fine legs' switching charge, the C_FB/C_R pick and the closed-loop runs of the period model.
