@@ -149,5 +149,94 @@ test rref-switch-rule {a 100 kohm leg gets 2 x 1.7 kohm um / (0.0005 x 100 kohm)
     list [::dancap::cell::tco_rref::switch_w 1.7e3 100e3] [::dancap::cell::tco_rref::switch_w 1.7e3 1e12]
 } -result {68.00 0.42}
 
+# Toggle bench: the fine leg's charge per cycle out of V_FB
+set cycle [expr {2 * [::dancap::design::period $design_input]}]
+set read {q -2.90545e-13 il -4.1963e-11 ih -5.624e-7 on1 1.25031e-7 on2 1.25031e-7 on3 1.25031e-7 on4 1.25031e-7}
+
+# Return the charge per cycle out of V_FB and V_BUF of one path's fine leg at tt, 27 C, fC
+proc toggle_fc {sizing path} {
+    puts "rref: toggling the fine leg of path $path at tt, 27 C"
+    lassign [::dancap::cell::tco_rref::toggle_run $::design_input $sizing tt 27 $path 0 \
+        [::dancap::cell::tco_rref::netlist $sizing $path] rref-toggle-$path-[clock clicks]] vfb vbuf
+    return [list [expr {$vfb * 1e15}] [expr {$vbuf * 1e15}]]
+}
+
+test rref-toggle-hand {four cycles that take 2.9055e-13 C with 0.5624 uA for 4 x 125.031 ns leave 2.314 fC a cycle} -body {
+    format %.3f [expr {1e15 * [::dancap::cell::tco_rref::toggle_charge $read 4 $cycle]}]
+} -result 2.314
+
+test rref-toggle-missing {a missing static current is an error} -body {
+    ::dancap::cell::tco_rref::toggle_charge [dict remove $read ih] 4 $cycle
+} -returnCodes error -match glob -result {*figure 'ih' is missing*}
+
+test rref-toggle-garbled {a high time that is no number is an error} -body {
+    ::dancap::cell::tco_rref::toggle_charge [dict replace $read on3 1.2x-7] 4 $cycle
+} -returnCodes error -match glob -result {*'on3' is missing or no number}
+
+test rref-toggle-no-vbuf {the V_BUF charge needs its own figures} -body {
+    ::dancap::cell::tco_rref::toggle_charge $read 4 $cycle vbuf
+} -returnCodes error -match glob -result {*figure 'bq' is missing*}
+
+test rref-toggle-past {a high time of a whole cycle fails, one just short of it passes} -body {
+    list [catch {::dancap::cell::tco_rref::toggle_charge [dict replace $read on2 $cycle] 4 $cycle}] \
+        [catch {::dancap::cell::tco_rref::toggle_charge [dict replace $read on2 [expr {$cycle * 0.999}]] 4 $cycle}]
+} -result {1 0}
+
+test rref-toggle-bad-path {the toggle bench knows paths 1 to 3 only} -body {
+    ::dancap::cell::tco_rref::toggle_deck $design_input $start tt 27 4 0
+} -returnCodes error -match glob -result {*no path '4'*}
+
+test rref-leg-netlist {the netlist of one fine leg holds its 64 bars, its two switches and no other path} -body {
+    set leg [::dancap::cell::tco_rref::netlist $start 2]
+    list [llength [lsearch -all -regexp [elements $leg] {^XR2f_}]] \
+        [llength [lsearch -all -regexp [elements $leg] {^XMF2[BC]_}]] \
+        [llength [lsearch -all -regexp [elements $leg] {^X(R|RD|MF|MG|MIS|MS|MISEL|MN|MT)[13]}]]
+} -result {64 2 0}
+
+test rref-steer-equal {the V_FB and V_BUF switches of each fine leg are equal and their last inverters too} -body {
+    set plan [::dancap::cell::tco_rref::plan $start]
+    set odd {}
+    foreach path {1 2 3} {
+        set width {}
+        foreach name [list MF${path}B MF${path}C MG${path}onN2 MG${path}offN2 MG${path}onP2 MG${path}offP2] {
+            set device [lsearch -inline -index 1 [lmap d [dict get $plan devices] {list $d [dict get $d name]}] $name]
+            lappend width [expr {[dict get [lindex $device 0] w] * [dict get [lindex $device 0] nf]}]
+        }
+        lassign $width b c n_on n_off p_on p_off
+        if {$b != $c || $n_on != $n_off || $p_on != $p_off} {
+            lappend odd $path $width
+        }
+    }
+    set odd
+} -result {}
+
+# Bound of the charge per cycle, fC: the steering left 2.3 fC at tt, 27 C
+set toggle_bound 0.5
+
+test rref-toggle-r2 {R2's fine leg moves less than 0.5 fC a cycle out of V_FB at tt, 27 C} -body {
+    lassign [toggle_fc $start 2] vfb vbuf
+    puts "rref: R2 fine leg $vfb fC a cycle out of V_FB, $vbuf fC out of V_BUF"
+    expr {abs($vfb) < $toggle_bound}
+} -result 1
+
+test rref-toggle-r3 {R3's fine leg moves less than 0.5 fC a cycle out of V_FB at tt, 27 C} -body {
+    lassign [toggle_fc $start 3] vfb vbuf
+    puts "rref: R3 fine leg $vfb fC a cycle out of V_FB, $vbuf fC out of V_BUF"
+    expr {abs($vfb) < $toggle_bound}
+} -result 1
+
+# Hand: the V_BUF switch at half width leaves half of the channel difference,
+# (1/2) W/2 L Cox (VDD - V_FB - V_T) = 0.5 x 4.25 um x 0.15 um x 8.32 fF/um2 x 0.77 V
+# = 2.04 fC, on the leg end, which V_FB gives and V_BUF takes back
+test rref-toggle-unbalanced {a V_BUF switch of half width puts R2 past the bound by the hand charge, into V_FB, out of V_BUF} -body {
+    set sizing $start
+    dict set sizing paths 2 switch bypass [format %.2f [expr {[dict get $start paths 2 switch steer] / 2}]]
+    lassign [toggle_fc $sizing 2] vfb vbuf
+    puts "rref: unbalanced R2 fine leg $vfb fC a cycle out of V_FB, $vbuf fC out of V_BUF"
+    set hand [expr {0.5 * [dict get $start paths 2 switch steer] / 2 * 0.15 * 8.32 * 0.77}]
+    list [expr {abs($vfb) > $toggle_bound}] [expr {$vfb < 0 && $vbuf > 0}] \
+        [expr {-$vfb > 0.6 * $hand && -$vfb < 1.5 * $hand}] [expr {abs($vfb + $vbuf) < 0.2 * $vbuf}]
+} -result {1 1 1 1}
+
 file delete -force $::env(DANCAP_BUILD)
 cleanupTests

@@ -16,6 +16,9 @@ namespace eval ::dancap::cell::tco_rref {
         3 {device pd l 213.2 segments 5 fine 8 legs 4}
     }
 
+    # steering buffers: the last inverter's nfet is the switch width over this ratio
+    variable gate {ratio 8}
+
     # widest finger of a drawn switch, um
     variable finger {n 12.0 p 12.0}
 
@@ -537,6 +540,7 @@ proc ::dancap::cell::tco_rref::start {design} {
         set r_fine [expr {$fine * $unit_r}]
         dict set switches steer [switch_w [dict get $ron n] $r_fine]
         dict set switches bypass [switch_w [dict get $ron n] $r_fine]
+        # keep the hold width in the form; the steering draws no hold switch
         dict set switches hold [::dancap::kit::min_width nfet]
         dict set switches sel_n [switch_w [dict get $ron n] [expr {1.0 / $conductance}]]
         dict set switches sel_p [switch_w [dict get $ron p] [expr {1.0 / $conductance}]]
@@ -577,7 +581,8 @@ proc ::dancap::cell::tco_rref::ron_shares {sizing hand} {
         }
         set r_fine [expr {[dict get $values fine] * $unit_r}]
         set conductance [expr {$conductance + 1.0 / $r_fine}]
-        lappend shares [list $path f [expr {2.0 * $near / [dict get $switch steer] / $r_fine}]]
+        # one switch between the fine leg and V_FB
+        lappend shares [list $path f [expr {$near / [dict get $switch steer] / $r_fine}]]
         set r_all [expr {1.0 / $conductance}]
         set to_vss [expr {$low / [dict get $switch sel_n] / $r_all}]
         set to_vdd [expr {$high / [dict get $switch sel_p] / $r_all}]
@@ -755,7 +760,7 @@ proc ::dancap::cell::tco_rref::plan {sizing} {
         lappend arrays [dict create path $path kind $kind model [model $kind] \
             w [dict get $values w] body $body bars $bars]
 
-        # Switches of the static legs, the fine leg's T-switch and the SEL pair
+        # Switches of the static legs, the fine leg's pair with its gates, and the SEL pair
         set switch [dict get $values switch]
         set inputs {}
         for {set k 0} {$k < [llength $legs]} {incr k} {
@@ -767,10 +772,9 @@ proc ::dancap::cell::tco_rref::plan {sizing} {
                 [list MT${path}_${k}P P f${path}_$k b${path}_${k}_n p$path [lindex [dict get $switch pass_p] $k]]
         }
         lappend devices \
-            [list MF${path}A N ft$path S$path m$path [dict get $switch steer]] \
-            [list MF${path}B N m$path S$path VFB [dict get $switch steer]] \
-            [list MF${path}C N ft$path s${path}_n VBUF [dict get $switch bypass]] \
-            [list MF${path}D N m$path s${path}_n VBUF [dict get $switch hold]] \
+            [list MF${path}B N ft$path s${path}_on VFB [dict get $switch steer]] \
+            [list MF${path}C N ft$path s${path}_off VBUF [dict get $switch bypass]] \
+            {*}[steering $sizing $path] \
             [list MS${path}N N p$path sel${path}_n VSS [dict get $switch sel_n]] \
             [list MS${path}P P p$path sel${path}_n VDD [dict get $switch sel_p]]
         lappend inputs S$path SEL$path
@@ -801,6 +805,45 @@ proc ::dancap::cell::tco_rref::plan {sizing} {
     return [dict create ports [ports $sizing] arrays $arrays devices $drawn]
 }
 
+# Return the switches of a path's steering gates: two NOR gates crossed
+# through delay pairs, so that the V_FB switch (gate s_on) and the V_BUF
+# switch (gate s_off) are never on together, each driven by a buffer of two
+# inverters of the same size. Both switches then turn off into the floating
+# leg end with a held node on their far side and move equal charge, so what
+# the V_FB switch leaves on the leg end at turn-off is what the V_BUF switch
+# left there before it turned on.
+proc ::dancap::cell::tco_rref::steering {sizing path} {
+    variable gate
+    set driver [dict get $sizing driver]
+    set wn [dict get $driver wn]
+    set wp [dict get $driver wp]
+    set steer [dict get $sizing paths $path switch steer]
+    set big_n [format %.2f [expr {max($wn, ceil($steer / [dict get $gate ratio] * 100.0 - 1e-6) / 100.0)}]]
+    set big_p [format %.2f [expr {2.0 * $big_n}]]
+    set devices {}
+    # NOR of S complement and the delayed s_off gives the V_FB side; NOR of S
+    # and the delayed s_on the V_BUF side
+    foreach side {on off} input [list s${path}_n S$path] back [list off on] {
+        set out ${side}${path}_x
+        set stack ${side}${path}_p
+        set late ${back}${path}_d
+        lappend devices \
+            [list MG${path}${side}NA N $out $input VSS $wn] \
+            [list MG${path}${side}NB N $out $late VSS $wn] \
+            [list MG${path}${side}PA P $stack $input VDD $wp] \
+            [list MG${path}${side}PB P $out $late $stack $wp] \
+            [list MG${path}${side}N1 N ${side}${path}_y $out VSS $wn] \
+            [list MG${path}${side}P1 P ${side}${path}_y $out VDD $wp] \
+            [list MG${path}${side}N2 N s${path}_$side ${side}${path}_y VSS $big_n] \
+            [list MG${path}${side}P2 P s${path}_$side ${side}${path}_y VDD $big_p] \
+            [list MG${path}${side}N3 N ${side}${path}_z s${path}_$side VSS $wn] \
+            [list MG${path}${side}P3 P ${side}${path}_z s${path}_$side VDD $wp] \
+            [list MG${path}${side}N4 N ${side}${path}_d ${side}${path}_z VSS $wn] \
+            [list MG${path}${side}P4 P ${side}${path}_d ${side}${path}_z VDD $wp]
+    }
+    return $devices
+}
+
 # Return one resistor line; res_xhigh_po has its width in its name
 proc ::dancap::cell::tco_rref::resistor {name model a b body w l} {
     if {[string match *xhigh* $model]} {
@@ -809,12 +852,23 @@ proc ::dancap::cell::tco_rref::resistor {name model a b body w l} {
     return "X$name $a $b $body $model W=[::dancap::netlist::fmt $w] L=[::dancap::netlist::fmt $l]"
 }
 
-# Write the tco_rref subcircuit from a sizing dict and return its text
-proc ::dancap::cell::tco_rref::netlist {sizing} {
+# Write the tco_rref subcircuit from a sizing dict and return its text; with
+# a path given, only that path's fine leg, its steering and its SEL switch
+proc ::dancap::cell::tco_rref::netlist {sizing {only ""}} {
     set plan [plan $sizing]
     set lines [list "* tco_rref: switched reference paths, written by dancap_sizer netlist" \
         ".subckt tco_rref [join [dict get $plan ports]]"]
+    if {$only ne ""} {
+        if {$only ni {1 2 3}} {
+            error "tco_rref: no path '$only' (known: 1, 2, 3)"
+        }
+        set lines [lreplace $lines 0 0 "* tco_rref: fine leg of path $only alone, written by dancap_sizer"]
+    }
     foreach array [dict get $plan arrays] {
+        if {$only ne ""} {
+            if {[dict get $array path] != $only} continue
+            dict set array bars [lsearch -all -inline -glob [dict get $array bars] "name R${only}f_*"]
+        }
         lappend lines "* path [dict get $array path] array, dummies at both ends"
         foreach bar [dict get $array bars] {
             lappend lines [resistor [dict get $bar name] [dict get $array model] \
@@ -824,6 +878,7 @@ proc ::dancap::cell::tco_rref::netlist {sizing} {
     }
     lappend lines "* switches and local inverters, one line per finger"
     foreach device [dict get $plan devices] {
+        if {$only ne "" && ![regexp "^M(F|G|IS|S|ISEL)$only\[A-Zo_\]" [dict get $device name]]} continue
         for {set finger 1} {$finger <= [dict get $device nf]} {incr finger} {
             lappend lines [::dancap::netlist::mos [dict get $device name]_$finger [dict get $device model] \
                 [dict get $device drain] [dict get $device gate] [dict get $device source] \
@@ -839,4 +894,146 @@ proc ::dancap::cell::tco_rref::draw {design sizing outdir} {
     variable drawing
     set plan [plan $sizing]
     return [::dancap::magic::draw tco_rref [list plan $plan] $drawing $outdir]
+}
+
+namespace eval ::dancap::cell::tco_rref {
+    # toggle bench: whole cycles of the fine leg, the edge of the ideal source
+    # ahead of the two-inverter gate that drives S in the balance network, and
+    # the time step, s
+    variable toggle {cycles 4 edge 100e-12 step 0.05e-9}
+}
+
+# Return the ngspice deck and its figures that toggle the fine leg of one path
+# of the cell for whole cycles of two periods, with V_FB and V_BUF held at
+# VDD/4, every static leg off and the far ends at VSS (sel 0) or VDD (sel 1).
+# It holds S low and then high for a window each to read the static currents.
+proc ::dancap::cell::tco_rref::toggle_deck {design sizing corner temp path sel {netlist ""}} {
+    variable toggle
+    if {$path ni {1 2 3}} {
+        error "tco_rref toggle bench: no path '$path' (known: 1, 2, 3)"
+    }
+    if {$sel ni {0 1}} {
+        error "tco_rref toggle bench: SEL must be 0 or 1, not '$sel'"
+    }
+    if {$netlist eq ""} {
+        set netlist [netlist $sizing]
+    }
+    set pd {}
+    foreach {line name} [regexp -all -inline -line -nocase "^x(\\S+)\\s.*\\y[::dancap::kit::device pd]\\y" $netlist] {
+        lappend pd dut.x$name
+    }
+    set vdd [dict get $design vdd]
+    set period [::dancap::design::period $design]
+    set cycles [dict get $toggle cycles]
+    set edge [dict get $toggle edge]
+    set cycle [expr {2 * $period}]
+
+    # times: low window, high window, then the cycles from start, each high first
+    set low_from [expr {2 * $period}]
+    set low_to [expr {4 * $period}]
+    set high_at $low_to
+    set high_from [expr {5 * $period}]
+    set high_to [expr {7 * $period}]
+    set start [expr {8 * $period}]
+    set from [expr {$start - $period / 2}]
+    set to [expr {$from + $cycles * $cycle}]
+    set points [list 0 0 $high_at 0 [expr {$high_at + $edge}] $vdd $high_to $vdd [expr {$high_to + $edge}] 0]
+    for {set k 0} {$k < $cycles} {incr k} {
+        set rise [expr {$start + $k * $cycle}]
+        set fall [expr {$rise + $period}]
+        lappend points $rise 0 [expr {$rise + $edge}] $vdd $fall $vdd [expr {$fall + $edge}] 0
+    }
+    set wave [join [lmap value $points {format %.6g $value}]]
+
+    # drive S as the balance network does, through a gate of two driver inverters
+    set driver [dict get $sizing driver]
+    set nfet [::dancap::kit::device nfet]
+    set pfet [::dancap::kit::device pfet]
+    set nets {}
+    foreach port [ports $sizing] {
+        switch -regexp -matchvar match -- $port {
+            {^VDD$} { lappend nets vdd }
+            {^VSS$} { lappend nets 0 }
+            {^VFB$} { lappend nets vfb }
+            {^VBUF$} { lappend nets vbuf }
+            {^S(\d)$} { lappend nets [expr {[lindex $match 1] == $path ? "s" : 0}] }
+            {^SEL\d$} { lappend nets [expr {$sel ? "vdd" : 0}] }
+            default { lappend nets 0 }
+        }
+    }
+    set lines [list "* tco_rref toggle bench, path $path, SEL $sel, $corner at $temp C" \
+        [::dancap::kit::models [dict get $design kit] $corner] ".temp $temp" \
+        ".option reltol=1e-5" $netlist \
+        "Vdd vdd 0 $vdd" "Vfb vfb 0 [expr {$vdd / 4.0}]" "Vbuf vbuf 0 [expr {$vdd / 4.0}]" \
+        "Vin in 0 PWL($wave)" \
+        [::dancap::netlist::mos GN1 $nfet mid in 0 0 [dict get $driver wn] [dict get $driver l]] \
+        [::dancap::netlist::mos GP1 $pfet mid in vdd vdd [dict get $driver wp] [dict get $driver l]] \
+        [::dancap::netlist::mos GN2 $nfet s mid 0 0 [dict get $driver wn] [dict get $driver l]] \
+        [::dancap::netlist::mos GP2 $pfet s mid vdd vdd [dict get $driver wp] [dict get $driver l]] \
+        "Xdut [join $nets] tco_rref" \
+        "* rref_pd_model: the run clears the series resistance of the res_generic_pd body diodes" \
+        ".control" {*}[::dancap::resistors::clear_pd $pd] [format "tran %g %.6g 0 %g" [dict get $toggle step] $to [dict get $toggle step]] \
+        [format "meas tran q integ i(vfb) from=%.6g to=%.6g" $from $to] \
+        [format "meas tran il avg i(vfb) from=%.6g to=%.6g" $low_from $low_to] \
+        [format "meas tran ih avg i(vfb) from=%.6g to=%.6g" $high_from $high_to] \
+        [format "meas tran bq integ i(vbuf) from=%.6g to=%.6g" $from $to] \
+        [format "meas tran bil avg i(vbuf) from=%.6g to=%.6g" $low_from $low_to] \
+        [format "meas tran bih avg i(vbuf) from=%.6g to=%.6g" $high_from $high_to]]
+    set figures {q il ih bq bil bih}
+    for {set k 1} {$k <= $cycles} {incr k} {
+        set crossing [expr {$k + 1}]
+        lappend lines [format "meas tran on$k trig v(s) val=%g rise=$crossing targ v(s) val=%g fall=$crossing" \
+            [expr {$vdd / 2}] [expr {$vdd / 2}]]
+        lappend figures on$k
+    }
+    foreach figure $figures {
+        lappend lines "echo \"dancap $figure = \$&$figure\""
+    }
+    lappend lines ".endc" ".end"
+    set deck "[join $lines \n]\n"
+    return [list $deck $figures]
+}
+
+# Return the charge that one cycle of the fine leg takes out of V_FB beyond
+# its static currents, C, from the toggle bench's figures: the integral of
+# i(Vfb) over whole cycles against the high current over the time S is high
+# and the low current over the rest. With node vbuf, the same for V_BUF.
+proc ::dancap::cell::tco_rref::toggle_charge {figures cycles cycle {node vfb}} {
+    set prefix [dict get {vfb "" vbuf b} $node]
+    foreach name {q il ih} {
+        if {![dict exists $figures $prefix$name] || ![string is double -strict [dict get $figures $prefix$name]]} {
+            error "tco_rref toggle charge: figure '$prefix$name' is missing or no number"
+        }
+    }
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "tco_rref toggle charge: '$cycles' is no whole number of cycles"
+    }
+    set high 0.0
+    for {set k 1} {$k <= $cycles} {incr k} {
+        if {![dict exists $figures on$k] || ![string is double -strict [dict get $figures on$k]]} {
+            error "tco_rref toggle charge: high time 'on$k' is missing or no number"
+        }
+        set on [dict get $figures on$k]
+        if {$on <= 0 || $on >= $cycle} {
+            error "tco_rref toggle charge: high time $on s of cycle $k lies outside the cycle of $cycle s"
+        }
+        set high [expr {$high + $on}]
+    }
+    # i(Vfb) is the current into the source from V_FB, so what leaves V_FB is its negative
+    set static [expr {-$high * [dict get $figures ${prefix}ih] - ($cycles * $cycle - $high) * [dict get $figures ${prefix}il]}]
+    return [expr {(-[dict get $figures ${prefix}q] - $static) / $cycles}]
+}
+
+# Run the toggle bench of one path and return the charge per cycle taken out
+# of V_FB and out of V_BUF, C
+proc ::dancap::cell::tco_rref::toggle_run {design sizing corner temp path sel {netlist ""} {name ""}} {
+    variable toggle
+    lassign [toggle_deck $design $sizing $corner $temp $path $sel $netlist] deck figures
+    if {$name eq ""} {
+        set name rref-toggle-$path-$sel-$corner-$temp
+    }
+    set found [::dancap::runner::run $name $deck $figures]
+    set cycle [expr {2 * [::dancap::design::period $design]}]
+    return [list [toggle_charge $found [dict get $toggle cycles] $cycle vfb] \
+        [toggle_charge $found [dict get $toggle cycles] $cycle vbuf]]
 }
