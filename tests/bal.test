@@ -104,5 +104,17 @@ test bal-ports-garbled {a netlist without the block's subcircuit is an error} -b
     ::dancap::cell::tco_bal::ports "* nothing here\n" tco_rref
 } -returnCodes error -match glob -result {*no subcircuit tco_rref*}
 
+test bal-cells-steps {every cell of the package has its size, netlist and draw steps} -body {
+    set missing {}
+    foreach cell $::dancap::cells {
+        foreach step {size netlist draw} {
+            if {[info commands [::dancap::cell $cell]::$step] eq ""} {
+                lappend missing $cell::$step
+            }
+        }
+    }
+    set missing
+} -result {}
+
 file delete -force $::env(DANCAP_BUILD)
 cleanupTests

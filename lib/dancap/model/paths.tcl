@@ -213,7 +213,7 @@ proc ::dancap::model::paths::size {design resistors scr switches} {
         set r_path [expr {[dict get $unit r] / (((1 << $count)) * $f)}]
         dict set paths $name [dict create unit $unit fine $f cmax [expr {(1 << $count) - 1}] \
             fine_units $fine_units legs $legs \
-            w_steer [width_for $ron_n [expr {$fine_ron / 2.0}]] \
+            w_steer [width_for $ron_n $fine_ron] \
             w_sel_n [width_for $ron_n [expr {$budget * $r_path}]] \
             w_sel_p [width_for $ron_p [expr {$budget * $r_path}]] \
             fine_leak_share [expr {$fine_units ** 2 * [dict get $unit leak_share]}]]
