@@ -127,6 +127,67 @@ test buf-margin-missing {a loop run without a phase margin is an error} -body {
     ::dancap::cell::tco_buf::worst_margin {ugf_source 5e7 gain1m_source 35 pm_sink 50 ugf_sink 5e7 gain1m_sink 35}
 } -returnCodes error -result {loop figures: pm_source is missing or has no number}
 
+puts "buf.test: bench ratio and load"
+
+test buf-ratio-fallback {without a tco_rref sizing the bench runs at cfb_ratio} -body {
+    file delete -force $::env(DANCAP_BUILD)
+    ::dancap::cell::tco_buf::ratio $design
+} -result [dict get $design cfb_ratio]
+
+test buf-ratio-sizing {the bench takes the ratio of the tco_rref sizing} -body {
+    file delete -force $::env(DANCAP_BUILD)
+    ::dancap::save_sizing tco_rref $design {ratio 48}
+    ::dancap::cell::tco_buf::ratio $design
+} -cleanup {
+    file delete -force $::env(DANCAP_BUILD)
+} -result 48
+
+test buf-ratio-stale {a tco_rref sizing of another design input fails} -body {
+    file delete -force $::env(DANCAP_BUILD)
+    file mkdir [file dirname [::dancap::build sizing tco_rref.tcl]]
+    ::dancap::spit [::dancap::build sizing tco_rref.tcl] {ratio 48 stamp 0123456789abcdef}
+    ::dancap::cell::tco_buf::ratio $design
+} -cleanup {
+    file delete -force $::env(DANCAP_BUILD)
+} -returnCodes error -match glob -result {*written for another design input*}
+
+test buf-ratio-garbled {a tco_rref sizing whose ratio is no number fails} -body {
+    file delete -force $::env(DANCAP_BUILD)
+    ::dancap::save_sizing tco_rref $design {ratio abc}
+    ::dancap::cell::tco_buf::ratio $design
+} -cleanup {
+    file delete -force $::env(DANCAP_BUILD)
+} -returnCodes error -result {tco_buf bench: the tco_rref sizing has no ratio}
+
+# Copy the built sizings of the SCR and the reference paths, which the load reads
+proc built_sizings {} {
+    global root
+    foreach cell {tco_scr tco_rref} {
+        set from [file join $root build sizing $cell.tcl]
+        if {![file exists $from]} {
+            error "no built sizing $from: run 'make size' first"
+        }
+        file mkdir [file dirname [::dancap::build sizing $cell.tcl]]
+        file copy -force $from [::dancap::build sizing $cell.tcl]
+    }
+}
+
+test buf-load-switches {the load holds tco_scr and each fine leg's bypass and hold switches onto V_BUF gated by S complement} -body {
+    built_sizings
+    set lines [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}]
+    set found [llength [lsearch -all -regexp $lines {^Xtscr vdd 0 vfb vbuf pha phb tco_scr$}]]
+    foreach path {1 2 3} {
+        lappend found [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_n vbuf 0 "]] \
+            [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tm$path ts${path}_n vbuf 0 "]]
+    }
+    set found
+} -result {1 1 1 1 1 1 1}
+
+test buf-load-no-sizing {the load without a tco_rref sizing fails} -body {
+    file delete -force $::env(DANCAP_BUILD)
+    ::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}
+} -returnCodes error -match glob -result {no sizing at *tco_rref.tcl*}
+
 puts "buf.test: ngspice runs"
 
 test buf-bench-missing-figure {a toggle run that leaves out a sample fails} -body {
@@ -137,6 +198,7 @@ test buf-bench-missing-figure {a toggle run that leaves out a sample fails} -bod
 # Compare the ramp lag with slope/omega from the loop run. The lag is the mean
 # toggle error with the sawtooth less the mean with a flat V_FB (ratio 1e9).
 test buf-ramp-lag {the measured ramp lag at tt, 27 C is the slope over the loop's GBW within 25 %} -body {
+    built_sizings
     set points {{lag tt 27 1.8 64} {flat tt 27 1.8 1e9}}
     set toggles [::dancap::cell::tco_buf::toggle $design $buffer $bias $points]
     set loop [::dancap::cell::tco_buf::loop $design $buffer $bias {{lag tt 27 1.8 64}}]

@@ -148,7 +148,7 @@ proc ::dancap::cell::tco_buf::netlist {sizing {feedback VBUF}} {
 # Return the corner points of the toggle bench: {name corner temp vdd ratio}
 proc ::dancap::cell::tco_buf::points {design} {
     set vdd [dict get $design vdd]
-    set ratio [dict get $design cfb_ratio]
+    set ratio [ratio $design]
     set points {}
     foreach corner {tt ss ff} {
         foreach temp [::dancap::design::temps $design] {
@@ -161,39 +161,81 @@ proc ::dancap::cell::tco_buf::points {design} {
     return $points
 }
 
-# Return the load on V_BUF: SCR steering switches, fine legs and wiring.
-# In a transient the phases and the fine-leg bits run; in an AC run they rest.
-proc ::dancap::cell::tco_buf::load {tag vbuf vfb vdd mode} {
-    variable c_wire
-    variable c_junction
-    set nfet sky130_fd_pr__nfet_01v8
-    set lines [list "* load $tag" "C${tag}w $vbuf 0 [expr {$c_wire + $c_junction}]"]
-
-    # Steer each T-switch middle node to V_BUF while its half is off
-    foreach half {1 2} on {pha phb} off {phb pha} {
-        lappend lines "C${tag}c$half ${tag}mc$half 0 4f" "C${tag}s$half ${tag}ms$half 0 4f"
-        if {$mode eq "tran"} {
-            lappend lines "S${tag}c$half ${tag}mc$half $vdd $on 0 swideal" \
-                "S${tag}s$half ${tag}ms$half $vfb $off 0 swideal" \
-                "X${tag}c$half $vbuf $off ${tag}mc$half 0 $nfet W=0.42 L=0.15 nf=1" \
-                "X${tag}s$half $vbuf $on ${tag}ms$half 0 $nfet W=0.42 L=0.15 nf=1"
-        } else {
-            lappend lines "X${tag}c$half $vbuf $vdd ${tag}mc$half 0 $nfet W=0.42 L=0.15 nf=1" \
-                "X${tag}s$half $vbuf 0 ${tag}ms$half 0 $nfet W=0.42 L=0.15 nf=1"
-        }
+# Return the C_FB/C_R ratio of the bench: the period model's pick from the
+# tco_rref sizing where it has been written, else the design's cfb_ratio; a
+# sizing written for another design input fails
+proc ::dancap::cell::tco_buf::ratio {design} {
+    if {![file exists [::dancap::build sizing tco_rref.tcl]]} {
+        return [dict get $design cfb_ratio]
     }
+    set rref [::dancap::sizing tco_rref $design]
+    if {![dict exists $rref ratio] || ![string is double -strict [dict get $rref ratio]]} {
+        error "tco_buf bench: the tco_rref sizing has no ratio"
+    }
+    return [dict get $rref ratio]
+}
+
+# Return the switch devices of the fine legs' T-switches and their S inverters
+# from the tco_rref plan, as {path devices}: every device on an ft, m or s_n node
+proc ::dancap::cell::tco_buf::tswitches {design} {
+    ::dancap::cell tco_rref
+    set plan [::dancap::cell::tco_rref::plan [::dancap::sizing tco_rref $design]]
+    set found {}
+    foreach path {1 2 3} {
+        set inner [list ft$path m$path s${path}_n]
+        set devices {}
+        foreach device [dict get $plan devices] {
+            foreach key {drain gate source} {
+                if {[dict get $device $key] in $inner} {
+                    lappend devices $device
+                    break
+                }
+            }
+        }
+        set onto [lsearch -all -inline -regexp [lmap device $devices {
+            list [dict get $device drain] [dict get $device source]}] VBUF]
+        if {[llength $onto] < 2} {
+            error "tco_buf bench: tco_rref path $path has no bypass and hold switches onto VBUF"
+        }
+        lappend found $path $devices
+    }
+    return $found
+}
+
+# Return the load on V_BUF: the tco_scr cell as sized, the fine legs' T-switches
+# as tco_rref plans them, and wiring. The SCR phases and the S bits are the nets
+# given in nets (pha phb s1 s2 s3); the fine legs' far ends are ideal resistors.
+proc ::dancap::cell::tco_buf::load {design tag vbuf vfb vdd nets} {
+    variable c_wire
+    set lines [list "* load $tag" "C${tag}w $vbuf 0 $c_wire" \
+        "X${tag}scr $vdd 0 $vfb $vbuf [dict get $nets pha] [dict get $nets phb] tco_scr"]
 
     # Steer the fine legs: R1 and R3 to VSS, R2 reversed to VDD
-    foreach leg {1 2 3} r {1.6e6 800e3 800e3} far [list 0 $vdd 0] {
-        lappend lines "R${tag}l$leg ${tag}l$leg $far $r" "C${tag}l$leg ${tag}l$leg 0 5f"
-        if {$mode eq "tran"} {
-            lappend lines "S${tag}f$leg ${tag}l$leg $vfb s$leg 0 swideal" \
-                "S${tag}b$leg ${tag}l$leg $vbuf 0 s$leg swinv"
-        } elseif {$mode eq $leg || $mode eq "ac"} {
-            lappend lines "R${tag}b$leg ${tag}l$leg $vbuf 1k"
+    set r_ref [dict get $design r_ref]
+    set map [dict create VSS 0 VDD $vdd VFB $vfb VBUF $vbuf]
+    foreach {path devices} [tswitches $design] fraction [dict get $design fine_fraction] far [list 0 $vdd 0] {
+        lappend lines "R${tag}l$path ${tag}ft$path $far [expr {$r_ref / $fraction}]" \
+            "C${tag}l$path ${tag}ft$path 0 5f"
+        dict set map S$path [dict get $nets s$path]
+        foreach device $devices {
+            set terminals {}
+            foreach key {drain gate source body} {
+                set net [dict get $device $key]
+                lappend terminals [expr {[dict exists $map $net] ? [dict get $map $net] : "$tag$net"}]
+            }
+            for {set finger 1} {$finger <= [dict get $device nf]} {incr finger} {
+                lappend lines [::dancap::netlist::mos $tag[dict get $device name]_$finger [dict get $device model] \
+                    {*}$terminals [dict get $device w] [dict get $device l]]
+            }
         }
     }
     return $lines
+}
+
+# Return the subcircuit text of the SCR cell the load holds
+proc ::dancap::cell::tco_buf::scr {design} {
+    ::dancap::cell tco_scr
+    return [::dancap::cell::tco_scr::netlist [::dancap::sizing tco_scr $design]]
 }
 
 # Return the sources of the toggle bench: supply, clocks, fine-leg bits and the V_FB sawtooth
@@ -209,9 +251,7 @@ proc ::dancap::cell::tco_buf::sources {design vdd ratio} {
         "Ven en 0 {vdd}" \
         "Vfb vfb 0 PWL(0 $low $dead $low [expr {$dead + $share_rise}] $high $period $low) r=0" \
         "Vpha pha 0 PULSE(0 {vdd} {dead} {edge} {edge} {per-dead-2*edge} {2*per})" \
-        "Vphb phb 0 PULSE(0 {vdd} {per+dead} {edge} {edge} {per-dead-2*edge} {2*per})" \
-        ".model swideal sw vt={vdd/2} vh=0.1 ron=1k roff=1e13" \
-        ".model swinv sw vt={-vdd/2} vh=0.1 ron=1k roff=1e13"]
+        "Vphb phb 0 PULSE(0 {vdd} {per+dead} {edge} {edge} {per-dead-2*edge} {2*per})"]
 
     # Toggle R2 every period, R3 every second and R1 every fourth, at the period edges
     foreach leg {2 3 1} every {1 2 4} {
@@ -227,12 +267,12 @@ proc ::dancap::cell::tco_buf::toggle_deck {design sizing bias corner temp vdd ra
     set period [::dancap::design::period $design]
     set lines [list "* tco_buf toggle bench, $corner, $temp C, $vdd V, C_FB/C_R $ratio" \
         [::dancap::kit::models [dict get $design kit] $corner] \
-        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing] \
+        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing] [scr $design] \
         ".option temp=$temp" {*}[sources $design $vdd $ratio] \
         "Vmb vdd vddb 0" \
         "Xbias vddb 0 en ibias tco_bias" \
         "Xbuf vddb 0 vfb vbuf ibias tco_buf" \
-        {*}[load t vbuf vfb vdd tran] \
+        {*}[load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}] \
         ".control" \
         "tran 20p [expr {$periods * $period}] 0 50p" \
         "let err = v(vbuf) - v(vfb)" \
@@ -305,17 +345,19 @@ proc ::dancap::cell::tco_buf::loop_deck {design sizing bias corner temp vdd} {
     set mean [expr {($low + $high) / 2.0}]
     set lines [list "* tco_buf loop gain, $corner, $temp C, $vdd V" \
         [::dancap::kit::models [dict get $design kit] $corner] \
-        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing fb] \
+        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing fb] [scr $design] \
         ".option temp=$temp" \
         "Vdd vdd 0 $vdd" "Ven en 0 $vdd" "Vfb vfb 0 $mean" "Vinj inj 0 0 ac 1"]
     foreach case {source sink} legs {13 2} {
         lappend lines "Xbias_$case vdd 0 en ibias_$case tco_bias" \
             "Xbuf_$case vdd 0 vfb vbuf_$case ibias_$case fb_$case tco_buf_loop" \
-            "L$case vbuf_$case fb_$case 1e9" "C$case fb_$case inj 1" \
-            {*}[load $case vbuf_$case vfb vdd x]
-        foreach leg [split $legs ""] {
-            lappend lines "R${case}on$leg ${case}l$leg vbuf_$case 1k"
+            "L$case vbuf_$case fb_$case 1e9" "C$case fb_$case inj 1"
+        # Hold half 1 charging and the listed legs bypassed onto V_BUF
+        set nets [dict create pha vdd phb 0]
+        foreach path {1 2 3} {
+            dict set nets s$path [expr {[string first $path $legs] >= 0 ? 0 : "vdd"}]
         }
+        lappend lines {*}[load $design $case vbuf_$case vfb vdd $nets]
     }
     lappend lines ".control" "ac dec 40 1e3 2e9"
     foreach case {source sink} {
