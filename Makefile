@@ -49,7 +49,8 @@ crossings: netlist layout
 	signoff extract signoff/tco.toml $(CELLS)
 	$(SIZER) crossings
 
-unit:
+# Some unit tests read the real sizing of the SCR and the paths, so the cells are sized first
+unit: size
 	@echo "stage: unit tests"
 	tclsh tests/all.tcl
 
