@@ -172,13 +172,13 @@ proc built_sizings {} {
     }
 }
 
-test buf-load-switches {the load holds tco_scr and each fine leg's bypass and hold switches onto V_BUF gated by S complement} -body {
+test buf-load-switches {the load holds tco_scr and each fine leg's switches onto V_BUF and V_FB, gated apart} -body {
     built_sizings
     set lines [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}]
     set found [llength [lsearch -all -regexp $lines {^Xtscr vdd 0 vfb vbuf pha phb tco_scr$}]]
     foreach path {1 2 3} {
-        lappend found [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_n vbuf 0 "]] \
-            [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tm$path ts${path}_n vbuf 0 "]]
+        lappend found [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_off vbuf 0 "]] \
+            [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_on vfb 0 "]]
     }
     set found
 } -result {1 1 1 1 1 1 1}

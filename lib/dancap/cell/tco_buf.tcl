@@ -175,27 +175,21 @@ proc ::dancap::cell::tco_buf::ratio {design} {
     return [dict get $rref ratio]
 }
 
-# Return the switch devices of the fine legs' T-switches and their S inverters
-# from the tco_rref plan, as {path devices}: every device on an ft, m or s_n node
+# Return each fine leg's steering switches, their gate logic and S inverter from
+# the tco_rref plan, as {path devices}
 proc ::dancap::cell::tco_buf::tswitches {design} {
     ::dancap::cell tco_rref
     set plan [::dancap::cell::tco_rref::plan [::dancap::sizing tco_rref $design]]
     set found {}
     foreach path {1 2 3} {
-        set inner [list ft$path m$path s${path}_n]
-        set devices {}
-        foreach device [dict get $plan devices] {
-            foreach key {drain gate source} {
-                if {[dict get $device $key] in $inner} {
-                    lappend devices $device
-                    break
-                }
-            }
-        }
+        # take each fine leg's steering switches, their gate logic and the S inverter
+        set devices [lmap device [dict get $plan devices] {
+            expr {[regexp "^M(F|G|IS)${path}\[A-Za-z\]" [dict get $device name]] ? $device : [continue]}
+        }]
         set onto [lsearch -all -inline -regexp [lmap device $devices {
             list [dict get $device drain] [dict get $device source]}] VBUF]
-        if {[llength $onto] < 2} {
-            error "tco_buf bench: tco_rref path $path has no bypass and hold switches onto VBUF"
+        if {![llength $onto]} {
+            error "tco_buf bench: tco_rref path $path has no steering switch onto VBUF"
         }
         lappend found $path $devices
     }
