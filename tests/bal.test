@@ -2,13 +2,13 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-test bal-balance-hand {V_FB at VDD/4 is the balance itself; 3 mV above it reads 0.88 % low by hand} -body {
+test bal-balance-hand {V_FB at VDD/4 is the balance itself; 3 mV above it reads 0.88 % low, the hand value} -body {
     # x = V/(VDD - V): 0.333333/0.336303 = 0.99117 of the test clock
     list [::dancap::cell::tco_bal::balance 8e6 1.8 0.45 0.45] \
         [format %.5f [expr {[::dancap::cell::tco_bal::balance 8e6 1.8 0.453 0.45] / 8e6}]]
 } -result {8000000.0 0.99117}
 
-test bal-balance-small-signal {a small offset agrees with 16 dV/(3 VDD) of the plan to second order} -body {
+test bal-balance-small-signal {a small offset agrees with 16 dV/(3 VDD) of dancap_sizer architecture to second order} -body {
     set ratio [expr {[::dancap::cell::tco_bal::balance 8e6 1.8 0.4501 0.45] / 8e6 - 1.0}]
     format %.1f [expr {-$ratio / (16 * 1e-4 / (3 * 1.8)) }]
 } -result 1.0
@@ -88,11 +88,16 @@ test bal-preset-balance {the preset of a conductance that balances the clock is 
     format %.6f [::dancap::cell::tco_bal::preset 8e6 1.8 $cr [expr {3 * $cr * 8e6}]]
 } -result 0.450000
 
-test bal-setting-round {a 4-bit fine word rounds the 17-bit word and carries into the static code} -body {
+test bal-setting-round {a 4-bit fine word rounds the 17-bit word and carries into the static code} -setup {
+    set saved $::dancap::cell::tco_bal::bits
+    set ::dancap::cell::tco_bal::bits 4
+} -body {
     set rref {model {paths {R1 {fine 0.0625 cmax 31} R2 {fine 0.125 cmax 15} R3 {fine 0.125 cmax 15}}}}
     # R1: 1.0 + 255.7/256 of a fine leg rounds up to the next code; R2 reversed by a third
     set alphas [list [expr {0.0625 * (16 + 255.7 / 256.0)}] [expr {-3 * 0.125 * 0.5}] 0.0]
     ::dancap::cell::tco_bal::setting $rref $alphas
+} -cleanup {
+    set ::dancap::cell::tco_bal::bits $saved
 } -result {{sel 0 c 17 d 0} {sel 1 c 0 d 8} {sel 0 c 0 d 0}}
 
 test bal-net-names {block ports map onto the network's nets, and an unknown port is an error} -body {

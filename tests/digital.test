@@ -250,7 +250,7 @@ test digital-bench-edges {S1 changes 1 ps after the CK edge, the modulator's out
     format %.1f [expr {[dict get $::bench ck_to_s] * 1e12}]
 } -result 1.0
 
-test digital-bench-alterparam {alterparam and reset change the words in one session: 255, 0 and 128} -body {
+test digital-bench-alterparam {alterparam and reset change the words in one ngspice run: 255, 0 and 128} -body {
     lmap name {ones1_b ones2_b ones3_b} {format %.2f [dict get $::bench $name]}
 } -result {255.00 0.00 128.00}
 

@@ -17,7 +17,7 @@ proc params_for {paths ratio {changes {}}} {
         dead_time 1e-9 buffer_error_v 0.0 paths $paths] $changes]
 }
 
-# Return the loop values of the plan: 8 MHz at mid-rail, 0.6 to 1.6 F_OUT over the rails
+# Return the loop values of dancap_sizer architecture: 8 MHz at mid-rail, 0.6 to 1.6 F_OUT over the rails
 proc loop_values {} {
     return [dict create f0 8e6 k_vco [expr {8e6 / 1.8}] vc0 0.9 vc_start 0.72 ugf_acq 40e3 \
         ugf_track 12e3 acq_periods 120 window 4e-6 lock_band 1e-3 run_time 300e-6]

@@ -82,7 +82,7 @@ test resistors-fit-no-reference {a missing resistance at tref fails the fit} -bo
 } -returnCodes error -match glob -result {*positive resistance at tref*}
 
 # Corner figures
-test resistors-table-flat {flat raw figures give zero TC and the leakage share by hand} -body {
+test resistors-table-flat {flat raw figures give zero TC and the leakage share of the hand value} -body {
     set table [::dancap::resistors::fit $design tt $units_fixed [raw_flat tt]]
     set entry [dict get $table R2]
     list [format %.3g [dict get $entry tc1]] [format %.4f [dict get $entry share]]
@@ -149,7 +149,7 @@ test resistors-pd-rule-none {a deck with no pd unit passes with none} -body {
 } -result 0
 
 # Model cards
-test resistors-card-tt {the kit's cards at tt give the plan's TCs} -body {
+test resistors-card-tt {the kit's cards at tt give the architecture's TCs} -body {
     lmap device {R1 R2 R3} {
         set card [::dancap::resistors::card $kit tt $device]
         format "%.4g %.4g %g" [dict get $card tc1] [dict get $card tc2] [dict get $card tref]
@@ -222,15 +222,15 @@ test resistors-r1-flat {R1 is flat in ngspice, its fitted tc1 below 1e-5 against
 
 # The plan's figure is 17.4 nA for 150 kOhm (l 546.2 um); leakage scales with the junction
 # area and perimeter, both set by the length, so the unit should draw 17.4 nA x 364.17/546.2.
-# 10 % covers the rounding and bench of the plan's probe and still catches a factor of 2 or a sign.
-test resistors-leak-plan {the n-diffusion unit at 125 C draws the plan's figure scaled by length within 10 %} -body {
+# 10 % covers the rounding and bench of the architecture's probe and still catches a factor of 2 or a sign.
+test resistors-leak-plan {the n-diffusion unit at 125 C draws the architecture's figure scaled by length within 10 %} -body {
     set leak [dict get $tt R2 leak 125]
     set hand [expr {-17.4e-9 * [dict get $tt R2 l] / 546.2}]
     puts "R2 leakage at 125 C: [format %.3e $leak] A, plan scaled [format %.3e $hand] A"
     expr {abs($leak / $hand - 1) < 0.1}
 } -result 1
 
-test resistors-leak-second-simulation {the plan's 150 kOhm case simulated alone matches the unit scaled by length within 0.5 %} -body {
+test resistors-leak-second-simulation {the architecture's 150 kOhm case simulated alone matches the unit scaled by length within 0.5 %} -body {
     set deck [join [list "* n-diffusion leakage, plan case" [::dancap::kit::models $kit tt] \
         "Vl l 0 0.45" "Xl l l 0 sky130_fd_pr__res_generic_nd w=0.42 l=546.2" ".temp 125" \
         ".control" "op" "let leak = i(vl)" "echo \"dancap leak = \$&leak\"" "quit" ".endc" ".end"] \n]

@@ -128,7 +128,7 @@ test scr-measured-garbled {a current that is no number is an error} -body {
     list [catch {::dancap::cell::tco_scr::measured 1.8 nan}] [catch {::dancap::cell::tco_scr::measured 1.8 abc}]
 } -result {1 1}
 
-test scr-report-small-signal {the report's small-signal gammas are T_p/(2 R_on C_R), by hand 37.17 and 99.12} -body {
+test scr-report-small-signal {the report's small-signal gammas are T_p/(2 R_on C_R), hand values 37.17 and 99.12} -body {
     set entry [dict merge [entry_for 30.0 40.0] {ron_p 4000.0 ron_n 1500.0 ceff 4.17e-13 gamma_charge 30.0 gamma_share 40.0 settling_pct 0.0 r_scr 3e5}]
     set sizing [dict create period 125e-9 dead_time 1e-9 corners [dict create tt [dict create 27 $entry]]]
     set row [lindex [split [::dancap::cell::tco_scr::report $sizing] \n] 1]

@@ -104,7 +104,7 @@ test trim-solve-card-lapack {the card case against a library solve} -body {
 } -result {{0.3120076 -0.3966517 1.0850055} 516.897}
 
 # The plan's card-case shares shift by 0.0025 on R2 when tc2 is rounded to two digits
-test trim-solve-card-rounded {the rounded tc2 of the plan give (0.312, -0.399, 1.088) and 519} -body {
+test trim-solve-card-rounded {the rounded tc2 of the design review give (0.312, -0.399, 1.088) and 519} -body {
     set cards [dict create \
         res_generic_nd [dict replace [::dancap::resistors::card sky130A tt R2] tc2 6.6e-7] \
         res_generic_pd [dict replace [::dancap::resistors::card sky130A tt R3] tc2 2.2e-6]]
@@ -280,12 +280,12 @@ test trim-range-short {two shares are an error} -body {
 # Card temperature coefficients
 
 # res_xhigh_po at 115 C: 1 - 2.47e-3 (90) + 2.7e-6 (8100) = 0.79957
-test trim-card-xhigh {res_xhigh_po's card factor at 115 C by hand} -body {
+test trim-card-xhigh {res_xhigh_po's card factor at 115 C against the hand value} -body {
     format %.6f [::dancap::model::trim::card_scale res_xhigh_po 115]
 } -result 0.799570
 
 # res_generic_nd at -30 C: 1 - 1.422e-3 (60) + 6.569e-7 (3600) = 0.917045
-test trim-card-nd {res_generic_nd's card factor at -30 C by hand} -body {
+test trim-card-nd {res_generic_nd's card factor at -30 C against the hand value} -body {
     format %.6f [::dancap::model::trim::card_scale res_generic_nd -30]
 } -result 0.917045
 

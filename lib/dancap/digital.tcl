@@ -300,7 +300,7 @@ proc ::dancap::digital::deck {design library} {
         lappend lines "echo \"dancap $name = \$&$name\""
     }
 
-    # change the words in the same session
+    # change the words in the same ngspice run
     foreach channel {1 2 3} word [lindex $words 1] {
         lappend lines "alterparam dsm_word$channel=$word"
     }

@@ -694,13 +694,13 @@ proc ::dancap::cell::tco_bal::netlist {sizing} {
 namespace eval ::dancap::cell::tco_bal {
     # Fine words are rounded to this many bits, so a modulated run repeats
     # every 2^bits periods
-    variable bits 4
+    variable bits 3
 
     # periods held at the preset, left to settle, and in each of the two
     # measured windows of a static run; a modulated window is one sequence
-    variable hold 2
+    variable hold 1
     variable settle 2
-    variable window 6
+    variable window 4
     variable samples 16
     variable step_ns 2
     variable edge 300e-12

@@ -714,7 +714,7 @@ proc ::dancap::cell::tco_rref::arrangement {counts} {
     return [concat $left $middle [lreverse $left]]
 }
 
-# Return the plan that both the netlist and the drawing follow: ports,
+# Return the layout plan that both the netlist and the drawing follow: ports,
 # arrays of bars with their end nets, and switches with their fingers
 proc ::dancap::cell::tco_rref::plan {sizing} {
     check $sizing

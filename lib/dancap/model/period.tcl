@@ -702,7 +702,7 @@ proc ::dancap::model::period::check_wander {loops {limit ""}} {
     return $worst
 }
 
-# Return the plan's start word sets of one temperature case (card or flat) at -40 and 125 C
+# Return the architecture's start word sets of one temperature case (card or flat) at -40 and 125 C
 # Path conductances follow the card TCs from 30 C; diffusion legs leak at 125 C in proportion
 # to their resistance and carry a junction charge per volt in proportion to it as well
 proc ::dancap::model::period::start_sets {case {leg_cap 0}} {
@@ -749,7 +749,7 @@ proc ::dancap::model::period::start_sets {case {leg_cap 0}} {
     return [dict create name $case temps $temps]
 }
 
-# Return the design params of the start point with the loop values of the plan
+# Return the design params of the start point with the loop values of dancap_sizer architecture (Start-point sizing)
 proc ::dancap::model::period::start_params {} {
     return [dict create vdd 1.8 period 125e-9 n 1 cr [expr {125e-9 / 300e3}] cfb_ratio 64 \
         dead_time 1e-9 buffer_error_v 1e-3 paths {} \

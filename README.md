@@ -70,12 +70,12 @@ The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-over
 
 ## Balance bench
 
-benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for two periods at the period model's mean, and settles the mean of V_FB from two windows of whole periods (or of whole modulator sequences) with the node's time constant. It prints:
+benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (or of whole modulator sequences) with the node's time constant. It prints:
 
 | Figure | Meaning |
 |---|---|
 | `static_error_pct` | the static F_i of each path's unit leg, the others off, against the period model's; the path farthest off |
-| `gap_nominal`, `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the flat tt words and at the model's worst words, fine words rounded to 4 bits |
+| `gap_nominal`, `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the flat tt words and at the model's worst words, fine words rounded to 3 bits so that a modulated run repeats every 8 periods |
 | `model_error_ppm` | the bench's gap at the worst words less the model's |
 | `buffer_offset_mv` | V_BUF − V_FB at the toggle instants of the modulated runs, the sample farthest off |
 | `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words |
