@@ -175,13 +175,13 @@ The third review read the revised reference paths. Each row names the test, run 
      - One reversed bit of R2 moves 0.56 pC against a 0.57 pC share, and the 4 µs windows span 2475 ppm after lock.
      - high
      - Static binary legs with one modulated fine leg per path (1/16 of the unit on R1, 1/8 on R2 and R3), and a bandwidth step from 40 kHz to 12 kHz after 120 periods.
-     - Own row lock_wander, from the period model in closed-loop mode on every corner's trim words in both cases, printed by the balance bench. tests/period.test checks the model against a hand case, a closed form and an ideal ngspice run.
+     - Own row lock_wander, from the period model in closed-loop mode on every corner's trim words in both cases, printed by the balance bench. tests/period.test checks the model against a hand case, a closed form and an ideal ngspice run. In ``make`` of 2026-12-22 the loop locked in 4 to 16 µs on every set but wandered by up to 593 ppm late in the run, so the row stands unmet on the pending list.
    * - T3
      - A Newton fine trim through the static F_i diverges in the flat case
      - A 3 MΩ n-diffusion leg leaks 76.7 nA at 115 °C, so the static F2 reads 51 % high and the iteration grows.
      - high
-     - The fine trim takes its Jacobian from modulated finite differences. No fine leg leaks more than leak_share_max (20 %) of its own current at 125 °C, and the path sizing prints every leg's share.
-     - The leakage bound is in the path sizing (the R2 fine leg sits at 19.8 %). The modulated Jacobian and its unit test belong to the trim bench and stand in the pending row of trim_error.
+     - The fine trim takes its Jacobian from modulated finite differences. No fine leg leaks more than leak_share_max (20 %) of its own current at 125 °C, and the path sizing prints every leg's share. Each fine leg is switched by one nfet to V_FB and one to V_BUF, driven never to overlap, so that a toggle moves almost no channel charge into V_FB.
+     - The leakage bound is in the path sizing (the R2 fine leg sits at 19.8 %). The sizing measures each fine leg's net charge per on-off cycle on the cell's netlist (build/toggles; 0.01 to 0.05 fC in ``make`` of 2026-12-22, against 3 to 4.5 fC with the first T-switch) and the period model counts it, and tests/rref.test holds it below 0.5 fC. The modulated Jacobian and its unit test belong to the trim bench and stand in the pending row of trim_error.
    * - T4
      - The restart from a held state doubles lock time
      - V_FB starting at 1.8 V puts 36 pC on the integrator, which hits its rail.
@@ -193,7 +193,7 @@ The third review read the revised reference paths. Each row names the test, run 
      - The V_FB sawtooth leaves about 10 mV at each toggle when the buffer holds only the mean.
      - medium
      - tco_buf is a two-integrator loop with 1.4 pF from V_FB to V_BUF, which holds V_BUF on the sawtooth and against the steering switches' charge.
-     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner.
+     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner. In ``make`` of 2026-12-22 it read 1.40 mV at tt, −6.42 mV at ss_cold and 1.30 mV at ff_hot, so the row stands unmet on the pending list with the two attempts made.
 
 Probe decks
 -----------

@@ -64,3 +64,36 @@ Blocks
      - beta multiplier on a res_xhigh_po resistor with start-up, off while EN is low
 
 The sizes of every block are in build/sizing/BLOCK.txt after ``make size``. The reference paths' report lists the shares, codes, words, range factor and condition number per corner and temperature case, every leg's switches and leakage, the fine legs' switching charge, the C_FB/C_R pick and the closed-loop runs of the period model.
+
+Balance bench
+-------------
+
+The figures below are from ``make`` of 2026-12-22 (build/signoff/tco/spec/bal/CORNER/command.log), on the extracted tco_bal at the three corners of the specification. F_i is the static balance of each path's 100 kΩ unit leg alone, against the period model's. The gaps are modulated minus static in ppm of the balance figure, with the fine words rounded to 3 bits. The worst words are the card-case words at ss, which give the model's largest gap at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - F_i error (%)
+     - Gap at nominal words, bench / model (ppm)
+     - Gap at worst words, bench / model (ppm)
+     - V_BUF − V_FB at toggles (mV)
+   * - tt, 27 °C
+     - +0.171 to +0.172
+     - −718 / +478
+     - −1863 / −2633
+     - 1.40
+   * - ss_cold, −40 °C
+     - +0.180 to +0.226
+     - −890 / +627
+     - −1538 / −2676
+     - −6.42
+   * - ff_hot, 125 °C
+     - +0.090 to +0.241
+     - −740 / +321
+     - +2319 / −2472
+     - 1.30
+
+balance_static holds at every corner. period_model, buffer_offset and lock_wander do not, and stand on signoff/pending with their figures. The period model picked C_FB/C_R = 48, where its worst gap is −1614 ppm and its worst drift from −40 to 125 °C is 107 ppm (build/sizing/tco_rref.txt).
+
+The bench takes about 9 minutes of CPU per corner. Every run starts from the operating point with EN high and V_FB held for one period at the period model's mean, and the mean of V_FB is settled from two windows of whole periods with the node's time constant, so that a run needs about 12 periods instead of the 100 that settling from rest would take.
