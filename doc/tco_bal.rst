@@ -53,7 +53,7 @@ Blocks
    * - tco_scr
      - two C_R halves with T-switches and half-size dummies (doc/tco_scr.rst)
    * - tco_rref
-     - per path a common-centroid array of 100 kΩ units with a dummy bar at each end, binary static legs disconnected at both ends when off, a fine leg steered at its V_FB end by a T-switch, and the path's SEL pair on its far node
+     - per path a common-centroid array of 100 kΩ units with a dummy bar at each end, binary static legs disconnected at both ends when off, a fine leg steered at its V_FB end by one nfet to V_FB and one to V_BUF, driven never to overlap, and the path's SEL pair on its far node
    * - tco_cfb
      - C_FB as an array of equal cap_mim_m3_1 units at the ratio that the period model picks
    * - tco_vref
