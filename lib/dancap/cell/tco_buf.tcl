@@ -196,7 +196,7 @@ proc ::dancap::cell::tco_buf::tswitches {design} {
     return $found
 }
 
-# Return the load on V_BUF: the tco_scr cell as sized, the fine legs' T-switches
+# Return the load on V_BUF: the tco_scr cell as sized, the fine legs' steering switches
 # as tco_rref plans them, and wiring. The SCR phases and the S bits are the nets
 # given in nets (pha phb s1 s2 s3); the fine legs' far ends are ideal resistors.
 proc ::dancap::cell::tco_buf::load {design tag vbuf vfb vdd nets} {
