@@ -8,7 +8,7 @@ package require dancap
 set cases [file join $root tests cases]
 
 # Give every test file a build folder of its own
-set ::env(DANCAP_BUILD) [file join [::tcltest::temporaryDirectory] build-[pid]]
+set ::env(DANCAP_BUILD) [file join $root build tests build-[pid]]
 file delete -force $::env(DANCAP_BUILD)
 
 # Load every cell
