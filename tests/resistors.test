@@ -220,7 +220,7 @@ test resistors-r1-flat {R1 is flat in ngspice, its fitted tc1 below 1e-5 against
     expr {abs([dict get $tt R1 tc1]) < 1e-5}
 } -result 1
 
-# The plan's figure is 17.4 nA for 150 kOhm (l 546.2 um); leakage scales with the junction
+# The architecture's figure is 17.4 nA for 150 kOhm (l 546.2 um); leakage scales with the junction
 # area and perimeter, both set by the length, so the unit should draw 17.4 nA x 364.17/546.2.
 # 10 % covers the rounding and bench of the architecture's probe and still catches a factor of 2 or a sign.
 test resistors-leak-plan {the n-diffusion unit at 125 C draws the architecture's figure scaled by length within 10 %} -body {

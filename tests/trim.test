@@ -103,7 +103,7 @@ test trim-solve-card-lapack {the card case against a library solve} -body {
     list [rounded [dict get $solution alpha] %.7f] [format %.3f [dict get $solution cond]]
 } -result {{0.3120076 -0.3966517 1.0850055} 516.897}
 
-# The plan's card-case shares shift by 0.0025 on R2 when tc2 is rounded to two digits
+# The design review's card-case shares shift by 0.0025 on R2 when tc2 is rounded to two digits
 test trim-solve-card-rounded {the rounded tc2 of the design review give (0.312, -0.399, 1.088) and 519} -body {
     set cards [dict create \
         res_generic_nd [dict replace [::dancap::resistors::card sky130A tt R2] tc2 6.6e-7] \

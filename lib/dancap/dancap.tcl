@@ -87,6 +87,16 @@ proc ::dancap::signoff_corner {} {
     return [::dancap::kit::corner_of [signoff_env SIGNOFF_PROCESS] {*}$passives]
 }
 
+# Print and keep a crossing-corner report, failing where a limit broke
+proc ::dancap::crossings_report {cell report failures held} {
+    say $report
+    spit [build crossings $cell.txt] "$report\n"
+    if {[llength $failures]} {
+        error "crossings fail: [join $failures {; }]"
+    }
+    say "crossings: $cell holds $held"
+}
+
 # Load a cell's namespace once and return it
 proc ::dancap::cell {name} {
     variable cells

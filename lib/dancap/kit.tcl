@@ -124,3 +124,9 @@ proc ::dancap::kit::models {kit corner} {
     }
     return [join $lines \n]
 }
+
+# Return the model lines of a corner with a fixed seed and a temperature, the
+# header a bench outside signoff puts in front of an extracted cell
+proc ::dancap::kit::header {kit corner temp} {
+    return [join [list [models $kit $corner] ".option seed=1" ".temp $temp"] \n]
+}

@@ -1146,7 +1146,7 @@ proc ::dancap::cell::tco_bal::crossings {design} {
     set failures {}
     foreach crossing [::dancap::kit::crossings] {
         lassign $crossing corner temp vdd
-        set header [join [list [::dancap::kit::models [dict get $design kit] $corner] ".option seed=1" ".temp $temp"] \n]
+        set header [::dancap::kit::header [dict get $design kit] $corner $temp]
         set results [bench $design $corner $temp $header $netlist [::dancap::build crossings bal-$corner] $vdd]
         lappend lines [format "%-7s %6s %6s %10.3f %10.1f %10.3f %10.1f %10.1f" $corner $temp $vdd \
             [dict get $results static_error_pct] [dict get $results model_error_ppm] \
@@ -1159,11 +1159,5 @@ proc ::dancap::cell::tco_bal::crossings {design} {
             }
         }
     }
-    set report [join $lines \n]
-    ::dancap::say $report
-    ::dancap::spit [::dancap::build crossings tco_bal.txt] "$report\n"
-    if {[llength $failures]} {
-        error "crossings fail: [join $failures {; }]"
-    }
-    ::dancap::say "crossings: tco_bal holds the balance_static, period_model and buffer_offset bounds"
+    ::dancap::crossings_report tco_bal [join $lines \n] $failures "the balance_static, period_model and buffer_offset bounds"
 }

@@ -780,7 +780,7 @@ proc ::dancap::cell::tco_scr::crossings {design} {
         set low [dict merge $design [dict create vdd $vdd switch_w [list $width]]]
         set table [dict get [::dancap::tables::build $low [dict get $sizing cr w] [list $corner]] $corner]
         set entry [with_wiring [dict get $table [format %g $temp] $width] $wiring]
-        set header [join [list [::dancap::kit::models [dict get $design kit] $corner] ".option seed=1" ".temp $temp"] \n]
+        set header [::dancap::kit::header [dict get $design kit] $corner $temp]
         set results [bench "$corner at $temp C, $vdd V" $header $netlist \
             [::dancap::build crossings $corner] $vdd $entry [dict get $sizing period] [dict get $sizing dead_time]]
         lassign $results design_point short_point
@@ -797,11 +797,5 @@ proc ::dancap::cell::tco_scr::crossings {design} {
             lappend failures "$corner: gamma [format %.2f [dict get $design_point gamma_min]] below $gamma_min"
         }
     }
-    set report [join $lines \n]
-    ::dancap::say $report
-    ::dancap::spit [::dancap::build crossings tco_scr.txt] "$report\n"
-    if {[llength $failures]} {
-        error "crossings fail: [join $failures {; }]"
-    }
-    ::dancap::say "crossings: tco_scr holds the scr_resistance and scr_gamma limits"
+    ::dancap::crossings_report tco_scr [join $lines \n] $failures "the scr_resistance and scr_gamma limits"
 }
