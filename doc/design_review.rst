@@ -39,7 +39,7 @@ Findings of the first review
      - In the period model at r = 16 with a 2/T clock, the error is −2,750 ppm at α = (0.9, 0.05, 0.05), −31,000 ppm at (0.5, 0.3, 0.2) and −64,800 ppm at (¼, ¼, ½), and 100 µs windows spread by ±1.2 %.
      - high
      - One modulator decision per period on the share edge, r sized from a modulated period model (start 64), and the words fine-tuned and the trimmed error measured with the modulators running.
-     - Rows trim_error and trim_linearity, and a test of the loop model against a second simulation. These come with tco_cfb, tco_rref, the period model and the trim bench, which are not built yet.
+     - The period model (lib/dancap/model/period.tcl) simulates the share, the paths and the modulated fine legs period by period; tests/period.test holds it against a hand case, a two-period closed form and an ideal ngspice run (2396 against 2390 ppm). It picks C_FB/C_R from every corner's trim words in both cases (48 in ``make`` of 2026-12-22). The own row period_model compares it with the balance bench on the extracted tco_bal and is unmet (pending). Rows trim_error and trim_linearity come with the trim bench, not built yet.
    * - R5
      - Raising C_FB/C_R alone breaks the lock budget
      - At r = 100 and N = 4, τ_F2V is 12.6 µs, the unity-gain frequency at 60° margin is at most 7.3 kHz, and settling to 0.1 % takes 120 to 180 µs.
