@@ -919,14 +919,14 @@ proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
 # Return the word sets the bench runs with the period model's figures of each: the
 # design's nominal words (the flat case at tt, which ngspice simulates) and the words
 # with the model's largest gap at this corner and temperature
-proc ::dancap::cell::tco_bal::word_sets {design rref table corner temp params} {
+proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} {
     set sets [dict create]
     set worst ""
     dict for {case corners} [dict get $rref model solutions] {
         dict for {name solution} $corners {
             set alphas [rounded $rref [dict get $solution alpha]]
             set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $alphas $temp flat \
-                [dict get $rref model toggles $corner]]
+                $charges]
             set point [dict replace $params paths $paths]
             set gap [::dancap::model::period::gap $point]
             set off [::dancap::model::period::testclock [dict replace $point paths [off $paths]] static]
@@ -952,6 +952,31 @@ proc ::dancap::cell::tco_bal::off {paths} {
     return $paths
 }
 
+# Return the SCR's settling entry with its wiring: the sizing's at a corner it was
+# sized at, else a table swept at this corner and supply, as the SCR's crossings do
+proc ::dancap::cell::tco_bal::scr_entry {design corner temp vdd} {
+    set scr [::dancap::cell tco_scr]
+    set sizing [::dancap::sizing tco_scr $design]
+    if {[dict exists $sizing corners $corner [format %g $temp]] && $vdd == [dict get $design vdd]} {
+        return [${scr}::entry $design $corner $temp]
+    }
+    set width [dict get $sizing charge w]
+    set swept [dict merge $design [dict create vdd $vdd switch_w [list $width]]]
+    set table [dict get [::dancap::tables::build $swept [dict get $sizing cr w] [list $corner]] $corner]
+    return [${scr}::with_wiring [dict get $table [format %g $temp] $width] [${scr}::wiring $design]]
+}
+
+# Return the fine legs' switching charge at a corner: the sizing's, else measured
+# on the same netlist at this corner and the supplied design's supply
+proc ::dancap::cell::tco_bal::toggles {design supplied rref corner} {
+    if {[dict exists $rref model toggles $corner] && [dict get $supplied vdd] == [dict get $design vdd]} {
+        return [dict get $rref model toggles $corner]
+    }
+    set cell [::dancap::cell tco_rref]
+    set text [${cell}::netlist $rref]
+    return [dict get [::dancap::model::paths::toggles $supplied $text [${cell}::ports $rref] [list $corner]] $corner]
+}
+
 # Run the balance bench on a netlist at one corner and return its figures
 proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {vdd ""}} {
     variable window
@@ -967,13 +992,13 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     set rref [::dancap::sizing tco_rref $design]
     set cfb_sizing [::dancap::sizing tco_cfb $design]
     set table [dict get [::dancap::resistors::build $design [list $corner]] $corner]
-    set cr [dict get [[::dancap::cell tco_scr]::entry $design $corner $temp] ceff]
+    set cr [dict get [scr_entry $design $corner $temp $vdd] ceff]
     set cfb [expr {[dict get $cfb_sizing ratio] * $cr}]
     set library [::dancap::digital::library]
     set params [::dancap::model::paths::model_params $design [::dancap::sizing tco_scr $design] [dict get $rref ratio]]
     dict set params cr $cr
     dict set params vdd $vdd
-    set sets [word_sets $supplied $rref $table $corner $temp $params]
+    set sets [word_sets $supplied $rref $table $temp $params [toggles $design $supplied $rref $corner]]
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
         error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"
