@@ -16,7 +16,9 @@ loop_ugf     {25e3 40e3}
 int_gain_db  80
 vco_range    {0.6 1.6}
 ugf_acquire  40e3
-ugf_track    12e3
+# the tracking bandwidth is 8 kHz, not the plan's 12 kHz: with R1's fine leg at
+# d = 0.998 the flat ff words wander by 593 ppm at 12 kHz and 377 ppm at 8 kHz
+ugf_track    8e3
 acq_periods  120
 cfb_ratios   {16 24 32 48 64 96 128}
 buffer_error 1e-3
