@@ -944,6 +944,12 @@ proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} 
     return $sets
 }
 
+# Tell whether a bench point runs the nominal words too: they are the flat tt
+# solution, so only tt at 27 C and the design's supply runs them
+proc ::dancap::cell::tco_bal::nominal_point {corner temp vdd design} {
+    return [expr {$corner eq "tt" && $temp == 27 && $vdd == [dict get $design vdd]}]
+}
+
 # Return model paths with every fine leg off
 proc ::dancap::cell::tco_bal::off {paths} {
     dict for {index path} $paths {
@@ -999,6 +1005,9 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     dict set params cr $cr
     dict set params vdd $vdd
     set sets [word_sets $supplied $rref $table $temp $params [toggles $design $supplied $rref $corner]]
+    if {![nominal_point $corner $temp $vdd $design]} {
+        dict unset sets nominal
+    }
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
         error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"
@@ -1155,6 +1164,14 @@ proc ::dancap::cell::tco_bal::draw {design sizing outdir} {
         $drawing $outdir]
 }
 
+# Return a figure of a result as text with one decimal, or a dash where it was not run
+proc ::dancap::cell::tco_bal::figure_or {results name} {
+    if {![dict exists $results $name]} {
+        return -
+    }
+    return [format %.1f [dict get $results $name]]
+}
+
 # Run the balance bench on the extracted cell at the crossing corners, outside CI
 proc ::dancap::cell::tco_bal::crossings {design} {
     set netlist_path [::dancap::build extracted tco_bal.spice]
@@ -1168,14 +1185,15 @@ proc ::dancap::cell::tco_bal::crossings {design} {
         dict set bounds $figure [list [::dancap::limits::bound $row min $config] [::dancap::limits::bound $row max $config]]
     }
     set lines [list [format "%-7s %6s %6s %10s %10s %10s %10s %10s" corner temp vdd static_% model_ppm buffer_mV gap_nom gap_worst]]
+    # gap_nom is left blank where the nominal words are not run
     set failures {}
     foreach crossing [::dancap::kit::crossings] {
         lassign $crossing corner temp vdd
         set header [::dancap::kit::header [dict get $design kit] $corner $temp]
         set results [bench $design $corner $temp $header $netlist [::dancap::build crossings bal-$corner] $vdd]
-        lappend lines [format "%-7s %6s %6s %10.3f %10.1f %10.3f %10.1f %10.1f" $corner $temp $vdd \
+        lappend lines [format "%-7s %6s %6s %10.3f %10.1f %10.3f %10s %10.1f" $corner $temp $vdd \
             [dict get $results static_error_pct] [dict get $results model_error_ppm] \
-            [dict get $results buffer_offset_mv] [dict get $results gap_nominal] [dict get $results gap_worst]]
+            [dict get $results buffer_offset_mv] [figure_or $results gap_nominal] [dict get $results gap_worst]]
         dict for {figure bound} $bounds {
             lassign $bound low high
             set value [dict get $results $figure]
