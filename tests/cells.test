@@ -71,6 +71,27 @@ test cells-cfb-unit-least {a ratio whose unit rounds to 2.01 um passes} -body {
     dict get [::dancap::cell::tco_cfb::size $design_input 0.0224] side
 } -result 2.01
 
+test cells-cfb-bench-tt {the AC bench reads the schematic array at tt within 3 % of the sizing's C_FB, the kit's 2 fF/um2} -body {
+    puts "tests: tco_cfb capacitance bench at tt"
+    set sizing [::dancap::cell::tco_cfb::size $design_input 64]
+    set read [dict get [::dancap::cell::tco_cfb::bench $design_input [::dancap::cell::tco_cfb::netlist $sizing] tt] tt]
+    puts "tests: C_FB reads [format %.3f [expr {1e12 * $read}]] pF, the sizing gives [format %.3f [expr {1e12 * [dict get $sizing cfb]}]] pF"
+    expr {abs($read / [dict get $sizing cfb] - 1.0) < 0.03}
+} -result 1
+
+test cells-cfb-reading-missing {a bench run without its loss figure fails} -body {
+    ::dancap::cell::tco_cfb::reading {cfb 2e-11}
+} -returnCodes error -match glob -result {*figure loss is missing*}
+
+test cells-cfb-reading-negative {a C_FB reading of zero fails} -body {
+    ::dancap::cell::tco_cfb::reading {cfb 0 loss 0}
+} -returnCodes error -match glob -result {*not a capacitance}
+
+test cells-cfb-reading-lossy {a reading just past 1 % resistive current fails, and just under passes} -body {
+    list [catch {::dancap::cell::tco_cfb::reading {cfb 2e-11 loss 0.0101}}] \
+        [::dancap::cell::tco_cfb::reading {cfb 2e-11 loss 0.0099}]
+} -result {1 2e-11}
+
 test cells-cfb-cr-from-scr {C_R comes from a tco_scr sizing of the same design input} -setup {
     ::dancap::save_sizing tco_scr $design_input {corners {tt {27 {ceff 4.2e-13}}}}
 } -body {

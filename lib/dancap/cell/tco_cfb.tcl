@@ -150,3 +150,55 @@ proc ::dancap::cell::tco_cfb::draw {design sizing outdir} {
     variable gap
     return [::dancap::magic::draw tco_cfb [list sizing $sizing gap $gap] $drawing $outdir]
 }
+
+namespace eval ::dancap::cell::tco_cfb {
+    # frequency of the capacitance bench's AC point, Hz
+    variable bench_f 1e6
+}
+
+# Return the deck that reads the array's capacitance at a corner from the
+# current of a 1 V AC source on VFB, VSS grounded
+proc ::dancap::cell::tco_cfb::bench_deck {design netlist corner} {
+    variable bench_f
+    return [join [list "* tco_cfb capacitance bench, $corner" \
+        [::dancap::kit::models [dict get $design kit] $corner] $netlist \
+        "Vt vfb 0 dc 0 ac 1" "Xdut vfb 0 tco_cfb" ".control" \
+        "ac lin 1 $bench_f $bench_f" \
+        "let cap = abs(imag(i(vt)))/(2*pi*$bench_f)" \
+        "let loss = abs(real(i(vt)))/abs(imag(i(vt)))" \
+        "echo \"dancap cfb = \$&cap\"" "echo \"dancap loss = \$&loss\"" ".endc" ".end"] \n]
+}
+
+# Return C_FB of a run's figures; no number, a non-positive value or a lossy
+# reading (the array is not a capacitor at the bench frequency) is an error
+proc ::dancap::cell::tco_cfb::reading {figures} {
+    foreach name {cfb loss} {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "tco_cfb bench: figure $name is missing or has no number"
+        }
+    }
+    set cfb [dict get $figures cfb]
+    if {$cfb <= 0} {
+        error "tco_cfb bench: C_FB reads [format %.4g $cfb] F, not a capacitance"
+    }
+    if {[dict get $figures loss] > 0.01} {
+        error "tco_cfb bench: the array's current is [format %.3g [dict get $figures loss]] resistive to reactive, not a capacitor"
+    }
+    return $cfb
+}
+
+# Run the capacitance bench at each corner on a netlist of the cell (the
+# schematic or the extracted one) and return {corner C_FB}; the tt reading is
+# the second simulation of the C_FB that the sizing reports
+proc ::dancap::cell::tco_cfb::bench {design netlist {corners {tt ss ff}}} {
+    set runs [lmap corner $corners {
+        list cfb-$corner [bench_deck $design $netlist $corner] {cfb loss}
+    }]
+    set result [dict create]
+    foreach corner $corners figures [::dancap::runner::run_many $runs] {
+        set cfb [reading $figures]
+        ::dancap::say "cfb bench: $corner, C_FB [format %.3f [expr {1e12 * $cfb}]] pF"
+        dict set result $corner $cfb
+    }
+    return $result
+}

@@ -1043,3 +1043,16 @@ proc ::dancap::cell::tco_rref::toggle_run {design sizing corner temp path sel {n
     return [list [toggle_charge $found [dict get $toggle cycles] $cycle vfb] \
         [toggle_charge $found [dict get $toggle cycles] $cycle vbuf]]
 }
+
+# Run the toggle bench of every path's fine leg at a corner and temperature, far
+# ends at VSS, and return {path {vfb vbuf}}: the charge per cycle out of V_FB and V_BUF, C
+proc ::dancap::cell::tco_rref::bench {design sizing corner temp {netlist ""}} {
+    set result [dict create]
+    foreach path {1 2 3} {
+        set charges [toggle_run $design $sizing $corner $temp $path 0 $netlist]
+        ::dancap::say [format "rref bench: path %d at %s, %s C: %+.3f fC out of V_FB, %+.3f fC out of V_BUF a cycle" \
+            $path $corner $temp {*}[lmap q $charges {expr {1e15 * $q}}]]
+        dict set result $path $charges
+    }
+    return $result
+}
