@@ -100,6 +100,15 @@ test bal-figure-or {a figure that was not run prints as a dash} -body {
         [::dancap::cell::tco_bal::figure_or {gap_worst 1.0} gap_nominal]
 } -result {-889.9 -}
 
+test bal-run-alters {a run sets its legs, SEL, words and presets with alter and holds no reset} -body {
+    set sizing [dict create ports [dict create tco_rref {VDD VSS VFB VBUF S1 S2 S3 SEL1 SEL2 SEL3 B1[0] B1[1] B2[0] B3[0]}]]
+    set setting [list [dict create sel 0 c 2 d 0] [dict create sel 1 c 1 d 0] [dict create sel 0 c 0 d 0]]
+    lassign [::dancap::cell::tco_bal::run t [dict create vdd 1.8 n 1 f_out 8e6] $sizing $setting {65536 0 1} 4 {0.46 0.45} 0] lines figures
+    list [lsearch -all -inline -regexp $lines {^(alter v(b|sel)|reset|alterparam)}] \
+        [lsearch -inline $lines {alter vdg_w1_16 *}] [lsearch -inline $lines {alter vdg_w3_0 *}] \
+        [lsearch -inline $lines {alter vfb0 *}] [llength $figures]
+} -result {{{alter vsel1 dc=0} {alter vsel2 dc=1.8} {alter vsel3 dc=0} {alter vb1_0 dc=0} {alter vb1_1 dc=1.8} {alter vb2_0 dc=1.8} {alter vb3_0 dc=0}} {alter vdg_w1_16 dc=1.8} {alter vdg_w3_0 dc=1.8} {alter vfb0 dc=0.46} 4}
+
 test bal-setting-round {a 4-bit fine word rounds the 17-bit word and carries into the static code} -setup {
     set saved $::dancap::cell::tco_bal::bits
     set ::dancap::cell::tco_bal::bits 4

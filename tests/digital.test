@@ -40,8 +40,8 @@ proc without_tools {script} {
 # Figures that meet every rule, for the check's own tests
 proc good_figures {} {
     set figures [dict create dead_ab 1e-9 dead_ba 1e-9 pha_high 124e-9 phb_high 124e-9 \
-        ck_to_fall 3e-12 ck_to_s 1e-12 chop_period 2e-6 chop_high 1e-6 overlap 0 en_low 0]
-    foreach suffix {a b} words $::dancap::digital::bench_words {
+        ck_to_fall 3e-12 ck_to_s 1e-12 ck_to_s_c 1e-12 chop_period 2e-6 chop_high 1e-6 overlap 0 en_low 0]
+    foreach suffix {a b c} words $::dancap::digital::bench_words {
         foreach channel {1 2 3} word $words {
             dict set figures ones${channel}_$suffix $word
         }
@@ -167,6 +167,16 @@ test digital-lines-word-bits {a word's bits drive the modulator most significant
     ::dancap::digital::word_bits 0x10005
 } -result {1 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1}
 
+test digital-word-alters {a word's alter lines set bit 16 first, each to VDD or 0} -body {
+    set lines [::dancap::digital::word_alters 2 0x10005 1.8]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 14] [lindex $lines 16]
+} -result {17 {alter vdg_w2_16 dc=1.8} {alter vdg_w2_15 dc=0} {alter vdg_w2_2 dc=1.8} {alter vdg_w2_0 dc=1.8}}
+
+test digital-word-alters-garbled {a fourth modulator or a word past 17 bits is an error} -body {
+    list [catch {::dancap::digital::word_alters 4 1 1.8}] [catch {::dancap::digital::word_alters 1 131072 1.8}] \
+        [catch {::dancap::digital::word_alters 1 131071 1.8}]
+} -result {1 1 0}
+
 test digital-lines-word-range {a word of 2^17 is an error} -body {
     ::dancap::digital::lines $design lib.so {clock c en e pha a phb b chop h s1 x s2 y s3 z} {131072 0 0}
 } -returnCodes error -match glob -result {*not a 17-bit unsigned integer*}
@@ -222,8 +232,8 @@ test digital-check-garbled {a figure that is no number is an error} -body {
 
 # Bench in ngspice, at N = 1 and N = 2
 puts "digital: ngspice benches"
-set figures {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b dead_ab dead_ba pha_high phb_high
-             ck_to_fall ck_to_s chop_period chop_high overlap en_low}
+set figures {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b ones1_c ones2_c ones3_c dead_ab dead_ba
+             pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low}
 set divided [dict replace $design n 2]
 
 test digital-bench-run {the bench runs at N = 1 and N = 2} -body {
@@ -253,6 +263,15 @@ test digital-bench-edges {S1 changes 1 ps after the CK edge, the modulator's out
 test digital-bench-alterparam {alterparam and reset change the words in one ngspice run: 255, 0 and 128} -body {
     lmap name {ones1_b ones2_b ones3_b} {format %.2f [dict get $::bench $name]}
 } -result {255.00 0.00 128.00}
+
+test digital-bench-alter {alter on the bit sources changes the words without a reset: 37, 128 and 250, and S1 first rises 1 ps after edge ceil(2^17/D)} -body {
+    list {*}[lmap name {ones1_c ones2_c ones3_c} {format %.2f [dict get $::bench $name]}] \
+        [format %.1f [expr {[dict get $::bench ck_to_s_c] * 1e12}]]
+} -result {37.00 128.00 250.00 1.0}
+
+test digital-check-restart {an S1 rise 0.6 of the dead time after the edge in the alter run fails} -body {
+    check_with {ck_to_s_c 0.6e-9}
+} -result {{S1 changes 6e-10 s after the CK edge (ck_to_s_c), not in the dead time}}
 
 test digital-bench-divided {at N = 2 the period is 250 ns: PHA high 249 ns, CHOP period 4.000 us} -body {
     list [format %.3f [expr {[dict get $::bench2 pha_high] * 1e9}]] \

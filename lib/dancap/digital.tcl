@@ -66,6 +66,22 @@ proc ::dancap::digital::word_bits {word} {
     return $values
 }
 
+# Return the alter lines that set one modulator's word on its bit sources, so
+# that a run in the same ngspice session changes it without a reset
+proc ::dancap::digital::word_alters {channel word vdd} {
+    variable bits
+    if {$channel ni {1 2 3}} {
+        error "digital: no modulator '$channel' (known: 1, 2, 3)"
+    }
+    set lines {}
+    set bit $bits
+    foreach value [word_bits $word] {
+        incr bit -1
+        lappend lines [format "alter vdg_w%d_%d dc=%g" $channel $bit [expr {$value ? $vdd : 0.0}]]
+    }
+    return $lines
+}
+
 # Return the testbench lines of the digital side
 # Nodes maps clock and en (analog inputs) and pha, phb, chop, s1, s2, s3 and optionally ck
 # (analog outputs) to node names; the words are the .param defaults dsm_word1..3.
@@ -221,8 +237,9 @@ proc ::dancap::digital::unit {sources folder} {
 }
 
 namespace eval ::dancap::digital {
-    # 8-bit words of the bench, before and after alterparam
-    variable bench_words {{91 200 1} {255 0 128}}
+    # 8-bit words of the bench: first, after alterparam and reset, and after
+    # alter on the word sources without a reset
+    variable bench_words {{91 200 1} {255 0 128} {37 128 250}}
     # periods before the S windows, and the EN-low window
     variable settle 10
     variable en_low {300 330}
@@ -309,6 +326,21 @@ proc ::dancap::digital::deck {design library} {
         lappend lines "let ones${channel}_b = avg$channel / $vdd * 256" \
             "echo \"dancap ones${channel}_b = \$&ones${channel}_b\""
     }
+
+    # change them again on the bit sources, without a reset, as the balance bench does;
+    # the first S1 rise shows whether the modulators start again from zero
+    foreach channel {1 2 3} word [lindex $words 2] {
+        lappend lines {*}[word_alters $channel $word $vdd]
+    }
+    set word1 [lindex $words 2 0]
+    set first [expr {((1 << $bits) + $word1 - 1) / $word1}]
+    lappend lines "tran $step [{*}$at $stop] 0 1n" {*}$measures \
+        "meas tran ck_to_s_c TRIG v(ck) VAL=$half RISE=$first TARG v(s1) VAL=$half RISE=1" \
+        "echo \"dancap ck_to_s_c = \$&ck_to_s_c\""
+    foreach channel {1 2 3} {
+        lappend lines "let ones${channel}_c = avg$channel / $vdd * 256" \
+            "echo \"dancap ones${channel}_c = \$&ones${channel}_c\""
+    }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -320,8 +352,8 @@ proc ::dancap::digital::check {design figures} {
     set dead [dict get $design dead_time]
     set chop [dict get $design chop_div]
     set vdd [dict get $design vdd]
-    set names {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b dead_ab dead_ba pha_high phb_high
-               ck_to_fall ck_to_s chop_period chop_high overlap en_low}
+    set names {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b ones1_c ones2_c ones3_c dead_ab dead_ba
+               pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low}
     foreach name $names {
         if {![dict exists $figures $name]} {
             error "digital: figure $name is missing"
@@ -333,7 +365,7 @@ proc ::dancap::digital::check {design figures} {
     set failures {}
 
     # the mean of S over 256 periods is the 8-bit word exactly
-    foreach suffix {a b} words $bench_words {
+    foreach suffix {a b c} words $bench_words {
         foreach channel {1 2 3} word $words {
             set ones [dict get $figures ones${channel}_$suffix]
             if {abs($ones - $word) >= 0.05} {
@@ -360,9 +392,11 @@ proc ::dancap::digital::check {design figures} {
     if {$value < 0 || $value > 0.1 * $dead} {
         lappend failures "the phase falls [format %.4g $value] s after the CK edge"
     }
-    set value [dict get $figures ck_to_s]
-    if {$value < 0 || $value > 0.5 * $dead} {
-        lappend failures "S1 changes [format %.4g $value] s after the CK edge, not in the dead time"
+    foreach name {ck_to_s ck_to_s_c} {
+        set value [dict get $figures $name]
+        if {$value < 0 || $value > 0.5 * $dead} {
+            lappend failures "S1 changes [format %.4g $value] s after the CK edge ($name), not in the dead time"
+        }
     }
     if {[dict get $figures overlap] > 1e-3} {
         lappend failures "PHA and PHB overlap ([dict get $figures overlap] of VDD squared)"

@@ -793,9 +793,10 @@ proc ::dancap::cell::tco_bal::param {port} {
 }
 
 # Return the control lines of one run and the figures it prints: set the paths, words
-# and presets, run, and print the means of V_FB and V_REF over two windows of whole
-# periods, and V_BUF - V_FB at sampled toggle instants
-proc ::dancap::cell::tco_bal::run {tag design sizing setting words length presets sample clear} {
+# and presets on their sources, run, and print the means of V_FB and V_REF over two
+# windows of whole periods, and V_BUF - V_FB at sampled toggle instants. The runs
+# change sources with alter and need no reset, which would expand the netlist again
+proc ::dancap::cell::tco_bal::run {tag design sizing setting words length presets sample} {
     variable hold
     variable settle
     variable samples
@@ -812,20 +813,20 @@ proc ::dancap::cell::tco_bal::run {tag design sizing setting words length preset
             } elseif {[regexp {^b([123])_(\d+)$} $name -> path leg]} {
                 set value [expr {([dict get [lindex $setting $path-1] c] >> $leg) & 1}]
             }
-            lappend lines "alterparam $name=$value"
+            lappend lines [format "alter v%s dc=%g" $name [expr {$value * [dict get $design vdd]}]]
         }
     }
     foreach index {1 2 3} word $words {
-        lappend lines "alterparam dsm_word$index=$word"
+        lappend lines {*}[::dancap::digital::word_alters $index $word [dict get $design vdd]]
     }
     lassign $presets vfb0 vref0
-    lappend lines [format "alterparam vfb0=%.9g" $vfb0] [format "alterparam vref0=%.9g" $vref0]
+    lappend lines [format "alter vfb0 dc=%.9g" $vfb0] [format "alter vref0 dc=%.9g" $vref0]
 
     # each window starts half a period after a clock edge
     set from [expr {$start + ($hold + $settle + 0.5) * $period}]
     set middle [expr {$from + $length * $period}]
     set to [expr {$middle + $length * $period}]
-    lappend lines "reset" {*}$clear [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns]
+    lappend lines [format "tran %gn %.6g 0 %gn" $step_ns $to $step_ns]
     set figures {}
     foreach {window a b} [list 1 $from $middle 2 $middle $to] {
         foreach node {vfb vref} {
@@ -1018,7 +1019,8 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     # static F_i of each path's unit leg, the others off, from V_FB preset where the program puts it
     set lines [list "* balance bench, $corner at $temp C, $vdd V" $header $netlist \
         {*}[testbench $supplied $sizing $library] ".option reltol=1e-4" \
-        "* rref_pd_model: every run clears the series resistance of the res_generic_pd body diodes" ".control"]
+        "* rref_pd_model: the runs clear the series resistance of the res_generic_pd body diodes, once" \
+        ".control" {*}$clear]
     set figures {}
     set predicted [dict create]
     set taus [dict create]
@@ -1041,7 +1043,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
         set model [dict get [::dancap::model::period::testclock [dict replace $params paths $paths] static] mean_vfb]
         dict set predicted $name [balance $f_test $vdd $model $vref0]
         dict set taus unit$index [tau $cfb $cr $f_test $g]
-        lassign [run unit$index $supplied $sizing $setting {0 0 0} $window [list $model $vref0] 0 $clear] more names
+        lassign [run unit$index $supplied $sizing $setting {0 0 0} $window [list $model $vref0] 0] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
@@ -1054,11 +1056,11 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
             set conductance [expr {$conductance + [dict get $path g_static] + [dict get $path word] * [dict get $path g_fine]}]
         }
         dict set taus $label [tau $cfb $cr $f_test $conductance]
-        lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0 $clear] more names
+        lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0] more names
         lappend lines {*}$more
         lappend figures {*}$names
         set words [lmap item $setting {word17 [dict get $item d]}]
-        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence [list [dict get $set modulated] $vref0] 1 $clear] more names
+        lassign [run ${label}_mod $supplied $sizing $setting $words $sequence [list [dict get $set modulated] $vref0] 1] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
