@@ -697,10 +697,12 @@ namespace eval ::dancap::cell::tco_bal {
     variable bits 3
 
     # periods held at the preset, left to settle, and in each of the two
-    # measured windows of a static run; a modulated window is one sequence
+    # measured windows of a static run; a modulated window is one sequence.
+    # A unit leg's run needs only 0.5 % (1.7 mV of V_FB), so its windows are short
     variable hold 1
     variable settle 2
     variable window 4
+    variable unit_window 2
     variable samples 16
     variable step_ns 2
     variable edge 300e-12
@@ -987,6 +989,7 @@ proc ::dancap::cell::tco_bal::toggles {design supplied rref corner} {
 # Run the balance bench on a netlist at one corner and return its figures
 proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {vdd ""}} {
     variable window
+    variable unit_window
     variable bits
     if {$vdd eq ""} {
         set vdd [dict get $design vdd]
@@ -1043,7 +1046,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
         set model [dict get [::dancap::model::period::testclock [dict replace $params paths $paths] static] mean_vfb]
         dict set predicted $name [balance $f_test $vdd $model $vref0]
         dict set taus unit$index [tau $cfb $cr $f_test $g]
-        lassign [run unit$index $supplied $sizing $setting {0 0 0} $window [list $model $vref0] 0] more names
+        lassign [run unit$index $supplied $sizing $setting {0 0 0} $unit_window [list $model $vref0] 0] more names
         lappend lines {*}$more
         lappend figures {*}$names
     }
@@ -1072,7 +1075,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     foreach run [lsort -unique [lmap figure $figures {lindex [split $figure .] 0}]] {
         set label [lindex [split $run _] 0]
         set key [expr {[string match unit* $run] ? $run : $label}]
-        set length [expr {[string match *_mod $run] ? $sequence : $window}]
+        set length [expr {[string match *_mod $run] ? $sequence : [string match unit* $run] ? $unit_window : $window}]
         foreach node {vfb vref} {
             dict set means $run $node [settled [dict get $raw $run.${node}1] [dict get $raw $run.${node}2] \
                 [expr {$length * $period}] [dict get $taus $key]]
