@@ -70,15 +70,15 @@ The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-over
 
 ## Balance bench
 
-benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (or of whole modulator sequences) with the node's time constant. It prints:
+benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (two periods each for a unit leg, four for a word set, or whole modulator sequences) with the node's time constant. The runs share one ngspice session and change the legs, words and presets with `alter` on their sources, since a `reset` would expand the extracted netlist again (about 15 s each). The nominal words run only at tt and 27 °C, where they are the trim's solution; the other corners run the worst words alone. It prints:
 
 | Figure | Meaning |
 |---|---|
 | `static_error_pct` | the static F_i of each path's unit leg, the others off, against the period model's; the path farthest off |
-| `gap_nominal`, `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the flat tt words and at the model's worst words, fine words rounded to 3 bits so that a modulated run repeats every 8 periods |
+| `gap_nominal`, `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the flat tt words (tt, 27 °C only) and at the model's worst words, fine words rounded to 3 bits so that a modulated run repeats every 8 periods |
 | `model_error_ppm` | the bench's gap at the worst words less the model's |
 | `buffer_offset_mv` | V_BUF − V_FB at the toggle instants of the modulated runs, the sample farthest off |
-| `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words |
+| `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words, with the loop at `ugf_acquire` for `acq_periods` and then at `ugf_track` (8 kHz; the plan's 12 kHz wandered by 593 ppm) |
 
 The static estimate takes the run with every fine leg off and adds each fine leg's conductance (from the unit runs) and leakage (from the resistor tables) in proportion to its word, linear in the node current. `make crossings` runs the bench at the crossing corners.
 
