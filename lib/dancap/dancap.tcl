@@ -5,7 +5,7 @@ namespace eval ::dancap {
     variable root [file dirname [file dirname $libdir]]
 
     # cells in the order they are built
-    variable cells {tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal}
+    variable cells {tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_int tco_bal}
 }
 
 # Return a path under the build folder, by default build/ in the project
@@ -110,10 +110,10 @@ proc ::dancap::cell {name} {
     return ::dancap::cell::$name
 }
 
-foreach part {kit limits design runner tables resistors netlist magic extract digital} {
+foreach part {kit limits design runner tables resistors gmid netlist magic extract digital} {
     source [file join $::dancap::libdir $part.tcl]
 }
-foreach part {trim paths period} {
+foreach part {trim paths period loop} {
     source [file join $::dancap::libdir model $part.tcl]
 }
 unset part

@@ -1,0 +1,402 @@
+# Integrator cell tco_int
+
+# IBIAS is sourced as in tco_buf: the diode-connected PMOS MBIAS passes the
+# reference current out through the IBIAS pin into a tco_bias cell. BW high
+# selects the acquisition bandwidth; the digital side drops it after the
+# counted acquisition periods.
+
+namespace eval ::dancap::cell::tco_int {
+    variable ports {VDD VSS VFB VREF VC CHOP EN BW IBIAS}
+
+    # PMOS mirror: MBIAS fingers and the legs' unit, all at one length, um
+    variable mirror_l 2.0
+    variable bias_w 4.0
+    variable bias_fingers 5
+    variable unit_w 0.42
+    # switched part of each leg: fingers of this width, so the leg steps by
+    # (1 + fingers * width / unit_w)
+    variable step_w 0.84
+    variable step_fingers 4
+
+    # input pair, PMOS with the body on its source, um
+    variable pair_w 2.5
+    variable pair_fingers 4
+    variable pair_l 1.0
+
+    # NMOS mirror of the first stage and the second-stage input, matched in density, um
+    variable nmos_w 2.0
+    variable nmos_l 4.0
+
+    # switches and inverters, um
+    variable switch_wn 0.42
+    variable switch_wp 0.42
+    variable switch_l 0.15
+
+    # gate capacitance per area and a wiring allowance on the first-stage output
+    variable c_ox 8.5e-15
+    variable c_wire 10e-15
+    # load on V_C until tco_vco is sized: the ring's control gates and wiring
+    variable c_load 0.2e-12
+
+    # bandwidth step of the first stage's G_M, R_Z as a multiple of 1/gm2 while acquiring
+    variable step_ratio 5.0
+    variable rz_factor 1.0
+
+    # MIM side limit of the kit generator, um
+    variable mim_max 30.0
+    # xhigh_po segment length limit, um
+    variable segment_l 10.0
+}
+
+# Return the reference current out of MBIAS at each corner and temperature, from an
+# operating point of tco_bias loaded by MBIAS, cached by the deck: corner -> temp -> amps
+proc ::dancap::cell::tco_int::bias_currents {design} {
+    set bias [::dancap::cell::tco_bias::size $design]
+    set mbias [dict create cell tco_int devices [dict create MBIAS [mbias]]]
+    set jobs {}
+    foreach corner [::dancap::kit::corner_names] {
+        set lines [list "* tco_int reference current at $corner" \
+            [::dancap::kit::models [dict get $design kit] $corner] \
+            [::dancap::cell::tco_bias::netlist $bias] \
+            "Vdd vdd 0 [dict get $design vdd]" \
+            "Vm vdd vs 0" \
+            "Xbias vdd 0 vdd ibias tco_bias" \
+            {*}[::dancap::cell::tco_bias::device $mbias MBIAS ibias ibias vs vdd] \
+            ".control"]
+        set figures {}
+        foreach temp [::dancap::design::temps $design] {
+            set tag t[string map {- m} $temp]
+            lappend lines "option temp=$temp" "op" "let i = i(vm)" "echo \"dancap $tag = \$&i\""
+            lappend figures $tag
+        }
+        lappend lines "quit" ".endc" ".end"
+        lappend jobs [list $corner "[join $lines \n]\n" $figures]
+    }
+    return [::dancap::runner::cached intbias [::dancap::build gmid bias] $jobs \
+        [list apply {{design corner raw} {
+            set table [dict create]
+            foreach temp [::dancap::design::temps $design] {
+                set value [dict get $raw t[string map {- m} $temp]]
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "tco_int bias: no positive reference current at $corner, $temp C ('$value')"
+                }
+                dict set table $temp $value
+            }
+            return $table
+        }} $design] 2]
+}
+
+# Return MBIAS's sizing entry
+proc ::dancap::cell::tco_int::mbias {} {
+    variable bias_w
+    variable bias_fingers
+    variable mirror_l
+    return [dict create model pfet w $bias_w l $mirror_l fingers $bias_fingers]
+}
+
+# Return the leg currents {acquire track} from a reference current
+proc ::dancap::cell::tco_int::legs {i_ref} {
+    variable bias_w
+    variable bias_fingers
+    variable unit_w
+    variable step_w
+    variable step_fingers
+    set unit [expr {$i_ref * $unit_w / ($bias_w * $bias_fingers)}]
+    return [list [expr {$unit * (1.0 + $step_fingers * $step_w / $unit_w)}] $unit]
+}
+
+# Return the small-signal figures of one state at one point: the first stage's
+# G_M and output resistance, the second stage's gm and output resistance
+proc ::dancap::cell::tco_int::stage {tables corner temp current r_deg} {
+    variable pair_w
+    variable pair_fingers
+    variable pair_l
+    variable nmos_w
+    variable nmos_l
+    variable mirror_l
+    variable unit_w
+    variable step_w
+    variable step_fingers
+    set pair [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $pair_l $temp] \
+        [expr {$current / ($pair_w * $pair_fingers)}]]
+    set nmos [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner n $nmos_l $temp] \
+        [expr {$current / $nmos_w}]]
+    set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $mirror_l $temp] \
+        [expr {$current / $unit_w}]]
+    set gm_p [expr {[dict get $pair gmid] * $current}]
+    set gds_p [expr {[dict get $pair gdsid] * $current}]
+    set gm_n [expr {[dict get $nmos gmid] * $current}]
+    set gds_n [expr {[dict get $nmos gdsid] * $current}]
+    set gds_l [expr {[dict get $load gdsid] * $current}]
+
+    # Half circuit: each source sees half the degeneration
+    set gm1 [expr {1.0 / (1.0 / $gm_p + $r_deg / 2.0)}]
+    set ro1 [expr {1.0 / ($gds_n + $gds_p / (1.0 + $gm_p * $r_deg / 2.0))}]
+    set ro2 [expr {1.0 / ($gds_n + $gds_l)}]
+    return [dict create gm1 $gm1 ro1 $ro1 gm2 $gm_n ro2 $ro2 gm_pair $gm_p \
+        gain1 [expr {$gm1 * $ro1}] gain2 [expr {$gm_n * $ro2}] \
+        vsg_pair [dict get $pair vgs] vgs_n [dict get $nmos vgs]]
+}
+
+# Return the points of the sizing: {corner temp} at every table corner and temperature
+proc ::dancap::cell::tco_int::points {design} {
+    set points {}
+    foreach corner [::dancap::kit::corner_names] {
+        foreach temp [::dancap::design::temps $design] {
+            lappend points [list $corner $temp]
+        }
+    }
+    return $points
+}
+
+# Return the loop figures of every point and state for a C_INT and R_Z:
+# {corner temp state} -> {ugf pm lg0 gain stage}
+proc ::dancap::cell::tco_int::loop_figures {design ratio kvco states c_int r_z} {
+    variable c_load
+    set figures [dict create]
+    dict for {key stage} $states {
+        dict set stage c_int $c_int
+        dict set stage r_z $r_z
+        dict set stage c_load $c_load
+        lassign [::dancap::model::loop::figures $design $ratio $stage $kvco] ugf pm lg0
+        dict set figures $key [dict create ugf $ugf pm $pm lg0 $lg0 \
+            gain [expr {[dict get $stage gain1] * [dict get $stage gain2]}] stage $stage]
+    }
+    return $figures
+}
+
+# Return the sizing of the cell: every device's model, w, l and fingers, and the
+# loop figures at every corner and temperature in both bandwidth states
+proc ::dancap::cell::tco_int::size {design} {
+    variable step_ratio
+    variable rz_factor
+    variable nmos_w
+    variable nmos_l
+    variable c_ox
+    variable c_wire
+    variable mim_max
+    variable segment_l
+    variable pair_w
+    variable pair_fingers
+    variable pair_l
+    variable nmos_w
+    variable mirror_l
+    variable unit_w
+    variable step_w
+    variable step_fingers
+    variable switch_wn
+    variable switch_wp
+    variable switch_l
+    foreach key {vdd f_out n vco_range ugf_acquire ugf_track int_gain_db loop_ugf} {
+        if {![dict exists $design $key]} {
+            error "tco_int sizing: the design has no $key"
+        }
+    }
+    set tables [::dancap::gmid::build $design]
+    set currents [bias_currents $design]
+    set ratio [::dancap::cell::tco_buf::ratio $design]
+    set kvco [::dancap::model::loop::kvco $design]
+    set ohm_per_um $::dancap::cell::tco_bias::ohm_per_um
+
+    # Set the degeneration for the G_M step at tt, 27 C
+    lassign [legs [dict get $currents tt 27]] acquire track
+    set gm_a [dict get [stage $tables tt 27 $acquire 0.0] gm_pair]
+    set gm_t [dict get [stage $tables tt 27 $track 0.0] gm_pair]
+    set r_deg [expr {2.0 * (1.0 / $gm_t - $step_ratio / $gm_a) / ($step_ratio - 1.0)}]
+    if {$r_deg <= 0} {
+        error "tco_int sizing: the leg step alone drops G_M more than $step_ratio times"
+    }
+    set segments [expr {max(1, int(ceil($r_deg / $ohm_per_um / $segment_l)))}]
+    set deg_l [expr {round(100.0 * $r_deg / $ohm_per_um / $segments) / 100.0}]
+    set r_deg [expr {$segments * $deg_l * $ohm_per_um}]
+
+    # Take both states at every point
+    set c1 [expr {$c_ox * $nmos_w * $nmos_l + $c_wire}]
+    set states [dict create]
+    foreach point [points $design] {
+        lassign $point corner temp
+        lassign [legs [dict get $currents $corner $temp]] acquire track
+        foreach state {acquire track} current [list $acquire $track] {
+            set stage [stage $tables $corner $temp $current $r_deg]
+            dict set stage c1 $c1
+            dict set stage current $current
+            dict set states [list $corner $temp $state] $stage
+        }
+    }
+
+    # Set R_Z from gm2 while acquiring at tt, then C_INT so that the fastest point
+    # acquires at ugf_acquire. R_Z stays put when the legs step down, which leaves a
+    # right-half-plane zero at about 9 gm2 / (8 C_INT) while tracking.
+    set r_z [expr {$rz_factor / [dict get $states {tt 27 acquire} gm2]}]
+    set c_int 2e-12
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set figures [loop_figures $design $ratio $kvco $states $c_int $r_z]
+        set fastest 0.0
+        dict for {key row} $figures {
+            if {[lindex $key 2] eq "acquire"} {
+                set fastest [expr {max($fastest, [dict get $row ugf])}]
+            }
+        }
+        set scale [expr {$fastest / [dict get $design ugf_acquire]}]
+        if {abs($scale - 1.0) < 1e-4} break
+        set c_int [expr {$c_int * $scale}]
+    }
+    set mim_fingers [expr {int(ceil($c_int / (2e-15 * $mim_max ** 2)))}]
+    set mim_side [format %.2f [::dancap::tables::mim_side [expr {$c_int / $mim_fingers}]]]
+    set rz_segments [expr {max(1, int(ceil($r_z / $ohm_per_um / $segment_l)))}]
+    set rz_l [expr {round(100.0 * $r_z / $ohm_per_um / $rz_segments) / 100.0}]
+
+    set devices [dict create \
+        MBIAS [mbias] \
+        MTA [list model pfet w $unit_w l $mirror_l fingers 1] \
+        MTB [list model pfet w $unit_w l $mirror_l fingers 1] \
+        MTL [list model pfet w $unit_w l $mirror_l fingers 1] \
+        MSA [list model pfet w $step_w l $mirror_l fingers $step_fingers] \
+        MSB [list model pfet w $step_w l $mirror_l fingers $step_fingers] \
+        MSL [list model pfet w $step_w l $mirror_l fingers $step_fingers] \
+        MKA [list model pfet w $switch_wp l $switch_l fingers 1] \
+        MKB [list model pfet w $switch_wp l $switch_l fingers 1] \
+        MKL [list model pfet w $switch_wp l $switch_l fingers 1] \
+        MPA [list model pfet w $pair_w l $pair_l fingers $pair_fingers] \
+        MPB [list model pfet w $pair_w l $pair_l fingers $pair_fingers] \
+        RDEG [list model res w 0.35 l $deg_l fingers $segments] \
+        MND [list model nfet w $nmos_w l $nmos_l fingers 1] \
+        MNO [list model nfet w $nmos_w l $nmos_l fingers 1] \
+        M2 [list model nfet w $nmos_w l $nmos_l fingers 1] \
+        RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
+        CINT [list model mim w $mim_side l $mim_side fingers $mim_fingers]]
+    foreach name {MCI1 MCI2 MCI3 MCI4 MCO1 MCO2 MCO3 MCO4 MRV MRN MICN MIEN MIBN} {
+        dict set devices $name [list model nfet w $switch_wn l $switch_l fingers 1]
+    }
+    foreach name {MICP MIEP MIBP} {
+        dict set devices $name [list model pfet w [expr {2 * $switch_wn}] l $switch_l fingers 1]
+    }
+
+    set sizing [dict create cell tco_int ratio $ratio kvco $kvco c_int $c_int r_z $r_z r_deg $r_deg \
+        c1 $c1 c_load $::dancap::cell::tco_int::c_load currents $currents devices $devices]
+    set rows [dict create]
+    dict for {key row} [loop_figures $design $ratio $kvco $states \
+        [expr {$mim_fingers * 2e-15 * ($mim_side + 0.15) ** 2}] $r_z] {
+        dict set rows $key [dict remove $row stage]
+        dict set rows $key current [dict get $row stage current]
+        foreach name {gm1 ro1 gm2 ro2 gain1 gain2 vsg_pair vgs_n} {
+            dict set rows $key $name [dict get $row stage $name]
+        }
+    }
+    dict set sizing loop $rows
+    check $design $sizing
+    return $sizing
+}
+
+# Fail unless every point holds the DC gain and the phase margin in both states
+proc ::dancap::cell::tco_int::check {design sizing {margin 60.0}} {
+    set least [expr {10.0 ** ([dict get $design int_gain_db] / 20.0)}]
+    set failures {}
+    dict for {key row} [dict get $sizing loop] {
+        foreach name {gain pm ugf lg0} {
+            if {![dict exists $row $name] || ![string is double -strict [dict get $row $name]]} {
+                error "tco_int check: [join $key { }] has no number for $name"
+            }
+        }
+        if {[dict get $row gain] < $least} {
+            lappend failures "DC gain [format %.1f [expr {20 * log10([dict get $row gain])}]] dB at [join $key { }]"
+        }
+        if {[dict get $row pm] < $margin} {
+            lappend failures "phase margin [format %.1f [dict get $row pm]] deg at [join $key { }]"
+        }
+    }
+    if {[llength $failures]} {
+        error "tco_int sizing fails: [join $failures {; }]"
+    }
+    return [dict size [dict get $sizing loop]]
+}
+
+# Return the report of the sizing: devices, currents and the loop per point
+proc ::dancap::cell::tco_int::report {sizing} {
+    set lines [list [format "tco_int: C_INT %.3f pF, R_Z %.0f kOhm, R_DEG %.0f kOhm, C_FB/C_R %s, K_VCO %.2f MHz/V (start, until tco_vco has a table), load on V_C %.0f fF" \
+        [expr {1e12 * [dict get $sizing c_int]}] [expr {1e-3 * [dict get $sizing r_z]}] \
+        [expr {1e-3 * [dict get $sizing r_deg]}] [dict get $sizing ratio] \
+        [expr {1e-6 * [dict get $sizing kvco]}] [expr {1e15 * [dict get $sizing c_load]}]]]
+    dict for {name entry} [dict get $sizing devices] {
+        lappend lines [format "  %-6s %-5s w %5.2f l %5.2f x %d" $name [dict get $entry model] \
+            [dict get $entry w] [dict get $entry l] [dict get $entry fingers]]
+    }
+    lappend lines "  point          state    leg(nA) G_M(uS) gain1 gain2 DC(dB)  UGF(kHz)  PM(deg)  LG(0)(dB)  V_SG pair"
+    dict for {key row} [dict get $sizing loop] {
+        lassign $key corner temp state
+        lappend lines [format "  %-3s %4d C     %-8s %6.1f %7.3f %5.0f %5.0f %6.1f %9.2f %8.1f %9.1f %8.3f" \
+            $corner $temp $state [expr {1e9 * [dict get $row current]}] [expr {1e6 * [dict get $row gm1]}] \
+            [dict get $row gain1] [dict get $row gain2] [expr {20 * log10([dict get $row gain])}] \
+            [expr {1e-3 * [dict get $row ugf]}] [dict get $row pm] [expr {20 * log10([dict get $row lg0])}] \
+            [dict get $row vsg_pair]]
+    }
+    dict for {corner row} [dict get $sizing currents] {
+        dict for {temp value} $row {
+            lassign [legs $value] acquire track
+            lappend lines [format "  supply %s %4d C: reference %.3f uA, stages %.3f uA acquiring, %.3f uA tracking" \
+                $corner $temp [expr {1e6 * $value}] [expr {1e6 * 3 * $acquire}] [expr {1e6 * 3 * $track}]]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Write the subcircuit from a sizing dict and return its text
+proc ::dancap::cell::tco_int::netlist {sizing} {
+    variable ports
+    set bias ::dancap::cell::tco_bias
+    set lines [list "* tco_int: chopped two-stage Miller integrator, written by dancap_sizer" \
+        ".subckt tco_int [join $ports]"]
+
+    # inverters of CHOP, EN and BW
+    foreach {signal inverse p n} {CHOP chopb MICP MICN EN enb MIEP MIEN BW bwb MIBP MIBN} {
+        lappend lines {*}[${bias}::device $sizing $p $inverse $signal VDD VDD]
+        lappend lines {*}[${bias}::device $sizing $n $inverse $signal VSS VSS]
+    }
+
+    # bias diode and the three legs, each a unit and a part switched on while BW is high
+    lappend lines {*}[${bias}::device $sizing MBIAS IBIAS IBIAS VDD VDD]
+    foreach leg {A B L} node {sa sb VC} {
+        lappend lines {*}[${bias}::device $sizing MT$leg $node IBIAS VDD VDD]
+        lappend lines {*}[${bias}::device $sizing MS$leg step[string tolower $leg] IBIAS VDD VDD]
+        lappend lines {*}[${bias}::device $sizing MK$leg $node bwb step[string tolower $leg] VDD]
+    }
+
+    # input chopper: VFB to gate a and VREF to gate b while CHOP is high, crossed while low
+    lappend lines {*}[${bias}::device $sizing MCI1 VFB CHOP ga VSS]
+    lappend lines {*}[${bias}::device $sizing MCI2 VREF CHOP gb VSS]
+    lappend lines {*}[${bias}::device $sizing MCI3 VFB chopb gb VSS]
+    lappend lines {*}[${bias}::device $sizing MCI4 VREF chopb ga VSS]
+
+    # degenerated pair, each body on its source
+    lappend lines {*}[${bias}::device $sizing MPA da ga sa sa]
+    lappend lines {*}[${bias}::device $sizing MPB db gb sb sb]
+    lappend lines {*}[${bias}::resistor $sizing RDEG sa sb VSS]
+
+    # output chopper: drain a to the mirror diode while CHOP is high, crossed while low
+    lappend lines {*}[${bias}::device $sizing MCO1 da CHOP md VSS]
+    lappend lines {*}[${bias}::device $sizing MCO2 db CHOP out1 VSS]
+    lappend lines {*}[${bias}::device $sizing MCO3 db chopb md VSS]
+    lappend lines {*}[${bias}::device $sizing MCO4 da chopb out1 VSS]
+    lappend lines {*}[${bias}::device $sizing MND md md VSS VSS]
+    lappend lines {*}[${bias}::device $sizing MNO out1 md VSS VSS]
+
+    # second stage and the Miller branch, C_INT's bottom plate on V_C
+    lappend lines {*}[${bias}::device $sizing M2 VC out1 VSS VSS]
+    lappend lines {*}[${bias}::resistor $sizing RZ out1 zero VSS]
+    lappend lines {*}[${bias}::capacitor $sizing CINT zero VC]
+
+    # preset while EN is low: V_C to V_REF, the first stage's output to VSS
+    lappend lines {*}[${bias}::device $sizing MRV VC enb VREF VSS]
+    lappend lines {*}[${bias}::device $sizing MRN out1 enb VSS VSS]
+    lappend lines ".ends tco_int"
+    return "[join $lines \n]\n"
+}
+
+# Draw tco_int in Magic with the bias cell's row drawing and return its LEF text
+proc ::dancap::cell::tco_int::draw {design sizing outdir} {
+    return [::dancap::cell::tco_bias::layout tco_int $sizing [netlist $sizing] $outdir]
+}
+
+# Load the cells whose writers and ratio the integrator shares
+::dancap::cell tco_bias
+::dancap::cell tco_buf
