@@ -8,15 +8,16 @@
 namespace eval ::dancap::cell::tco_int {
     variable ports {VDD VSS VFB VREF VC CHOP EN BW IBIAS}
 
-    # PMOS mirror: MBIAS fingers and the legs' unit, all at one length, um
+    # PMOS mirror: every device one finger of this width and length, um. MBIAS
+    # has bias_fingers of them; each leg has a unit of stack fingers in series and a
+    # switched part of step_fingers in parallel, so the leg steps by
+    # (1 + step_fingers * stack). Narrower devices mirror several times off in
+    # weak inversion, so the widths are kept equal.
     variable mirror_l 2.0
-    variable bias_w 4.0
-    variable bias_fingers 5
-    variable unit_w 0.42
-    # switched part of each leg: fingers of this width, so the leg steps by
-    # (1 + fingers * width / unit_w)
-    variable step_w 0.84
-    variable step_fingers 4
+    variable mirror_w 1.0
+    variable bias_fingers 10
+    variable stack 5
+    variable step_fingers 2
 
     # input pair, PMOS with the body on its source, um
     variable pair_w 2.5
@@ -38,8 +39,7 @@ namespace eval ::dancap::cell::tco_int {
     # load on V_C until tco_vco is sized: the ring's control gates and wiring
     variable c_load 0.2e-12
 
-    # bandwidth step of the first stage's G_M, R_Z as a multiple of 1/gm2 while acquiring
-    variable step_ratio 5.0
+    # R_Z as a multiple of 1/gm2 while acquiring
     variable rz_factor 1.0
 
     # MIM side limit of the kit generator, um
@@ -88,41 +88,48 @@ proc ::dancap::cell::tco_int::bias_currents {design} {
 
 # Return MBIAS's sizing entry
 proc ::dancap::cell::tco_int::mbias {} {
-    variable bias_w
+    variable mirror_w
     variable bias_fingers
     variable mirror_l
-    return [dict create model pfet w $bias_w l $mirror_l fingers $bias_fingers]
+    return [dict create model pfet w $mirror_w l $mirror_l fingers $bias_fingers]
 }
 
 # Return the leg currents {acquire track} from a reference current
 proc ::dancap::cell::tco_int::legs {i_ref} {
-    variable bias_w
     variable bias_fingers
-    variable unit_w
-    variable step_w
+    variable stack
     variable step_fingers
-    set unit [expr {$i_ref * $unit_w / ($bias_w * $bias_fingers)}]
-    return [list [expr {$unit * (1.0 + $step_fingers * $step_w / $unit_w)}] $unit]
+    set unit [expr {$i_ref / ($bias_fingers * $stack)}]
+    return [list [expr {$unit * (1.0 + $step_fingers * $stack)}] $unit]
 }
 
 # Return the small-signal figures of one state at one point: the first stage's
 # G_M and output resistance, the second stage's gm and output resistance
-proc ::dancap::cell::tco_int::stage {tables corner temp current r_deg} {
+proc ::dancap::cell::tco_int::stage {tables corner temp current r_deg state} {
     variable pair_w
     variable pair_fingers
     variable pair_l
     variable nmos_w
     variable nmos_l
     variable mirror_l
-    variable unit_w
-    variable step_w
+    variable mirror_w
     variable step_fingers
+    variable stack
+    variable lengths
     set pair [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $pair_l $temp] \
         [expr {$current / ($pair_w * $pair_fingers)}]]
     set nmos [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner n $nmos_l $temp] \
         [expr {$current / $nmos_w}]]
-    set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $mirror_l $temp] \
-        [expr {$current / $unit_w}]]
+    # Take the load's output conductance from the switched fingers while
+    # acquiring, and from the longest table length for the stack while tracking
+    if {$state eq "acquire"} {
+        set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $mirror_l $temp] \
+            [expr {$current / ($step_fingers * $mirror_w)}]]
+    } else {
+        set longest [lindex [lsort -real $::dancap::gmid::lengths] end]
+        set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $longest $temp] \
+            [expr {$current / $mirror_w}]]
+    }
     set gm_p [expr {[dict get $pair gmid] * $current}]
     set gds_p [expr {[dict get $pair gdsid] * $current}]
     set gm_n [expr {[dict get $nmos gmid] * $current}]
@@ -165,11 +172,49 @@ proc ::dancap::cell::tco_int::loop_figures {design ratio kvco states c_int r_z} 
     return $figures
 }
 
+# Return the largest unity-gain frequency of a state among the loop figures
+proc ::dancap::cell::tco_int::fastest {figures state} {
+    set fastest 0.0
+    dict for {key row} $figures {
+        if {[lindex $key 2] eq $state} {
+            set fastest [expr {max($fastest, [dict get $row ugf])}]
+        }
+    }
+    return $fastest
+}
+
+# Return {c_int r_z figures} for a degeneration: R_Z from gm2 while acquiring at
+# tt, 27 C, and C_INT so that the fastest point acquires at ugf_acquire. R_Z stays
+# put when the legs step down, which leaves a right-half-plane zero at about
+# 9 gm2 / (8 C_INT) while tracking.
+proc ::dancap::cell::tco_int::fit_loop {design tables legs c1 ratio kvco r_deg} {
+    variable rz_factor
+    set states [dict create]
+    dict for {point pair} $legs {
+        lassign $point corner temp
+        foreach state {acquire track} current $pair {
+            set stage [stage $tables $corner $temp $current $r_deg $state]
+            dict set stage c1 $c1
+            dict set stage current $current
+            dict set states [list $corner $temp $state] $stage
+        }
+    }
+    set r_z [expr {$rz_factor / [dict get $states {tt 27 acquire} gm2]}]
+    set c_int 2e-12
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set figures [loop_figures $design $ratio $kvco $states $c_int $r_z]
+        set scale [expr {[fastest $figures acquire] / [dict get $design ugf_acquire]}]
+        if {abs($scale - 1.0) < 1e-4} {
+            return [list $c_int $r_z $figures]
+        }
+        set c_int [expr {$c_int * $scale}]
+    }
+    error "tco_int sizing: C_INT does not settle for R_DEG [format %.0f $r_deg] Ohm"
+}
+
 # Return the sizing of the cell: every device's model, w, l and fingers, and the
 # loop figures at every corner and temperature in both bandwidth states
 proc ::dancap::cell::tco_int::size {design} {
-    variable step_ratio
-    variable rz_factor
     variable nmos_w
     variable nmos_l
     variable c_ox
@@ -181,8 +226,8 @@ proc ::dancap::cell::tco_int::size {design} {
     variable pair_l
     variable nmos_w
     variable mirror_l
-    variable unit_w
-    variable step_w
+    variable mirror_w
+    variable stack
     variable step_fingers
     variable switch_wn
     variable switch_wp
@@ -198,62 +243,46 @@ proc ::dancap::cell::tco_int::size {design} {
     set kvco [::dancap::model::loop::kvco $design]
     set ohm_per_um $::dancap::cell::tco_bias::ohm_per_um
 
-    # Set the degeneration for the G_M step at tt, 27 C
-    lassign [legs [dict get $currents tt 27]] acquire track
-    set gm_a [dict get [stage $tables tt 27 $acquire 0.0] gm_pair]
-    set gm_t [dict get [stage $tables tt 27 $track 0.0] gm_pair]
-    set r_deg [expr {2.0 * (1.0 / $gm_t - $step_ratio / $gm_a) / ($step_ratio - 1.0)}]
-    if {$r_deg <= 0} {
-        error "tco_int sizing: the leg step alone drops G_M more than $step_ratio times"
+    # Set the legs' currents and the first-stage output's capacitance at every point
+    set c1 [expr {$c_ox * $nmos_w * $nmos_l + $c_wire}]
+    set legs [dict create]
+    foreach point [points $design] {
+        lassign $point corner temp
+        dict set legs $point [legs [dict get $currents $corner $temp]]
+    }
+
+    # Pick R_DEG so that the fastest point tracks at ugf_track once C_INT has been
+    # set for the fastest point to acquire at ugf_acquire; a larger R_DEG brings
+    # the two states' G_M closer together
+    set low 1e3
+    set high 1e8
+    for {set pass 0} {$pass < 24} {incr pass} {
+        set r_deg [expr {sqrt($low * $high)}]
+        lassign [fit_loop $design $tables $legs $c1 $ratio $kvco $r_deg] c_int r_z figures
+        if {[fastest $figures track] > [dict get $design ugf_track]} {
+            set high $r_deg
+        } else {
+            set low $r_deg
+        }
     }
     set segments [expr {max(1, int(ceil($r_deg / $ohm_per_um / $segment_l)))}]
     set deg_l [expr {round(100.0 * $r_deg / $ohm_per_um / $segments) / 100.0}]
     set r_deg [expr {$segments * $deg_l * $ohm_per_um}]
+    lassign [fit_loop $design $tables $legs $c1 $ratio $kvco $r_deg] c_int r_z figures
+    set states [dict map {key row} $figures {dict get $row stage}]
 
-    # Take both states at every point
-    set c1 [expr {$c_ox * $nmos_w * $nmos_l + $c_wire}]
-    set states [dict create]
-    foreach point [points $design] {
-        lassign $point corner temp
-        lassign [legs [dict get $currents $corner $temp]] acquire track
-        foreach state {acquire track} current [list $acquire $track] {
-            set stage [stage $tables $corner $temp $current $r_deg]
-            dict set stage c1 $c1
-            dict set stage current $current
-            dict set states [list $corner $temp $state] $stage
-        }
-    }
-
-    # Set R_Z from gm2 while acquiring at tt, then C_INT so that the fastest point
-    # acquires at ugf_acquire. R_Z stays put when the legs step down, which leaves a
-    # right-half-plane zero at about 9 gm2 / (8 C_INT) while tracking.
-    set r_z [expr {$rz_factor / [dict get $states {tt 27 acquire} gm2]}]
-    set c_int 2e-12
-    for {set pass 0} {$pass < 30} {incr pass} {
-        set figures [loop_figures $design $ratio $kvco $states $c_int $r_z]
-        set fastest 0.0
-        dict for {key row} $figures {
-            if {[lindex $key 2] eq "acquire"} {
-                set fastest [expr {max($fastest, [dict get $row ugf])}]
-            }
-        }
-        set scale [expr {$fastest / [dict get $design ugf_acquire]}]
-        if {abs($scale - 1.0) < 1e-4} break
-        set c_int [expr {$c_int * $scale}]
-    }
+    # Round C_INT and R_Z to what is drawn
     set mim_fingers [expr {int(ceil($c_int / (2e-15 * $mim_max ** 2)))}]
     set mim_side [format %.2f [::dancap::tables::mim_side [expr {$c_int / $mim_fingers}]]]
     set rz_segments [expr {max(1, int(ceil($r_z / $ohm_per_um / $segment_l)))}]
     set rz_l [expr {round(100.0 * $r_z / $ohm_per_um / $rz_segments) / 100.0}]
+    set r_z [expr {$rz_segments * $rz_l * $ohm_per_um}]
 
     set devices [dict create \
         MBIAS [mbias] \
-        MTA [list model pfet w $unit_w l $mirror_l fingers 1] \
-        MTB [list model pfet w $unit_w l $mirror_l fingers 1] \
-        MTL [list model pfet w $unit_w l $mirror_l fingers 1] \
-        MSA [list model pfet w $step_w l $mirror_l fingers $step_fingers] \
-        MSB [list model pfet w $step_w l $mirror_l fingers $step_fingers] \
-        MSL [list model pfet w $step_w l $mirror_l fingers $step_fingers] \
+        MSA [list model pfet w $mirror_w l $mirror_l fingers $step_fingers] \
+        MSB [list model pfet w $mirror_w l $mirror_l fingers $step_fingers] \
+        MSL [list model pfet w $mirror_w l $mirror_l fingers $step_fingers] \
         MKA [list model pfet w $switch_wp l $switch_l fingers 1] \
         MKB [list model pfet w $switch_wp l $switch_l fingers 1] \
         MKL [list model pfet w $switch_wp l $switch_l fingers 1] \
@@ -265,6 +294,11 @@ proc ::dancap::cell::tco_int::size {design} {
         M2 [list model nfet w $nmos_w l $nmos_l fingers 1] \
         RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
         CINT [list model mim w $mim_side l $mim_side fingers $mim_fingers]]
+    foreach leg {A B L} {
+        for {set index 1} {$index <= $stack} {incr index} {
+            dict set devices MT$leg$index [list model pfet w $mirror_w l $mirror_l fingers 1]
+        }
+    }
     foreach name {MCI1 MCI2 MCI3 MCI4 MCO1 MCO2 MCO3 MCO4 MRV MRN MICN MIEN MIBN} {
         dict set devices $name [list model nfet w $switch_wn l $switch_l fingers 1]
     }
@@ -356,7 +390,12 @@ proc ::dancap::cell::tco_int::netlist {sizing} {
     # bias diode and the three legs, each a unit and a part switched on while BW is high
     lappend lines {*}[${bias}::device $sizing MBIAS IBIAS IBIAS VDD VDD]
     foreach leg {A B L} node {sa sb VC} {
-        lappend lines {*}[${bias}::device $sizing MT$leg $node IBIAS VDD VDD]
+        set from VDD
+        for {set index 1} {[dict exists $sizing devices MT$leg$index]} {incr index} {
+            set to [expr {[dict exists $sizing devices MT$leg[expr {$index + 1}]] ? "unit[string tolower $leg]$index" : $node}]
+            lappend lines {*}[${bias}::device $sizing MT$leg$index $to IBIAS $from VDD]
+            set from $to
+        }
         lappend lines {*}[${bias}::device $sizing MS$leg step[string tolower $leg] IBIAS VDD VDD]
         lappend lines {*}[${bias}::device $sizing MK$leg $node bwb step[string tolower $leg] VDD]
     }
@@ -400,3 +439,93 @@ proc ::dancap::cell::tco_int::draw {design sizing outdir} {
 # Load the cells whose writers and ratio the integrator shares
 ::dancap::cell tco_bias
 ::dancap::cell tco_buf
+
+# Return the model's integrator figures of one point and state: {dc gain_1k ugf},
+# with dc the gain at 10 mHz, below the first pole
+proc ::dancap::cell::tco_int::model_figures {sizing key} {
+    if {![dict exists $sizing loop $key]} {
+        error "tco_int sizing has no loop row [join $key { }]"
+    }
+    set stage [dict get $sizing loop $key]
+    foreach name {c_int r_z c1 c_load} {
+        dict set stage $name [dict get $sizing $name]
+    }
+    set at [list apply {{stage f} {
+        ::dancap::model::loop::cabs [::dancap::model::loop::integrator $stage [expr {2 * acos(-1) * $f}]]
+    }} $stage]
+    set low 1.0
+    set high 1e9
+    if {[{*}$at $low] <= 1.0 || [{*}$at $high] >= 1.0} {
+        error "tco_int model: the integrator gain does not cross unity between $low and $high Hz"
+    }
+    while {$high / $low > 1.0 + 1e-6} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$at $middle] > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [dict create dc [{*}$at 1e-2] gain_1k [{*}$at 1e3] ugf [expr {sqrt($low * $high)}]]
+}
+
+# Return the deck of the AC bench at one corner and temperature: a copy of
+# tco_bias and tco_int for each BW and CHOP state, V_C held near mid-rail by a
+# feedback path that opens above a few nHz, and the ring's load on V_C
+proc ::dancap::cell::tco_int::ac_deck {design sizing corner temp} {
+    variable c_load
+    set vdd [dict get $design vdd]
+    set vref [expr {$vdd / 4.0}]
+    set lines [list "* tco_int AC bench, $corner, $temp C" \
+        [::dancap::kit::models [dict get $design kit] $corner] \
+        [::dancap::cell::tco_bias::netlist [::dancap::cell::tco_bias::size $design]] \
+        [netlist $sizing] ".option temp=$temp" \
+        "Vdd vdd 0 $vdd" "Vref vref 0 $vref" "Vset vset 0 [expr {$vdd / 2.0}]"]
+    foreach case {a1 a0 t1 t0} bw {1 1 0 0} chop {1 0 1 0} {
+        lappend lines "Vdi$case vdd vdi$case 0" \
+            "Xbias$case vdd 0 vdd ib$case tco_bias" \
+            "Xint$case vdi$case 0 vfb$case vref vc$case [expr {$chop ? "vdd" : 0}] vdd [expr {$bw ? "vdd" : 0}] ib$case tco_int" \
+            "Cl$case vc$case 0 $c_load" \
+            "Ll$case vc$case fl$case 1e12" "Cf$case fl$case 0 1e3" \
+            "Vac$case in$case vref dc 0 ac 1" \
+            "Efb$case vfb$case in$case fl$case vset 1" \
+            ".nodeset v(vc$case)=[expr {$vdd / 2.0}] v(fl$case)=[expr {$vdd / 2.0}] v(vfb$case)=$vref"
+    }
+    lappend lines ".control" "op"
+    foreach case {a1 a0 t1 t0} {
+        lappend lines "let idd_$case = i(vdi$case)" "echo \"dancap idd_$case = \$&idd_$case\"" \
+            "let vc_$case = v(vc$case)" "echo \"dancap vc_$case = \$&vc_$case\""
+    }
+    lappend lines "ac dec 20 1e-3 1e8"
+    foreach case {a1 a0 t1 t0} {
+        lappend lines "let h_$case = v(vc$case)/(v(vfb$case) - v(vref))" \
+            "let mag_$case = abs(h_$case)" \
+            "let ph_$case = 180/pi*cph(h_$case)" \
+            "meas ac dc_$case find mag_$case at=1e-2" \
+            "meas ac g1k_$case find mag_$case at=1e3" \
+            "meas ac p1k_$case find ph_$case at=1e3" \
+            "meas ac ugf_$case when mag_$case=1 fall=1"
+        foreach name {dc g1k p1k ugf} {
+            lappend lines "echo \"dancap ${name}_$case = \$&${name}_$case\""
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the figures that the AC bench prints
+proc ::dancap::cell::tco_int::ac_figures {} {
+    set names {}
+    foreach case {a1 a0 t1 t0} {
+        foreach name {idd vc dc g1k p1k ugf} {
+            lappend names ${name}_$case
+        }
+    }
+    return $names
+}
+
+# Run the AC bench at one corner and temperature and return its figures
+proc ::dancap::cell::tco_int::ac {design sizing {corner tt} {temp 27}} {
+    return [::dancap::runner::run int-ac-$corner-[string map {- m} $temp] \
+        [ac_deck $design $sizing $corner $temp] [ac_figures]]
+}
