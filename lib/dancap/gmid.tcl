@@ -93,6 +93,11 @@ proc ::dancap::gmid::figures {design} {
     return $names
 }
 
+# Return 1 for a finite number as the runner reads them, else 0
+proc ::dancap::gmid::number {text} {
+    return [regexp "^$::dancap::runner::number\$" $text]
+}
+
 # Turn the raw figures of one corner into its table:
 # kind -> length -> temp -> {vgs idw gmid gdsid gain}, one row per gate voltage that conducts
 proc ::dancap::gmid::fit {design raw} {
@@ -108,7 +113,7 @@ proc ::dancap::gmid::fit {design raw} {
                 set point 0
                 foreach vgs [gates] {
                     foreach value {gm gds id} {
-                        if {![dict exists $raw $tag.$value.$point] || ![string is double -strict [dict get $raw $tag.$value.$point]]} {
+                        if {![dict exists $raw $tag.$value.$point] || ![number [dict get $raw $tag.$value.$point]]} {
                             error "gm/ID table lacks a number for $tag.$value.$point"
                         }
                         set $value [dict get $raw $tag.$value.$point]
@@ -175,7 +180,7 @@ proc ::dancap::gmid::points {curve} {
             error "gm/ID curve has no column $key"
         }
         foreach value [dict get $curve $key] {
-            if {![string is double -strict $value]} {
+            if {![number $value]} {
                 error "gm/ID curve: $key holds '$value', not a number"
             }
         }
