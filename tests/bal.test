@@ -88,7 +88,7 @@ test bal-preset-balance {the preset of a conductance that balances the clock is 
     format %.6f [::dancap::cell::tco_bal::preset 8e6 1.8 $cr [expr {3 * $cr * 8e6}]]
 } -result 0.450000
 
-test bal-nominal-point {only tt at 27 C and the design's supply runs the nominal words} -body {
+test bal-nominal-point {only tt at 27 C and the design's supply takes the nominal words' gap} -body {
     set design [dict create vdd 1.8]
     lmap point {{tt 27 1.8} {tt 27 1.62} {tt -40 1.8} {ss 27 1.8} {ss -40 1.8} {ff 125 1.8}} {
         ::dancap::cell::tco_bal::nominal_point {*}$point $design

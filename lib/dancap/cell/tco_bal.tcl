@@ -947,8 +947,9 @@ proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} 
     return $sets
 }
 
-# Tell whether a bench point runs the nominal words too: they are the flat tt
-# solution, so only tt at 27 C and the design's supply runs them
+# Tell whether a bench point takes the nominal words' gap: they are the flat tt
+# solution, so only tt at 27 C and the design's supply runs them with their fine
+# legs off too. Every point runs them modulated, for the buffer's toggle samples
 proc ::dancap::cell::tco_bal::nominal_point {corner temp vdd design} {
     return [expr {$corner eq "tt" && $temp == 27 && $vdd == [dict get $design vdd]}]
 }
@@ -1009,9 +1010,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     dict set params cr $cr
     dict set params vdd $vdd
     set sets [word_sets $supplied $rref $table $temp $params [toggles $design $supplied $rref $corner]]
-    if {![nominal_point $corner $temp $vdd $design]} {
-        dict unset sets nominal
-    }
+    set gaps [expr {[nominal_point $corner $temp $vdd $design] ? {nominal worst} : {worst}}]
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
         error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"
@@ -1059,9 +1058,11 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
             set conductance [expr {$conductance + [dict get $path g_static] + [dict get $path word] * [dict get $path g_fine]}]
         }
         dict set taus $label [tau $cfb $cr $f_test $conductance]
-        lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0] more names
-        lappend lines {*}$more
-        lappend figures {*}$names
+        if {$label in $gaps} {
+            lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0] more names
+            lappend lines {*}$more
+            lappend figures {*}$names
+        }
         set words [lmap item $setting {word17 [dict get $item d]}]
         lassign [run ${label}_mod $supplied $sizing $setting $words $sequence [list [dict get $set modulated] $vref0] 1] more names
         lappend lines {*}$more
@@ -1099,9 +1100,19 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     }
     dict set results static_error_pct $worst_static
 
-    # modulated minus static in the period model's figure, and the buffer at each toggle
+    # the buffer at each toggle of every modulated run
     set worst_offset 0.0
-    dict for {label set} $sets {
+    foreach figure [dict keys $raw *_mod.e*] {
+        set error [dict get $raw $figure]
+        if {abs($error) > abs($worst_offset)} {
+            set worst_offset $error
+        }
+    }
+    dict set results buffer_offset_mv [expr {1e3 * $worst_offset}]
+
+    # modulated minus static in the period model's figure, where the point takes the gap
+    foreach label $gaps {
+        set set [dict get $sets $label]
         set vref [dict get $means ${label}_mod vref]
         set setting [setting $rref [dict get $set alphas]]
         set slope [expr {$cr * $f_test}]
@@ -1125,14 +1136,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
             $label [dict get $set from] [join [lmap a [dict get $set alphas] {format %+.4f $a}] " "] $gap [dict get $set gap]]
         dict set results gap_$label $gap
         dict set results model_gap_$label [dict get $set gap]
-        foreach figure [dict keys $raw ${label}_mod.e*] {
-            set error [dict get $raw $figure]
-            if {abs($error) > abs($worst_offset)} {
-                set worst_offset $error
-            }
-        }
     }
-    dict set results buffer_offset_mv [expr {1e3 * $worst_offset}]
 
     # the model against the bench where the model's gap shows a factor of 2
     set model [dict get $sets worst gap]

@@ -70,7 +70,7 @@ The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-over
 
 ## Balance bench
 
-benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (two periods each for a unit leg, four for a word set, or whole modulator sequences) with the node's time constant. The runs share one ngspice session and change the legs, words and presets with `alter` on their sources, since a `reset` would expand the extracted netlist again (about 15 s each). The nominal words run only at tt and 27 °C, where they are the trim's solution; the other corners run the worst words alone. It prints:
+benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (two periods each for a unit leg, four for a word set, or whole modulator sequences) with the node's time constant. The runs share one ngspice session and change the legs, words and presets with `alter` on their sources, since a `reset` would expand the extracted netlist again (about 15 s each). Both word sets run modulated at every corner, for the buffer's toggle samples, but the nominal words (the trim's solution at tt) also run with their fine legs off, for their gap, only at tt and 27 °C. It prints:
 
 | Figure | Meaning |
 |---|---|
