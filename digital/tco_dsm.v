@@ -1,15 +1,17 @@
-// Fine-leg delta-sigma modulators
+// Fine-leg delta-sigma modulators and the bandwidth step
 `timescale 1ns / 1ps
 
 module tco_dsm (
     input  wire        clk,
     input  wire        en,
+    input  wire [6:0]  acq,
     input  wire [16:0] d1,
     input  wire [16:0] d2,
     input  wire [16:0] d3,
     output reg         s1,
     output reg         s2,
-    output reg         s3
+    output reg         s3,
+    output reg         bw
 );
 
     reg [16:0] acc1;
@@ -26,6 +28,20 @@ module tco_dsm (
             {s1, acc1} <= {1'b0, acc1} + {1'b0, d1};
             {s2, acc2} <= {1'b0, acc2} + {1'b0, d2};
             {s3, acc3} <= {1'b0, acc3} + {1'b0, d3};
+        end
+    end
+
+    // Hold BW high while EN is low and for the first acq edges after it, then low
+    reg [6:0] count;
+    always @(posedge clk or negedge en) begin
+        if (!en) begin
+            count <= 7'd0;
+            bw <= 1'b1;
+        end else if (count < acq) begin
+            count <= count + 7'd1;
+            bw <= count + 7'd1 < acq;
+        end else begin
+            bw <= 1'b0;
         end
     end
 

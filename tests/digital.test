@@ -40,7 +40,8 @@ proc without_tools {script} {
 # Figures that meet every rule, for the check's own tests
 proc good_figures {} {
     set figures [dict create dead_ab 1e-9 dead_ba 1e-9 pha_high 124e-9 phb_high 124e-9 \
-        ck_to_fall 3e-12 ck_to_s 1e-12 ck_to_s_c 1e-12 chop_period 2e-6 chop_high 1e-6 overlap 0 en_low 0]
+        ck_to_fall 3e-12 ck_to_s 1e-12 ck_to_s_c 1e-12 chop_period 2e-6 chop_high 1e-6 overlap 0 en_low 0 \
+        bw_fall [expr {62.5e-9 + 119 * 125e-9 + 1e-12}] bw_en_low 1.8]
     foreach suffix {a b c} words $::dancap::digital::bench_words {
         foreach channel {1 2 3} word $words {
             dict set figures ones${channel}_$suffix $word
@@ -59,15 +60,17 @@ set wrapper {
 module tco_dsm (
     input  wire        clk,
     input  wire        en,
+    input  wire [6:0]  acq,
     input  wire [16:0] d1,
     input  wire [16:0] d2,
     input  wire [16:0] d3,
     output wire        s1,
     output wire        s2,
-    output wire        s3
+    output wire        s3,
+    output wire        bw
 );
     wire s1_core;
-    tco_dsm_core core (.clk(clk), .en(en), .d1(d1), .d2(d2), .d3(d3), .s1(s1_core), .s2(s2), .s3(s3));
+    tco_dsm_core core (.clk(clk), .en(en), .d1(d1), .d2(d2), .d3(d3), .acq(acq), .s1(s1_core), .s2(s2), .s3(s3), .bw(bw));
     assign s1 = ~s1_core;
 endmodule
 }
@@ -80,14 +83,20 @@ test digital-unit-run {the unit tests run on the source and three mutants} -body
     set sources [list source $::dancap::digital::source \
         bit0 [mutant bit0 "{1'b0, d2}" "{1'b0, d2\[16:1\], 1'b0}"] \
         bit16 [mutant bit16 "{1'b0, d3}" "{1'b0, ~d3\[16\], d3\[15:0\]}"] \
+        bwlate [mutant bwlate "count + 7'd1 < acq" "count + 7'd1 <= acq"] \
         flip [write flip.v "[string map {"module tco_dsm (" "module tco_dsm_core ("} $verilog]$wrapper"]]
     set ::unit [::dancap::digital::unit $sources [file join $scratch icarus]]
     lsort [dict keys $::unit]
-} -result {bit0 bit16 flip source}
+} -result {bit0 bit16 bwlate flip source}
 
-test digital-unit-source {every case passes on the source: 3 EN low, 1536 8-bit, 6 ends, 51 walking} -body {
+test digital-unit-source {every case passes on the source: 4 EN low, 5 BW, 1536 8-bit, 6 ends, 51 walking} -body {
     list [dict get $::unit source passed] [dict get $::unit source failed]
-} -result {1596 0}
+} -result {1602 0}
+
+test digital-unit-bwlate {BW falling one edge late fails the BW cases} -body {
+    set failures [dict get $::unit bwlate failures]
+    list [expr {[lsearch -glob $failures "FAIL bw edges at 120:*"] >= 0}] [expr {[lsearch -glob $failures "FAIL bw edges at 1:*"] >= 0}]
+} -result {1 1}
 
 test digital-unit-bit0 {a word bit 0 read as zero fails the counted 17-bit cases} -body {
     set failures [dict get $::unit bit0 failures]
@@ -233,7 +242,8 @@ test digital-check-garbled {a figure that is no number is an error} -body {
 # Bench in ngspice, at N = 1 and N = 2
 puts "digital: ngspice benches"
 set figures {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b ones1_c ones2_c ones3_c dead_ab dead_ba
-             pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low}
+             pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low
+             bw_fall bw_en_low}
 set divided [dict replace $design n 2]
 
 test digital-bench-run {the bench runs at N = 1 and N = 2} -body {
@@ -268,6 +278,18 @@ test digital-bench-alter {alter on the bit sources changes the words without a r
     list {*}[lmap name {ones1_c ones2_c ones3_c} {format %.2f [dict get $::bench $name]}] \
         [format %.1f [expr {[dict get $::bench ck_to_s_c] * 1e12}]]
 } -result {37.00 128.00 250.00 1.0}
+
+test digital-check-bw {BW falling a period late or early fails, 0.4 ns off passes, and BW low with EN low fails} -body {
+    set on [expr {62.5e-9 + 119 * 125e-9}]
+    list [llength [check_with [list bw_fall [expr {$on + 125e-9}]]]] [llength [check_with [list bw_fall [expr {$on - 125e-9}]]]] \
+        [llength [check_with [list bw_fall [expr {$on + 0.4e-9}]]]] [llength [check_with {bw_en_low 0.9}]]
+} -result {1 1 0 1}
+
+test digital-bench-bw {BW falls within 200 ps after the 120th CK edge after EN, 14.9375 us, and is high while EN is low} -body {
+    set late [expr {[dict get $::bench bw_fall] - 14.9375e-6}]
+    puts "digital: BW falls [format %.1f [expr {$late * 1e12}]] ps after the 120th edge"
+    list [expr {$late >= 0 && $late < 200e-12}] [format %.2f [dict get $::bench bw_en_low]]
+} -result {1 1.80}
 
 test digital-check-restart {an S1 rise 0.6 of the dead time after the edge in the alter run fails} -body {
     check_with {ck_to_s_c 0.6e-9}

@@ -14,9 +14,12 @@ module tco_dsm_tb;
     reg [16:0] d1 = 17'd0;
     reg [16:0] d2 = 17'd0;
     reg [16:0] d3 = 17'd0;
+    reg [6:0] acq = 7'd120;
     wire s1;
     wire s2;
     wire s3;
+    wire bw;
+    integer edges;
 
     reg [63:0] ones1;
     reg [63:0] ones2;
@@ -27,8 +30,8 @@ module tco_dsm_tb;
     integer bit;
 
     tco_dsm dut (
-        .clk(clk), .en(en), .d1(d1), .d2(d2), .d3(d3),
-        .s1(s1), .s2(s2), .s3(s3)
+        .clk(clk), .en(en), .d1(d1), .d2(d2), .d3(d3), .acq(acq),
+        .s1(s1), .s2(s2), .s3(s3), .bw(bw)
     );
 
     always #(PERIOD / 2.0) clk = ~clk;
@@ -119,6 +122,20 @@ module tco_dsm_tb;
         end
     endtask
 
+    // Count the rising edges after a restart until BW falls, at most limit
+    task bw_edges;
+        input integer limit;
+        begin
+            restart;
+            edges = 0;
+            while (bw && edges < limit) begin
+                @(posedge clk);
+                #1;
+                edges = edges + 1;
+            end
+        end
+    endtask
+
     initial begin
         // EN low holds every output at zero
         $display("tco_dsm_tb: EN low");
@@ -130,6 +147,25 @@ module tco_dsm_tb;
         report(ones1 == 0, "en low s1", d1, ones1, 0);
         report(ones2 == 0, "en low s2", d2, ones2, 0);
         report(ones3 == 0, "en low s3", d3, ones3, 0);
+        report(bw == 1'b1, "en low bw", 0, bw, 1);
+
+        // BW falls on the acq-th edge after EN and stays low; EN low raises it again
+        $display("tco_dsm_tb: bandwidth step");
+        acq = 7'd120;
+        bw_edges(200);
+        report(edges == 120, "bw edges at 120", 120, edges, 120);
+        count(300);
+        report(!bw, "bw stays low", 120, bw, 0);
+        acq = 7'd1;
+        bw_edges(200);
+        report(edges == 1, "bw edges at 1", 1, edges, 1);
+        acq = 7'd127;
+        bw_edges(200);
+        report(edges == 127, "bw edges at 127", 127, edges, 127);
+        en = 1'b0;
+        #1;
+        report(bw == 1'b1, "bw high again with en low", 0, bw, 1);
+        acq = 7'd120;
 
         // every 8-bit word on every channel, two whole sequences after a restart
         $display("tco_dsm_tb: 8-bit words over 256-period sequences");

@@ -6,7 +6,7 @@ namespace eval ::dancap::digital {
     variable bits 17
     # delay of every XSPICE gate and of the modulator outputs, near the models' least
     variable gate 1e-12
-    variable outputs {ck pha phb chop s1 s2 s3}
+    variable outputs {ck pha phb chop s1 s2 s3 bw}
     variable inputs {clock en}
 }
 
@@ -83,14 +83,16 @@ proc ::dancap::digital::word_alters {channel word vdd} {
 }
 
 # Return the testbench lines of the digital side
-# Nodes maps clock and en (analog inputs) and pha, phb, chop, s1, s2, s3 and optionally ck
-# (analog outputs) to node names; the words are the .param defaults dsm_word1..3.
+# Nodes maps clock and en (analog inputs) and pha, phb, chop, s1, s2, s3 and optionally ck and bw
+# (analog outputs) to node names; the words are the .param defaults dsm_word1..3, and BW falls
+# acq_periods edges after EN rises.
 proc ::dancap::digital::lines {design library nodes words {edge 100e-12}} {
     variable bits
     variable gate
     variable outputs
     variable inputs
-    foreach key [concat $inputs [lrange $outputs 1 end]] {
+    # CK and BW are optional outputs; the others must be given
+    foreach key [concat $inputs [lsearch -all -inline -not -regexp $outputs {^(ck|bw)$}]] {
         if {![dict exists $nodes $key]} {
             error "digital: no node given for $key"
         }
@@ -167,7 +169,20 @@ proc ::dancap::digital::lines {design library nodes words {edge 100e-12}} {
         }
     }
     lappend lines {*}$sources "Adg_words \[$analog\] \[$digital\] dg_adc"
-    lappend lines "Adg_dsm \[dg_ck dg_en $digital\] \[dg_s1 dg_s2 dg_s3\] dg_dsm"
+
+    # tie the count of acquisition periods, after which BW falls, bit by bit
+    set acq [dict get $design acq_periods]
+    if {![string is integer -strict $acq] || $acq < 1 || $acq > 127} {
+        error "digital: acq_periods must be a whole number from 1 to 127, got '$acq'"
+    }
+    lappend lines ".model dg_low d_pulldown"
+    set counts {}
+    for {set bit 6} {$bit >= 0} {incr bit -1} {
+        lappend lines "Adg_acq$bit dg_acq$bit [expr {($acq >> $bit) & 1 ? "dg_high" : "dg_low"}]"
+        lappend counts dg_acq$bit
+    }
+    # d_cosim takes the inputs as Verilator orders them: the ones of 8 bits or fewer first
+    lappend lines "Adg_dsm \[dg_ck dg_en $counts $digital\] \[dg_s1 dg_s2 dg_s3 dg_bw\] dg_dsm"
 
     # bridge the outputs onto the analog nodes
     set from {}
@@ -282,7 +297,7 @@ proc ::dancap::digital::deck {design library} {
         [format "Ven en 0 PWL(0 %g %s %g %.6g 0 %s 0 %.6g %g)" $vdd [{*}$at $low] $vdd \
             [expr {[{*}$at $low] + $edge}] [{*}$at $high] [expr {[{*}$at $high] + $edge}] $vdd]]
     lappend lines {*}[lines $design $library \
-        {clock clock en en ck ck pha pha phb phb chop chop s1 s1 s2 s2 s3 s3} [lindex $words 0] $edge]
+        {clock clock en en ck ck pha pha phb phb chop chop s1 s1 s2 s2 s3 s3 bw bw} [lindex $words 0] $edge]
 
     # first S1 rise: the accumulator passes full scale on edge ceil(2^17 / D)
     set word1 [lindex $words 0 0]
@@ -308,12 +323,14 @@ proc ::dancap::digital::deck {design library} {
         "let both = v(pha) * v(phb) / ($vdd * $vdd)" \
         "let overlap = vecmax(both)" \
         "let sum = v(s1) + v(s2) + v(s3)" \
-        "meas tran en_low MAX sum FROM=[{*}$at [expr {$low + 1}]] TO=[{*}$at [expr {$high - 1}]]"
+        "meas tran en_low MAX sum FROM=[{*}$at [expr {$low + 1}]] TO=[{*}$at [expr {$high - 1}]]" \
+        "meas tran bw_fall WHEN v(bw)=$half FALL=1" \
+        "meas tran bw_en_low MIN v(bw) FROM=[{*}$at [expr {$low + 1}]] TO=[{*}$at [expr {$high - 1}]]"
     foreach channel {1 2 3} {
         lappend lines "let ones${channel}_a = avg$channel / $vdd * 256"
     }
     foreach name {ones1_a ones2_a ones3_a dead_ab dead_ba pha_high phb_high ck_to_fall ck_to_s
-                  chop_period chop_high overlap en_low} {
+                  chop_period chop_high overlap en_low bw_fall bw_en_low} {
         lappend lines "echo \"dancap $name = \$&$name\""
     }
 
@@ -353,7 +370,8 @@ proc ::dancap::digital::check {design figures} {
     set chop [dict get $design chop_div]
     set vdd [dict get $design vdd]
     set names {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b ones1_c ones2_c ones3_c dead_ab dead_ba
-               pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low}
+               pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low
+               bw_fall bw_en_low}
     foreach name $names {
         if {![dict exists $figures $name]} {
             error "digital: figure $name is missing"
@@ -413,6 +431,16 @@ proc ::dancap::digital::check {design figures} {
     # EN low holds every S at zero
     if {[dict get $figures en_low] > 1e-3 * $vdd} {
         lappend failures "S rises to [dict get $figures en_low] V with EN low"
+    }
+
+    # BW falls on the acq_periods-th CK edge after EN, the first at half a clock, and is high with EN low
+    set clock [expr {1.0 / [dict get $design f_out]}]
+    set expected [expr {$clock / 2.0 + ([dict get $design acq_periods] - 1) * $period}]
+    if {abs([dict get $figures bw_fall] - $expected) > 0.5 * $dead} {
+        lappend failures "BW falls at [format %.6g [dict get $figures bw_fall]] s, not on edge [dict get $design acq_periods] at [format %.6g $expected] s"
+    }
+    if {[dict get $figures bw_en_low] < (1.0 - 1e-3) * $vdd} {
+        lappend failures "BW drops to [dict get $figures bw_en_low] V with EN low"
     }
     return $failures
 }
