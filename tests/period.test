@@ -123,7 +123,7 @@ test period-toggle-charge {a fixed charge at each turn-on moves the figure by it
 } -result 1
 
 # Write an ideal-switch deck of a modulated and a static copy of the balance network
-proc ideal_deck {params pattern periods from} {
+proc ideal_deck {params pattern periods from {sections 0}} {
     set vdd [dict get $params vdd]
     set period [dict get $params period]
     set dead [dict get $params dead_time]
@@ -178,18 +178,33 @@ proc ideal_deck {params pattern periods from} {
     }
 
     # steered fine leg with its capacitance, V_BUF following V_FB with a fixed error
-    lappend lines "R1m fbm 0 [expr {1.0 / [dict get $path1 g_static]}]" \
-        "Rf1 leg 0 [expr {1.0 / [dict get $path1 g_fine]}]" \
-        "Cj leg 0 [dict get $path1 c_leg]" \
+    lappend lines "R1m fbm 0 [expr {1.0 / [dict get $path1 g_static]}]"
+    set leg [expr {[lindex $pattern end] ? $start : $start + $error}]
+    set ic {}
+    if {$sections} {
+        # even RC line of 3 c_leg, near end at node leg, far end at VSS
+        set r [expr {1.0 / [dict get $path1 g_fine] / $sections}]
+        set c [expr {3.0 * [dict get $path1 c_leg] / $sections}]
+        lappend lines "Rl0 leg line1 [expr {$r / 2}]" "Rl$sections line$sections 0 [expr {$r / 2}]"
+        for {set j 1} {$j <= $sections} {incr j} {
+            lappend lines "Cl$j line$j 0 $c"
+            if {$j < $sections} {
+                lappend lines "Rl$j line$j line[expr {$j + 1}] $r"
+            }
+            lappend ic "v(line$j)=[expr {$leg * (1.0 - ($j - 0.5) / $sections)}]"
+        }
+    } else {
+        lappend lines "Rf1 leg 0 [expr {1.0 / [dict get $path1 g_fine]}]" "Cj leg 0 [dict get $path1 c_leg]"
+    }
+    lappend lines \
         "Son leg fbm s1 0 swon" \
         "Soff leg vbuf 0 s1 swoff" \
         "Ebuf vfol 0 fbm 0 1" \
         "Vofs vbuf vfol DC $error" \
         "R1s fbs 0 [expr {1.0 / ([dict get $path1 g_static] + $word * [dict get $path1 g_fine])}]"
-    set leg [expr {[lindex $pattern end] ? $start : $start + $error}]
     set t1 [expr {$from * $period}]
     set t2 [expr {$periods * $period}]
-    lappend lines ".ic v(fbm)=$start v(fbs)=$start_static v(rma)=$vdd v(rmb)=$vdd v(rsa)=$vdd v(rsb)=$vdd v(leg)=$leg" \
+    lappend lines ".ic v(fbm)=$start v(fbs)=$start_static v(rma)=$vdd v(rmb)=$vdd v(rsa)=$vdd v(rsb)=$vdd v(leg)=$leg [join $ic]" \
         ".control" \
         "tran 20p $t2 0 1n uic" \
         "meas tran mean_m avg v(fbm) from=$t1 to=$t2" \
@@ -223,6 +238,64 @@ test period-ngspice {mean V_FB of an ideal-switch ngspice run against the model,
         [expr {abs($static - [dict get $model mean_static]) < 5e-6}] \
         [expr {abs($gap / [dict get $model gap_ppm] - 1) < 0.02}]
 } -result {1 1 1}
+
+# one node graded 1:2 sits at x = 1/3 and holds half the leg, so the DC weight is
+# (1/2)(2/3)^2 = 2/9, the total 9/2 c_leg and the node 9/4 c_leg; two even nodes at 1/3
+# and 2/3 weigh (1/3)(4/9 + 1/9) = 5/27, so each holds 9/5 c_leg
+test period-line-sections {the nodes of a distributed leg against hand values} -body {
+    set path {g_fine 1e-6 c_leg 1e-13}
+    set one [::dancap::model::period::sections $path 1 2.0]
+    set two [::dancap::model::period::sections $path 2 1.0]
+    lmap result [list $one $two] {
+        lassign $result nodes far
+        lmap x [list {*}[concat {*}$nodes] $far] {format %.4g $x}
+    }
+} -result {{2.25e-13 3e-06 1.5e-06} {1.8e-13 3e-06 1.8e-13 3e-06 3e-06}}
+
+# A line of 3 x 20 fF on 250 kohm settles in a few ns, so at each turn-on it hands V_FB
+# exactly c_leg e, the charge it took at V_BUF = V_FB + e: 1 fC every other period, and
+# 0.5 fC per period moves the figure as the toggle-charge case above
+test period-line-error {a fast distributed leg turns the buffer error into c_leg e per turn-on} -body {
+    set paths [dict create 1 [path 6e-6 4e-6 0 0.5 c_leg 20e-15 pattern {1 0}] 2 $off 3 $off]
+    set plain [dict get [::dancap::model::period::gap [params_for $paths 64]] gap_ppm]
+    set offset [dict get [::dancap::model::period::gap [params_for $paths 64 {buffer_error_v 0.05}]] gap_ppm]
+    set hand [expr {1e6 * 0.5e-15 / ($cr + 8e-6 * 125e-9) / (3 * 1.8 / 16)}]
+    puts "period: 50 mV of buffer error moves the line's gap [format %.1f [expr {$offset - $plain}]] ppm, hand [format %.1f $hand] ppm"
+    expr {abs(($offset - $plain) / $hand - 1) < 0.03}
+} -result 1
+
+# A fine leg of 800 kohm with 3 x 0.84 pF spread along it (the extracted R2 and R3 legs)
+# has RC = 2 us against a 125 ns period: the share's step reaches only the near end, and
+# the slow swing of V_FB over a sequence reaches the leg's charge late and in part. The
+# lumped leg puts all of c_leg on V_FB and gives about twice the gap.
+test period-line-ngspice {a slow distributed leg against an ideal-switch ngspice run with a 40-section line} -body {
+    set pattern {1 0 0 0 0 0 0 0}
+    set paths [dict create \
+        1 [path 8.75e-6 1.25e-6 0 0.125 c_leg 0.84e-12 pattern $pattern] \
+        2 [path 2e-6 0.0 1 0.0] \
+        3 $off]
+    set params [params_for $paths 48 {buffer_error_v 2e-3}]
+    set spice [::dancap::runner::run period_line [ideal_deck $params $pattern 480 160 40] {offset_m offset_s}]
+    set model [::dancap::model::period::gap $params]
+    set lumped [::dancap::model::period::gap [dict replace $params leg_sections 0]]
+    set modulated [expr {0.45 + 1e-6 * [dict get $spice offset_m]}]
+    set static [expr {0.45 + 1e-6 * [dict get $spice offset_s]}]
+    set gap [expr {[::dancap::model::period::figure 1.8 $modulated] - [::dancap::model::period::figure 1.8 $static]}]
+    puts "period: line leg, ngspice gap [format %.1f $gap] ppm, model [format %.1f [dict get $model gap_ppm]] ppm,\
+        lumped [format %.1f [dict get $lumped gap_ppm]] ppm"
+    list [expr {abs($modulated - [dict get $model mean_modulated]) < 5e-6}] \
+        [expr {abs($gap / [dict get $model gap_ppm] - 1) < 0.05}] \
+        [expr {[dict get $lumped gap_ppm] / $gap > 1.5}]
+} -result {1 1 1}
+
+test period-line-garbled {a garbled section count or leg capacitance is an error} -body {
+    set paths [dict create 1 [path 6e-6 4e-6 0 0.5 c_leg 20e-15] 2 $off 3 $off]
+    list [catch {::dancap::model::period::gap [params_for $paths 64 {leg_sections abc}]}] \
+        [catch {::dancap::model::period::gap [params_for $paths 64 {leg_sections -1}]}] \
+        [catch {::dancap::model::period::gap [params_for $paths 64 {leg_sections 13}]}] \
+        [catch {::dancap::model::period::gap [params_for [dict set paths 1 c_leg -1e-15] 64]}] \
+        [catch {::dancap::model::period::gap [params_for [dict set paths 1 c_leg zz] 64]}]
+} -result {1 1 1 1 1}
 
 test period-runtime {a 256-period test-clock run takes well under a second} -body {
     set params [params_for $card 64]

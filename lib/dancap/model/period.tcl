@@ -9,6 +9,11 @@ namespace eval ::dancap::model::period {
     variable trim_bits 8
     variable word_bits 17
 
+    # sections of a distributed fine leg, and the sequence passes allowed to settle it
+    variable leg_sections 6
+    variable leg_grading 2.0
+    variable line_passes 40
+
     # rules of the ratio pick, ppm
     variable gap_limit 2000.0
     variable drift_limit 200.0
@@ -56,6 +61,7 @@ proc ::dancap::model::period::check {params {loop 0}} {
     if {![string is integer -strict $n] || $n < 1} {
         error "period model: n = '$n' is not a whole number of 1 or more"
     }
+    leg_sections $params
     if {[dict get $params dead_time] >= [dict get $params period]} {
         error "period model: dead time [dict get $params dead_time] is not shorter than the period"
     }
@@ -223,6 +229,285 @@ proc ::dancap::model::period::kick {params index} {
     return [expr {[dict get $path q_per_volt] * [dict get $params buffer_error_v] + [dict get $path q_fixed]}]
 }
 
+# Return the product of two matrices given as lists of rows
+proc ::dancap::model::period::mat_mul {a b} {
+    set columns {}
+    set count [llength [lindex $b 0]]
+    for {set j 0} {$j < $count} {incr j} {
+        lappend columns [lmap row $b {lindex $row $j}]
+    }
+    set result {}
+    foreach row $a {
+        set out {}
+        foreach column $columns {
+            set sum 0.0
+            foreach x $row y $column {
+                set sum [expr {$sum + $x * $y}]
+            }
+            lappend out $sum
+        }
+        lappend result $out
+    }
+    return $result
+}
+
+# Return a matrix times a vector
+proc ::dancap::model::period::mat_vec {a v} {
+    set result {}
+    foreach row $a {
+        set sum 0.0
+        foreach x $row y $v {
+            set sum [expr {$sum + $x * $y}]
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+# Return exp(A) by scaling, a Taylor series and squaring
+proc ::dancap::model::period::mat_exp {a} {
+    set size [llength $a]
+    set norm 0.0
+    foreach row $a {
+        set sum 0.0
+        foreach x $row {
+            set sum [expr {$sum + abs($x)}]
+        }
+        set norm [expr {max($norm, $sum)}]
+    }
+    set squarings [expr {$norm > 0.25 ? int(ceil(log($norm / 0.25) / log(2.0))) : 0}]
+    set scale [expr {pow(2.0, -$squarings)}]
+    set scaled [lmap row $a {lmap x $row {expr {$x * $scale}}}]
+
+    # sum 12 terms of the series, ample at a norm of 1/4
+    set identity {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row [lrepeat $size 0.0]
+        lset row $i 1.0
+        lappend identity $row
+    }
+    set result $identity
+    set term $identity
+    for {set k 1} {$k <= 12} {incr k} {
+        set term [lmap row [mat_mul $term $scaled] {lmap x $row {expr {$x / $k}}}]
+        set result [lmap r $result t $term {lmap x $r y $t {expr {$x + $y}}}]
+    }
+    for {set k 0} {$k < $squarings} {incr k} {
+        set result [mat_mul $result $result]
+    }
+    return $result
+}
+
+# Return the nodes of a distributed fine leg as {capacitance conductance-to-the-left}
+# and the conductance from the last node to the far end. The nodes sit at the joints of
+# segments that grow by the grading ratio from the near end, where a voltage step enters
+# fastest. The capacitance lies evenly along the leg, its total scaled so that the charge
+# per volt that the near end takes at DC, the weighted sum of (1 - x)^2, is exactly c_leg.
+proc ::dancap::model::period::sections {path count {grading ""}} {
+    variable leg_grading
+    if {$grading eq ""} {
+        set grading $leg_grading
+    }
+    set lengths {}
+    set sum 0.0
+    for {set j 0} {$j <= $count} {incr j} {
+        lappend lengths [expr {pow($grading, $j)}]
+        set sum [expr {$sum + pow($grading, $j)}]
+    }
+    set lengths [lmap length $lengths {expr {$length / $sum}}]
+    set g [dict get $path g_fine]
+    set weight 0.0
+    set x 0.0
+    set nodes {}
+    for {set j 0} {$j < $count} {incr j} {
+        set left [lindex $lengths $j]
+        set right [lindex $lengths $j+1]
+        set x [expr {$x + $left}]
+        set share [expr {($left + $right) / 2.0}]
+        set weight [expr {$weight + $share * (1.0 - $x) * (1.0 - $x)}]
+        lappend nodes [list $share [expr {$g / $left}]]
+    }
+    set total [expr {[dict get $path c_leg] / $weight}]
+    set nodes [lmap node $nodes {list [expr {[lindex $node 0] * $total}] [lindex $node 1]}]
+    return [list $nodes [expr {$g / [lindex $lengths end]}]]
+}
+
+# Return the paths whose fine legs are drawn as distributed lines: those that toggle
+# in the sequences and carry a leg capacitance
+proc ::dancap::model::period::line_paths {params sequences} {
+    set result {}
+    foreach index {1 2 3} sequence $sequences {
+        set path [dict get $params paths $index]
+        set count [tcl::mathop::+ {*}$sequence]
+        if {[leg_sections $params] > 0 && [dict exists $path c_leg] && [dict get $path c_leg] > 0
+                && $count > 0 && $count < [llength $sequence]} {
+            lappend result $index
+        }
+    }
+    return $result
+}
+
+# Return the number of sections of a distributed leg, 0 for a lumped one
+proc ::dancap::model::period::leg_sections {params} {
+    variable leg_sections
+    if {![dict exists $params leg_sections]} {
+        return $leg_sections
+    }
+    set count [dict get $params leg_sections]
+    if {![string is integer -strict $count] || $count < 0 || $count > 12} {
+        error "period model: leg_sections = '$count' is not a whole number from 0 to 12"
+    }
+    return $count
+}
+
+# Return the rate matrix of V_FB and the distributed legs for fine-leg settings, over
+# the state {V_FB, leg nodes..., 1, integral of V_FB}, with the node capacitance given.
+# A distributed leg's near end sits on V_FB while S is high and on V_BUF = V_FB + error
+# while S is low, so it tracks V_FB in both and only its current changes node.
+proc ::dancap::model::period::line_rates {params settings lines capacitance} {
+    set vdd [dict get $params vdd]
+    set error [dict get $params buffer_error_v]
+    set count [leg_sections $params]
+    set size [expr {1 + $count * [llength $lines] + 2}]
+    set one [expr {$size - 2}]
+    set rows {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend rows [lrepeat $size 0.0]
+    }
+
+    # lumped conductances and currents on V_FB, distributed legs left out
+    set lumped {}
+    foreach index {1 2 3} setting $settings {
+        lappend lumped [expr {$index in $lines ? 0 : $setting}]
+    }
+    lassign [drive $params $lumped] conductance current
+    lset rows 0 0 [expr {-$conductance / $capacitance}]
+    lset rows 0 $one [expr {$current / $capacitance}]
+    lset rows end 0 1.0
+
+    # each distributed leg, its first node next to the near end
+    set base 1
+    foreach index $lines {
+        set path [dict get $params paths $index]
+        set on [lindex $settings $index-1]
+        lassign [sections $path $count] nodes g_far
+        set far [expr {[dict get $path sel] * $vdd}]
+        for {set j 0} {$j < $count} {incr j} {
+            set row [expr {$base + $j}]
+            lassign [lindex $nodes $j] node left
+            set right [expr {$j == $count - 1 ? $g_far : [lindex $nodes $j+1 1]}]
+            lset rows $row $row [expr {-($left + $right) / $node}]
+            if {$j == 0} {
+                # the near end follows V_FB, offset by the buffer's error while off
+                lset rows $row 0 [expr {$left / $node}]
+                lset rows $row $one [expr {(1 - $on) * $error * $left / $node}]
+            } else {
+                lset rows $row [expr {$row - 1}] [expr {$left / $node}]
+            }
+            if {$j == $count - 1} {
+                lset rows $row $one [expr {[lindex $rows $row $one] + $far * $right / $node}]
+            } else {
+                lset rows $row [expr {$row + 1}] [expr {$right / $node}]
+            }
+        }
+        set g_end [lindex $nodes 0 1]
+        if {$on} {
+            lset rows 0 0 [expr {[lindex $rows 0 0] - $g_end / $capacitance}]
+            lset rows 0 $base [expr {$g_end / $capacitance}]
+        }
+        incr base $count
+    }
+    return $rows
+}
+
+# Return the augmented period map of one setting with distributed legs: dead time on
+# C_FB, the share with C_R at VDD, then the rest of the period on C_FB + C_R
+proc ::dancap::model::period::line_map {params settings lines period} {
+    set vdd [dict get $params vdd]
+    set cr [dict get $params cr]
+    set dead [dict get $params dead_time]
+    set lumped {}
+    foreach index {1 2 3} setting $settings {
+        lappend lumped [expr {$index in $lines ? 0 : $setting}]
+    }
+    set cfb [node_cap $params $lumped]
+    set first [lmap row [line_rates $params $settings $lines $cfb] {lmap x $row {expr {$x * $dead}}}]
+    set rest [lmap row [line_rates $params $settings $lines [expr {$cfb + $cr}]] \
+        {lmap x $row {expr {$x * ($period - $dead)}}}]
+    set size [llength $first]
+    set share {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row [lrepeat $size 0.0]
+        lset row $i 1.0
+        lappend share $row
+    }
+    set mix [expr {$cfb / ($cfb + $cr)}]
+    lset share 0 0 $mix
+    lset share 0 [expr {$size - 2}] [expr {(1.0 - $mix) * $vdd}]
+    return [mat_mul [mat_exp $rest] [mat_mul $share [mat_exp $first]]]
+}
+
+# Run the test clock with distributed legs to its periodic steady state and return
+# {mean start closure}: whole sequences are repeated until the state closes on itself
+proc ::dancap::model::period::line_testclock {params sequences lines kicks} {
+    variable line_passes
+    set vdd [dict get $params vdd]
+    set period [dict get $params period]
+    set count [leg_sections $params]
+
+    # cache the map and the node capacitance of each setting
+    set maps [dict create]
+    set steps {}
+    lassign $sequences s1 s2 s3
+    set last [list [lindex $s1 end] [lindex $s2 end] [lindex $s3 end]]
+    foreach b1 $s1 b2 $s2 b3 $s3 {
+        set settings [list $b1 $b2 $b3]
+        set key $b1$b2$b3
+        if {![dict exists $maps $key]} {
+            set lumped [lmap index {1 2 3} setting $settings {expr {$index in $lines ? 0 : $setting}}]
+            dict set maps $key [list [line_map $params $settings $lines $period] [node_cap $params $lumped]]
+        }
+        set jump 0.0
+        foreach bit $settings before $last size $kicks {
+            if {$bit && !$before} {
+                set jump [expr {$jump + $size}]
+            }
+        }
+        lassign [dict get $maps $key] map node
+        lappend steps [list [expr {$jump / $node}] $map]
+        set last $settings
+    }
+
+    # start from the static balance with each leg at its DC profile
+    lassign [period_map $params [words $params] $period {0 0 0}] p q
+    set v [expr {$q / (1.0 - $p)}]
+    set state [list $v]
+    foreach index $lines {
+        set far [expr {[dict get $params paths $index sel] * $vdd}]
+        for {set j 1} {$j <= $count} {incr j} {
+            lappend state [expr {$v + ($far - $v) * ($j - 0.5) / $count}]
+        }
+    }
+    lappend state 1.0 0.0
+
+    for {set pass 1} {$pass <= $line_passes} {incr pass} {
+        set begin [lrange $state 0 end-1]
+        lset state end 0.0
+        foreach step $steps {
+            lassign $step jump map
+            lset state 0 [expr {[lindex $state 0] + $jump}]
+            set state [mat_vec $map $state]
+        }
+        set closure 0.0
+        foreach a $begin b [lrange $state 0 end-1] {
+            set closure [expr {max($closure, abs($b - $a))}]
+        }
+        if {$closure < 1e-10} break
+    }
+    set mean [expr {[lindex $state end] / ([llength $steps] * $period)}]
+    return [list $mean [lindex $begin 0] $closure]
+}
+
 # Return the fine-leg sequences of a test-clock run, one 256-period sequence per path
 proc ::dancap::model::period::sequences {params} {
     variable trim_bits
@@ -275,14 +560,30 @@ proc ::dancap::model::period::testclock {params {mode modulated}} {
         error "period model: mode '$mode' is not modulated or static"
     }
 
+    # legs drawn as lines take the buffer's error in their own nodes, so only the fixed charge kicks
+    set sequences [sequences $params]
+    set lines [line_paths $params $sequences]
+    set kicks {}
+    foreach index {1 2 3} {
+        if {$index in $lines} {
+            lappend kicks [dict get $params paths $index q_fixed]
+        } else {
+            lappend kicks [kick $params $index]
+        }
+    }
+    if {[llength $lines]} {
+        lassign [line_testclock $params $sequences $lines $kicks] mean start closure
+        if {$closure > 1e-7} {
+            error "period model: the distributed legs did not settle, closing at [format %.3g $closure] V"
+        }
+        return [dict create mode modulated mean_vfb $mean v_start $start periods [llength [lindex $sequences 0]] \
+            figure_ppm [figure $vdd $mean] closure $closure lines $lines]
+    }
+
     # cache the period map of each fine-leg setting
     set steps {}
     set maps [dict create]
-    set kicks {}
-    foreach index {1 2 3} {
-        lappend kicks [kick $params $index]
-    }
-    lassign [sequences $params] s1 s2 s3
+    lassign $sequences s1 s2 s3
     set last [list [lindex $s1 end] [lindex $s2 end] [lindex $s3 end]]
     foreach b1 $s1 b2 $s2 b3 $s3 {
         set key $b1$b2$b3
