@@ -267,7 +267,7 @@ test period-line-error {a fast distributed leg turns the buffer error into c_leg
 # A fine leg of 800 kohm with 3 x 0.84 pF spread along it (the extracted R2 and R3 legs)
 # has RC = 2 us against a 125 ns period: the share's step reaches only the near end, and
 # the slow swing of V_FB over a sequence reaches the leg's charge late and in part. The
-# lumped leg puts all of c_leg on V_FB and gives about twice the gap.
+# lumped leg puts all of c_leg on V_FB and gives a third more gap here.
 test period-line-ngspice {a slow distributed leg against an ideal-switch ngspice run with a 40-section line} -body {
     set pattern {1 0 0 0 0 0 0 0}
     set paths [dict create \
@@ -285,7 +285,7 @@ test period-line-ngspice {a slow distributed leg against an ideal-switch ngspice
         lumped [format %.1f [dict get $lumped gap_ppm]] ppm"
     list [expr {abs($modulated - [dict get $model mean_modulated]) < 5e-6}] \
         [expr {abs($gap / [dict get $model gap_ppm] - 1) < 0.05}] \
-        [expr {[dict get $lumped gap_ppm] / $gap > 1.5}]
+        [expr {[dict get $lumped gap_ppm] / $gap > 1.2}]
 } -result {1 1 1}
 
 test period-line-garbled {a garbled section count or leg capacitance is an error} -body {

@@ -11,7 +11,7 @@ namespace eval ::dancap::model::period {
 
     # sections of a distributed fine leg, and the sequence passes allowed to settle it
     variable leg_sections 6
-    variable leg_grading 2.0
+    variable leg_grading 3.0
     variable line_passes 40
 
     # rules of the ratio pick, ppm
