@@ -427,10 +427,14 @@ namespace eval ::dancap::model::paths {
 }
 
 # Return the deck that measures the net charge one on-off cycle of each fine leg
-# moves into V_FB beyond its resistive current, with V_FB and V_BUF held ideal
-proc ::dancap::model::paths::toggle_deck {design corner text ports} {
+# moves into V_FB beyond its resistive current, with V_FB and V_BUF held ideal.
+# The cell is tco_rref, or a cell that holds it with the nets of its other ports in tie
+proc ::dancap::model::paths::toggle_deck {design corner text ports {temps ""} {cell tco_rref} {tie {}}} {
     variable toggle_edge
     variable toggle_temps
+    if {$temps eq ""} {
+        set temps $toggle_temps
+    }
     set vdd [dict get $design vdd]
     set vfb [::dancap::design::vfb $design]
     set period [::dancap::design::period $design]
@@ -442,6 +446,10 @@ proc ::dancap::model::paths::toggle_deck {design corner text ports} {
     # S_i high during period 2 i, from its clock edge, and each S held by a param for the DC runs
     set nets {}
     foreach port $ports {
+        if {[dict exists $tie $port]} {
+            lappend nets [dict get $tie $port]
+            continue
+        }
         switch -regexp -matchvar match -- $port {
             {^VDD$} { lappend nets vdd }
             {^VSS$} { lappend nets 0 }
@@ -462,7 +470,7 @@ proc ::dancap::model::paths::toggle_deck {design corner text ports} {
             default { lappend nets 0 }
         }
     }
-    lappend lines ".param vdd=$vdd" "Xr [join $nets] tco_rref"
+    lappend lines ".param vdd=$vdd" "Xr [join $nets] $cell"
     set pd [::dancap::kit::device pd]
     set clear {}
     foreach {line name} [regexp -all -inline -line -nocase "^(x\\S+)\\s.*\\y$pd\\y" $text] {
@@ -472,7 +480,7 @@ proc ::dancap::model::paths::toggle_deck {design corner text ports} {
     }
     lappend lines "* rref_pd_model: every run clears the series resistance of the res_generic_pd body diodes" ".control"
     set stop [expr {8 * $period}]
-    foreach temp $toggle_temps tag {cold hot} {
+    foreach temp $temps tag [tags $temps] {
         # a reset reloads the circuit, so the temperature follows each one
         foreach i {1 2 3} {
             lappend lines "alterparam s$i=1" "reset" "option temp=$temp" {*}$clear "op" "let on${i}_$tag = i(vfb)" \
@@ -495,26 +503,40 @@ proc ::dancap::model::paths::toggle_deck {design corner text ports} {
 
 # Return the net charge into V_FB per on-off cycle of each fine leg at each corner
 # and temperature, {corner {temp {charge1 charge2 charge3}}}, cached by the deck's hash
-proc ::dancap::model::paths::toggles {design text ports {corners ""}} {
+proc ::dancap::model::paths::toggles {design text ports {corners ""} {temps ""} {cell tco_rref} {tie {}}} {
+    variable toggle_temps
     if {$corners eq ""} {
         set corners [::dancap::kit::corner_names]
     }
+    if {$temps eq ""} {
+        set temps $toggle_temps
+    }
     set figures {}
-    foreach tag {cold hot} {
+    foreach tag [tags $temps] {
         foreach name {on1 on2 on3 q1 q2 q3 base} {
             lappend figures $tag.$name
         }
     }
-    set jobs [lmap corner $corners {list $corner [toggle_deck $design $corner $text $ports] $figures}]
+    set jobs [lmap corner $corners {list $corner [toggle_deck $design $corner $text $ports $temps $cell $tie] $figures}]
     return [::dancap::runner::cached toggles [::dancap::build toggles] $jobs \
-        [list ::dancap::model::paths::toggle_table [::dancap::design::period $design]]]
+        [list ::dancap::model::paths::toggle_table [::dancap::design::period $design] $temps]]
+}
+
+# Return the figure tags of the toggle temperatures: cold and hot for the
+# sizing's two, t0, t1 and on for any other list
+proc ::dancap::model::paths::tags {temps} {
+    variable toggle_temps
+    if {$temps eq $toggle_temps} {
+        return {cold hot}
+    }
+    set index -1
+    return [lmap temp $temps {incr index; string cat t $index}]
 }
 
 # Turn the raw figures of one corner's toggle deck into {temp {charge1 charge2 charge3}}
-proc ::dancap::model::paths::toggle_table {period corner raw} {
-    variable toggle_temps
+proc ::dancap::model::paths::toggle_table {period temps corner raw} {
     set table [dict create]
-    foreach temp $toggle_temps tag {cold hot} {
+    foreach temp $temps tag [tags $temps] {
         dict set table $temp [lmap i {1 2 3} {
             cycle [dict get $raw $tag.q$i] [dict get $raw $tag.base] [dict get $raw $tag.on$i] $period
         }]

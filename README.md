@@ -38,7 +38,7 @@ The program itself is `bin/dancap_sizer STEP ?CELL? ?--design FILE?`. Without a 
 | Step | Output |
 |---|---|
 | `tables` | switch tables at tt, ss and ff and at −40, 27 and 125 °C, and resistor tables of the three path devices at −40, −30, 27, 43, 115 and 125 °C, cached in build/tables and build/resistors by a hash of their deck |
-| `digital` | the d_cosim library of the three delta-sigma modulators (digital/tco_dsm.v), cached in build/digital by a hash of the Verilog |
+| `digital` | the d_cosim library of the three delta-sigma modulators and the acquisition counter (digital/tco_dsm.v: BW stays high for `acq_periods` CK edges after EN rises, then steps the integrator's bandwidth down), cached in build/digital by a hash of the Verilog |
 | `size` | build/sizing/CELL.tcl, stamped with a hash of the design input, and the cell's report in build/sizing/CELL.txt |
 | `netlist` | build/netlist/CELL.spice |
 | `layout` | build/layout/CELL.mag, drawn by Magic, and build/lef/CELL.lef |
