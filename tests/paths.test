@@ -50,4 +50,15 @@ test paths-legs-reversed {a reversed share reaches three times as far} -body {
 } -result {4 5}
 
 file delete -force $::env(DANCAP_BUILD)
+test paths-toggle-deck-tie {a holding cell's ports follow the tie first, then the tco_rref rules, and the temperatures are tagged} -body {
+    set deck [::dancap::model::paths::toggle_deck $design_input tt "* cells" {VDD VSS EN S1 S2 S3 B1[0] VFB VREF VBUF} \
+        {27} tco_bal {EN vdd VREF vref}]
+    list [lsearch -inline -regexp [split $deck \n] {^Xr }] [llength [regexp -all -inline {option temp=27} $deck]] \
+        [expr {[string first "t0.q1" $deck] >= 0}] [expr {[string first "cold." $deck] >= 0}]
+} -result {{Xr vdd 0 vdd s1 s2 s3 vdd vfb vref vbuf tco_bal} 4 1 0}
+
+test paths-toggle-tags {the sizing's two temperatures are cold and hot, any other list t0, t1} -body {
+    list [::dancap::model::paths::tags {-40 125}] [::dancap::model::paths::tags {27}] [::dancap::model::paths::tags {125 -40}]
+} -result {{cold hot} t0 {t0 t1}}
+
 cleanupTests
