@@ -172,16 +172,88 @@ proc built_sizings {} {
     }
 }
 
-test buf-load-switches {the load holds tco_scr and each fine leg's switches onto V_BUF and V_FB, gated apart} -body {
+test buf-load-legs {the load holds tco_scr and one drawn fine leg per path, each on its own S} -body {
     built_sizings
     set lines [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}]
     set found [llength [lsearch -all -regexp $lines {^Xtscr vdd 0 vfb vbuf pha phb tco_scr$}]]
     foreach path {1 2 3} {
-        lappend found [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_off vbuf 0 "]] \
-            [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_on vfb 0 "]]
+        lappend found [llength [lsearch -all -regexp $lines "^Xtf$path vdd 0 vfb vbuf .* tco_rref_f$path$"]]
     }
     set found
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1}
+
+test buf-leg-steering {each fine leg holds its unit bars and its switches onto V_BUF and V_FB, gated apart} -body {
+    built_sizings
+    set found {}
+    foreach path {1 2 3} {
+        set text [::dancap::cell::tco_buf::leg $design $path]
+        lappend found [regexp -line "^\\.subckt tco_rref_f$path " $text] \
+            [regexp -line "^XMF${path}C\\S* ft$path s${path}_off VBUF " $text] \
+            [regexp -line "^XMF${path}B\\S* ft$path s${path}_on VFB " $text] \
+            [expr {[regexp -all -line "^XR${path}f_\\d+ " $text] > 1}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test buf-load-sel {the SEL level of each leg follows the variable, or the nets where given} -body {
+    built_sizings
+    set ports [::dancap::cell::tco_rref::ports [::dancap::sizing tco_rref $design]]
+    set at [lsearch $ports SEL2]
+    set plain [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 0 s2 0 s3 0}]
+    set given [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 0 s2 0 s3 0 sel2 1}]
+    set pick {{line at} {lindex [regexp -all -inline {\S+} $line] [expr {$at + 1}]}}
+    list [apply $pick [lsearch -inline $plain Xtf2*] $at] [apply $pick [lsearch -inline $given Xtf2*] $at]
+} -result {0 vdd}
+
+test buf-clear-pd {the run clears both body diodes of every res_generic_pd bar of each load} -body {
+    built_sizings
+    lassign [::dancap::cell::tco_buf::legs $design] text pd
+    set bars [llength [dict get $pd 3]]
+    set lines [::dancap::cell::tco_buf::clear $design {source sink}]
+    list [expr {$bars > 0}] [expr {[llength $lines] == 4 * $bars}] \
+        [llength [lsearch -all -glob $lines "altermod xsourcef3.xr3f_1.xd?:diodeint rs=0"]]
+} -result {1 1 2}
+
+test buf-waves-increase {every S wave of the toggle bench has strictly increasing times} -body {
+    set bad {}
+    foreach line [::dancap::cell::tco_buf::sources $design 1.8 48] {
+        if {![regexp {^Vs(\d) \S+ 0 PWL\((.*)\)$} $line -> leg points]} continue
+        set last -1.0
+        foreach {time value} $points {
+            if {$time <= $last} { lappend bad $leg@$time }
+            set last $time
+        }
+    }
+    set bad
+} -result {}
+
+test buf-waves-pattern {each S wave is high exactly in the periods its pattern marks} -body {
+    set period [::dancap::design::period $design]
+    set found {}
+    foreach line [::dancap::cell::tco_buf::sources $design 1.8 48] {
+        if {![regexp {^Vs(\d) \S+ 0 PWL\((.*)\)$} $line -> leg points]} continue
+        set bits {}
+        for {set index 0} {$index < 16} {incr index} {
+            set at [expr {($index + 0.5) * $period}]
+            set level 0
+            foreach {time value} $points {
+                if {$time > $at} break
+                set level $value
+            }
+            lappend bits [expr {$level > 0.9 ? 1 : 0}]
+        }
+        lappend found [expr {$bits eq [lindex $::dancap::cell::tco_buf::patterns $leg-1]}]
+    }
+    set found
+} -result {1 1 1}
+
+test buf-span-unequal {S patterns of unequal length are an error} -body {
+    set saved $::dancap::cell::tco_buf::patterns
+    set ::dancap::cell::tco_buf::patterns {{1 0} {1 0 0} {0 1}}
+    ::dancap::cell::tco_buf::span
+} -cleanup {
+    set ::dancap::cell::tco_buf::patterns $saved
+} -returnCodes error -result {tco_buf bench: the S patterns differ in length}
 
 test buf-load-no-sizing {the load without a tco_rref sizing fails} -body {
     file delete -force $::env(DANCAP_BUILD)

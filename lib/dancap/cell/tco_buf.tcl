@@ -17,6 +17,11 @@ namespace eval ::dancap::cell::tco_buf {
     # first-stage and output currents in units of the bias current
     variable tail_units 2
     variable out_units 3
+    # class-AB pull-up: coupling capacitor, F, and the time constant of its
+    # gate bias, s (several periods, so the bias holds through a toggle)
+    variable class_ab 0
+    variable ck 0.4e-12
+    variable rb_tau 500e-9
     # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
     variable gm_id_pair 22.0
     variable gm_id_out 20.0
@@ -30,20 +35,33 @@ namespace eval ::dancap::cell::tco_buf {
     variable damping 1.0
     variable share_rise 2e-9
 
-    # bench: periods simulated and the toggles sampled at the end
-    variable periods 16
-    variable sampled 8
+    # toggle bench: S1, S2, S3 for each period of a pattern that repeats, the
+    # SEL levels of the paths (R2 reversed) and the repeats simulated; the
+    # toggle instants of the last repeat are sampled
+    variable patterns {
+        {1 1 1 1 0 0 0 0 1 0 0 0 0 0 0 0}
+        {0 1 0 1 0 0 1 1 0 0 0 0 1 0 0 0}
+        {0 0 0 0 0 0 0 1 0 0 0 0 1 0 0 1}
+    }
+    variable sels {0 0 0}
+    variable repeats 2
+    # mean V_FB of the toggle bench over VDD: where the balance bench's test
+    # clock holds it (0.545 V at ss, -40 C), above VDD/4, so the fine legs
+    # sink the most from V_BUF and the input pair has the least headroom
+    variable vfb_share 0.3
+    # sample this long after each clock edge, before any switch moves
+    variable sample_delay 50e-12
 }
 
 # Return the V_FB sawtooth of a design at a C_FB/C_R ratio: {low high slope}
-proc ::dancap::cell::tco_buf::sawtooth {design {ratio ""}} {
+proc ::dancap::cell::tco_buf::sawtooth {design {ratio ""} {share 0.25}} {
     variable share_rise
     if {$ratio eq ""} {
         set ratio [dict get $design cfb_ratio]
     }
     set vdd [dict get $design vdd]
     set period [::dancap::design::period $design]
-    set mean [expr {$vdd / 4.0}]
+    set mean [expr {$share * $vdd}]
     set step [expr {($vdd - $mean) / (1.0 + $ratio)}]
     set low [expr {$mean - $step / 2.0}]
     set step [expr {($vdd - $low) / (1.0 + $ratio)}]
@@ -85,7 +103,8 @@ proc ::dancap::cell::tco_buf::size {design} {
 
     # Set CC and RZ for the natural frequency and damping on the whole load
     set gm_pair [expr {$gm_id_pair * $tail_units * $i_ref / 2.0}]
-    set gm_out [expr {$gm_id_out * $out_units * $i_ref}]
+    variable class_ab
+    set gm_out [expr {$gm_id_out * $out_units * $i_ref * ($class_ab ? 2.0 : 1.0)}]
     set cc [expr {$gm_pair * $gm_out / ($omega_n * $omega_n * $c_total)}]
     set rz [expr {2.0 * $damping / ($omega_n * $cc)}]
     set rz_segments [expr {max(1, int(ceil($rz / $ohm_per_um / 10.0)))}]
@@ -106,8 +125,22 @@ proc ::dancap::cell::tco_buf::size {design} {
         CC [list model mim w $cc_side l $cc_side fingers 1] \
         RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
         CF [list model mim w $cf_side l $cf_side fingers 1]]
+
+    # Couple the pull-up gate to the first stage above a corner well below a period's rate
+    variable class_ab
+    variable ck
+    variable rb_tau
+    set rb 0.0
+    if {$class_ab} {
+        set rb [expr {$rb_tau / $ck}]
+        set rb_segments [expr {max(1, int(ceil($rb / $ohm_per_um / 20.0)))}]
+        set rb_l [expr {round(100.0 * $rb / $ohm_per_um / $rb_segments) / 100.0}]
+        set ck_side [expr {round(100.0 * sqrt($ck / 2e-15)) / 100.0}]
+        dict set devices RB [list model res w 0.35 l $rb_l fingers $rb_segments]
+        dict set devices CK [list model mim w $ck_side l $ck_side fingers 1]
+    }
     return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail_units * $i_ref}] \
-        i_out [expr {$out_units * $i_ref}] cc $cc rz $rz cf $cf c_load $c_load \
+        i_out [expr {$out_units * $i_ref}] cc $cc rz $rz cf $cf c_load $c_load rb $rb \
         omega_n $omega_n slope $slope devices $devices]
 }
 
@@ -128,7 +161,15 @@ proc ::dancap::cell::tco_buf::netlist {sizing {feedback VBUF}} {
     # bias mirror
     lappend lines {*}[${bias}::device $sizing MBIAS IBIAS IBIAS VDD VDD]
     lappend lines {*}[${bias}::device $sizing MTAIL tail IBIAS VDD VDD]
-    lappend lines {*}[${bias}::device $sizing MLOAD VBUF IBIAS VDD VDD]
+    # output pull-up: its gate follows the first stage through CK above the
+    # RB corner, so it sources more as the NMOS turns off (class AB)
+    set pull IBIAS
+    if {[dict exists $sizing devices CK]} {
+        set pull pgate
+        lappend lines {*}[${bias}::resistor $sizing RB IBIAS pgate VSS]
+        lappend lines {*}[${bias}::capacitor $sizing CK first pgate]
+    }
+    lappend lines {*}[${bias}::device $sizing MLOAD VBUF $pull VDD VDD]
 
     # first stage: PMOS pair, NMOS mirror, ending in RZ and CC to VSS
     lappend lines {*}[${bias}::device $sizing MINP first VFB tail VDD]
@@ -175,53 +216,82 @@ proc ::dancap::cell::tco_buf::ratio {design} {
     return [dict get $rref ratio]
 }
 
-# Return each fine leg's steering switches, their gate logic and S inverter from
-# the tco_rref plan, as {path devices}
-proc ::dancap::cell::tco_buf::tswitches {design} {
+# Return the subcircuit of one path's fine leg as tco_rref draws it: its unit
+# bars in series with their junctions, its steering switches and gates, and
+# the SEL pair at its far end, as tco_rref_fPATH
+proc ::dancap::cell::tco_buf::leg {design path} {
     ::dancap::cell tco_rref
-    set plan [::dancap::cell::tco_rref::plan [::dancap::sizing tco_rref $design]]
-    set found {}
-    foreach path {1 2 3} {
-        # take each fine leg's steering switches, their gate logic and the S inverter
-        set devices [lmap device [dict get $plan devices] {
-            expr {[regexp "^M(F|G|IS)${path}\[A-Za-z\]" [dict get $device name]] ? $device : [continue]}
-        }]
-        set onto [lsearch -all -inline -regexp [lmap device $devices {
-            list [dict get $device drain] [dict get $device source]}] VBUF]
-        if {![llength $onto]} {
-            error "tco_buf bench: tco_rref path $path has no steering switch onto VBUF"
-        }
-        lappend found $path $devices
+    set text [::dancap::cell::tco_rref::netlist [::dancap::sizing tco_rref $design] $path]
+    if {![regexp -line "^XMF${path}C\\S* \\S+ \\S+ VBUF " $text]} {
+        error "tco_buf bench: tco_rref path $path has no steering switch onto VBUF"
     }
-    return $found
+    return [string map [list ".subckt tco_rref " ".subckt tco_rref_f$path " ".ends tco_rref" ".ends tco_rref_f$path"] $text]
 }
 
-# Return the load on V_BUF: the tco_scr cell as sized, the fine legs' steering switches
-# as tco_rref plans them, and wiring. The SCR phases and the S bits are the nets
-# given in nets (pha phb s1 s2 s3); the fine legs' far ends are ideal resistors.
+# Return the three fine-leg subcircuits and the res_generic_pd bars of each as
+# instance names below a leg instance: {text {path names}}
+proc ::dancap::cell::tco_buf::legs {design} {
+    set texts {}
+    set pd [dict create]
+    foreach path {1 2 3} {
+        set text [leg $design $path]
+        lappend texts $text
+        set names {}
+        foreach {line name} [regexp -all -inline -line -nocase "^x(\\S+)\\s.*\\y[::dancap::kit::device pd]\\y" $text] {
+            lappend names x$name
+        }
+        dict set pd $path $names
+    }
+    return [list [join $texts \n] $pd]
+}
+
+# Return the altermod lines that clear the res_generic_pd body diodes of the
+# fine legs of a load tagged tag
+proc ::dancap::cell::tco_buf::clear {design tags} {
+    lassign [legs $design] text pd
+    set names {}
+    foreach tag $tags {
+        dict for {path bars} $pd {
+            foreach bar $bars {
+                lappend names ${tag}f$path.$bar
+            }
+        }
+    }
+    return [::dancap::resistors::clear_pd $names]
+}
+
+# Return the load on V_BUF: the tco_scr cell as sized, the three fine legs as
+# tco_rref draws them (subcircuits from legs) and wiring. The SCR phases, the
+# S bits and the SEL levels are the nets given in nets (pha phb s1 s2 s3 and
+# optionally sel1 sel2 sel3, else the variable sels).
 proc ::dancap::cell::tco_buf::load {design tag vbuf vfb vdd nets} {
     variable c_wire
+    variable sels
     set lines [list "* load $tag" "C${tag}w $vbuf 0 $c_wire" \
         "X${tag}scr $vdd 0 $vfb $vbuf [dict get $nets pha] [dict get $nets phb] tco_scr"]
 
-    # Steer the fine legs: R1 and R3 to VSS, R2 reversed to VDD
-    set r_ref [dict get $design r_ref]
-    set map [dict create VSS 0 VDD $vdd VFB $vfb VBUF $vbuf]
-    foreach {path devices} [tswitches $design] fraction [dict get $design fine_fraction] far [list 0 $vdd 0] {
-        lappend lines "R${tag}l$path ${tag}ft$path $far [expr {$r_ref / $fraction}]" \
-            "C${tag}l$path ${tag}ft$path 0 5f"
-        dict set map S$path [dict get $nets s$path]
-        foreach device $devices {
-            set terminals {}
-            foreach key {drain gate source body} {
-                set net [dict get $device $key]
-                lappend terminals [expr {[dict exists $map $net] ? [dict get $map $net] : "$tag$net"}]
-            }
-            for {set finger 1} {$finger <= [dict get $device nf]} {incr finger} {
-                lappend lines [::dancap::netlist::mos $tag[dict get $device name]_$finger [dict get $device model] \
-                    {*}$terminals [dict get $device w] [dict get $device l]]
+    # Wire each fine leg's ports; static legs stay off
+    ::dancap::cell tco_rref
+    set ports [::dancap::cell::tco_rref::ports [::dancap::sizing tco_rref $design]]
+    foreach path {1 2 3} {
+        set pins {}
+        foreach port $ports {
+            switch -regexp -matchvar match -- $port {
+                {^VDD$} { lappend pins $vdd }
+                {^VSS$} { lappend pins 0 }
+                {^VFB$} { lappend pins $vfb }
+                {^VBUF$} { lappend pins $vbuf }
+                {^S(\d)$} {
+                    lappend pins [expr {[lindex $match 1] == $path ? [dict get $nets s$path] : 0}]
+                }
+                {^SEL(\d)$} {
+                    set level [expr {[dict exists $nets sel$path] ? [dict get $nets sel$path] : [lindex $sels $path-1]}]
+                    lappend pins [expr {[lindex $match 1] != $path ? 0 : $level in {0 1} ? ($level ? $vdd : 0) : $level}]
+                }
+                default { lappend pins 0 }
             }
         }
+        lappend lines "X${tag}f$path [join $pins] tco_rref_f$path"
     }
     return $lines
 }
@@ -237,48 +307,86 @@ proc ::dancap::cell::tco_buf::sources {design vdd ratio} {
     variable share_rise
     set period [::dancap::design::period $design]
     set dead [dict get $design dead_time]
-    lassign [sawtooth [dict replace $design vdd $vdd] $ratio] low high slope
+    variable vfb_share
+    lassign [sawtooth [dict replace $design vdd $vdd] $ratio $vfb_share] low high slope
     set edge 100e-12
+
+    # End each phase one edge time before the period ends; a phase edge that met
+    # the V_FB wave's breakpoint stalled the time step after 31 periods
     set lines [list \
         ".param vdd=$vdd per=$period dead=$dead edge=$edge" \
         "Vdd vdd 0 {vdd}" \
         "Ven en 0 {vdd}" \
         "Vfb vfb 0 PWL(0 $low $dead $low [expr {$dead + $share_rise}] $high $period $low) r=0" \
-        "Vpha pha 0 PULSE(0 {vdd} {dead} {edge} {edge} {per-dead-2*edge} {2*per})" \
-        "Vphb phb 0 PULSE(0 {vdd} {per+dead} {edge} {edge} {per-dead-2*edge} {2*per})"]
+        "Vpha pha 0 PULSE(0 {vdd} {dead} {edge} {edge} {per-dead-3*edge} {2*per})" \
+        "Vphb phb 0 PULSE(0 {vdd} {per+dead} {edge} {edge} {per-dead-3*edge} {2*per})"]
 
-    # Toggle R2 every period, R3 every second and R1 every fourth, at the period edges
-    foreach leg {2 3 1} every {1 2 4} {
-        lappend lines "Vs$leg s$leg 0 PULSE(0 {vdd} {$every*per} {edge} {edge} {$every*per-edge} {2*$every*per})"
+    # Step each S bit just after the period edges as its pattern says
+    variable patterns
+    variable repeats
+    foreach leg {1 2 3} pattern $patterns {
+        set points {}
+        set level [lindex $pattern 0]
+        for {set repeat 0} {$repeat < $repeats} {incr repeat} {
+            foreach bit $pattern index [lsearch -all $pattern *] {
+                set at [expr {($repeat * [llength $pattern] + $index) * $period + $edge}]
+                set value [expr {$bit ? $vdd : 0}]
+                if {$bit != $level} {
+                    lappend points [format %.9g $at] [expr {$level ? $vdd : 0}] [format %.9g [expr {$at + $edge}]] $value
+                }
+                set level $bit
+            }
+        }
+        # Start each edge one edge time after the clock edge and end each wave on a
+        # held point past the run
+        set first [expr {[lindex $pattern 0] ? $vdd : 0}]
+        set last [expr {$level ? $vdd : 0}]
+        set end [format %.6g [expr {($repeats * [llength $pattern] + 1) * $period}]]
+        lappend lines "Vs$leg s$leg 0 PWL(0 $first [join $points] $end $last)"
     }
     return $lines
 }
 
+# Return the number of periods of the toggle bench and the first sampled one
+proc ::dancap::cell::tco_buf::span {} {
+    variable patterns
+    variable repeats
+    set length [llength [lindex $patterns 0]]
+    foreach pattern $patterns {
+        if {[llength $pattern] != $length} {
+            error "tco_buf bench: the S patterns differ in length"
+        }
+    }
+    return [list [expr {$repeats * $length}] [expr {($repeats - 1) * $length}]]
+}
+
 # Return the deck of the toggle bench at one point
 proc ::dancap::cell::tco_buf::toggle_deck {design sizing bias corner temp vdd ratio} {
-    variable periods
-    variable sampled
+    variable sample_delay
+    lassign [span] periods first
     set period [::dancap::design::period $design]
+    lassign [legs $design] legs
     set lines [list "* tco_buf toggle bench, $corner, $temp C, $vdd V, C_FB/C_R $ratio" \
         [::dancap::kit::models [dict get $design kit] $corner] \
-        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing] [scr $design] \
+        [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing] [scr $design] $legs \
         ".option temp=$temp" {*}[sources $design $vdd $ratio] \
         "Vmb vdd vddb 0" \
         "Xbias vddb 0 en ibias tco_bias" \
         "Xbuf vddb 0 vfb vbuf ibias tco_buf" \
         {*}[load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}] \
-        ".control" \
-        "tran 20p [expr {$periods * $period}] 0 50p" \
+        "* rref_pd_model: the run clears the series resistance of the res_generic_pd body diodes" \
+        ".control" {*}[clear $design t] \
+        "tran 50p [expr {$periods * $period + 2 * $sample_delay}] 0 0.2n" \
         "let err = v(vbuf) - v(vfb)" \
         "let idd = i(vmb)"]
 
-    # Sample just ahead of each toggle edge of the last periods
-    for {set index 1} {$index <= $sampled} {incr index} {
-        set at [expr {($periods - $sampled + $index) * $period - 1e-12}]
+    # Sample just after each clock edge of the last repeat, the edge that ends it too
+    for {set index 1} {$index <= $periods - $first} {incr index} {
+        set at [expr {($first + $index) * $period + $sample_delay}]
         lappend lines "meas tran err_$index find err at=$at" \
             "echo \"dancap err_$index = \$&err_$index\""
     }
-    set from [expr {($periods - $sampled) * $period}]
+    set from [expr {$first * $period}]
     lappend lines "meas tran idd_avg avg idd from=$from to=[expr {$periods * $period}]" \
         "echo \"dancap idd = \$&idd_avg\"" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -286,9 +394,9 @@ proc ::dancap::cell::tco_buf::toggle_deck {design sizing bias corner temp vdd ra
 
 # Return the toggle figures that a run must print
 proc ::dancap::cell::tco_buf::toggle_figures {} {
-    variable sampled
+    lassign [span] periods first
     set names {idd}
-    for {set index 1} {$index <= $sampled} {incr index} {
+    for {set index 1} {$index <= $periods - $first} {incr index} {
         lappend names err_$index
     }
     return $names
@@ -333,27 +441,35 @@ proc ::dancap::cell::tco_buf::toggle {design sizing bias {points ""} {jobs 2}} {
 
 # Return the deck of the loop-gain bench at one point. The loop is broken at the
 # inverting gate by a large L to VBUF and driven through a large C, once with the
-# fine legs sourcing current (R1, R3 on V_BUF) and once sinking (R2 on V_BUF).
+# buffer sourcing the most (every fine leg on V_BUF, far ends at VSS) and once
+# sinking the most (R2 and R3 reversed on V_BUF, R1 on V_FB).
 proc ::dancap::cell::tco_buf::loop_deck {design sizing bias corner temp vdd} {
-    lassign [sawtooth [dict replace $design vdd $vdd]] low high slope
+    variable vfb_share
+    lassign [sawtooth [dict replace $design vdd $vdd] "" $vfb_share] low high slope
     set mean [expr {($low + $high) / 2.0}]
     set lines [list "* tco_buf loop gain, $corner, $temp C, $vdd V" \
         [::dancap::kit::models [dict get $design kit] $corner] \
         [::dancap::cell::tco_bias::netlist $bias] [netlist $sizing fb] [scr $design] \
-        ".option temp=$temp" \
+        [lindex [legs $design] 0] ".option temp=$temp" \
+        "* start the operating point with gmin stepping: a plain Newton start overflows the" \
+        "* xhigh_po body expression at ss before it converges" ".option noopiter" \
         "Vdd vdd 0 $vdd" "Ven en 0 $vdd" "Vfb vfb 0 $mean" "Vinj inj 0 0 ac 1"]
-    foreach case {source sink} legs {13 2} {
+    foreach case {source sink} legs {123 23} sel {{0 0 0} {0 1 1}} {
+        # Seed the output at V_FB; from zero the xhigh_po body source overflowed at ss
         lappend lines "Xbias_$case vdd 0 en ibias_$case tco_bias" \
             "Xbuf_$case vdd 0 vfb vbuf_$case ibias_$case fb_$case tco_buf_loop" \
-            "L$case vbuf_$case fb_$case 1e9" "C$case fb_$case inj 1"
+            "L$case vbuf_$case fb_$case 1e9" "C$case fb_$case inj 1" \
+            ".nodeset v(vbuf_$case)=$mean v(fb_$case)=$mean"
         # Hold half 1 charging and the listed legs bypassed onto V_BUF
         set nets [dict create pha vdd phb 0]
-        foreach path {1 2 3} {
+        foreach path {1 2 3} level $sel {
             dict set nets s$path [expr {[string first $path $legs] >= 0 ? 0 : "vdd"}]
+            dict set nets sel$path $level
         }
         lappend lines {*}[load $design $case vbuf_$case vfb vdd $nets]
     }
-    lappend lines ".control" "ac dec 40 1e3 2e9"
+    lappend lines "* rref_pd_model: the run clears the series resistance of the res_generic_pd body diodes" \
+        ".control" {*}[clear $design {source sink}] "ac dec 40 1e3 2e9"
     foreach case {source sink} {
         lappend lines "let lg_$case = -v(vbuf_$case)/v(fb_$case)" \
             "let mag_$case = db(lg_$case)" \
