@@ -86,6 +86,31 @@ test buf-unknown-model {a device with no kit model is an error} -body {
     ::dancap::cell::tco_buf::netlist $broken
 } -returnCodes error -result {tco_buf sizing: device MOUT has no kit model 'ideal'}
 
+test buf-output-units {the output current covers the fine legs' largest draw with the NMOS share kept} -body {
+    set i_sink [dict get $buffer i_sink]
+    set units [dict get $buffer devices MOUT fingers]
+    set have [expr {$units * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
+    set less [expr {($units - 1) * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
+    list [expr {abs($i_sink / 1.985e-6 - 1.0) < 0.01}] [expr {$have * 1e-6 >= $i_sink}] [expr {$less * 1e-6 < $i_sink}] \
+        [dict get $buffer devices MLOAD fingers]
+} -result [list 1 1 1 [dict get $buffer devices MOUT fingers]]
+
+test buf-output-units-grow {a larger fine leg asks for more output units} -body {
+    set more [::dancap::cell::tco_buf::size [dict replace $design fine_fraction {0.125 0.25 0.25}]]
+    expr {[dict get $more devices MOUT fingers] > [dict get $buffer devices MOUT fingers]}
+} -result 1
+
+test buf-mim-split {a capacitor beyond one 30 um square is split into equal fingers within it} -body {
+    set one [::dancap::cell::tco_buf::mim 1.0e-12]
+    set four [::dancap::cell::tco_buf::mim 6.65e-12]
+    list [dict get $one fingers] [expr {[dict get $one w] <= 30.0}] [dict get $four fingers] \
+        [expr {[dict get $four w] <= 30.0 && abs(4 * 2e-15 * [dict get $four w] ** 2 / 6.65e-12 - 1.0) < 0.01}]
+} -result {1 1 4 1}
+
+test buf-no-design-key {a design without the fine fractions is an error} -body {
+    ::dancap::cell::tco_buf::size [dict remove $design fine_fraction]
+} -returnCodes error -result {tco_buf sizing: the design has no fine_fraction}
+
 puts "buf.test: figure pickers"
 
 test buf-worst-last {the larger error wins when it comes last} -body {

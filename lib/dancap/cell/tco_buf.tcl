@@ -13,13 +13,19 @@ namespace eval ::dancap::cell::tco_buf {
     # off at the clock edge, fitted to the toggle run at tt, 27 C, 1.8 V
     variable q_kick 0.7e-15
     # share of the toggle limit left to that kick
-    variable kick_budget 0.4e-3
-    # first-stage and output currents in units of the bias current
+    variable kick_budget 0.1e-3
+    # first-stage current in units of the bias current; the output current is
+    # picked so that the output NMOS keeps keep_share of it while every fine
+    # leg draws from V_BUF at the bench's V_FB, with the resistors at res_low
+    # of their typical value and the bias current at bias_low of i_ref (ss,
+    # -40 C in the bias bench)
     variable tail_units 2
-    variable out_units 3
+    variable keep_share 0.5
+    variable res_low 0.85
+    variable bias_low 0.67
     # class-AB pull-up: coupling capacitor, F, and the time constant of its
     # gate bias, s (several periods, so the bias holds through a toggle)
-    variable class_ab 0
+    variable class_ab 1
     variable ck 0.4e-12
     variable rb_tau 500e-9
     # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
@@ -31,7 +37,7 @@ namespace eval ::dancap::cell::tco_buf {
     # input pair finger length, um
     variable pair_l 2.0
     # natural frequency and damping of the closed loop at tt
-    variable omega_n 7.0e7
+    variable omega_n 4.0e7
     variable damping 1.0
     variable share_rise 2e-9
 
@@ -69,17 +75,31 @@ proc ::dancap::cell::tco_buf::sawtooth {design {ratio ""} {share 0.25}} {
     return [list $low [expr {$low + $step}] [expr {$step / $ramp}]]
 }
 
+# Return a MIM capacitor entry of value c, F, split into equal square fingers
+# no wider than the kit generator draws (30 um)
+proc ::dancap::cell::tco_buf::mim {c} {
+    set fingers [expr {max(1, int(ceil($c / (2e-15 * 30.0 * 30.0))))}]
+    set side [expr {floor(100.0 * sqrt($c / $fingers / 2e-15)) / 100.0}]
+    return [list model mim w $side l $side fingers $fingers]
+}
+
 # Return the sizing of the cell: every device's model, w, l and fingers.
 # The output NMOS drives V_BUF as a current into the load and a capacitor CF
 # from V_FB to V_BUF; the first stage ends in RZ and CC to VSS, so the loop
-# has two integrators and a zero and tracks the V_FB ramp without lag.
+# has two integrators and a zero and tracks the V_FB ramp without lag. CF
+# carries most of each share step of V_FB onto V_BUF, and the pull-up PMOS
+# follows the first stage through CK, so the output sources the rest of the
+# step into the fine legs' junctions faster than its standing current would.
 proc ::dancap::cell::tco_buf::size {design} {
     variable c_wire
     variable c_junction
     variable q_kick
     variable kick_budget
     variable tail_units
-    variable out_units
+    variable keep_share
+    variable res_low
+    variable bias_low
+    variable vfb_share
     variable gm_id_pair
     variable gm_id_out
     variable omega_n
@@ -87,7 +107,7 @@ proc ::dancap::cell::tco_buf::size {design} {
     variable nmos_w
     variable nmos_l
     variable pair_l
-    foreach key {vdd f_out n cfb_ratio dead_time} {
+    foreach key {vdd f_out n cfb_ratio dead_time r_ref fine_fraction} {
         if {![dict exists $design $key]} {
             error "tco_buf sizing: the design has no $key"
         }
@@ -95,6 +115,14 @@ proc ::dancap::cell::tco_buf::size {design} {
     set i_ref $::dancap::cell::tco_bias::i_ref
     set ohm_per_um $::dancap::cell::tco_bias::ohm_per_um
     lassign [sawtooth $design] low high slope
+
+    # Give the output enough standing current for every fine leg's draw
+    set fine 0.0
+    foreach fraction [dict get $design fine_fraction] {
+        set fine [expr {$fine + $fraction}]
+    }
+    set i_sink [expr {$fine / [dict get $design r_ref] * $vfb_share * [dict get $design vdd] / $res_low}]
+    set out_units [expr {int(ceil($i_sink / ($bias_low * $i_ref * (1.0 - $keep_share)) - 1e-9))}]
 
     # Hold V_BUF against the switches' kick with CF on the V_FB side
     set c_load [expr {$c_wire + $c_junction}]
@@ -109,8 +137,6 @@ proc ::dancap::cell::tco_buf::size {design} {
     set rz [expr {2.0 * $damping / ($omega_n * $cc)}]
     set rz_segments [expr {max(1, int(ceil($rz / $ohm_per_um / 10.0)))}]
     set rz_l [expr {round(100.0 * $rz / $ohm_per_um / $rz_segments) / 100.0}]
-    set cc_side [expr {round(100.0 * sqrt($cc / 2e-15)) / 100.0}]
-    set cf_side [expr {round(100.0 * sqrt($cf / 2e-15)) / 100.0}]
 
     # Keep one finger per bias unit so mirror and output densities match
     set devices [dict create \
@@ -122,9 +148,9 @@ proc ::dancap::cell::tco_buf::size {design} {
         MMD [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
         MMO [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
         MOUT [list model nfet w $nmos_w l $nmos_l fingers $out_units] \
-        CC [list model mim w $cc_side l $cc_side fingers 1] \
+        CC [mim $cc] \
         RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
-        CF [list model mim w $cf_side l $cf_side fingers 1]]
+        CF [mim $cf]]
 
     # Couple the pull-up gate to the first stage above a corner well below a period's rate
     variable class_ab
@@ -135,12 +161,14 @@ proc ::dancap::cell::tco_buf::size {design} {
         set rb [expr {$rb_tau / $ck}]
         set rb_segments [expr {max(1, int(ceil($rb / $ohm_per_um / 20.0)))}]
         set rb_l [expr {round(100.0 * $rb / $ohm_per_um / $rb_segments) / 100.0}]
-        set ck_side [expr {round(100.0 * sqrt($ck / 2e-15)) / 100.0}]
         dict set devices RB [list model res w 0.35 l $rb_l fingers $rb_segments]
-        dict set devices CK [list model mim w $ck_side l $ck_side fingers 1]
+        dict set devices CK [mim $ck]
     }
+    ::dancap::say [format "tco_buf: fine legs draw up to %.2f uA, output %d units (%.1f uA), CC %.0f fF, RZ %.0f kOhm, CF %.2f pF, CK %.2f pF, RB %.2f MOhm" \
+        [expr {1e6 * $i_sink}] $out_units [expr {1e6 * $out_units * $i_ref}] [expr {1e15 * $cc}] [expr {$rz / 1e3}] \
+        [expr {1e12 * $cf}] [expr {$class_ab ? 1e12 * $ck : 0.0}] [expr {$rb / 1e6}]]
     return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail_units * $i_ref}] \
-        i_out [expr {$out_units * $i_ref}] cc $cc rz $rz cf $cf c_load $c_load rb $rb \
+        i_out [expr {$out_units * $i_ref}] i_sink $i_sink cc $cc rz $rz cf $cf c_load $c_load rb $rb \
         omega_n $omega_n slope $slope devices $devices]
 }
 
