@@ -37,7 +37,7 @@ namespace eval ::dancap::cell::tco_buf {
     # input pair finger length, um
     variable pair_l 2.0
     # natural frequency and damping of the closed loop at tt
-    variable omega_n 4.0e7
+    variable omega_n 7.0e7
     variable damping 1.0
     variable share_rise 2e-9
 
