@@ -86,6 +86,31 @@ test buf-unknown-model {a device with no kit model is an error} -body {
     ::dancap::cell::tco_buf::netlist $broken
 } -returnCodes error -result {tco_buf sizing: device MOUT has no kit model 'ideal'}
 
+test buf-output-units {the output current covers the fine legs' largest draw with the NMOS share kept} -body {
+    set i_sink [dict get $buffer i_sink]
+    set units [dict get $buffer devices MOUT fingers]
+    set have [expr {$units * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
+    set less [expr {($units - 1) * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
+    list [expr {abs($i_sink / 1.985e-6 - 1.0) < 0.01}] [expr {$have * 1e-6 >= $i_sink}] [expr {$less * 1e-6 < $i_sink}] \
+        [dict get $buffer devices MLOAD fingers]
+} -result [list 1 1 1 [dict get $buffer devices MOUT fingers]]
+
+test buf-output-units-grow {a larger fine leg asks for more output units} -body {
+    set more [::dancap::cell::tco_buf::size [dict replace $design fine_fraction {0.125 0.25 0.25}]]
+    expr {[dict get $more devices MOUT fingers] > [dict get $buffer devices MOUT fingers]}
+} -result 1
+
+test buf-mim-split {a capacitor beyond one 30 um square is split into equal fingers within it} -body {
+    set one [::dancap::cell::tco_buf::mim 1.0e-12]
+    set four [::dancap::cell::tco_buf::mim 6.65e-12]
+    list [dict get $one fingers] [expr {[dict get $one w] <= 30.0}] [dict get $four fingers] \
+        [expr {[dict get $four w] <= 30.0 && abs(4 * 2e-15 * [dict get $four w] ** 2 / 6.65e-12 - 1.0) < 0.01}]
+} -result {1 1 4 1}
+
+test buf-no-design-key {a design without the fine fractions is an error} -body {
+    ::dancap::cell::tco_buf::size [dict remove $design fine_fraction]
+} -returnCodes error -result {tco_buf sizing: the design has no fine_fraction}
+
 puts "buf.test: figure pickers"
 
 test buf-worst-last {the larger error wins when it comes last} -body {
@@ -172,16 +197,88 @@ proc built_sizings {} {
     }
 }
 
-test buf-load-switches {the load holds tco_scr and each fine leg's switches onto V_BUF and V_FB, gated apart} -body {
+test buf-load-legs {the load holds tco_scr and one drawn fine leg per path, each on its own S} -body {
     built_sizings
     set lines [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 s1 s2 s2 s3 s3}]
     set found [llength [lsearch -all -regexp $lines {^Xtscr vdd 0 vfb vbuf pha phb tco_scr$}]]
     foreach path {1 2 3} {
-        lappend found [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_off vbuf 0 "]] \
-            [llength [lsearch -all -regexp $lines "^XtMF${path}\\S+ tft$path ts${path}_on vfb 0 "]]
+        lappend found [llength [lsearch -all -regexp $lines "^Xtf$path vdd 0 vfb vbuf .* tco_rref_f$path$"]]
     }
     set found
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1}
+
+test buf-leg-steering {each fine leg holds its unit bars and its switches onto V_BUF and V_FB, gated apart} -body {
+    built_sizings
+    set found {}
+    foreach path {1 2 3} {
+        set text [::dancap::cell::tco_buf::leg $design $path]
+        lappend found [regexp -line "^\\.subckt tco_rref_f$path " $text] \
+            [regexp -line "^XMF${path}C\\S* ft$path s${path}_off VBUF " $text] \
+            [regexp -line "^XMF${path}B\\S* ft$path s${path}_on VFB " $text] \
+            [expr {[regexp -all -line "^XR${path}f_\\d+ " $text] > 1}]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test buf-load-sel {the SEL level of each leg follows the variable, or the nets where given} -body {
+    built_sizings
+    set ports [::dancap::cell::tco_rref::ports [::dancap::sizing tco_rref $design]]
+    set at [lsearch $ports SEL2]
+    set plain [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 0 s2 0 s3 0}]
+    set given [::dancap::cell::tco_buf::load $design t vbuf vfb vdd {pha pha phb phb s1 0 s2 0 s3 0 sel2 1}]
+    set pick {{line at} {lindex [regexp -all -inline {\S+} $line] [expr {$at + 1}]}}
+    list [apply $pick [lsearch -inline $plain Xtf2*] $at] [apply $pick [lsearch -inline $given Xtf2*] $at]
+} -result {0 vdd}
+
+test buf-clear-pd {the run clears both body diodes of every res_generic_pd bar of each load} -body {
+    built_sizings
+    lassign [::dancap::cell::tco_buf::legs $design] text pd
+    set bars [llength [dict get $pd 3]]
+    set lines [::dancap::cell::tco_buf::clear $design {source sink}]
+    list [expr {$bars > 0}] [expr {[llength $lines] == 4 * $bars}] \
+        [llength [lsearch -all -glob $lines "altermod xsourcef3.xr3f_1.xd?:diodeint rs=0"]]
+} -result {1 1 2}
+
+test buf-waves-increase {every S wave of the toggle bench has strictly increasing times} -body {
+    set bad {}
+    foreach line [::dancap::cell::tco_buf::sources $design 1.8 48] {
+        if {![regexp {^Vs(\d) \S+ 0 PWL\((.*)\)$} $line -> leg points]} continue
+        set last -1.0
+        foreach {time value} $points {
+            if {$time <= $last} { lappend bad $leg@$time }
+            set last $time
+        }
+    }
+    set bad
+} -result {}
+
+test buf-waves-pattern {each S wave is high exactly in the periods its pattern marks} -body {
+    set period [::dancap::design::period $design]
+    set found {}
+    foreach line [::dancap::cell::tco_buf::sources $design 1.8 48] {
+        if {![regexp {^Vs(\d) \S+ 0 PWL\((.*)\)$} $line -> leg points]} continue
+        set bits {}
+        for {set index 0} {$index < 16} {incr index} {
+            set at [expr {($index + 0.5) * $period}]
+            set level 0
+            foreach {time value} $points {
+                if {$time > $at} break
+                set level $value
+            }
+            lappend bits [expr {$level > 0.9 ? 1 : 0}]
+        }
+        lappend found [expr {$bits eq [lindex $::dancap::cell::tco_buf::patterns $leg-1]}]
+    }
+    set found
+} -result {1 1 1}
+
+test buf-span-unequal {S patterns of unequal length are an error} -body {
+    set saved $::dancap::cell::tco_buf::patterns
+    set ::dancap::cell::tco_buf::patterns {{1 0} {1 0 0} {0 1}}
+    ::dancap::cell::tco_buf::span
+} -cleanup {
+    set ::dancap::cell::tco_buf::patterns $saved
+} -returnCodes error -result {tco_buf bench: the S patterns differ in length}
 
 test buf-load-no-sizing {the load without a tco_rref sizing fails} -body {
     file delete -force $::env(DANCAP_BUILD)
