@@ -1,16 +1,15 @@
 # tco_bal: balance network
 
 namespace eval ::dancap::cell::tco_bal {
-    # the blocks, in the order they are placed
+    # the blocks, in netlist order
     variable blocks {tco_scr tco_cfb tco_rref tco_vref tco_buf tco_bias}
 
     # Drawing run inside Magic once cell, sizing, placed, gates and outer are
-    # set. The blocks stand in a row on y = 0, each port led straight out of
-    # its block on its own layer to the nearest side with a free path, then on
-    # metal2 to a channel of metal3 tracks below the row, one per net; ports
-    # led upwards reach a second channel above the row, which a spine of
-    # metal2 left of the row joins to the first. The gates, the EN inverter
-    # and the hold switch stand in a row of slots below the channel.
+    # set. tco_rref stands on top and brings its ports out on its left side,
+    # where a fan of metal2 joins them to a column of switch drivers at the
+    # cell's left edge. The other blocks hang below a channel of metal3
+    # tracks, one per net, and lead their ports up to it. A block may stand
+    # under another and lead its ports up beside it.
     variable drawing {
         # Set up the cell
         namespace import -force ::dancap::draw::*
@@ -25,14 +24,28 @@ namespace eval ::dancap::cell::tco_bal {
         set column_half [expr {$contact / 2 + 0.03}]
 
         # Set the routing pitches and clearances
-        set track_pitch 1.0
         set track_half 0.25
-        set rail_width 2.0
+        set rail_width 1.2
+        set track_gap 0.3
         set drop_pitch 0.8
+        set fan_pitch 0.6
         set out 0.6
         set margin 2.0
+        set channel_margin 1.2
         set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
         set names {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
+
+        # Set the blocks under the channel, left to right, and the channel's
+        # nets from top to bottom; VBUF and VSS flank VFB, and the phase
+        # clocks stay four tracks away from it
+        set lower {
+            tco_bias {flip 1 under tco_scr}
+            tco_scr {flip 1}
+            tco_buf {flip 1}
+            tco_cfb {flip 0}
+            tco_vref {flip 0}
+        }
+        set channel_nets {VDD SEL1 SEL2 SEL3 EN PHA PHB VREF ibias VBUF VFB VSS}
 
         proc um {values} {
             return [lmap value $values {expr {$value * $::grid}}]
@@ -80,6 +93,14 @@ namespace eval ::dancap::cell::tco_bal {
             return $layers
         }
 
+        # Return the box of a port label of a placed block
+        proc label_box {instance port} {
+            if {[catch {findlabel $instance/$port}]} {
+                error "$instance: no label $port found in the placed instance"
+            }
+            return [um [box values]]
+        }
+
         # Step from a layer to metal2 with a via stack at a point
         proc stack {layer x y} {
             switch -- $layer {
@@ -107,204 +128,43 @@ namespace eval ::dancap::cell::tco_bal {
             rect $layer $x0 $y0 $x1 $y1
         }
 
-        # Place the blocks in a row, each led out from its ports
-        set pins {}
-        set cursor 0.0
-        set previous_right 0
-        foreach {block connections} $placed {
+        # Draw a metal2 vertical at x between two heights and record it
+        proc vertical {net x y0 y1} {
+            rect m2 [expr {$x - 0.13}] [expr {min($y0, $y1)}] [expr {$x + 0.13}] [expr {max($y0, $y1)}]
+            lappend ::verticals [list $net $x [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]]
+        }
+
+        # Load a block and turn it upside down where asked
+        proc load_block {block flip far} {
             if {![file exists $block.mag]} {
                 error "no layout of $block: run 'dancap_sizer layout $block' first"
             }
-            set layers [label_layers $block]
-            box values [u $cursor] 0 [u $cursor] 0
+            box values [u $far] [u 5000.0] [u $far] [u 5000.0]
             getcell $block
             identify X$block
             select clear
             select cell X$block
+            if {$flip} {
+                upsidedown
+            }
             expand
             select clear
-            lassign [bounds X$block] bx0 by0 bx1 by1
-
-            # Find each port's label and the nearest side with a free path
-            set found {}
-            set lefts 0
-            foreach {port net} $connections {
-                if {![dict exists $layers $port]} {
-                    error "$block has no label of port $port"
-                }
-                set layer [dict get $names [dict get $layers $port]]
-                if {[catch {findlabel X$block/$port}]} {
-                    error "$block: no label $port found in the placed instance"
-                }
-                lassign [um [box values]] lx0 ly0 lx1 ly1
-                set gap [dict get $spacing $layer]
-                set ways [lsort -real -index 1 [list \
-                    [list down [expr {$ly0 - $by0}] [list [expr {$lx0 - $gap}] $by0 [expr {$lx1 + $gap}] [expr {$ly0 - 0.005}]]] \
-                    [list left [expr {$lx0 - $bx0 + 0.01}] [list $bx0 [expr {$ly0 - $gap}] [expr {$lx0 - 0.005}] [expr {$ly1 + $gap}]]] \
-                    [list right [expr {$bx1 - $lx1 + 0.01}] [list [expr {$lx1 + 0.005}] [expr {$ly0 - $gap}] $bx1 [expr {$ly1 + $gap}]]] \
-                    [list up [expr {$by1 - $ly1 + 0.02}] [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
-                set way ""
-                foreach candidate $ways {
-                    if {[free [list $lx0 $ly0 $lx1 $ly1] $layer {*}[lindex $candidate 2]]} {
-                        set way [lindex $candidate 0]
-                        break
-                    }
-                }
-                if {$way eq ""} {
-                    error "$block: port $port on $layer has no free path to a side of the block"
-                }
-                if {$way eq "left"} {
-                    incr lefts
-                }
-                lappend found [dict create block $block port $port net $net layer $layer way $way \
-                    x0 $lx0 y0 $ly0 x1 $lx1 y1 $ly1]
-            }
-
-            # Shift the block right to leave room for the drops on its left
-            set shift_x [expr {$lefts * $drop_pitch + ($previous_right > 0 || $lefts > 0 ? $margin : 0.0)}]
-            if {$shift_x > 0} {
-                shift X$block $shift_x 0.0
-                set found [lmap pin $found {
-                    dict set pin x0 [expr {[dict get $pin x0] + $shift_x}]
-                    dict set pin x1 [expr {[dict get $pin x1] + $shift_x}]
-                    set pin
-                }]
-                set bx0 [expr {$bx0 + $shift_x}]
-                set bx1 [expr {$bx1 + $shift_x}]
-            }
-
-            # Give the side drops their places, the lowest port nearest the block
-            set rights 0
-            foreach side {left right} {
-                set order [lsort -real -index 1 [lmap pin $found {
-                    expr {[dict get $pin way] eq $side ? [list $pin [dict get $pin y0]] : [continue]}
-                }]]
-                set index 0
-                foreach item $order {
-                    set pin [lindex $item 0]
-                    incr index
-                    if {$side eq "left"} {
-                        set x [expr {$bx0 - $out - ($index - 1) * $drop_pitch}]
-                    } else {
-                        set x [expr {$bx1 + $out + ($index - 1) * $drop_pitch}]
-                        incr rights
-                    }
-                    set found [lmap other $found {
-                        expr {$other eq $pin ? [dict set other drop $x] : $other}
-                    }]
-                }
-            }
-            foreach pin $found {
-                dict set pin bx0 $bx0
-                dict set pin bx1 $bx1
-                dict set pin by0 $by0
-                dict set pin by1 $by1
-                lappend pins $pin
-            }
-            set previous_right [expr {$rights > 0}]
-            set cursor [expr {$bx1 + $rights * $drop_pitch + $margin}]
-        }
-        set row_right $cursor
-        set row_top [tcl::mathfunc::max {*}[lmap pin $pins {dict get $pin by1}]]
-
-        # List the nets of the lower channel: supplies first and last
-        set nets {VDD}
-        foreach pin $pins {
-            set net [dict get $pin net]
-            if {$net ni $nets && $net ne "VSS"} {
-                lappend nets $net
-            }
-        }
-        foreach port $outer {
-            if {$port ni $nets && $port ne "VSS" && ![regexp {^(S[123]|B[123]\[\d+\])$} $port]} {
-                lappend nets $port
-            }
-        }
-        foreach gate $gates {
-            if {[lindex $gate 1] ni $nets} {
-                lappend nets [lindex $gate 1]
-            }
-        }
-        lappend nets VSS
-        set track_y [dict create]
-        set track_w [dict create]
-        set y -1.5
-        foreach net $nets {
-            set width [expr {$net in {VDD VSS} ? $rail_width : 2 * $track_half}]
-            dict set track_y $net [expr {$y - $width / 2}]
-            dict set track_w $net $width
-            set y [expr {$y - $width - ($track_pitch - 2 * $track_half)}]
-        }
-        set channel_bottom $y
-
-        # Lead each port out of its block and record the metal2 verticals
-        set verticals {}
-        set upper {}
-        foreach pin $pins {
-            dict with pin {
-                set cx [expr {($x0 + $x1) / 2}]
-                set cy [expr {($y0 + $y1) / 2}]
-                switch -- $way {
-                    down {
-                        set vy [expr {$by0 - $out}]
-                        wire_rect $layer $x0 $vy $x1 $y1
-                        stack $layer $cx $vy
-                        lappend verticals [list $net $cx $vy lower]
-                    }
-                    up {
-                        set vy [expr {$by1 + $out}]
-                        wire_rect $layer $x0 $y0 $x1 $vy
-                        stack $layer $cx $vy
-                        lappend verticals [list $net $cx $vy upper]
-                        if {$net ni $upper} {
-                            lappend upper $net
-                        }
-                    }
-                    left - right {
-                        if {$way eq "left"} {
-                            wire_rect $layer $drop $y0 $x1 $y1
-                        } else {
-                            wire_rect $layer $x0 $y0 $drop $y1
-                        }
-                        stack $layer $drop $cy
-                        lappend verticals [list $net $drop $cy lower]
-                    }
-                }
-            }
         }
 
-        # Set the upper channel and the spine
-        set upper_y [dict create]
-        set y [expr {$row_top + 1.5}]
-        foreach net $upper {
-            set width [expr {$net in {VDD VSS} ? $rail_width : 2 * $track_half}]
-            dict set upper_y $net [expr {$y + $width / 2}]
-            dict set track_w $net $width
-            set y [expr {$y + $width + ($track_pitch - 2 * $track_half)}]
+        # Load every block far from the cell, clear of the gate row drawn below
+        set connected [dict create]
+        set far 5000.0
+        foreach {block connections} $placed {
+            set flip [expr {[dict exists $lower $block] ? [dict get $lower $block flip] : 0}]
+            load_block $block $flip $far
+            dict set connected $block $connections
+            set far [expr {$far + 1000.0}]
         }
-        set row_left [tcl::mathfunc::min 0.0 {*}[lmap item $verticals {lindex $item 1}]]
-        set spine [dict create]
-        set x [expr {$row_left - $margin}]
-        foreach net $upper {
-            dict set spine $net $x
-            set x [expr {$x - $drop_pitch}]
-        }
-        set left_edge [expr {$x - $margin}]
-
-        # Lay out the gate row: slots of gates, then the EN inverter and the hold switch
-        set pitch 1.1
-        set slot_count [expr {3 * [llength $gates] + 2}]
-        set row_width [expr {($slot_count + 2) * $pitch + 2 * $margin}]
-        set lower_x [lmap item $verticals {expr {[lindex $item 3] eq "lower" ? [lindex $item 1] : [continue]}}]
-        set start [expr {[llength $upper] ? [dict get $spine [lindex $upper 0]] + $drop_pitch : $row_left - $margin}]
-        foreach x [lsort -real $lower_x] {
-            if {$x + $drop_pitch > $start && $x - $drop_pitch < $start + $row_width} {
-                set start [expr {$x + $drop_pitch}]
-            }
-        }
-        set gx [expr {$start + $margin + 2 * $pitch}]
-        # Set the heights of the gate row, N diffusion tops at gy
         set before [cellname list allcells]
+
+        # Set the gate column's cross-section, N diffusion tops at gy. The
+        # gates are drawn as a row along x and turned clockwise about the
+        # origin, so that row y becomes cell x and row x becomes cell -y.
         set driver [dict get $sizing driver]
         set hold [dict get $sizing hold]
         set widest_n [expr {max([dict get $driver wn], [dict get $hold w])}]
@@ -319,10 +179,56 @@ namespace eval ::dancap::cell::tco_bal {
         set vss_local [expr {-$widest_n - 0.55}]
         set vdd_local [expr {$p_bottom + [dict get $driver wp] + 0.55}]
         set well_top [expr {$vdd_local + $tap_half + 0.25}]
-        set gy [expr {$channel_bottom - 1.0 - $well_top}]
-        set vss_y [expr {$gy + $vss_local}]
-        set vdd_y [expr {$gy + $vdd_local}]
-        set bottom_edge [expr {$vss_y - $rail_half - 1.0}]
+        set input_end [expr {$vss_local - $rail_half - 1.0}]
+        set gy [expr {-$input_end}]
+        set column_right [expr {$gy + $well_top}]
+
+        # Set the fan's places, left to right: the column's supply, VREF and
+        # VFB risers, the gated controls, then the SEL and EN drops on metal3
+        set riser_x [dict create]
+        set x [expr {$column_right + $out}]
+        foreach net {VDD VSS VREF VFB} {
+            dict set riser_x $net $x
+            set x [expr {$x + $drop_pitch}]
+        }
+        set fan_x {}
+        foreach gate $gates {
+            lappend fan_x $x
+            set x [expr {$x + $fan_pitch}]
+        }
+        set x [expr {[lindex $fan_x end] + $drop_pitch}]
+        set upper_x [dict create]
+        foreach net {SEL1 SEL2 SEL3 EN} {
+            dict set upper_x $net $x
+            set x [expr {$x + $drop_pitch}]
+        }
+        set vdd_x $x
+
+        # Place tco_rref with its VDD label over the last place
+        lassign [bounds Xtco_rref] rx0 ry0 rx1 ry1
+        set vdd_box [label_box Xtco_rref VDD]
+        shift Xtco_rref [expr {$vdd_x - ([lindex $vdd_box 0] + [lindex $vdd_box 2]) / 2}] [expr {-$ry0}]
+        lassign [bounds Xtco_rref] rx0 ry0 rx1 ry1
+        set rref_labels [dict create]
+        foreach {port net} [dict get $connected tco_rref] {
+            set found [label_box Xtco_rref $port]
+            if {abs([lindex $found 0] - $rx0) > 0.01} {
+                error "tco_rref: port $port is not on its left side"
+            }
+            dict set rref_labels $net $found
+        }
+
+        # Order the gates as their controls stand on tco_rref, highest first
+        set order {}
+        foreach gate $gates {
+            lassign $gate in gated
+            if {![dict exists $rref_labels $gated]} {
+                error "tco_rref has no port on $gated"
+            }
+            lassign [dict get $rref_labels $gated] - y0 - y1
+            lappend order [list $gate [expr {($y0 + $y1) / 2}]]
+        }
+        set gates [lmap item [lsort -real -decreasing -index 1 $order] {lindex $item 0}]
 
         # List the devices: name row slot width gate left right
         set devices {}
@@ -343,8 +249,8 @@ namespace eval ::dancap::cell::tco_bal {
         lappend devices [list MENN N $inverter_slot wn EN VSS en_n] [list MENP P $inverter_slot wp EN VDD en_n] \
             [list MHOLD N $hold_slot hold en_n VFB VREF]
 
-        # Generate each device apart, measure it and move it to its slot
-        set geometry [dict create]
+        # Generate each device apart and measure it
+        set measured [dict create]
         set scratch -2000.0
         foreach entry $devices {
             lassign $entry name row slot size gate left right
@@ -359,13 +265,37 @@ namespace eval ::dancap::cell::tco_bal {
             lassign [extent [string index $model 0]diff $area] x0 y0 x1 y1
             lassign [extent [string index $model 0]diffc $area] c0 - c1
             lassign [extent polycont $area] p0 g0 p1 g1
+            dict set measured $name [list $x0 $y0 $x1 $y1 $c0 $c1 $p0 $g0 $p1 $g1]
+            set scratch [expr {$scratch + 20.0}]
+        }
+
+        # Set the row's start so that every gated output stands above its
+        # control's label on tco_rref
+        set pitch 1.1
+        set start 0.0
+        set index 0
+        foreach gate $gates {
+            lassign $gate in gated
+            set tag [string map {[ _ ] {}} $in]
+            lassign [dict get $measured MG${tag}N] - - - - - - p0 - p1 -
+            set reach [expr {(3 * $index + 2) * $pitch + ($p1 - $p0) / 2 + 0.06 + $space + $half_wire}]
+            lassign [dict get $rref_labels $gated] - y0 - y1
+            set start [expr {max($start, $y1 + 0.6 + $reach)}]
+            incr index
+        }
+        set gx [expr {-$start}]
+
+        # Move each device to its slot
+        set geometry [dict create]
+        foreach entry $devices {
+            lassign $entry name row slot size gate left right
+            lassign [dict get $measured $name] x0 y0 x1 y1 c0 c1 p0 g0 p1 g1
             set x [expr {$gx + $slot * $pitch}]
             set dy [expr {$row eq "N" ? $gy - $y1 : $gy + $p_bottom - $y0}]
             shift $name [expr {$x - ($x0 + $x1) / 2}] $dy
             dict set geometry $name [dict create row $row x $x bottom [expr {$y0 + $dy}] top [expr {$y1 + $dy}] \
                 offset [expr {($c1 - $c0 - $contact) / 2}] gate_y [expr {($g0 + $g1) / 2 + $dy}] \
                 pad_x [expr {($p1 - $p0) / 2 + 0.06}] slot $slot gate $gate left $left right $right]
-            set scratch [expr {$scratch + 20.0}]
         }
         proc at {name key} {
             return [dict get $::geometry $name $key]
@@ -395,6 +325,9 @@ namespace eval ::dancap::cell::tco_bal {
         proc level {value} {
             return [expr {$::gy + $value}]
         }
+        set vss_y [level $vss_local]
+        set vdd_y [level $vdd_local]
+        set bottom_edge [level $input_end]
 
         # Wire each gate
         set risers {}
@@ -427,7 +360,7 @@ namespace eval ::dancap::cell::tco_bal {
             via1 $n_stub [level $y_mid]
             rect m2 [expr {$p_stub - 0.16}] [expr {[level $y_mid] - 0.13}] [expr {$n_stub + 0.16}] [expr {[level $y_mid] + 0.13}]
 
-            # Join the inverter's drains and lead the gated control up
+            # Join the inverter's drains and mark the gated control's riser
             set out_x [beside MG${tag}N right]
             strip $out_x [expr {[level $n_band] - $band_half}] [expr {[level $p_band] + $band_half}]
             bar N [side MG${tag}N right] $out_x
@@ -435,7 +368,7 @@ namespace eval ::dancap::cell::tco_bal {
             via1 $out_x [level $y_out]
             lappend risers [list $gated $out_x [level $y_out]]
 
-            # Land EN and lead the input down to the cell's lower edge
+            # Land EN and lead the input to the row's lower edge
             via1 [at MG${tag}B x] [level $y_en]
             lappend en_x [at MG${tag}B x]
             set x [at MG${tag}A x]
@@ -470,7 +403,7 @@ namespace eval ::dancap::cell::tco_bal {
         rect m2 [side MHOLD right] [expr {$vref_y - 0.13}] [expr {$vref_x + 0.13}] [expr {$vref_y + 0.13}]
         lappend risers [list VFB [side MHOLD left] $vfb_y] [list VREF $vref_x $vref_y]
 
-        # Draw the EN track, its riser, and the supply risers
+        # Draw the EN track and mark the EN and supply risers
         set en_left [expr {$gx - 1.5 * $pitch}]
         rect m2 [expr {$en_left - 0.13}] [expr {[level $y_en] - 0.13}] [expr {[lindex $en_x end] + 0.16}] [expr {[level $y_en] + 0.13}]
         lappend risers [list EN $en_left [level $y_en]]
@@ -487,69 +420,238 @@ namespace eval ::dancap::cell::tco_bal {
         tap nsd nsc $rail_left $rail_right $vdd_y
         tap psd psc $rail_left $rail_right $vss_y
 
-        # Run the risers up to their tracks
-        foreach riser $risers {
-            lassign $riser net x y
-            set to [dict get $track_y $net]
-            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $to
-            via2 $x $to
-            lappend verticals [list $net $x $to riser $y]
+        # Turn the row into the column: its paint first, then each device
+        rect_box [expr {$rail_left - 1.0}] [expr {$bottom_edge - 0.5}] [expr {$rail_right + 1.0}] [level [expr {$well_top + 0.5}]]
+        select clear
+        select area
+        clockwise 90 -origin
+        select clear
+        foreach entry $devices {
+            select cell [lindex $entry 0]
+            clockwise 90 -origin
+            select clear
+        }
+        proc turn {x y} {
+            return [list $y [expr {-$x}]]
+        }
+        set column_top [expr {-$rail_left}]
+        set column_bottom [expr {-$rail_right}]
+        if {$column_bottom < 0.5} {
+            error "the gate column reaches below tco_rref"
         }
 
-        # Run the block drops to their tracks, the upper ones to the upper channel
+        # Set the channel's tracks under tco_rref
+        set track_y [dict create]
+        set track_w [dict create]
+        set y [expr {-$channel_margin}]
+        foreach net $channel_nets {
+            set width [expr {$net in {VDD VSS} ? $rail_width : 2 * $track_half}]
+            dict set track_y $net [expr {$y - $width / 2}]
+            dict set track_w $net $width
+            set y [expr {$y - $width - $track_gap}]
+        }
+        set channel_bottom [expr {$y + $track_gap}]
+        set lower_top [expr {$channel_bottom - $channel_margin}]
+        set verticals {}
         set reach [dict create]
-        foreach item $verticals {
-            lassign $item net x y kind
-            if {$kind eq "riser"} {
-                dict lappend reach $net $x
-                continue
-            }
-            set to [expr {$kind eq "upper" ? [dict get $upper_y $net] : [dict get $track_y $net]}]
-            rect m2 [expr {$x - 0.13}] [expr {min($y, $to)}] [expr {$x + 0.13}] [expr {max($y, $to)}]
+        proc land {net x} {
+            set to [dict get $::track_y $net]
             via2 $x $to
-            if {$kind eq "lower"} {
-                dict lappend reach $net $x
+            dict lappend ::reach $net $x
+            return $to
+        }
+
+        # Join each gated control: a lead out of tco_rref, a vertical in its
+        # place in the fan and the column's riser across
+        set places [lreverse $fan_x]
+        set index 0
+        foreach gate $gates {
+            lassign $gate in gated
+            set x [lindex $places $index]
+            lassign [dict get $rref_labels $gated] lx0 ly0 lx1 ly1
+            set match [lsearch -exact -index 0 -inline $risers $gated]
+            lassign [turn [lindex $match 1] [lindex $match 2]] ox oy
+            rect m2 [expr {$x - 0.13}] $ly0 $lx1 $ly1
+            rect m2 [expr {$x - 0.13}] [expr {$ly0 - 0.0}] [expr {$x + 0.13}] [expr {$oy + 0.13}]
+            rect m2 $ox [expr {$oy - 0.13}] [expr {$x + 0.13}] [expr {$oy + 0.13}]
+            incr index
+        }
+
+        # Lead VFB, VBUF and VSS of tco_rref down to the channel from the places nearest it
+        foreach net {VFB VBUF VSS} x [lrange $places 0 2] {
+            lassign [dict get $rref_labels $net] lx0 ly0 lx1 ly1
+            rect m2 [expr {$x - 0.13}] $ly0 $lx1 $ly1
+            vertical $net $x $ly1 [land $net $x]
+        }
+
+        # Lead the SEL ports over to metal3 and down
+        foreach net {SEL1 SEL2 SEL3} {
+            set x [dict get $upper_x $net]
+            lassign [dict get $rref_labels $net] lx0 ly0 lx1 ly1
+            set cy [expr {($ly0 + $ly1) / 2}]
+            rect m2 [expr {$x - 0.185}] $ly0 $lx1 $ly1
+            via2 $x $cy
+            rect m3 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] $cy
+            via2 $x -0.6
+            vertical $net $x -0.6 [land $net $x]
+        }
+
+        # Run VDD of tco_rref straight down on metal3 into the top track
+        lassign [dict get $rref_labels VDD] lx0 ly0 lx1 ly1
+        set cy [expr {($ly0 + $ly1) / 2}]
+        via2 $vdd_x $cy
+        rect m3 [expr {$vdd_x - 0.15}] [dict get $track_y VDD] [expr {$vdd_x + 0.15}] $cy
+        dict lappend reach VDD $vdd_x
+
+        # Lead the column's EN over the fan and down on metal3
+        set match [lsearch -exact -index 0 -inline $risers EN]
+        lassign [turn [lindex $match 1] [lindex $match 2]] ox oy
+        set x [dict get $upper_x EN]
+        rect m2 $ox [expr {$oy - 0.13}] [expr {$x + 0.185}] [expr {$oy + 0.13}]
+        via2 $x $oy
+        rect m3 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] $oy
+        via2 $x -0.6
+        vertical EN $x -0.6 [land EN $x]
+
+        # Lead the column's supply, VREF and VFB risers down beside it
+        foreach net {VDD VSS VREF VFB} {
+            set match [lsearch -exact -index 0 -inline $risers $net]
+            lassign [turn [lindex $match 1] [lindex $match 2]] ox oy
+            set x [dict get $riser_x $net]
+            rect m2 $ox [expr {$oy - 0.13}] [expr {$x + 0.13}] [expr {$oy + 0.13}]
+            vertical $net $x $oy [land $net $x]
+        }
+
+        # Place the lower blocks, each led out from its ports
+        set pins {}
+        set floor 1.0
+        set clear_right 0.0
+        foreach {block spec} $lower {
+            lassign [bounds X$block] bx0 by0 bx1 by1
+            set top $lower_top
+            if {[dict exists $spec under]} {
+                lassign [bounds X[dict get $spec under]] ax0 ay0 ax1 ay1
+                set top [expr {$lower_top - ($ay1 - $ay0) - $margin}]
+            }
+            shift X$block [expr {$floor - $bx0}] [expr {$top - $by1}]
+            lassign [bounds X$block] bx0 by0 bx1 by1
+            set layers [label_layers $block]
+
+            # Find each port's label and the nearest side with a free path upwards
+            set found {}
+            set lefts 0
+            foreach {port net} [dict get $connected $block] {
+                if {![dict exists $layers $port]} {
+                    error "$block has no label of port $port"
+                }
+                set layer [dict get $names [dict get $layers $port]]
+                lassign [label_box X$block $port] lx0 ly0 lx1 ly1
+                set gap [dict get $spacing $layer]
+                set ways [lsort -real -index 1 [list \
+                    [list left [expr {$lx0 - $bx0 + 0.01}] [list $bx0 [expr {$ly0 - $gap}] [expr {$lx0 - 0.005}] [expr {$ly1 + $gap}]]] \
+                    [list right [expr {$bx1 - $lx1 + 0.01}] [list [expr {$lx1 + 0.005}] [expr {$ly0 - $gap}] $bx1 [expr {$ly1 + $gap}]]] \
+                    [list up [expr {$by1 - $ly1 + 0.02}] [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
+                set way ""
+                foreach candidate $ways {
+                    if {[free [list $lx0 $ly0 $lx1 $ly1] $layer {*}[lindex $candidate 2]]} {
+                        set way [lindex $candidate 0]
+                        break
+                    }
+                }
+                if {$way eq ""} {
+                    error "$block: port $port on $layer has no free path to a side of the block"
+                }
+                if {$way eq "left"} {
+                    incr lefts
+                }
+                lappend found [dict create block $block port $port net $net layer $layer way $way \
+                    x0 $lx0 y0 $ly0 x1 $lx1 y1 $ly1]
+            }
+
+            # Shift the block right to leave room for the drops on its left
+            if {$lefts > 0} {
+                set shift_x [expr {$out + ($lefts - 1) * $drop_pitch}]
+                shift X$block $shift_x 0.0
+                set found [lmap pin $found {
+                    dict set pin x0 [expr {[dict get $pin x0] + $shift_x}]
+                    dict set pin x1 [expr {[dict get $pin x1] + $shift_x}]
+                    set pin
+                }]
+                set bx0 [expr {$bx0 + $shift_x}]
+                set bx1 [expr {$bx1 + $shift_x}]
+            }
+
+            # Give the side drops their places, the highest port nearest the block
+            set rights 0
+            foreach side {left right} {
+                set order [lsort -real -decreasing -index 1 [lmap pin $found {
+                    expr {[dict get $pin way] eq $side ? [list $pin [dict get $pin y0]] : [continue]}
+                }]]
+                set index 0
+                foreach item $order {
+                    set pin [lindex $item 0]
+                    incr index
+                    if {$side eq "left"} {
+                        set x [expr {$bx0 - $out - ($index - 1) * $drop_pitch}]
+                    } else {
+                        set x [expr {$bx1 + $out + ($index - 1) * $drop_pitch}]
+                        incr rights
+                    }
+                    set found [lmap other $found {
+                        expr {$other eq $pin ? [dict set other drop $x] : $other}
+                    }]
+                }
+            }
+
+            # Lead each port out and up to its track
+            set widest $bx1
+            foreach pin $found {
+                dict with pin {
+                    set cx [expr {($x0 + $x1) / 2}]
+                    set cy [expr {($y0 + $y1) / 2}]
+                    if {$way eq "up"} {
+                        set vy [expr {$by1 + $out}]
+                        wire_rect $layer $x0 $y0 $x1 $vy
+                        stack $layer $cx $vy
+                        vertical $net $cx $vy [land $net $cx]
+                        set widest [expr {max($widest, $cx)}]
+                    } else {
+                        if {$way eq "left"} {
+                            wire_rect $layer $drop $y0 $x1 $y1
+                        } else {
+                            wire_rect $layer $x0 $y0 $drop $y1
+                        }
+                        stack $layer $drop $cy
+                        vertical $net $drop $cy [land $net $drop]
+                        set widest [expr {max($widest, $drop)}]
+                    }
+                }
+            }
+
+            # Keep the next block clear of this one; a block that stands
+            # under another keeps only the risers beside it clear
+            if {[dict exists $spec under]} {
+                set risen [lmap pin $found {expr {[dict get $pin way] eq "up" ? ([dict get $pin x0] + [dict get $pin x1]) / 2 : [dict get $pin drop]}}]
+                set floor [expr {[tcl::mathfunc::max {*}$risen] + $drop_pitch}]
+                set clear_right $bx1
             } else {
-                dict lappend reach upper:$net $x
+                set floor [expr {max($widest, $clear_right) + $margin}]
+                set clear_right 0.0
             }
         }
 
         # Check that no two metal2 verticals of different nets come close
-        set spans {}
-        foreach item $verticals {
-            lassign $item net x y kind from
-            set to [expr {$kind eq "upper" ? [dict get $upper_y $net] : [dict get $track_y $net]}]
-            if {$kind eq "riser"} {
-                set y $from
-            }
-            lappend spans [list $net $x [expr {min($y, $to) - 0.5}] [expr {max($y, $to) + 0.5}]]
-        }
-        foreach first $spans {
-            foreach second $spans {
+        foreach first $verticals {
+            foreach second $verticals {
                 lassign $first net_a x_a low_a high_a
                 lassign $second net_b x_b low_b high_b
-                if {$net_a ne $net_b && abs($x_a - $x_b) < 0.6 && $low_a < $high_b && $low_b < $high_a} {
+                if {$net_a ne $net_b && abs($x_a - $x_b) < 0.5 && $low_a - 0.4 < $high_b && $low_b - 0.4 < $high_a} {
                     error "metal2 verticals of $net_a and $net_b meet at x [format %.2f $x_a]"
                 }
             }
         }
 
-        # Draw the spine and the upper tracks
-        foreach net $upper {
-            set x [dict get $spine $net]
-            set top [dict get $upper_y $net]
-            set bottom [dict get $track_y $net]
-            rect m2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
-            via2 $x $top
-            via2 $x $bottom
-            dict lappend reach $net $x
-            set places [concat $x [dict get $reach upper:$net]]
-            set half [expr {[dict get $track_w $net] / 2}]
-            rect m3 [expr {[tcl::mathfunc::min {*}$places] - 0.3}] [expr {$top - $half}] \
-                [expr {[tcl::mathfunc::max {*}$places] + 0.3}] [expr {$top + $half}]
-        }
-
-        # Draw the lower tracks from the left edge, and label the ports of the network
+        # Label the ports: the channel's at the left edge, the gate inputs at the column's end
         set index 0
         set labelled {}
         foreach port $outer {
@@ -558,22 +660,27 @@ namespace eval ::dancap::cell::tco_bal {
             if {[dict exists $track_y $port]} {
                 set y [dict get $track_y $port]
                 set half [expr {[dict get $track_w $port] / 2}]
-                pin $port $index m3 $left_edge [expr {$y - $half}] [expr {$left_edge + 1.0}] [expr {$y + $half}] $use
+                pin $port $index m3 0.0 [expr {$y - $half}] 1.0 [expr {$y + $half}] $use
                 lappend labelled $port
             } else {
                 set match [lsearch -exact -index 0 -inline $inputs $port]
                 if {$match eq ""} {
                     error "port $port of tco_bal has no track and no gate input"
                 }
-                set x [lindex $match 1]
-                pin $port $index m2 [expr {$x - 0.13}] $bottom_edge [expr {$x + 0.13}] [expr {$bottom_edge + 0.5}]
+                lassign [turn [lindex $match 1] $bottom_edge] px py
+                pin $port $index m2 $px [expr {$py - 0.13}] [expr {$px + 0.5}] [expr {$py + 0.13}]
             }
         }
-        foreach net $nets {
-            if {![dict exists $reach $net] && $net ni $labelled} {
-                error "net $net reaches no port and no block"
+
+        # Draw the tracks
+        foreach net $channel_nets {
+            if {![dict exists $reach $net]} {
+                error "net $net reaches no block"
             }
-            set places [concat [expr {$net in $labelled ? $left_edge : [dict get $reach $net]}] [dict get $reach $net]]
+            set places [dict get $reach $net]
+            if {$net in $labelled} {
+                lappend places 0.3
+            }
             set y [dict get $track_y $net]
             set half [expr {[dict get $track_w $net] / 2}]
             rect m3 [expr {[tcl::mathfunc::min {*}$places] - 0.3}] [expr {$y - $half}] \
