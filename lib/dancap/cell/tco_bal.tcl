@@ -37,7 +37,7 @@ namespace eval ::dancap::cell::tco_bal {
 
         # Set the blocks under the channel, left to right, and the channel's
         # nets from top to bottom; VBUF and VSS flank VFB, and the phase
-        # clocks stay four tracks away from it
+        # clocks stay three tracks away from it
         set lower {
             tco_bias {flip 1 under tco_scr}
             tco_scr {flip 1}
@@ -45,7 +45,7 @@ namespace eval ::dancap::cell::tco_bal {
             tco_cfb {flip 0}
             tco_vref {flip 0}
         }
-        set channel_nets {VDD SEL1 SEL2 SEL3 EN PHA PHB VREF ibias VBUF VFB VSS}
+        set channel_nets {VDD EN PHA PHB VREF ibias VBUF VFB VSS}
 
         proc um {values} {
             return [lmap value $values {expr {$value * $::grid}}]
@@ -484,16 +484,16 @@ namespace eval ::dancap::cell::tco_bal {
             vertical $net $x $ly1 [land $net $x]
         }
 
-        # Lead the SEL ports over to metal3 and down
+        # Lead the SEL ports over to metal3 and up to the top edge
+        set top_pins [dict create]
         foreach net {SEL1 SEL2 SEL3} {
             set x [dict get $upper_x $net]
             lassign [dict get $rref_labels $net] lx0 ly0 lx1 ly1
             set cy [expr {($ly0 + $ly1) / 2}]
             rect m2 [expr {$x - 0.185}] $ly0 $lx1 $ly1
             via2 $x $cy
-            rect m3 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] $cy
-            via2 $x -0.6
-            vertical $net $x -0.6 [land $net $x]
+            rect m3 [expr {$x - 0.15}] $cy [expr {$x + 0.15}] $ry1
+            dict set top_pins $net [list [expr {$x - 0.15}] [expr {$ry1 - 0.5}] [expr {$x + 0.15}] $ry1]
         }
 
         # Run VDD of tco_rref straight down on metal3 into the top track
@@ -651,7 +651,8 @@ namespace eval ::dancap::cell::tco_bal {
             }
         }
 
-        # Label the ports: the channel's at the left edge, the gate inputs at the column's end
+        # Label the ports: the channel's at the left edge, SEL at the top
+        # edge, the gate inputs at the column's end
         set index 0
         set labelled {}
         foreach port $outer {
@@ -662,6 +663,8 @@ namespace eval ::dancap::cell::tco_bal {
                 set half [expr {[dict get $track_w $port] / 2}]
                 pin $port $index m3 0.0 [expr {$y - $half}] 1.0 [expr {$y + $half}] $use
                 lappend labelled $port
+            } elseif {[dict exists $top_pins $port]} {
+                pin $port $index m3 {*}[dict get $top_pins $port]
             } else {
                 set match [lsearch -exact -index 0 -inline $inputs $port]
                 if {$match eq ""} {
