@@ -537,7 +537,8 @@ namespace eval ::dancap::cell::tco_bal {
             lassign [bounds X$block] bx0 by0 bx1 by1
             set layers [label_layers $block]
 
-            # Find each port's label and the nearest side with a free path upwards
+            # Find each port's label and the shortest free path to the
+            # channel: straight up, or out of a side and up beside the block
             set found {}
             set lefts 0
             foreach {port net} [dict get $connected $block] {
@@ -547,10 +548,11 @@ namespace eval ::dancap::cell::tco_bal {
                 set layer [dict get $names [dict get $layers $port]]
                 lassign [label_box X$block $port] lx0 ly0 lx1 ly1
                 set gap [dict get $spacing $layer]
+                set rise [expr {$by1 - $ly1}]
                 set ways [lsort -real -index 1 [list \
-                    [list left [expr {$lx0 - $bx0 + 0.01}] [list $bx0 [expr {$ly0 - $gap}] [expr {$lx0 - 0.005}] [expr {$ly1 + $gap}]]] \
-                    [list right [expr {$bx1 - $lx1 + 0.01}] [list [expr {$lx1 + 0.005}] [expr {$ly0 - $gap}] $bx1 [expr {$ly1 + $gap}]]] \
-                    [list up [expr {$by1 - $ly1 + 0.02}] [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
+                    [list left [expr {$lx0 - $bx0 + $rise + 0.01}] [list $bx0 [expr {$ly0 - $gap}] [expr {$lx0 - 0.005}] [expr {$ly1 + $gap}]]] \
+                    [list right [expr {$bx1 - $lx1 + $rise + 0.01}] [list [expr {$lx1 + 0.005}] [expr {$ly0 - $gap}] $bx1 [expr {$ly1 + $gap}]]] \
+                    [list up $rise [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
                 set way ""
                 foreach candidate $ways {
                     if {[free [list $lx0 $ly0 $lx1 $ly1] $layer {*}[lindex $candidate 2]]} {
