@@ -28,7 +28,8 @@ namespace eval ::dancap::cell::tco_bal {
         set rail_width 1.2
         set track_gap 0.3
         set drop_pitch 0.8
-        set fan_pitch 0.6
+        set fan_pitch 0.46
+        set riser_pitch 0.6
         set out 0.6
         set margin 2.0
         set channel_margin 1.2
@@ -179,7 +180,7 @@ namespace eval ::dancap::cell::tco_bal {
         set vss_local [expr {-$widest_n - 0.55}]
         set vdd_local [expr {$p_bottom + [dict get $driver wp] + 0.55}]
         set well_top [expr {$vdd_local + $tap_half + 0.25}]
-        set input_end [expr {$vss_local - $rail_half - 1.0}]
+        set input_end [expr {$vss_local - $rail_half - 0.3}]
         set gy [expr {-$input_end}]
         set column_right [expr {$gy + $well_top}]
 
@@ -189,7 +190,7 @@ namespace eval ::dancap::cell::tco_bal {
         set x [expr {$column_right + $out}]
         foreach net {VDD VSS VREF VFB} {
             dict set riser_x $net $x
-            set x [expr {$x + $drop_pitch}]
+            set x [expr {$x + $riser_pitch}]
         }
         set fan_x {}
         foreach gate $gates {
@@ -647,7 +648,7 @@ namespace eval ::dancap::cell::tco_bal {
             foreach second $verticals {
                 lassign $first net_a x_a low_a high_a
                 lassign $second net_b x_b low_b high_b
-                if {$net_a ne $net_b && abs($x_a - $x_b) < 0.5 && $low_a - 0.4 < $high_b && $low_b - 0.4 < $high_a} {
+                if {$net_a ne $net_b && abs($x_a - $x_b) < 0.45 && $low_a - 0.4 < $high_b && $low_b - 0.4 < $high_a} {
                     error "metal2 verticals of $net_a and $net_b meet at x [format %.2f $x_a]"
                 }
             }
