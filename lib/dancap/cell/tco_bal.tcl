@@ -37,8 +37,8 @@ namespace eval ::dancap::cell::tco_bal {
         set names {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
 
         # Set the blocks under the channel, left to right, and the channel's
-        # nets from top to bottom; VBUF and VSS flank VFB, and the phase
-        # clocks stay three tracks away from it
+        # nets from top to bottom; VBUF and VSS flank VFB. The phase clocks
+        # leave tco_scr on metal1 for the left edge and stay out of the channel.
         set lower {
             tco_bias {flip 1 under tco_scr}
             tco_scr {flip 1}
@@ -46,7 +46,8 @@ namespace eval ::dancap::cell::tco_bal {
             tco_cfb {flip 0}
             tco_vref {flip 0}
         }
-        set channel_nets {VDD EN PHA PHB VREF ibias VBUF VFB VSS}
+        set channel_nets {VDD EN VREF ibias VBUF VFB VSS}
+        set edge_nets {PHA PHB}
 
         proc um {values} {
             return [lmap value $values {expr {$value * $::grid}}]
@@ -524,7 +525,7 @@ namespace eval ::dancap::cell::tco_bal {
         }
 
         # Place the lower blocks, each led out from its ports
-        set pins {}
+        set edge_pins [dict create]
         set floor 1.0
         set clear_right 0.0
         foreach {block spec} $lower {
@@ -554,6 +555,9 @@ namespace eval ::dancap::cell::tco_bal {
                     [list left [expr {$lx0 - $bx0 + $rise + 0.01}] [list $bx0 [expr {$ly0 - $gap}] [expr {$lx0 - 0.005}] [expr {$ly1 + $gap}]]] \
                     [list right [expr {$bx1 - $lx1 + $rise + 0.01}] [list [expr {$lx1 + 0.005}] [expr {$ly0 - $gap}] $bx1 [expr {$ly1 + $gap}]]] \
                     [list up $rise [list [expr {$lx0 - $gap}] [expr {$ly1 + 0.005}] [expr {$lx1 + $gap}] $by1]]]]
+                if {$net in $edge_nets} {
+                    set ways [lsearch -all -inline -not -index 0 $ways up]
+                }
                 set way ""
                 foreach candidate $ways {
                     if {[free [list $lx0 $ly0 $lx1 $ly1] $layer {*}[lindex $candidate 2]]} {
@@ -563,6 +567,12 @@ namespace eval ::dancap::cell::tco_bal {
                 }
                 if {$way eq ""} {
                     error "$block: port $port on $layer has no free path to a side of the block"
+                }
+                if {$net in $edge_nets} {
+                    if {$layer ne "m1"} {
+                        error "$block: port $port must leave a side on metal1 to reach the left edge"
+                    }
+                    set way edge_$way
                 }
                 if {$way eq "left"} {
                     incr lefts
@@ -588,7 +598,7 @@ namespace eval ::dancap::cell::tco_bal {
             set rights 0
             foreach side {left right} {
                 set order [lsort -real -decreasing -index 1 [lmap pin $found {
-                    expr {[dict get $pin way] eq $side ? [list $pin [dict get $pin y0]] : [continue]}
+                    expr {[dict get $pin way] in [dict get {left left right {right edge_right}} $side] ? [list $pin [dict get $pin y0]] : [continue]}
                 }]]
                 set index 0
                 foreach item $order {
@@ -618,6 +628,17 @@ namespace eval ::dancap::cell::tco_bal {
                         stack $layer $cx $vy
                         vertical $net $cx $vy [land $net $cx]
                         set widest [expr {max($widest, $cx)}]
+                    } elseif {$way eq "edge_left"} {
+                        wire_rect m1 0.0 $y0 $x1 $y1
+                        dict set edge_pins $net [list 0.0 $y0 0.5 $y1]
+                    } elseif {$way eq "edge_right"} {
+                        # Pass under the block, in the gap above the one below it
+                        set under [expr {$by0 - $margin / 2}]
+                        wire_rect m1 $x0 $y0 [expr {$drop + 0.13}] $y1
+                        rect m1 [expr {$drop - 0.13}] [expr {$under - 0.13}] [expr {$drop + 0.13}] $y1
+                        rect m1 0.0 [expr {$under - 0.13}] [expr {$drop + 0.13}] [expr {$under + 0.13}]
+                        dict set edge_pins $net [list 0.0 [expr {$under - 0.13}] 0.5 [expr {$under + 0.13}]]
+                        set widest [expr {max($widest, $drop)}]
                     } else {
                         if {$way eq "left"} {
                             wire_rect $layer $drop $y0 $x1 $y1
@@ -634,7 +655,7 @@ namespace eval ::dancap::cell::tco_bal {
             # Keep the next block clear of this one; a block that stands
             # under another keeps only the risers beside it clear
             if {[dict exists $spec under]} {
-                set risen [lmap pin $found {expr {[dict get $pin way] eq "up" ? ([dict get $pin x0] + [dict get $pin x1]) / 2 : [dict get $pin drop]}}]
+                set risen [lmap pin $found {expr {[dict exists $pin drop] ? [dict get $pin drop] : ([dict get $pin x0] + [dict get $pin x1]) / 2}}]
                 set floor [expr {[tcl::mathfunc::max {*}$risen] + $drop_pitch}]
                 set clear_right $bx1
             } else {
@@ -654,8 +675,8 @@ namespace eval ::dancap::cell::tco_bal {
             }
         }
 
-        # Label the ports: the channel's at the left edge, SEL at the top
-        # edge, the gate inputs at the column's end
+        # Label the ports: the channel's, the phase clocks and the gate
+        # inputs at the left edge, SEL at the top edge
         set index 0
         set labelled {}
         foreach port $outer {
@@ -668,6 +689,8 @@ namespace eval ::dancap::cell::tco_bal {
                 lappend labelled $port
             } elseif {[dict exists $top_pins $port]} {
                 pin $port $index m3 {*}[dict get $top_pins $port]
+            } elseif {[dict exists $edge_pins $port]} {
+                pin $port $index m1 {*}[dict get $edge_pins $port]
             } else {
                 set match [lsearch -exact -index 0 -inline $inputs $port]
                 if {$match eq ""} {
