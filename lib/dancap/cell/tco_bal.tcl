@@ -30,9 +30,12 @@ namespace eval ::dancap::cell::tco_bal {
         set drop_pitch 0.8
         set fan_pitch 0.46
         set riser_pitch 0.6
+        set upper_pitch 0.7
         set out 0.6
         set margin 2.0
+        set block_gap 1.4
         set channel_margin 1.2
+        set upper_margin 1.0
         set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
         set names {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
 
@@ -188,21 +191,21 @@ namespace eval ::dancap::cell::tco_bal {
         # Set the fan's places, left to right: the column's supply, VREF and
         # VFB risers, the gated controls, then the SEL and EN drops on metal3
         set riser_x [dict create]
-        set x [expr {$column_right + $out}]
+        set x [expr {$column_right + 0.2}]
         foreach net {VDD VSS VREF VFB} {
             dict set riser_x $net $x
             set x [expr {$x + $riser_pitch}]
         }
+        set x [expr {$x - $riser_pitch + $fan_pitch}]
         set fan_x {}
         foreach gate $gates {
             lappend fan_x $x
             set x [expr {$x + $fan_pitch}]
         }
-        set x [expr {[lindex $fan_x end] + $drop_pitch}]
         set upper_x [dict create]
         foreach net {SEL1 SEL2 SEL3 EN} {
             dict set upper_x $net $x
-            set x [expr {$x + $drop_pitch}]
+            set x [expr {$x + $upper_pitch}]
         }
         set vdd_x $x
 
@@ -445,7 +448,7 @@ namespace eval ::dancap::cell::tco_bal {
         # Set the channel's tracks under tco_rref
         set track_y [dict create]
         set track_w [dict create]
-        set y [expr {-$channel_margin}]
+        set y [expr {-$upper_margin}]
         foreach net $channel_nets {
             set width [expr {$net in {VDD VSS} ? $rail_width : 2 * $track_half}]
             dict set track_y $net [expr {$y - $width / 2}]
@@ -511,9 +514,9 @@ namespace eval ::dancap::cell::tco_bal {
         set x [dict get $upper_x EN]
         rect m2 $ox [expr {$oy - 0.13}] [expr {$x + 0.185}] [expr {$oy + 0.13}]
         via2 $x $oy
-        rect m3 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] $oy
-        via2 $x -0.6
-        vertical EN $x -0.6 [land EN $x]
+        rect m3 [expr {$x - 0.15}] -0.45 [expr {$x + 0.15}] $oy
+        via2 $x -0.45
+        vertical EN $x -0.45 [land EN $x]
 
         # Lead the column's supply, VREF and VFB risers down beside it
         foreach net {VDD VSS VREF VFB} {
@@ -659,7 +662,7 @@ namespace eval ::dancap::cell::tco_bal {
                 set floor [expr {[tcl::mathfunc::max {*}$risen] + $drop_pitch}]
                 set clear_right $bx1
             } else {
-                set floor [expr {max($widest, $clear_right) + $margin}]
+                set floor [expr {max($widest, $clear_right) + $block_gap}]
                 set clear_right 0.0
             }
         }
