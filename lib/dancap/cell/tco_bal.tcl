@@ -34,7 +34,7 @@ namespace eval ::dancap::cell::tco_bal {
         set out 0.6
         set margin 2.0
         set block_gap 1.4
-        set channel_margin 1.2
+        set lower_margin 1.2
         set upper_margin 1.0
         set spacing {m1 0.14 m2 0.14 m3 0.3 m4 0.3}
         set names {metal1 m1 metal2 m2 metal3 m3 metal4 m4}
@@ -439,7 +439,6 @@ namespace eval ::dancap::cell::tco_bal {
         proc turn {x y} {
             return [list $y [expr {-$x}]]
         }
-        set column_top [expr {-$rail_left}]
         set column_bottom [expr {-$rail_right}]
         if {$column_bottom < 0.5} {
             error "the gate column reaches below tco_rref"
@@ -456,7 +455,7 @@ namespace eval ::dancap::cell::tco_bal {
             set y [expr {$y - $width - $track_gap}]
         }
         set channel_bottom [expr {$y + $track_gap}]
-        set lower_top [expr {$channel_bottom - $channel_margin}]
+        set lower_top [expr {$channel_bottom - $lower_margin}]
         set verticals {}
         set reach [dict create]
         proc land {net x} {
@@ -477,14 +476,19 @@ namespace eval ::dancap::cell::tco_bal {
             set match [lsearch -exact -index 0 -inline $risers $gated]
             lassign [turn [lindex $match 1] [lindex $match 2]] ox oy
             rect m2 [expr {$x - 0.13}] $ly0 $lx1 $ly1
-            rect m2 [expr {$x - 0.13}] [expr {$ly0 - 0.0}] [expr {$x + 0.13}] [expr {$oy + 0.13}]
+            rect m2 [expr {$x - 0.13}] $ly0 [expr {$x + 0.13}] [expr {$oy + 0.13}]
             rect m2 $ox [expr {$oy - 0.13}] [expr {$x + 0.13}] [expr {$oy + 0.13}]
             incr index
         }
 
-        # Lead VFB, VBUF and VSS of tco_rref down to the channel from the places nearest it
+        # Lead VFB, VBUF and VSS of tco_rref down to the channel from the
+        # places nearest it, below the controls that share those places
+        set lowest [tcl::mathfunc::min {*}[lmap gate $gates {lindex [dict get $rref_labels [lindex $gate 1]] 1}]]
         foreach net {VFB VBUF VSS} x [lrange $places 0 2] {
             lassign [dict get $rref_labels $net] lx0 ly0 lx1 ly1
+            if {$ly1 + 0.5 > $lowest} {
+                error "tco_rref: $net stands among the gated controls"
+            }
             rect m2 [expr {$x - 0.13}] $ly0 $lx1 $ly1
             vertical $net $x $ly1 [land $net $x]
         }
