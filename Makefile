@@ -41,7 +41,10 @@ $(BUILD)/layout/%.mag: $(BUILD)/sizing/%.tcl
 	@echo "stage: layout $*"
 	$(SIZER) layout $*
 
+# The balance bench's model takes the fine legs' switching charge from tco_rref as extracted
 signoff: digital netlist layout
+	@echo "stage: extract tco_rref"
+	signoff extract signoff/tco.toml tco_rref
 	@echo "stage: signoff"
 	signoff run signoff/tco.toml
 

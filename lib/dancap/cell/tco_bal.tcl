@@ -1119,14 +1119,18 @@ proc ::dancap::cell::tco_bal::scr_entry {design corner temp vdd} {
     return [${scr}::with_wiring [dict get $table [format %g $temp] $width] [${scr}::wiring $design]]
 }
 
-# Return the fine legs' switching charge at a corner and temperature, measured on the
-# bench's own netlist of tco_bal at the supplied design's supply, with EN high and the
-# SCR idle: the extracted cell moves several fC a cycle where its schematic, which the
-# sizing measured, moves a few hundredths
-proc ::dancap::cell::tco_bal::toggles {supplied netlist corner temp} {
-    set ports [ports $netlist tco_bal]
-    set tie [dict create EN vdd PHA 0 PHB 0 SEL1 0 SEL2 0 SEL3 0 VREF vref]
-    return [dict get [::dancap::model::paths::toggles $supplied $netlist $ports [list $corner] [list $temp] tco_bal $tie] $corner]
+# Return the fine legs' switching charge at a corner and temperature, measured on
+# tco_rref as extracted on its own (build/extracted/tco_rref.spice) at the supplied
+# design's supply: the drawn cell moves several fC a cycle where its schematic, which
+# the sizing measured, moves a few hundredths
+proc ::dancap::cell::tco_bal::toggles {supplied corner temp} {
+    set path [::dancap::build extracted tco_rref.spice]
+    if {![file readable $path]} {
+        error "bal bench: no extracted tco_rref at $path: run 'signoff extract signoff/tco.toml tco_rref' first"
+    }
+    set text [::dancap::slurp $path]
+    set ports [ports $text tco_rref]
+    return [dict get [::dancap::model::paths::toggles $supplied $text $ports [list $corner] [list $temp]] $corner]
 }
 
 # Run the balance bench on a netlist at one corner and return its figures
@@ -1151,7 +1155,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     set params [::dancap::model::paths::model_params $design [::dancap::sizing tco_scr $design] [dict get $rref ratio]]
     dict set params cr $cr
     dict set params vdd $vdd
-    set sets [word_sets $supplied $rref $table $temp $params [toggles $supplied $netlist $corner $temp]]
+    set sets [word_sets $supplied $rref $table $temp $params [toggles $supplied $corner $temp]]
     set gaps [expr {[nominal_point $corner $temp $vdd $design] ? {nominal worst} : {worst}}]
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
