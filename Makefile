@@ -2,7 +2,7 @@
 
 SIZER := tclsh bin/dancap_sizer
 BUILD := build
-CELLS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal
+CELLS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal tco_vco
 LIB := $(wildcard lib/dancap/*.tcl lib/dancap/cell/*.tcl lib/dancap/model/*.tcl)
 
 .PHONY: all digital size netlist layout signoff test unit lock views crossings clean

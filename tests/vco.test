@@ -186,7 +186,7 @@ test vco-size-picks {sizing picks the first candidate that covers, with its tabl
 } -cleanup {
     rename ${vco}::tables {}
     rename ${vco}::tables_real ${vco}::tables
-} -result {5 1.2 1}
+} -result {5 0.5 1}
 
 puts "vco: netlist"
 
@@ -212,26 +212,63 @@ test vco-netlist-fingers {the layout check finds every device at its finger coun
     ::dancap::cell::tco_bias::check_parts $sizing [::dancap::cell::tco_bias::parts $text]
 } -result {}
 
+test vco-wiring-table-only {the table copy carries one wiring capacitor per ring node, the cell none} -body {
+    set wired [${vco}::with_wiring $text [dict get $sizing stages]]
+    list [regexp -all -line {^C} $text] [regexp -all -line {^Cwire[0-9]+ ring[0-9]+ VSS } $wired] \
+        [regexp -line {^\.ends tco_vco$} [lindex [split [string trim $wired] \n] end]]
+} -result {0 5 1}
+
+test vco-wiring-no-ends {a netlist without its .ends line fails} -body {
+    ${vco}::with_wiring ".subckt tco_vco VDD VSS\n" 5
+} -returnCodes error -match glob -result {*no .ends*}
+
 puts "vco: ngspice runs"
 
 set vdd [dict get $design_input vdd]
 
-test vco-second-run {the table's F at tt, 27 C, V_C = 0.9 V agrees with a 40-period waveform within 2 %} -body {
-    set prelude "[::dancap::kit::models sky130A tt]\n$text"
+test vco-second-run {the table's F and I_DD at tt, 27 C, V_C = 0.9 V agree with a 40-period waveform within 2 % and 5 %} -body {
+    set prelude "[::dancap::kit::models sky130A tt]\n[${vco}::with_wiring $text [dict get $sizing stages]]"
     set raw [::dancap::runner::run vco-point [${vco}::deck "tco_vco point" $prelude $vdd {27} {0.9}] \
         [${vco}::figures 1 1] [::dancap::build runs vco-point]]
-    set table [lindex [${vco}::point $raw t0.v0] 0]
-    set second [${vco}::waveform_frequency vco-wave $prelude $vdd 27 0.9 [::dancap::build runs vco-wave] 40 $table]
-    puts "vco: table [format %.4f [expr {$table / 1e6}]] MHz, waveform [format %.4f [expr {$second / 1e6}]] MHz"
-    expr {$table > 1e6 && abs($table / $second - 1.0) < 0.02}
-} -result 1
+    lassign [${vco}::point $raw t0.v0] table table_idd
+    lassign [${vco}::waveform_frequency vco-wave $prelude $vdd 27 0.9 [::dancap::build runs vco-wave] 40 $table] second second_idd
+    puts "vco: table [format %.4f [expr {$table / 1e6}]] MHz [format %.3f [expr {$table_idd * 1e6}]] uA,\
+        waveform [format %.4f [expr {$second / 1e6}]] MHz [format %.3f [expr {$second_idd * 1e6}]] uA"
+    list [expr {$table > 1e6 && abs($table / $second - 1.0) < 0.02}] [expr {abs($table_idd / $second_idd - 1.0) < 0.05}]
+} -result {1 1}
 
 test vco-floor-ss-cold {at ss and -40 C the ring runs with V_C at 0 and at VDD} -body {
-    set prelude "[::dancap::kit::models sky130A ss]\n$text"
+    set prelude "[::dancap::kit::models sky130A ss]\n[${vco}::with_wiring $text [dict get $sizing stages]]"
     lassign [${vco}::floor_bench vco-floor $prelude $vdd {-40} [::dancap::build runs vco-floor]] least where table
     set rows [dict get $table -40]
     puts "vco: least F [format %.3f [expr {$least / 1e6}]] MHz at $where"
     list [expr {[lindex $rows 0 1] > 0}] [expr {[lindex $rows 1 1] > [lindex $rows 0 1]}] [expr {$least > 0}]
 } -result {1 1 1}
+
+test vco-select {CKSEL high passes CKEXT and stops the ring, EN low holds CKOUT low} -body {
+    set deck [join [list "* tco_vco clock select" [::dancap::kit::models sky130A tt] \
+        [${vco}::with_wiring $text [dict get $sizing stages]] \
+        "Vdd vdd 0 $vdd" "Vvc vc 0 0.9" \
+        "Ven en 0 PWL(0 $vdd 400n $vdd 400.1n 0)" \
+        "Vsel cksel 0 PWL(0 $vdd 200n $vdd 200.1n 0)" \
+        "Vext ckext 0 PULSE(0 $vdd 10n 0.1n 0.1n 24.9n 50n)" \
+        "Xvco vdd 0 vc en cksel ckext ckout tco_vco" "Cload ckout 0 10f" \
+        ".control" "tran 0.1n 600n 0 0.5n" \
+        "meas tran e1 when v(ckout)=0.9 rise=2" "meas tran e4 when v(ckout)=0.9 rise=5" \
+        "let ext_period = (e4 - e1) / 3" \
+        "meas tran held_ring pp v(xvco.ring1) from=100n to=195n" \
+        "meas tran free_ring pp v(xvco.ring1) from=250n to=395n" \
+        "meas tran off_ring pp v(xvco.ring1) from=500n to=600n" \
+        "meas tran off_ck max v(ckout) from=450n to=600n" \
+        {echo "dancap ext_period = $&ext_period"} {echo "dancap held_ring = $&held_ring"} \
+        {echo "dancap free_ring = $&free_ring"} {echo "dancap off_ring = $&off_ring"} \
+        {echo "dancap off_ck = $&off_ck"} ".endc" ".end"] \n]
+    set figures [::dancap::runner::run vco-select "$deck\n" {ext_period held_ring free_ring off_ring off_ck} \
+        [::dancap::build runs vco-select]]
+    puts "vco: select figures $figures"
+    list [expr {abs([dict get $figures ext_period] / 50e-9 - 1.0) < 0.01}] \
+        [expr {[dict get $figures held_ring] < 0.05}] [expr {[dict get $figures free_ring] > 1.5}] \
+        [expr {[dict get $figures off_ring] < 0.05}] [expr {[dict get $figures off_ck] < 0.05}]
+} -result {1 1 1 1 1}
 
 cleanupTests

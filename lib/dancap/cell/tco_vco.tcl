@@ -7,14 +7,19 @@ namespace eval ::dancap::cell::tco_vco {
     # a stack of always-on NMOS of floor_w/floor_l; nfet_01v8 0.42/20 reads
     # 780 uA at ss above 100 C in ngspice-45, so floor_l stays below 20.
     variable candidates {
-        {stages 5 inv_w 1.5 inv_l 1.2 floor_n 4 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 2.0}
-        {stages 5 inv_w 1.5 inv_l 1.5 floor_n 5 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 1.5}
-        {stages 7 inv_w 1.0 inv_l 1.2 floor_n 5 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 1.0}
+        {stages 5 inv_w 0.5 inv_l 0.5 starve 2 floor_n 4 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 1.0}
+        {stages 5 inv_w 0.42 inv_l 0.5 starve 2 floor_n 5 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 0.8}
     }
 
-    # mirror and starve devices, um
+    # Mirror diodes, um; the starve devices are starve times wider
     variable mirror_p {w 1.0 l 2.0}
     variable mirror_n {w 0.5 l 2.0}
+
+    # Wiring on each ring node in the table deck. The drawn first candidate
+    # extracts 30 fF a node, 20 fF of it to the neighbouring ring nodes, which
+    # swing the other way; 40 fF to VSS puts the table within 5 % of the
+    # extracted cell at tt, 27 C and ss, 125 C, V_C at 0, 0.9 and 1.8 V.
+    variable ring_wiring 40e-15
 
     # V_C step of the table, V
     variable step 0.1
@@ -47,15 +52,14 @@ proc ::dancap::cell::tco_vco::devices {candidate} {
     set inv [list w [dict get $candidate inv_w] l [dict get $candidate inv_l]]
     set pmir [list model pfet {*}$mirror_p]
     set nmir [list model nfet {*}$mirror_n]
-    return [dict create \
+    set ratio [dict get $candidate starve]
+    set devices [dict create \
         MVC [list model nfet w [dict get $candidate vc_w] l [dict get $candidate vc_l] fingers 1] \
-        MFL [list model nfet w [dict get $candidate floor_w] l [dict get $candidate floor_l] \
-            fingers [dict get $candidate floor_n]] \
         MPD [list {*}$pmir fingers 1] \
         MPM [list {*}$pmir fingers 1] \
         MND [list {*}$nmir fingers 1] \
-        MPS [list {*}$pmir fingers $stages] \
-        MNS [list {*}$nmir fingers $stages] \
+        MPS [list model pfet w [expr {$ratio * [dict get $mirror_p w]}] l [dict get $mirror_p l] fingers $stages] \
+        MNS [list model nfet w [expr {$ratio * [dict get $mirror_n w]}] l [dict get $mirror_n l] fingers $stages] \
         MPI [list model pfet {*}$inv fingers $stages] \
         MNI [list model nfet {*}$inv fingers $stages] \
         MPR [list model pfet {*}$inv fingers 1] \
@@ -72,6 +76,12 @@ proc ::dancap::cell::tco_vco::devices {candidate} {
         MGN {model nfet w 0.84 l 0.15 fingers 6} \
         MOP {model pfet w 0.84 l 0.15 fingers 2} \
         MON {model nfet w 1.68 l 0.15 fingers 2}]
+
+    # Name each floor device apart, so the row drawing does not widen its rows to the stack
+    for {set index 1} {$index <= [dict get $candidate floor_n]} {incr index} {
+        dict set devices MFL$index [list model nfet w [dict get $candidate floor_w] l [dict get $candidate floor_l] fingers 1]
+    }
+    return $devices
 }
 
 # Return one device line of a sizing entry; finger 0 is a device of one finger
@@ -100,36 +110,38 @@ proc ::dancap::cell::tco_vco::netlist {sizing} {
 
     # V-to-I, floor stack and mirrors
     lappend lines [mos $sizing MVC 0 pd VC VSS VSS]
-    set floor_n [dict get $sizing devices MFL fingers]
+    set floor_n [dict get $sizing floor_n]
     set from pd
     for {set index 1} {$index <= $floor_n} {incr index} {
         set to [expr {$index == $floor_n ? "VSS" : "fl$index"}]
-        lappend lines [mos $sizing MFL $index $from VDD $to VSS]
+        lappend lines [mos $sizing MFL$index 0 $from VDD $to VSS]
         set from $to
     }
     lappend lines [mos $sizing MPD 0 pd pd VDD VDD] \
         [mos $sizing MPM 0 nd pd VDD VDD] \
         [mos $sizing MND 0 nd nd VSS VSS]
 
-    # ring: stage 1 is a starved NAND with RUN, the others starved inverters
+    # Ring: stage 1 is a starved NAND with RUN, the others starved inverters.
+    # The names sort each ring node between quiet nets, because the row
+    # drawing lays its tracks and risers side by side in the order of names.
     for {set stage 1} {$stage <= $stages} {incr stage} {
-        set in [expr {$stage == 1 ? "n$stages" : "n[expr {$stage - 1}]"}]
-        set out n$stage
-        lappend lines [mos $sizing MPS $stage p$stage pd VDD VDD] \
-            [mos $sizing MPI $stage $out $in p$stage VDD]
+        set in [expr {$stage == 1 ? "ring$stages" : "ring[expr {$stage - 1}]"}]
+        set out ring$stage
+        lappend lines [mos $sizing MPS $stage ${out}p pd VDD VDD] \
+            [mos $sizing MPI $stage $out $in ${out}p VDD]
         if {$stage == 1} {
-            lappend lines [mos $sizing MPR 0 $out run p1 VDD] \
-                [mos $sizing MNI 1 $out $in g1 VSS] \
-                [mos $sizing MNR 0 g1 run s1 VSS]
+            lappend lines [mos $sizing MPR 0 $out run ${out}p VDD] \
+                [mos $sizing MNI 1 $out $in ${out}m VSS] \
+                [mos $sizing MNR 0 ${out}m run ${out}n VSS]
         } else {
-            lappend lines [mos $sizing MNI $stage $out $in s$stage VSS]
+            lappend lines [mos $sizing MNI $stage $out $in ${out}n VSS]
         }
-        lappend lines [mos $sizing MNS $stage s$stage nd VSS VSS]
+        lappend lines [mos $sizing MNS $stage ${out}n nd VSS VSS]
     }
 
     # restorer: long first inverter against crossbar current, then a plain one
-    lappend lines [mos $sizing MRP1 0 rk n$stages VDD VDD] \
-        [mos $sizing MRN1 0 rk n$stages VSS VSS] \
+    lappend lines [mos $sizing MRP1 0 rk ring$stages VDD VDD] \
+        [mos $sizing MRN1 0 rk ring$stages VSS VSS] \
         [mos $sizing MRP2 0 ckr rk VDD VDD] \
         [mos $sizing MRN2 0 ckr rk VSS VSS]
 
@@ -149,6 +161,21 @@ proc ::dancap::cell::tco_vco::netlist {sizing} {
         [mos $sizing MON 2 out_m extb VSS VSS]
     lappend lines ".ends tco_vco"
     return "[join $lines \n]\n"
+}
+
+# Return the subcircuit text with the ring's wiring added as capacitors to VSS,
+# for the table decks only
+proc ::dancap::cell::tco_vco::with_wiring {text stages} {
+    variable ring_wiring
+    set lines {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend lines "Cwire$stage ring$stage VSS [format %.4g $ring_wiring]"
+    }
+    set at [string first ".ends tco_vco" $text]
+    if {$at < 0} {
+        error "tco_vco netlist has no .ends line"
+    }
+    return "[string range $text 0 $at-1][join $lines \n]\n[string range $text $at end]"
 }
 
 # Return the V_C points of the table from 0 to VDD
@@ -198,7 +225,7 @@ proc ::dancap::cell::tco_vco::point_lines {tag temp vc vdd} {
     for {set index 1} {$index <= $edges} {incr index} {
         lappend lines "let e$index = -1"
     }
-    lappend lines "meas tran idd avg i(vdd) from=\$&stop/2 to=\$&stop" "end" \
+    lappend lines "meas tran idd avg i(vdd)" "end" \
         "let idd = -idd" \
         "echo \"dancap $tag.rises = \$&rises\"" \
         "echo \"dancap $tag.idd = \$&idd\""
@@ -487,7 +514,7 @@ proc ::dancap::cell::tco_vco::tables {design sizing {corners ""}} {
     set temps [::dancap::design::temps $design]
     set vcs [vc_points $design]
     set vdd [dict get $design vdd]
-    set text [netlist $sizing]
+    set text [with_wiring [netlist $sizing] [dict get $sizing stages]]
     set jobs {}
     foreach corner $corners {
         set prelude "[::dancap::kit::models [dict get $design kit] $corner]\n.option seed=1\n$text"
@@ -579,12 +606,13 @@ proc ::dancap::cell::tco_vco::floor_bench {name prelude vdd temps folder} {
     return [list {*}$least $table]
 }
 
-# Return the frequency of one point from a second, longer run: the waveform of
-# CKOUT is written out and its rising edges are found here, over periods edges
+# Return {f idd} of one point from a second, longer run: the waveform of CKOUT
+# is written out and its rising edges are found here, over about periods edges
 proc ::dancap::cell::tco_vco::waveform_frequency {name prelude vdd temp vc folder {periods 40} {guess 8e6}} {
     variable enable_at
     variable c_load
     set stop [expr {($periods + 6) / $guess}]
+    set start [expr {6 / $guess}]
     set deck [join [list "* tco_vco waveform at $temp C, V_C $vc V" $prelude \
         "Vdd vdd 0 $vdd" \
         "Ven en 0 PWL(0 0 $enable_at 0 [expr {$enable_at + 0.1e-9}] $vdd)" \
@@ -593,8 +621,9 @@ proc ::dancap::cell::tco_vco::waveform_frequency {name prelude vdd temp vc folde
         "Cload ckout 0 $c_load" \
         ".option temp=$temp" \
         ".control" "tran 0.1n $stop 0 0.5n" "wrdata ckout.txt v(ckout)" \
-        "echo \"dancap stop = $stop\"" ".endc" ".end"] \n]
-    ::dancap::runner::run $name "$deck\n" {stop} $folder
+        "meas tran idd avg i(vdd) from=$start to=$stop" "let idd = -idd" \
+        "echo \"dancap idd = \$&idd\"" ".endc" ".end"] \n]
+    set figures [::dancap::runner::run $name "$deck\n" {idd} $folder]
     set times {}
     set values {}
     foreach line [split [::dancap::slurp [file join $folder ckout.txt]] \n] {
@@ -608,7 +637,7 @@ proc ::dancap::cell::tco_vco::waveform_frequency {name prelude vdd temp vc folde
         error "waveform run $name has [llength $edges] rising edges"
     }
     # Skip the start-up edges
-    return [frequency [lrange $edges 4 end]]
+    return [list [frequency [lrange $edges 4 end]] [dict get $figures idd]]
 }
 
 # Draw tco_vco in Magic with the bias cell's row drawing and return its LEF text
