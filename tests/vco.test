@@ -254,7 +254,7 @@ test vco-select {CKSEL high passes CKEXT and stops the ring, EN low holds CKOUT 
         "Vext ckext 0 PULSE(0 $vdd 10n 0.1n 0.1n 24.9n 50n)" \
         "Xvco vdd 0 vc en cksel ckext ckout tco_vco" "Cload ckout 0 10f" \
         ".control" "tran 0.1n 600n 0 0.5n" \
-        "meas tran e1 when v(ckout)=0.9 rise=2" "meas tran e4 when v(ckout)=0.9 rise=5" \
+        "meas tran e1 when v(ckout)=0.9 rise=1" "meas tran e4 when v(ckout)=0.9 rise=4" \
         "let ext_period = (e4 - e1) / 3" \
         "meas tran held_ring pp v(xvco.ring1) from=100n to=195n" \
         "meas tran free_ring pp v(xvco.ring1) from=250n to=395n" \
