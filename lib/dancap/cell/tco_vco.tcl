@@ -640,6 +640,40 @@ proc ::dancap::cell::tco_vco::waveform_frequency {name prelude vdd temp vc folde
     return [list [frequency [lrange $edges 4 end]] [dict get $figures idd]]
 }
 
+# Run the floor bench on the extracted cell at the crossing corners, outside CI,
+# and hold the range and the floor there
+proc ::dancap::cell::tco_vco::crossings {design} {
+    set path [::dancap::build extracted tco_vco.spice]
+    if {![file readable $path]} {
+        error "no extracted netlist at $path: run 'signoff extract signoff/tco.toml tco_vco' first"
+    }
+    set netlist [::dancap::slurp $path]
+    set f_out [dict get $design f_out]
+    lassign [dict get $design vco_range] low high
+    set lines [list [format "%-7s %6s %6s %10s %10s" corner temp vdd "F(0) MHz" "F(VDD) MHz"]]
+    set failures {}
+    foreach crossing [::dancap::kit::crossings] {
+        lassign $crossing corner temp vdd
+        set header [::dancap::kit::header [dict get $design kit] $corner $temp]
+        lassign [floor_bench vco-$corner "$header\n$netlist" $vdd [list $temp] \
+            [::dancap::build crossings vco-$corner-[string map {- m} $temp]]] least where table
+        set rows [dict get $table $temp]
+        set rails [lmap row $rows {lindex $row 1}]
+        lappend lines [format "%-7s %6s %6s %10.3f %10.3f" $corner $temp $vdd \
+            [expr {[lindex $rails 0] / 1e6}] [expr {[lindex $rails 1] / 1e6}]]
+        if {$least <= 0} {
+            lappend failures "$corner at $temp C, $vdd V: the ring stops at $where"
+        }
+        if {[tcl::mathfunc::min {*}$rails] > $low * $f_out} {
+            lappend failures "$corner at $temp C, $vdd V: least F above $low F_OUT"
+        }
+        if {[tcl::mathfunc::max {*}$rails] < $high * $f_out} {
+            lappend failures "$corner at $temp C, $vdd V: greatest F below $high F_OUT"
+        }
+    }
+    ::dancap::crossings_report tco_vco [join $lines \n] $failures "the range $low to $high F_OUT with the ring running on both rails"
+}
+
 # Draw tco_vco in Magic with the bias cell's row drawing and return its LEF text
 proc ::dancap::cell::tco_vco::draw {design sizing outdir} {
     ::dancap::cell tco_bias
