@@ -237,6 +237,22 @@ test vco-second-run {the table's F and I_DD at tt, 27 C, V_C = 0.9 V agree with 
     list [expr {$table > 1e6 && abs($table / $second - 1.0) < 0.02}] [expr {abs($table_idd / $second_idd - 1.0) < 0.05}]
 } -result {1 1}
 
+test vco-kvco-second-run {K_VCO from 0.8 to 0.9 V at tt, 27 C agrees with two waveform runs within 5 %} -body {
+    set prelude "[::dancap::kit::models sky130A tt]\n[${vco}::with_wiring $text [dict get $sizing stages]]"
+    set raw [::dancap::runner::run vco-pair [${vco}::deck "tco_vco pair" $prelude $vdd {27} {0.8 0.9}] \
+        [${vco}::figures 1 2] [::dancap::build runs vco-pair]]
+    set rows [${vco}::fit {27} {0.8 0.9} $raw]
+    set table [lindex [${vco}::kvco [dict get $rows 27]] 0 1]
+    set waves {}
+    foreach vc {0.8 0.9} row [dict get $rows 27] {
+        lappend waves [lindex [${vco}::waveform_frequency vco-wave-$vc $prelude $vdd 27 $vc \
+            [::dancap::build runs vco-wave-$vc] 40 [lindex $row 1]] 0]
+    }
+    set second [expr {([lindex $waves 1] - [lindex $waves 0]) / 0.1}]
+    puts "vco: K_VCO table [format %.2f [expr {$table / 1e6}]] MHz/V, waveforms [format %.2f [expr {$second / 1e6}]] MHz/V"
+    expr {$table > 0 && abs($table / $second - 1.0) < 0.05}
+} -result 1
+
 test vco-floor-ss-cold {at ss and -40 C the ring runs with V_C at 0 and at VDD} -body {
     set prelude "[::dancap::kit::models sky130A ss]\n[${vco}::with_wiring $text [dict get $sizing stages]]"
     lassign [${vco}::floor_bench vco-floor $prelude $vdd {-40} [::dancap::build runs vco-floor]] least where table
