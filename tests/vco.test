@@ -222,6 +222,14 @@ test vco-wiring-no-ends {a netlist without its .ends line fails} -body {
     ${vco}::with_wiring ".subckt tco_vco VDD VSS\n" 5
 } -returnCodes error -match glob -result {*no .ends*}
 
+test vco-bench-outside-signoff {the floor bench run without signoff's settings fails} -body {
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {exec tclsh [file join $root benches vco.tcl] 2>@1} output]
+    list $code [string match {*SIGNOFF_HEADER is not set*} $output]
+} -result {1 1}
+
 puts "vco: ngspice runs"
 
 set vdd [dict get $design_input vdd]
@@ -287,4 +295,5 @@ test vco-select {CKSEL high passes CKEXT and stops the ring, EN low holds CKOUT 
         [expr {[dict get $figures off_ring] < 0.05}] [expr {[dict get $figures off_ck] < 0.05}]
 } -result {1 1 1 1 1}
 
+file delete -force $::env(DANCAP_BUILD)
 cleanupTests
