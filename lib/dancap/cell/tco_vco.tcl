@@ -3,9 +3,10 @@
 namespace eval ::dancap::cell::tco_vco {
     variable ports {VDD VSS VC EN CKSEL CKEXT CKOUT}
 
-    # Candidates in the order they are tried, least current first. The floor is
-    # a stack of always-on NMOS of floor_w/floor_l; nfet_01v8 0.42/20 reads
-    # 780 uA at ss above 100 C in ngspice-45, so floor_l stays below 20.
+    # Candidates in the order they are tried; the second has a stronger V-to-I
+    # and a weaker floor. The floor is a stack of always-on NMOS of
+    # floor_w/floor_l; nfet_01v8 0.42/20 reads 780 uA at ss above 100 C in
+    # ngspice-45, so floor_l stays below 20.
     variable candidates {
         {stages 5 inv_w 0.5 inv_l 0.5 starve 2 floor_n 4 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 1.0}
         {stages 5 inv_w 0.42 inv_l 0.5 starve 2 floor_n 5 floor_w 0.42 floor_l 19 vc_w 0.42 vc_l 0.8}
