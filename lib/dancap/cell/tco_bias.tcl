@@ -226,16 +226,22 @@ proc ::dancap::cell::tco_bias::bench {design sizing {jobs 2}} {
 }
 
 namespace eval ::dancap::cell::tco_bias {
-    # widest row of devices before another row is started, um
-    variable row_limit 40.0
+    # gaps between parts along a row, the widest aspect and width before an
+    # estimate counts as larger, um
+    variable gaps {n 0.4 p 0.4 res 1.0 mim 1.5}
+    variable aspect_limit 1.3
+    variable width_limit 90.0
 
-    # Drawing run inside Magic once cell, rows and ports are set. Every row
-    # lies on a tap rail, above a channel of metal2 tracks for its lower
-    # terminals (drains, sources, resistor bottoms, MIM plates) and below a
-    # channel for its upper terminals (gates, resistor tops). Metal1 stubs
-    # drop from each terminal to its net's track, and metal3 risers at the
-    # left join the tracks and rails of a net and carry the ports to the
-    # bottom edge.
+    # Drawing run inside Magic once cell, rows, side, ports, gaps and the
+    # channels and risers from the risers proc are set.
+    # Every row lies on a tap rail, above a channel of metal2 tracks for its
+    # lower terminals (drains, sources, resistor bottoms, MIM plates) and below
+    # a channel for its upper terminals (gates, resistor tops). Metal1 stubs
+    # drop from each terminal to its net's track. The side rows (a block of MIM
+    # fingers) stand at the left, then the side risers, the main risers and the
+    # main rows. Metal3 risers join the tracks and rails of a net in their
+    # column, metal2 tracks along the bottom join a net's two risers, and the
+    # main risers carry the ports to the bottom edge.
     variable drawing {
         # Set up the cell
         namespace import -force ::dancap::draw::*
@@ -252,50 +258,8 @@ namespace eval ::dancap::cell::tco_bias {
         set track_pitch 0.48
         set riser_pitch 0.9
         set riser_half 0.2
-        set gaps {n 0.4 p 0.4 res 1.0 mim 1.5}
         set well_clear 1.4
         set scratch -2000.0
-
-        # Collect the nets of every channel and rail
-        set channels [dict create]
-        set rails [dict create]
-        set index 0
-        foreach row $rows {
-            foreach part [dict get $row parts] {
-                foreach {net side} [dict get $part sides] {
-                    dict lappend channels $index/$side $net
-                }
-            }
-            if {[dict get $row kind] ne "mim"} {
-                dict set rails $index [dict get $row body]
-            }
-            incr index
-        }
-        set reach [dict create]
-        dict for {key nets} $channels {
-            dict set channels $key [lsort -unique $nets]
-            foreach net [dict get $channels $key] {
-                dict incr reach $net
-            }
-        }
-        dict for {key net} $rails {
-            dict incr reach $net
-        }
-
-        # Give a riser to every port and every net met in two places
-        set risers $ports
-        foreach net [lsort [dict keys $reach]] {
-            if {[dict get $reach $net] > 1 && $net ni $risers} {
-                lappend risers $net
-            }
-        }
-        set riser_x [dict create]
-        set x 0.6
-        foreach net $risers {
-            dict set riser_x $net $x
-            set x [expr {$x + $riser_pitch}]
-        }
-        set left [expr {$x + 0.8}]
 
         # Return the terminals of a placed device: {net x y side half}
         proc terminals {part box} {
@@ -317,11 +281,12 @@ namespace eval ::dancap::cell::tco_bias {
                         [list $gate [expr {($g0 + $g1) / 2}] [expr {($h0 + $h1) / 2}] up $::half_wire]]
                 }
                 res {
-                    lassign [extent m1 [list $x0 $y0 [expr {$x0 + 2.0}] $y1]] a0 b0 a1 b1
-                    lassign [extent m1 [list [expr {$x1 - 2.0}] $y0 $x1 $y1]] c0 d0 c1 d1
+                    lassign [extent m1 [list $x0 $y0 $x1 [expr {$y0 + 2.0}]]] a0 b0 a1 b1
+                    lassign [extent m1 [list $x0 [expr {$y1 - 2.0}] $x1 $y1]] c0 d0 c1 d1
+                    lassign [dict get $part sides] bottom - top
                     return [list \
-                        [list [lindex $nets 0] [expr {($a0 + $a1) / 2}] [expr {($b0 + $b1) / 2}] down $::half_wire] \
-                        [list [lindex $nets 1] [expr {($c0 + $c1) / 2}] [expr {($d0 + $d1) / 2}] up $::half_wire]]
+                        [list $bottom [expr {($a0 + $a1) / 2}] [expr {($b0 + $b1) / 2}] down $::half_wire] \
+                        [list $top [expr {($c0 + $c1) / 2}] [expr {($d0 + $d1) / 2}] up $::half_wire]]
                 }
                 mim {
                     lassign [extent m3 $box] m0 n0 m1 n1
@@ -365,11 +330,7 @@ namespace eval ::dancap::cell::tco_bias {
                         nf 1 guard 0 topc 1 botc 0
                 }
                 res {
-                    # Turn the resistor along the row to keep the row low
                     magic::gencell sky130::$model $name l [dict get $part l] guard 0
-                    select clear
-                    select cell $name
-                    clockwise 90
                 }
                 mim {
                     magic::gencell sky130::$model $name w [dict get $part w] l [dict get $part l]
@@ -384,94 +345,142 @@ namespace eval ::dancap::cell::tco_bias {
             return [list $x $y [expr {$x + $x1 - $x0}] [expr {$y + $y1 - $y0}]]
         }
 
-        # Stack the rows from the bottom edge
-        set y 0.4
-        set clear -100.0
-        set right $left
+        # Lay the joining tracks along the bottom
+        set joins [dict create]
+        set y 0.6
+        foreach net $joined {
+            dict set joins $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set start [expr {[llength $joined] ? $y - $track_pitch + 0.5 : 0.4}]
+
+        # Stack the rows of each column from the bottom
         set terminals {}
         set tracks [dict create]
         set taps {}
         set wells {}
+        set riser_x [dict create]
+        set side_right 0.0
+        set tap_left 0.0
+        set right 0.0
         set index 0
-        foreach row $rows {
-            set kind [dict get $row kind]
-            if {$kind eq "mim"} {
-                set first [expr {max($y, $clear) + 0.5}]
+        foreach column {side main} list [list $side $rows] {
+            if {$column eq "side"} {
+                set left 0.4
             } else {
-                set tap_y [expr {max($y + 0.6, $clear + 0.6)}]
-                lappend taps [list $kind $tap_y [dict get $row body]]
-                set first [expr {$tap_y + 0.85}]
-            }
-
-            # Lay the lower tracks
-            set last [expr {$first - $track_pitch}]
-            if {[dict exists $channels $index/down]} {
-                foreach net [dict get $channels $index/down] {
-                    set last [expr {$last + $track_pitch}]
-                    dict set tracks $index/down $net $last
+                # Place the risers between the columns
+                set x [expr {[llength $side] ? $side_right + 1.2 : 0.6}]
+                foreach net $side_risers {
+                    dict set riser_x [list side $net] $x
+                    set x [expr {$x + $riser_pitch}]
                 }
-            }
-
-            # Place the devices in their order along the row
-            set base [expr {$last + ($kind eq "mim" ? 2.2 : 0.55)}]
-            set top $base
-            set x $left
-            set edge ""
-            set before 0.0
-            foreach part [dict get $row parts] {
-                set gap [dict get $gaps [dict get $part kind]]
-                if {$edge ne ""} {
-                    set x [expr {$edge + max($gap, $before)}]
+                if {[llength $side]} {
+                    set tap_left [expr {$x - 0.6}]
                 }
-                set box [place $part $x $base]
-                lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index}]
-                set edge [lindex $box 2]
-                set before $gap
-                set top [expr {max($top, [lindex $box 3])}]
-            }
-            set right [expr {max($right, $edge)}]
-
-            # Lay the upper tracks
-            set y $top
-            if {[dict exists $channels $index/up]} {
-                set y [expr {$top + 0.55}]
-                foreach net [dict get $channels $index/up] {
-                    dict set tracks $index/up $net $y
-                    set y [expr {$y + $track_pitch}]
+                foreach net $risers {
+                    dict set riser_x [list main $net] $x
+                    set x [expr {$x + $riser_pitch}]
                 }
+                set left [expr {$x + 0.8}]
             }
-            if {$kind eq "p"} {
-                lappend wells [list [expr {$tap_y - 0.5}] [expr {$top + 0.1}]]
-                set clear [expr {$top + 0.1 + $well_clear}]
+            set y $start
+            set clear -100.0
+            set column_right $left
+            foreach row $list {
+                set kind [dict get $row kind]
+                if {$kind eq "mim"} {
+                    set first [expr {max($y, $clear) + 0.5}]
+                } else {
+                    set tap_y [expr {max($y + 0.6, $clear + 0.6)}]
+                    lappend taps [list $kind $tap_y [dict get $row body]]
+                    set first [expr {$tap_y + 0.85}]
+                }
+
+                # Lay the lower tracks
+                set last [expr {$first - $track_pitch}]
+                if {[dict exists $channels $index/down]} {
+                    foreach net [dict get $channels $index/down] {
+                        set last [expr {$last + $track_pitch}]
+                        dict set tracks $index/down $net $last
+                    }
+                }
+
+                # Place the devices in their order along the row
+                set base [expr {$last + ($kind eq "mim" ? 2.2 : 0.55)}]
+                set top $base
+                set x $left
+                set edge ""
+                foreach part [dict get $row parts] {
+                    if {$edge ne ""} {
+                        set x [expr {$edge + [dict get $gaps [dict get $part kind]]}]
+                    }
+                    set box [place $part $x $base]
+                    lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index $column}]
+                    set edge [lindex $box 2]
+                    set top [expr {max($top, [lindex $box 3])}]
+                }
+                set column_right [expr {max($column_right, $edge)}]
+
+                # Lay the upper tracks
+                set y $top
+                if {[dict exists $channels $index/up]} {
+                    set y [expr {$top + 0.55}]
+                    foreach net [dict get $channels $index/up] {
+                        dict set tracks $index/up $net $y
+                        set y [expr {$y + $track_pitch}]
+                    }
+                }
+                if {$kind eq "p"} {
+                    lappend wells [list [expr {$tap_y - 0.5}] [expr {$top + 0.1}]]
+                    set clear [expr {$top + 0.1 + $well_clear}]
+                }
+                incr index
             }
-            incr index
+            if {$column eq "side"} {
+                set side_right $column_right
+            } else {
+                set right $column_right
+            }
         }
 
         # Drop a metal1 stub from every terminal to its track
         set reached [dict create]
         foreach terminal $terminals {
-            lassign $terminal index net x y side half
+            lassign $terminal index column net x y side half
             set track_y [dict get $tracks $index/$side $net]
             rect m1 [expr {$x - $half}] [expr {min($y, $track_y)}] [expr {$x + $half}] [expr {max($y, $track_y)}]
             via1 $x $track_y
-            dict lappend reached [list $index/$side $net] $x
+            dict lappend reached [list $index/$side $column $net] $x
         }
 
-        # Draw the tracks out to their risers
+        # Draw the tracks out to the risers of their column
         set riser_y [dict create]
         dict for {key xs} $reached {
-            lassign $key channel net
-            if {[dict exists $riser_x $net]} {
-                lappend xs [dict get $riser_x $net]
+            lassign $key channel column net
+            set riser [list $column $net]
+            if {[dict exists $riser_x $riser]} {
+                lappend xs [dict get $riser_x $riser]
             } elseif {[llength $xs] < 2} {
                 continue
             }
             set track_y [dict get $tracks $channel $net]
             rect m2 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}] [expr {$track_y - $half_wire}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}] [expr {$track_y + $half_wire}]
-            if {[dict exists $riser_x $net]} {
-                via2 [dict get $riser_x $net] $track_y
-                dict lappend riser_y $net $track_y
+            if {[dict exists $riser_x $riser]} {
+                via2 [dict get $riser_x $riser] $track_y
+                dict lappend riser_y $riser $track_y
+            }
+        }
+
+        # Join the side and main risers of a net along the bottom
+        dict for {net track_y} $joins {
+            set from [dict get $riser_x [list side $net]]
+            set to [dict get $riser_x [list main $net]]
+            rect m2 [expr {$from - $via_reach}] [expr {$track_y - $half_wire}] \
+                [expr {$to + $via_reach}] [expr {$track_y + $half_wire}]
+            foreach column {side main} x [list $from $to] {
+                via2 $x $track_y
+                dict lappend riser_y [list $column $net] $track_y
             }
         }
 
@@ -480,27 +489,31 @@ namespace eval ::dancap::cell::tco_bias {
         foreach tap $taps {
             lassign $tap kind tap_y net
             if {$kind eq "p"} {
-                tap nsd nsc 0.0 $right $tap_y
+                tap nsd nsc $tap_left $right $tap_y
             } else {
-                tap psd psc 0.0 $right $tap_y
+                tap psd psc $tap_left $right $tap_y
             }
-            if {[dict exists $riser_x $net]} {
-                via1 [dict get $riser_x $net] $tap_y
-                via2 [dict get $riser_x $net] $tap_y
-                dict lappend riser_y $net $tap_y
+            if {[dict exists $riser_x [list main $net]]} {
+                set x [dict get $riser_x [list main $net]]
+                via1 $x $tap_y
+                via2 $x $tap_y
+                dict lappend riser_y [list main $net] $tap_y
             }
         }
         foreach well $wells {
             lassign $well y0 y1
-            rect nwell 0.0 $y0 $right $y1
+            rect nwell $tap_left $y0 $right $y1
         }
 
         # Run the risers, the ports down to the bottom edge
-        foreach net $risers {
-            set x [dict get $riser_x $net]
-            set ys [dict get $riser_y $net]
-            if {$net in $ports} {
+        dict for {riser x} $riser_x {
+            lassign $riser column net
+            set ys [expr {[dict exists $riser_y $riser] ? [dict get $riser_y $riser] : {}}]
+            if {$column eq "main" && $net in $ports} {
                 lappend ys 0.0
+            }
+            if {![llength $ys]} {
+                error "riser of $net in the $column column reaches nothing"
             }
             rect m3 [expr {$x - $riser_half}] [expr {[tcl::mathfunc::min {*}$ys] - $stack_half}] \
                 [expr {$x + $riser_half}] [expr {[tcl::mathfunc::max {*}$ys] + $stack_half}]
@@ -509,7 +522,7 @@ namespace eval ::dancap::cell::tco_bias {
         # Label the ports in the order of the schematic
         set number 0
         foreach net $ports {
-            set x [dict get $riser_x $net]
+            set x [dict get $riser_x [list main $net]]
             pin $net [incr number] m3 [expr {$x - $riser_half}] 0.0 [expr {$x + $riser_half}] 0.6 \
                 [expr {$net eq "VDD" ? "power" : $net eq "VSS" ? "ground" : ""}]
         }
@@ -599,14 +612,29 @@ proc ::dancap::cell::tco_bias::check_parts {sizing parts} {
     }
 }
 
-# Return the estimated width of a part along its row, um
-proc ::dancap::cell::tco_bias::part_width {part} {
+# Return the width and height of a part as its generator draws it, um
+proc ::dancap::cell::tco_bias::part_size {part} {
+    set w [dict get $part w]
+    set l [dict get $part l]
     switch -- [dict get $part kind] {
-        n { return [expr {[dict get $part l] + 1.0}] }
-        p { return [expr {[dict get $part l] + 1.4}] }
-        res { return [expr {[dict get $part l] + 5.2}] }
-        mim { return [expr {[dict get $part w] + 3.0}] }
+        n { return [list [expr {$l + 0.58}] [expr {$w + 0.57}]] }
+        p { return [list [expr {$l + 0.94}] [expr {$w + 0.81}]] }
+        res { return [list 0.35 [expr {$l + 4.16}]] }
+        mim { return [list [expr {$w + 1.86}] [expr {$l + 0.4}]] }
     }
+}
+
+# Return the width of a run of parts placed side by side, um
+proc ::dancap::cell::tco_bias::run_width {parts} {
+    variable gaps
+    set width 0.0
+    foreach part $parts {
+        if {$width > 0.0} {
+            set width [expr {$width + [dict get $gaps [dict get $part kind]]}]
+        }
+        set width [expr {$width + [lindex [part_size $part] 0]}]
+    }
+    return $width
 }
 
 # Return the parts in clusters of one size, the fingers of each cluster spread
@@ -638,10 +666,32 @@ proc ::dancap::cell::tco_bias::clusters {parts} {
     return $ordered
 }
 
-# Return the rows from the bottom: NMOS and resistors on the substrate, PMOS
-# by well, MIM; each row is a dict of kind, body and parts. A cluster starts
-# a new row where it would pass the limit, which grows to keep every
-# multi-finger device in one row.
+# Turn the resistors of a row so that each joint of a series string lies in
+# one channel, the string folding up and down along the row
+proc ::dancap::cell::tco_bias::fold {parts} {
+    set above ""
+    set below ""
+    set folded {}
+    foreach part $parts {
+        if {[dict get $part kind] eq "res"} {
+            lassign [dict get $part nets] first second
+            if {$first eq $above || $second eq $below} {
+                set below $second
+                set above $first
+            } else {
+                set below $first
+                set above $second
+            }
+            dict set part sides [list $below down $above up]
+        }
+        lappend folded $part
+    }
+    return $folded
+}
+
+# Return the rows from the bottom: NMOS, resistors, PMOS by well, MIM; each
+# row is a dict of kind, body and parts. Parts of one size stay together in
+# their order and a row is closed where the next part would pass the limit.
 proc ::dancap::cell::tco_bias::rows {parts limit} {
     set substrate ""
     set kinds [dict create]
@@ -654,80 +704,217 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
             } elseif {$body ne $substrate} {
                 error "layout: [dict get $part name] has its body on $body, not on the substrate net $substrate"
             }
-            set kind n
         }
         if {$kind eq "mim"} {
             set body ""
         }
         dict lappend kinds [list $kind $body] $part
     }
-    # Widen the limit to the widest cluster that holds a multi-finger device
-    dict for {key members} $kinds {
-        foreach cluster [clusters $members] {
-            set width 0.0
-            set names {}
-            foreach part $cluster {
-                set width [expr {$width + [part_width $part]}]
-                lappend names [dict get $part group]
-            }
-            if {[llength [lsort -unique $names]] < [llength $names]} {
-                set limit [expr {max($limit, $width)}]
-            }
-        }
-    }
 
-    set groups [dict create]
-    dict for {key members} $kinds {
-        set sized {}
-        foreach cluster [clusters $members] {
-            set width 0.0
-            foreach part $cluster {
-                set width [expr {$width + [part_width $part]}]
-            }
-
-            # Split a cluster wider than the limit into equal runs, each still interleaved
-            set runs [expr {int(ceil($width / $limit))}]
-            set size [expr {int(ceil([llength $cluster] / double($runs)))}]
-            for {set first 0} {$first < [llength $cluster]} {incr first $size} {
-                set run [lrange $cluster $first [expr {$first + $size - 1}]]
-                lappend sized [list [expr {$width * [llength $run] / [llength $cluster]}] $run]
-            }
-        }
-        dict set groups $key $sized
-    }
     set rows {}
-    foreach kind {n p mim} {
-        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $groups] $kind]] {
+    foreach kind {n res p mim} {
+        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $kinds] $kind]] {
             set row {}
-            set width 0.0
-            foreach sized [dict get $groups $key] {
-                lassign $sized cluster_width cluster
-                if {[llength $row] && $width + $cluster_width > $limit} {
-                    lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
-                    set row {}
-                    set width 0.0
+            foreach cluster [clusters [dict get $kinds $key]] {
+                foreach part $cluster {
+                    if {[llength $row] && [run_width [concat $row [list $part]]] > $limit} {
+                        lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
+                        set row {}
+                    }
+                    lappend row $part
                 }
-                lappend row {*}$cluster
-                set width [expr {$width + $cluster_width}]
             }
-            lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
+            lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
         }
     }
     return $rows
 }
 
+# Return the nets of each channel, the reach of each net in each column and
+# the risers: {channels reach side_risers risers joined}. A net met in two
+# places of a column rises in that column's stripe; a net of the side column
+# that also has a main riser is joined to it along the bottom.
+proc ::dancap::cell::tco_bias::risers {side rows ports} {
+    set channels [dict create]
+    set reach [dict create side {} main {}]
+    set index 0
+    foreach column {side main} list [list $side $rows] {
+        foreach row $list {
+            set nets [dict create]
+            foreach part [dict get $row parts] {
+                foreach {net way} [dict get $part sides] {
+                    dict set nets $way $net 1
+                }
+            }
+            dict for {way found} $nets {
+                dict set channels $index/$way [lsort [dict keys $found]]
+                foreach net [dict keys $found] {
+                    dict update reach $column counts {
+                        dict incr counts $net
+                    }
+                }
+            }
+            if {[dict get $row kind] ne "mim"} {
+                dict update reach $column counts {
+                    dict incr counts [dict get $row body]
+                }
+            }
+            incr index
+        }
+    }
+    set main [dict get $reach main]
+    set side_reach [dict get $reach side]
+
+    set side_risers {}
+    foreach net [lsort [dict keys $side_reach]] {
+        if {[dict get $side_reach $net] > 1 || [dict exists $main $net] || $net in $ports} {
+            lappend side_risers $net
+        }
+    }
+    set risers $ports
+    foreach net [lsort [dict keys $main]] {
+        if {[dict get $main $net] > 1 && $net ni $risers} {
+            lappend risers $net
+        }
+    }
+    set joined {}
+    foreach net $side_risers {
+        if {$net in $ports || [dict exists $main $net]} {
+            if {$net ni $risers} {
+                lappend risers $net
+            }
+            lappend joined $net
+        }
+    }
+    return [list $channels $reach $side_risers $risers $joined]
+}
+
+# Return the estimated {width height} of a cell drawn from side and main rows;
+# the sums follow the drawing's pitches
+proc ::dancap::cell::tco_bias::estimate {side rows ports} {
+    lassign [risers $side $rows $ports] channels - side_risers risers joined
+    set pitch 0.48
+    set start [expr {[llength $joined] ? 0.6 + 0.48 * ([llength $joined] - 1) + 0.5 : 0.4}]
+    set index 0
+    set heights {}
+    set widths {}
+    foreach list [list $side $rows] {
+        set y $start
+        set clear -100.0
+        set widest 0.0
+        foreach row $list {
+            set kind [dict get $row kind]
+            set down [expr {[dict exists $channels $index/down] ? [llength [dict get $channels $index/down]] : 0}]
+            set up [expr {[dict exists $channels $index/up] ? [llength [dict get $channels $index/up]] : 0}]
+            set tall 0.0
+            foreach part [dict get $row parts] {
+                set tall [expr {max($tall, [lindex [part_size $part] 1])}]
+            }
+            if {$kind eq "mim"} {
+                set base [expr {max($y, $clear) + 0.5 + $pitch * ($down - 1) + 2.2}]
+            } else {
+                set base [expr {max($y, $clear) + 1.45 + $pitch * ($down - 1) + 0.55}]
+            }
+            set top [expr {$base + $tall}]
+            set y [expr {$up ? $top + 0.55 + $pitch * $up : $top}]
+            if {$kind eq "p"} {
+                set clear [expr {$top + 1.5}]
+            }
+            set widest [expr {max($widest, [run_width [dict get $row parts]])}]
+            incr index
+        }
+        lappend heights $y
+        lappend widths $widest
+    }
+    lassign $widths side_width main_width
+    set x [expr {[llength $side] ? 0.4 + $side_width + 1.2 : 0.6}]
+    set x [expr {$x + 0.9 * ([llength $side_risers] + [llength $risers]) + 0.8}]
+    return [list [expr {$x + $main_width + 0.4}] [tcl::mathfunc::max {*}$heights]]
+}
+
+# Return the rows of a cell, {side rows}: the largest MIM capacitor may stand
+# as a block of fingers beside the main rows. Every block shape and row limit
+# is estimated, and the least area wins, an area stretched past the aspect
+# or the width limit counting as larger.
+proc ::dancap::cell::tco_bias::plan {parts ports} {
+    variable aspect_limit
+    variable width_limit
+    set mims {}
+    foreach part $parts {
+        if {[dict get $part kind] eq "mim"} {
+            lappend mims $part
+        }
+    }
+    set largest {}
+    set most 0.0
+    foreach cluster [clusters $mims] {
+        set area 0.0
+        foreach part $cluster {
+            set area [expr {$area + [dict get $part w] * [dict get $part l]}]
+        }
+        if {$area > $most} {
+            set most $area
+            set largest $cluster
+        }
+    }
+
+    # Try no block, then every column count of the largest capacitor
+    set best {}
+    set least Inf
+    for {set columns 0} {$columns <= [llength $largest]} {incr columns} {
+        set side {}
+        set rest $parts
+        if {$columns > 0} {
+            set names [lmap part $largest {dict get $part name}]
+            set rest [lmap part $parts {expr {[dict get $part name] in $names ? [continue] : $part}}]
+            for {set first 0} {$first < [llength $largest]} {incr first $columns} {
+                lappend side [dict create kind mim body "" parts [lrange $largest $first [expr {$first + $columns - 1}]]]
+            }
+        }
+        if {![llength $rest]} continue
+        set narrowest 0.0
+        foreach part $rest {
+            set narrowest [expr {max($narrowest, [lindex [part_size $part] 0])}]
+        }
+        set total [run_width $rest]
+        for {set limit $narrowest} {$limit <= $total + 1.0} {set limit [expr {$limit + 1.0}]} {
+            set rows [rows $rest $limit]
+            lassign [estimate $side $rows $ports] width height
+            set area [expr {$width * $height}]
+            set stretch [expr {max($width, $height) / min($width, $height)}]
+            if {$stretch > $aspect_limit} {
+                set area [expr {$area * ($stretch / $aspect_limit) ** 2}]
+            }
+            if {$width > $width_limit} {
+                set area [expr {$area * ($width / $width_limit) ** 2}]
+            }
+            if {$area < $least} {
+                set least $area
+                set best [list $side $rows]
+            }
+        }
+    }
+    return $best
+}
+
 # Draw a cell from its sizing and netlist text with the shared row drawing; return the LEF text
 proc ::dancap::cell::tco_bias::layout {cell sizing text outdir} {
     variable drawing
-    variable row_limit
+    variable gaps
     if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
         error "$cell layout: the netlist has no .subckt line"
     }
     set parts [parts $text]
     check_parts $sizing $parts
-    set rows [rows $parts $row_limit]
-    ::dancap::say "layout: $cell has [llength $parts] devices in [llength $rows] rows"
-    return [::dancap::magic::draw $cell [list rows $rows ports [string trim $ports]] $drawing $outdir]
+    set ports [string trim $ports]
+    lassign [plan $parts $ports] side rows
+    lassign [estimate $side $rows $ports] width height
+    ::dancap::say [format "layout: %s has %d devices in %d rows and %d block rows, about %.1f x %.1f um" \
+        $cell [llength $parts] [llength $rows] [llength $side] $width $height]
+    lassign [risers $side $rows $ports] channels - side_risers risers joined
+    set settings [list rows $rows side $side ports $ports gaps $gaps channels $channels \
+        side_risers $side_risers risers $risers joined $joined]
+    return [::dancap::magic::draw $cell $settings $drawing $outdir]
 }
 
 # Draw tco_bias in Magic and return its LEF text
