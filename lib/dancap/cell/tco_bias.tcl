@@ -509,14 +509,14 @@ namespace eval ::dancap::cell::tco_bias {
         dict for {riser x} $riser_x {
             lassign $riser column net
             set ys [expr {[dict exists $riser_y $riser] ? [dict get $riser_y $riser] : {}}]
-            if {$column eq "main" && $net in $ports} {
-                lappend ys 0.0
-            }
             if {![llength $ys]} {
                 error "riser of $net in the $column column reaches nothing"
             }
-            rect m3 [expr {$x - $riser_half}] [expr {[tcl::mathfunc::min {*}$ys] - $stack_half}] \
-                [expr {$x + $riser_half}] [expr {[tcl::mathfunc::max {*}$ys] + $stack_half}]
+            set low [expr {[tcl::mathfunc::min {*}$ys] - $stack_half}]
+            if {$column eq "main" && $net in $ports} {
+                set low 0.0
+            }
+            rect m3 [expr {$x - $riser_half}] $low [expr {$x + $riser_half}] [expr {[tcl::mathfunc::max {*}$ys] + $stack_half}]
         }
 
         # Label the ports in the order of the schematic
