@@ -281,8 +281,13 @@ namespace eval ::dancap::cell::tco_bias {
                         [list $gate [expr {($g0 + $g1) / 2}] [expr {($h0 + $h1) / 2}] up $::half_wire]]
                 }
                 res {
-                    lassign [extent m1 [list $x0 $y0 $x1 [expr {$y0 + 2.0}]]] a0 b0 a1 b1
-                    lassign [extent m1 [list $x0 [expr {$y1 - 2.0}] $x1 $y1]] c0 d0 c1 d1
+                    if {[dict get $part turn]} {
+                        lassign [extent m1 [list $x0 $y0 [expr {$x0 + 2.0}] $y1]] a0 b0 a1 b1
+                        lassign [extent m1 [list [expr {$x1 - 2.0}] $y0 $x1 $y1]] c0 d0 c1 d1
+                    } else {
+                        lassign [extent m1 [list $x0 $y0 $x1 [expr {$y0 + 2.0}]]] a0 b0 a1 b1
+                        lassign [extent m1 [list $x0 [expr {$y1 - 2.0}] $x1 $y1]] c0 d0 c1 d1
+                    }
                     lassign [dict get $part sides] bottom - top
                     return [list \
                         [list $bottom [expr {($a0 + $a1) / 2}] [expr {($b0 + $b1) / 2}] down $::half_wire] \
@@ -331,6 +336,11 @@ namespace eval ::dancap::cell::tco_bias {
                 }
                 res {
                     magic::gencell sky130::$model $name l [dict get $part l] guard 0
+                    if {[dict get $part turn]} {
+                        select clear
+                        select cell $name
+                        clockwise 90
+                    }
                 }
                 mim {
                     magic::gencell sky130::$model $name w [dict get $part w] l [dict get $part l]
@@ -410,10 +420,13 @@ namespace eval ::dancap::cell::tco_bias {
                 set top $base
                 set x $left
                 set edge ""
+                set before 0.0
                 foreach part [dict get $row parts] {
+                    set gap [dict get $gaps [dict get $part kind]]
                     if {$edge ne ""} {
-                        set x [expr {$edge + [dict get $gaps [dict get $part kind]]}]
+                        set x [expr {$edge + max($gap, $before)}]
                     }
+                    set before $gap
                     set box [place $part $x $base]
                     lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index $column}]
                     set edge [lindex $box 2]
@@ -612,29 +625,43 @@ proc ::dancap::cell::tco_bias::check_parts {sizing parts} {
     }
 }
 
-# Return the width and height of a part as its generator draws it, um
+# Return the width and height of a part as its generator draws it, um; a
+# turned resistor lies along its row
 proc ::dancap::cell::tco_bias::part_size {part} {
     set w [dict get $part w]
     set l [dict get $part l]
     switch -- [dict get $part kind] {
         n { return [list [expr {$l + 0.58}] [expr {$w + 0.57}]] }
         p { return [list [expr {$l + 0.94}] [expr {$w + 0.81}]] }
-        res { return [list 0.35 [expr {$l + 4.16}]] }
+        res {
+            if {[dict exists $part turn] && [dict get $part turn]} {
+                return [list [expr {$l + 4.16}] 0.6]
+            }
+            return [list 0.35 [expr {$l + 4.16}]]
+        }
         mim { return [list [expr {$w + 1.86}] [expr {$l + 0.4}]] }
     }
 }
 
 # Return the width of a run of parts placed side by side, um
 proc ::dancap::cell::tco_bias::run_width {parts} {
-    variable gaps
     set width 0.0
+    set before ""
     foreach part $parts {
-        if {$width > 0.0} {
-            set width [expr {$width + [dict get $gaps [dict get $part kind]]}]
-        }
-        set width [expr {$width + [lindex [part_size $part] 0]}]
+        set width [expr {$width + [step $before $part]}]
+        set before $part
     }
     return $width
+}
+
+# Return the width a part adds to a run after another part (none for the first)
+proc ::dancap::cell::tco_bias::step {before part} {
+    variable gaps
+    set size [lindex [part_size $part] 0]
+    if {$before eq ""} {
+        return $size
+    }
+    return [expr {$size + max([dict get $gaps [dict get $part kind]], [dict get $gaps [dict get $before kind]])}]
 }
 
 # Return the parts in clusters of one size, the fingers of each cluster spread
@@ -689,9 +716,10 @@ proc ::dancap::cell::tco_bias::fold {parts} {
     return $folded
 }
 
-# Return the rows from the bottom: NMOS, resistors, PMOS by well, MIM; each
-# row is a dict of kind, body and parts. Parts of one size stay together in
-# their order and a row is closed where the next part would pass the limit.
+# Return the rows from the bottom: NMOS (with turned resistors), upright
+# resistors, PMOS by well, MIM; each row is a dict of kind, body and parts.
+# Parts of one size stay together in their order and a row is closed where
+# the next part would pass the limit.
 proc ::dancap::cell::tco_bias::rows {parts limit} {
     set substrate ""
     set kinds [dict create]
@@ -708,6 +736,9 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
         if {$kind eq "mim"} {
             set body ""
         }
+        if {$kind eq "res" && [dict exists $part turn] && [dict get $part turn]} {
+            set kind n
+        }
         dict lappend kinds [list $kind $body] $part
     }
 
@@ -715,13 +746,17 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
     foreach kind {n res p mim} {
         foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $kinds] $kind]] {
             set row {}
+            set width 0.0
             foreach cluster [clusters [dict get $kinds $key]] {
                 foreach part $cluster {
-                    if {[llength $row] && [run_width [concat $row [list $part]]] > $limit} {
+                    set next [expr {$width + [step [lindex $row end] $part]}]
+                    if {[llength $row] && $next > $limit} {
                         lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
                         set row {}
+                        set next [step "" $part]
                     }
                     lappend row $part
+                    set width $next
                 }
             }
             lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
@@ -833,16 +868,19 @@ proc ::dancap::cell::tco_bias::estimate {side rows ports} {
 }
 
 # Return the rows of a cell, {side rows}: the largest MIM capacitor may stand
-# as a block of fingers beside the main rows. Every block shape and row limit
-# is estimated, and the least area wins, an area stretched past the aspect
-# or the width limit counting as larger.
+# as a block of fingers beside the main rows, the other capacitors in rows
+# under it or among the main rows. Every block shape, resistor direction and
+# row limit is estimated, and the least area wins, an area stretched past the
+# aspect or the width limit counting as larger.
 proc ::dancap::cell::tco_bias::plan {parts ports} {
     variable aspect_limit
     variable width_limit
     set mims {}
+    set turns {0}
     foreach part $parts {
-        if {[dict get $part kind] eq "mim"} {
-            lappend mims $part
+        switch -- [dict get $part kind] {
+            mim { lappend mims $part }
+            res { set turns {0 1} }
         }
     }
     set largest {}
@@ -854,43 +892,70 @@ proc ::dancap::cell::tco_bias::plan {parts ports} {
         }
         if {$area > $most} {
             set most $area
-            set largest $cluster
+            set largest [lmap part $cluster {dict get $part name}]
         }
     }
 
-    # Try no block, then every column count of the largest capacitor
+    # List the block shapes: none, or a column count and whether the other capacitors join
+    set shapes {{0 0}}
+    for {set columns 1} {$columns <= [llength $largest]} {incr columns} {
+        lappend shapes [list $columns 0]
+        if {[llength $mims] > [llength $largest]} {
+            lappend shapes [list $columns 1]
+        }
+    }
+
     set best {}
     set least Inf
-    for {set columns 0} {$columns <= [llength $largest]} {incr columns} {
-        set side {}
-        set rest $parts
-        if {$columns > 0} {
-            set names [lmap part $largest {dict get $part name}]
-            set rest [lmap part $parts {expr {[dict get $part name] in $names ? [continue] : $part}}]
-            for {set first 0} {$first < [llength $largest]} {incr first $columns} {
-                lappend side [dict create kind mim body "" parts [lrange $largest $first [expr {$first + $columns - 1}]]]
+    foreach turn $turns {
+        foreach shape $shapes {
+            lassign $shape columns all
+
+            # Split the parts between the block and the main rows
+            set block {}
+            set others {}
+            set rest {}
+            foreach part $parts {
+                dict set part turn $turn
+                if {$columns > 0 && [dict get $part name] in $largest} {
+                    lappend block $part
+                } elseif {$columns > 0 && $all && [dict get $part kind] eq "mim"} {
+                    lappend others $part
+                } else {
+                    lappend rest $part
+                }
             }
-        }
-        if {![llength $rest]} continue
-        set narrowest 0.0
-        foreach part $rest {
-            set narrowest [expr {max($narrowest, [lindex [part_size $part] 0])}]
-        }
-        set total [run_width $rest]
-        for {set limit $narrowest} {$limit <= $total + 1.0} {set limit [expr {$limit + 1.0}]} {
-            set rows [rows $rest $limit]
-            lassign [estimate $side $rows $ports] width height
-            set area [expr {$width * $height}]
-            set stretch [expr {max($width, $height) / min($width, $height)}]
-            if {$stretch > $aspect_limit} {
-                set area [expr {$area * ($stretch / $aspect_limit) ** 2}]
+            set side {}
+            for {set first 0} {$first < [llength $block]} {incr first $columns} {
+                lappend side [dict create kind mim body "" parts [lrange $block $first [expr {$first + $columns - 1}]]]
             }
-            if {$width > $width_limit} {
-                set area [expr {$area * ($width / $width_limit) ** 2}]
+            if {[llength $others]} {
+                lappend side {*}[rows $others [run_width [dict get [lindex $side 0] parts]]]
             }
-            if {$area < $least} {
-                set least $area
-                set best [list $side $rows]
+            if {![llength $rest]} continue
+
+            # Estimate every row limit from the widest part to one row
+            set narrowest 0.0
+            foreach part $rest {
+                set narrowest [expr {max($narrowest, [lindex [part_size $part] 0])}]
+            }
+            set total [run_width $rest]
+            set pace [expr {max(0.5, ($total - $narrowest) / 80.0)}]
+            for {set limit $narrowest} {$limit <= $total + $pace} {set limit [expr {$limit + $pace}]} {
+                set rows [rows $rest $limit]
+                lassign [estimate $side $rows $ports] width height
+                set area [expr {$width * $height}]
+                set stretch [expr {max($width, $height) / min($width, $height)}]
+                if {$stretch > $aspect_limit} {
+                    set area [expr {$area * ($stretch / $aspect_limit) ** 2}]
+                }
+                if {$width > $width_limit} {
+                    set area [expr {$area * ($width / $width_limit) ** 2}]
+                }
+                if {$area < $least} {
+                    set least $area
+                    set best [list $side $rows]
+                }
             }
         }
     }
