@@ -232,8 +232,8 @@ namespace eval ::dancap::cell::tco_bias {
     variable aspect_limit 1.3
     variable width_limit 90.0
 
-    # Drawing run inside Magic once cell, rows, side, ports, gaps and the
-    # channels and risers from the risers proc are set.
+    # Drawing run inside Magic once cell, rows, side, ports, gaps, the risers
+    # from the risers proc and helpers (the slots and spans procs) are set.
     # Every row lies on a tap rail, above a channel of metal2 tracks for its
     # lower terminals (drains, sources, resistor bottoms, MIM plates) and below
     # a channel for its upper terminals (gates, resistor tops). Metal1 stubs
@@ -246,6 +246,7 @@ namespace eval ::dancap::cell::tco_bias {
         # Set up the cell
         namespace import -force ::dancap::draw::*
         ::dancap::draw::setup $cell
+        eval $helpers
 
         # Take the rule values
         set column_half [expr {[rule contact_size] / 2 + 0.03}]
@@ -406,42 +407,54 @@ namespace eval ::dancap::cell::tco_bias {
                     set first [expr {$tap_y + 0.85}]
                 }
 
-                # Lay the lower tracks
-                set last [expr {$first - $track_pitch}]
-                if {[dict exists $channels $index/down]} {
-                    foreach net [dict get $channels $index/down] {
-                        set last [expr {$last + $track_pitch}]
-                        dict set tracks $index/down $net $last
-                    }
-                }
-
                 # Place the devices in their order along the row
-                set base [expr {$last + ($kind eq "mim" ? 2.2 : 0.55)}]
-                set top $base
+                set parts [dict get $row parts]
+                set risen [expr {$column eq "side" ? $side_risers : $risers}]
+                set boxes {}
                 set x $left
                 set edge ""
                 set before 0.0
-                foreach part [dict get $row parts] {
+                foreach part $parts {
                     set gap [dict get $gaps [dict get $part kind]]
                     if {$edge ne ""} {
                         set x [expr {$edge + max($gap, $before)}]
                     }
                     set before $gap
-                    set box [place $part $x $base]
-                    lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index $column}]
+                    set box [place $part $x $first]
+                    lappend boxes $box
                     set edge [lindex $box 2]
-                    set top [expr {max($top, [lindex $box 3])}]
                 }
                 set column_right [expr {max($column_right, $edge)}]
 
+                # Lay the lower tracks, nets apart along the row sharing one
+                set lower [slots [spans $parts $boxes down $column $risen]]
+                set count [expr {[dict size $lower] ? [tcl::mathfunc::max {*}[dict values $lower]] + 1 : 0}]
+                dict for {net slot} $lower {
+                    dict set tracks $index/down $net [expr {$first + $slot * $track_pitch}]
+                }
+
+                # Raise the devices over the lower tracks
+                set base [expr {$first + ($count - 1) * $track_pitch + ($kind eq "mim" ? 2.2 : 0.55)}]
+                set top $base
+                set raised {}
+                foreach part $parts box $boxes {
+                    set rise [expr {$base - $first}]
+                    shift [dict get $part name] 0.0 $rise
+                    lassign $box x0 y0 x1 y1
+                    set box [list $x0 [expr {$y0 + $rise}] $x1 [expr {$y1 + $rise}]]
+                    lappend raised $box
+                    lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index $column}]
+                    set top [expr {max($top, [lindex $box 3])}]
+                }
+
                 # Lay the upper tracks
                 set y $top
-                if {[dict exists $channels $index/up]} {
-                    set y [expr {$top + 0.55}]
-                    foreach net [dict get $channels $index/up] {
-                        dict set tracks $index/up $net $y
-                        set y [expr {$y + $track_pitch}]
+                set upper [slots [spans $parts $raised up $column $risen]]
+                if {[dict size $upper]} {
+                    dict for {net slot} $upper {
+                        dict set tracks $index/up $net [expr {$top + 0.55 + $slot * $track_pitch}]
                     }
+                    set y [expr {$top + 0.55 + ([tcl::mathfunc::max {*}[dict values $upper]] + 1) * $track_pitch}]
                 }
                 if {$kind eq "p"} {
                     lappend wells [list [expr {$tap_y - 0.5}] [expr {$top + 0.1}]]
@@ -824,27 +837,94 @@ proc ::dancap::cell::tco_bias::risers {side rows ports} {
     return [list $channels $reach $side_risers $risers $joined]
 }
 
+# Return each net's track in a channel, dict net slot, from its spans
+# {net low high}: a net takes the lowest track whose last span ends 0.6 um
+# before its own begins, so nets that do not overlap along the row share one
+proc ::dancap::cell::tco_bias::slots {spans} {
+    set reach [dict create]
+    foreach span $spans {
+        lassign $span net low high
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] from to
+            set low [expr {min($low, $from)}]
+            set high [expr {max($high, $to)}]
+        }
+        dict set reach $net [list $low $high]
+    }
+    set order {}
+    dict for {net span} $reach {
+        lappend order [list $net {*}$span]
+    }
+    set ends {}
+    set slots [dict create]
+    foreach span [lsort -real -index 1 [lsort -index 0 $order]] {
+        lassign $span net low high
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.6 > $low} {
+            incr slot
+        }
+        if {$slot == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $slot $high
+        }
+        dict set slots $net $slot
+    }
+    return $slots
+}
+
+# Return the spans {net low high} of one channel of a row from its parts'
+# boxes; a net with a riser in the column reaches out to the column's stripe
+proc ::dancap::cell::tco_bias::spans {parts boxes way column risen} {
+    set spans {}
+    foreach part $parts box $boxes {
+        lassign $box x0 - x1
+        foreach {net side} [dict get $part sides] {
+            if {$side ne $way} continue
+            if {$net in $risen} {
+                if {$column eq "side"} {
+                    set x1 1e9
+                } else {
+                    set x0 -1e9
+                }
+            }
+            lappend spans [list $net $x0 $x1]
+        }
+    }
+    return $spans
+}
+
 # Return the estimated {width height} of a cell drawn from side and main rows;
 # the sums follow the drawing's pitches
 proc ::dancap::cell::tco_bias::estimate {side rows ports} {
-    lassign [risers $side $rows $ports] channels - side_risers risers joined
+    lassign [risers $side $rows $ports] - - side_risers risers joined
     set pitch 0.48
     set start [expr {[llength $joined] ? 0.6 + 0.48 * ([llength $joined] - 1) + 0.5 : 0.4}]
-    set index 0
     set heights {}
     set widths {}
-    foreach list [list $side $rows] {
+    foreach list [list $side $rows] column {side main} risen [list $side_risers $risers] {
         set y $start
         set clear -100.0
         set widest 0.0
         foreach row $list {
             set kind [dict get $row kind]
-            set down [expr {[dict exists $channels $index/down] ? [llength [dict get $channels $index/down]] : 0}]
-            set up [expr {[dict exists $channels $index/up] ? [llength [dict get $channels $index/up]] : 0}]
             set tall 0.0
+            set boxes {}
+            set x 0.0
+            set before ""
             foreach part [dict get $row parts] {
-                set tall [expr {max($tall, [lindex [part_size $part] 1])}]
+                set x [expr {$x + [step $before $part]}]
+                set before $part
+                lassign [part_size $part] across high
+                lappend boxes [list [expr {$x - $across}] 0.0 $x $high]
+                set tall [expr {max($tall, $high)}]
             }
+            set counts {}
+            foreach way {down up} {
+                set found [slots [spans [dict get $row parts] $boxes $way $column $risen]]
+                lappend counts [expr {[dict size $found] ? [tcl::mathfunc::max {*}[dict values $found]] + 1 : 0}]
+            }
+            lassign $counts down up
             if {$kind eq "mim"} {
                 set base [expr {max($y, $clear) + 0.5 + $pitch * ($down - 1) + 2.2}]
             } else {
@@ -855,8 +935,7 @@ proc ::dancap::cell::tco_bias::estimate {side rows ports} {
             if {$kind eq "p"} {
                 set clear [expr {$top + 1.5}]
             }
-            set widest [expr {max($widest, [run_width [dict get $row parts]])}]
-            incr index
+            set widest [expr {max($widest, $x)}]
         }
         lappend heights $y
         lappend widths $widest
@@ -976,9 +1055,14 @@ proc ::dancap::cell::tco_bias::layout {cell sizing text outdir} {
     lassign [estimate $side $rows $ports] width height
     ::dancap::say [format "layout: %s has %d devices in %d rows and %d block rows, about %.1f x %.1f um" \
         $cell [llength $parts] [llength $rows] [llength $side] $width $height]
-    lassign [risers $side $rows $ports] channels - side_risers risers joined
-    set settings [list rows $rows side $side ports $ports gaps $gaps channels $channels \
-        side_risers $side_risers risers $risers joined $joined]
+    lassign [risers $side $rows $ports] - - side_risers risers joined
+    set helpers {}
+    foreach name {slots spans} {
+        set arguments [info args [namespace current]::$name]
+        lappend helpers [list proc $name $arguments [info body [namespace current]::$name]]
+    }
+    set settings [list rows $rows side $side ports $ports gaps $gaps side_risers $side_risers \
+        risers $risers joined $joined helpers [join $helpers \n]]
     return [::dancap::magic::draw $cell $settings $drawing $outdir]
 }
 
