@@ -778,14 +778,11 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
     return $rows
 }
 
-# Return the nets of each channel, the reach of each net in each column and
-# the risers: {channels reach side_risers risers joined}. A net met in two
-# places of a column rises in that column's stripe; a net of the side column
-# that also has a main riser is joined to it along the bottom.
+# Return the risers {side_risers risers joined}. A net met in two places
+# of a column (channels and rails) rises in that column's stripe; a net of
+# the side column that also has a main riser is joined to it along the bottom.
 proc ::dancap::cell::tco_bias::risers {side rows ports} {
-    set channels [dict create]
     set reach [dict create side {} main {}]
-    set index 0
     foreach column {side main} list [list $side $rows] {
         foreach row $list {
             set nets [dict create]
@@ -795,7 +792,6 @@ proc ::dancap::cell::tco_bias::risers {side rows ports} {
                 }
             }
             dict for {way found} $nets {
-                dict set channels $index/$way [lsort [dict keys $found]]
                 foreach net [dict keys $found] {
                     dict update reach $column counts {
                         dict incr counts $net
@@ -807,7 +803,6 @@ proc ::dancap::cell::tco_bias::risers {side rows ports} {
                     dict incr counts [dict get $row body]
                 }
             }
-            incr index
         }
     }
     set main [dict get $reach main]
@@ -834,7 +829,7 @@ proc ::dancap::cell::tco_bias::risers {side rows ports} {
             lappend joined $net
         }
     }
-    return [list $channels $reach $side_risers $risers $joined]
+    return [list $side_risers $risers $joined]
 }
 
 # Return each net's track in a channel, dict net slot, from its spans
@@ -897,7 +892,7 @@ proc ::dancap::cell::tco_bias::spans {parts boxes way column risen} {
 # Return the estimated {width height} of a cell drawn from side and main rows;
 # the sums follow the drawing's pitches
 proc ::dancap::cell::tco_bias::estimate {side rows ports} {
-    lassign [risers $side $rows $ports] - - side_risers risers joined
+    lassign [risers $side $rows $ports] side_risers risers joined
     set pitch 0.48
     set start [expr {[llength $joined] ? 0.6 + 0.48 * ([llength $joined] - 1) + 0.5 : 0.4}]
     set heights {}
@@ -1055,7 +1050,7 @@ proc ::dancap::cell::tco_bias::layout {cell sizing text outdir} {
     lassign [estimate $side $rows $ports] width height
     ::dancap::say [format "layout: %s has %d devices in %d rows and %d block rows, about %.1f x %.1f um" \
         $cell [llength $parts] [llength $rows] [llength $side] $width $height]
-    lassign [risers $side $rows $ports] - - side_risers risers joined
+    lassign [risers $side $rows $ports] side_risers risers joined
     set helpers {}
     foreach name {slots spans} {
         set arguments [info args [namespace current]::$name]
