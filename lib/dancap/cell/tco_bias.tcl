@@ -731,8 +731,8 @@ proc ::dancap::cell::tco_bias::fold {parts} {
 
 # Return the rows from the bottom: NMOS (with turned resistors), upright
 # resistors, PMOS by well, MIM; each row is a dict of kind, body and parts.
-# Parts of one size stay together in their order and a row is closed where
-# the next part would pass the limit.
+# Parts of one size stay together in their order, on a row of their own where
+# they fit one, and a row is closed where the next part would pass the limit.
 proc ::dancap::cell::tco_bias::rows {parts limit} {
     set substrate ""
     set kinds [dict create]
@@ -761,6 +761,13 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
             set row {}
             set width 0.0
             foreach cluster [clusters [dict get $kinds $key]] {
+                # Start a cluster that fits a row of its own on a new row, to keep pairs and mirrors together
+                set whole [run_width $cluster]
+                if {[llength $row] && $whole <= $limit && $width + [step [lindex $row end] [lindex $cluster 0]] - [step "" [lindex $cluster 0]] + $whole > $limit} {
+                    lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
+                    set row {}
+                    set width 0.0
+                }
                 foreach part $cluster {
                     set next [expr {$width + [step [lindex $row end] $part]}]
                     if {[llength $row] && $next > $limit} {
