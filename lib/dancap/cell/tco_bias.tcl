@@ -226,20 +226,27 @@ proc ::dancap::cell::tco_bias::bench {design sizing {jobs 2}} {
 }
 
 namespace eval ::dancap::cell::tco_bias {
-    # widest row of devices before another row is started, um
-    variable row_limit 40.0
+    # gaps between parts along a row, the widest aspect and width before an
+    # estimate counts as larger, um
+    variable gaps {n 0.4 p 0.4 res 1.0 mim 1.5}
+    variable aspect_limit 1.3
+    variable width_limit 90.0
 
-    # Drawing run inside Magic once cell, rows and ports are set. Every row
-    # lies on a tap rail, above a channel of metal2 tracks for its lower
-    # terminals (drains, sources, resistor bottoms, MIM plates) and below a
-    # channel for its upper terminals (gates, resistor tops). Metal1 stubs
-    # drop from each terminal to its net's track, and metal3 risers at the
-    # left join the tracks and rails of a net and carry the ports to the
-    # bottom edge.
+    # Drawing run inside Magic once cell, rows, side, ports, gaps, the risers
+    # from the risers proc and helpers (the slots and spans procs) are set.
+    # Every row lies on a tap rail, above a channel of metal2 tracks for its
+    # lower terminals (drains, sources, resistor bottoms, MIM plates) and below
+    # a channel for its upper terminals (gates, resistor tops). Metal1 stubs
+    # drop from each terminal to its net's track. The side rows (a block of MIM
+    # fingers) stand at the left, then the side risers, the main risers and the
+    # main rows. Metal3 risers join the tracks and rails of a net in their
+    # column, metal2 tracks along the bottom join a net's two risers, and the
+    # main risers carry the ports to the bottom edge.
     variable drawing {
         # Set up the cell
         namespace import -force ::dancap::draw::*
         ::dancap::draw::setup $cell
+        eval $helpers
 
         # Take the rule values
         set column_half [expr {[rule contact_size] / 2 + 0.03}]
@@ -252,50 +259,8 @@ namespace eval ::dancap::cell::tco_bias {
         set track_pitch 0.48
         set riser_pitch 0.9
         set riser_half 0.2
-        set gaps {n 0.4 p 0.4 res 1.0 mim 1.5}
         set well_clear 1.4
         set scratch -2000.0
-
-        # Collect the nets of every channel and rail
-        set channels [dict create]
-        set rails [dict create]
-        set index 0
-        foreach row $rows {
-            foreach part [dict get $row parts] {
-                foreach {net side} [dict get $part sides] {
-                    dict lappend channels $index/$side $net
-                }
-            }
-            if {[dict get $row kind] ne "mim"} {
-                dict set rails $index [dict get $row body]
-            }
-            incr index
-        }
-        set reach [dict create]
-        dict for {key nets} $channels {
-            dict set channels $key [lsort -unique $nets]
-            foreach net [dict get $channels $key] {
-                dict incr reach $net
-            }
-        }
-        dict for {key net} $rails {
-            dict incr reach $net
-        }
-
-        # Give a riser to every port and every net met in two places
-        set risers $ports
-        foreach net [lsort [dict keys $reach]] {
-            if {[dict get $reach $net] > 1 && $net ni $risers} {
-                lappend risers $net
-            }
-        }
-        set riser_x [dict create]
-        set x 0.6
-        foreach net $risers {
-            dict set riser_x $net $x
-            set x [expr {$x + $riser_pitch}]
-        }
-        set left [expr {$x + 0.8}]
 
         # Return the terminals of a placed device: {net x y side half}
         proc terminals {part box} {
@@ -317,11 +282,17 @@ namespace eval ::dancap::cell::tco_bias {
                         [list $gate [expr {($g0 + $g1) / 2}] [expr {($h0 + $h1) / 2}] up $::half_wire]]
                 }
                 res {
-                    lassign [extent m1 [list $x0 $y0 [expr {$x0 + 2.0}] $y1]] a0 b0 a1 b1
-                    lassign [extent m1 [list [expr {$x1 - 2.0}] $y0 $x1 $y1]] c0 d0 c1 d1
+                    if {[dict get $part turn]} {
+                        lassign [extent m1 [list $x0 $y0 [expr {$x0 + 2.0}] $y1]] a0 b0 a1 b1
+                        lassign [extent m1 [list [expr {$x1 - 2.0}] $y0 $x1 $y1]] c0 d0 c1 d1
+                    } else {
+                        lassign [extent m1 [list $x0 $y0 $x1 [expr {$y0 + 2.0}]]] a0 b0 a1 b1
+                        lassign [extent m1 [list $x0 [expr {$y1 - 2.0}] $x1 $y1]] c0 d0 c1 d1
+                    }
+                    lassign [dict get $part sides] bottom - top
                     return [list \
-                        [list [lindex $nets 0] [expr {($a0 + $a1) / 2}] [expr {($b0 + $b1) / 2}] down $::half_wire] \
-                        [list [lindex $nets 1] [expr {($c0 + $c1) / 2}] [expr {($d0 + $d1) / 2}] up $::half_wire]]
+                        [list $bottom [expr {($a0 + $a1) / 2}] [expr {($b0 + $b1) / 2}] down $::half_wire] \
+                        [list $top [expr {($c0 + $c1) / 2}] [expr {($d0 + $d1) / 2}] up $::half_wire]]
                 }
                 mim {
                     lassign [extent m3 $box] m0 n0 m1 n1
@@ -365,11 +336,12 @@ namespace eval ::dancap::cell::tco_bias {
                         nf 1 guard 0 topc 1 botc 0
                 }
                 res {
-                    # Turn the resistor along the row to keep the row low
                     magic::gencell sky130::$model $name l [dict get $part l] guard 0
-                    select clear
-                    select cell $name
-                    clockwise 90
+                    if {[dict get $part turn]} {
+                        select clear
+                        select cell $name
+                        clockwise 90
+                    }
                 }
                 mim {
                     magic::gencell sky130::$model $name w [dict get $part w] l [dict get $part l]
@@ -384,94 +356,157 @@ namespace eval ::dancap::cell::tco_bias {
             return [list $x $y [expr {$x + $x1 - $x0}] [expr {$y + $y1 - $y0}]]
         }
 
-        # Stack the rows from the bottom edge
-        set y 0.4
-        set clear -100.0
-        set right $left
+        # Lay the joining tracks along the bottom
+        set joins [dict create]
+        set y 0.6
+        foreach net $joined {
+            dict set joins $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set start [expr {[llength $joined] ? $y - $track_pitch + 0.5 : 0.4}]
+
+        # Stack the rows of each column from the bottom
         set terminals {}
         set tracks [dict create]
         set taps {}
         set wells {}
+        set riser_x [dict create]
+        set side_right 0.0
+        set tap_left 0.0
+        set right 0.0
         set index 0
-        foreach row $rows {
-            set kind [dict get $row kind]
-            if {$kind eq "mim"} {
-                set first [expr {max($y, $clear) + 0.5}]
+        foreach column {side main} list [list $side $rows] {
+            if {$column eq "side"} {
+                set left 0.4
             } else {
-                set tap_y [expr {max($y + 0.6, $clear + 0.6)}]
-                lappend taps [list $kind $tap_y [dict get $row body]]
-                set first [expr {$tap_y + 0.85}]
-            }
-
-            # Lay the lower tracks
-            set last [expr {$first - $track_pitch}]
-            if {[dict exists $channels $index/down]} {
-                foreach net [dict get $channels $index/down] {
-                    set last [expr {$last + $track_pitch}]
-                    dict set tracks $index/down $net $last
+                # Place the risers between the columns
+                set x [expr {[llength $side] ? $side_right + 1.2 : 0.6}]
+                foreach net $side_risers {
+                    dict set riser_x [list side $net] $x
+                    set x [expr {$x + $riser_pitch}]
                 }
-            }
-
-            # Place the devices in their order along the row
-            set base [expr {$last + ($kind eq "mim" ? 2.2 : 0.55)}]
-            set top $base
-            set x $left
-            set edge ""
-            set before 0.0
-            foreach part [dict get $row parts] {
-                set gap [dict get $gaps [dict get $part kind]]
-                if {$edge ne ""} {
-                    set x [expr {$edge + max($gap, $before)}]
+                if {[llength $side]} {
+                    set tap_left [expr {$x - 0.6}]
                 }
-                set box [place $part $x $base]
-                lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index}]
-                set edge [lindex $box 2]
-                set before $gap
-                set top [expr {max($top, [lindex $box 3])}]
-            }
-            set right [expr {max($right, $edge)}]
-
-            # Lay the upper tracks
-            set y $top
-            if {[dict exists $channels $index/up]} {
-                set y [expr {$top + 0.55}]
-                foreach net [dict get $channels $index/up] {
-                    dict set tracks $index/up $net $y
-                    set y [expr {$y + $track_pitch}]
+                foreach net $risers {
+                    dict set riser_x [list main $net] $x
+                    set x [expr {$x + $riser_pitch}]
                 }
+                set left [expr {$x + 0.8}]
             }
-            if {$kind eq "p"} {
-                lappend wells [list [expr {$tap_y - 0.5}] [expr {$top + 0.1}]]
-                set clear [expr {$top + 0.1 + $well_clear}]
+            set y $start
+            set clear -100.0
+            set column_right $left
+            foreach row $list {
+                set kind [dict get $row kind]
+                if {$kind eq "mim"} {
+                    set first [expr {max($y, $clear) + 0.5}]
+                } else {
+                    set tap_y [expr {max($y + 0.6, $clear + 0.6)}]
+                    lappend taps [list $kind $tap_y [dict get $row body]]
+                    set first [expr {$tap_y + 0.85}]
+                }
+
+                # Place the devices in their order along the row
+                set parts [dict get $row parts]
+                set risen [expr {$column eq "side" ? $side_risers : $risers}]
+                set boxes {}
+                set x $left
+                set edge ""
+                set before 0.0
+                foreach part $parts {
+                    set gap [dict get $gaps [dict get $part kind]]
+                    if {$edge ne ""} {
+                        set x [expr {$edge + max($gap, $before)}]
+                    }
+                    set before $gap
+                    set box [place $part $x $first]
+                    lappend boxes $box
+                    set edge [lindex $box 2]
+                }
+                set column_right [expr {max($column_right, $edge)}]
+
+                # Lay the lower tracks, nets apart along the row sharing one
+                set lower [slots [spans $parts $boxes down $column $risen]]
+                set count [expr {[dict size $lower] ? [tcl::mathfunc::max {*}[dict values $lower]] + 1 : 0}]
+                dict for {net slot} $lower {
+                    dict set tracks $index/down $net [expr {$first + $slot * $track_pitch}]
+                }
+
+                # Raise the devices over the lower tracks
+                set base [expr {$first + ($count - 1) * $track_pitch + ($kind eq "mim" ? 2.2 : 0.55)}]
+                set top $base
+                set raised {}
+                foreach part $parts box $boxes {
+                    set rise [expr {$base - $first}]
+                    shift [dict get $part name] 0.0 $rise
+                    lassign $box x0 y0 x1 y1
+                    set box [list $x0 [expr {$y0 + $rise}] $x1 [expr {$y1 + $rise}]]
+                    lappend raised $box
+                    lappend terminals {*}[lmap terminal [terminals $part $box] {linsert $terminal 0 $index $column}]
+                    set top [expr {max($top, [lindex $box 3])}]
+                }
+
+                # Lay the upper tracks
+                set y $top
+                set upper [slots [spans $parts $raised up $column $risen]]
+                if {[dict size $upper]} {
+                    dict for {net slot} $upper {
+                        dict set tracks $index/up $net [expr {$top + 0.55 + $slot * $track_pitch}]
+                    }
+                    set y [expr {$top + 0.55 + ([tcl::mathfunc::max {*}[dict values $upper]] + 1) * $track_pitch}]
+                }
+                if {$kind eq "p"} {
+                    lappend wells [list [expr {$tap_y - 0.5}] [expr {$top + 0.1}]]
+                    set clear [expr {$top + 0.1 + $well_clear}]
+                }
+                incr index
             }
-            incr index
+            if {$column eq "side"} {
+                set side_right $column_right
+            } else {
+                set right $column_right
+            }
         }
 
         # Drop a metal1 stub from every terminal to its track
         set reached [dict create]
         foreach terminal $terminals {
-            lassign $terminal index net x y side half
+            lassign $terminal index column net x y side half
             set track_y [dict get $tracks $index/$side $net]
             rect m1 [expr {$x - $half}] [expr {min($y, $track_y)}] [expr {$x + $half}] [expr {max($y, $track_y)}]
             via1 $x $track_y
-            dict lappend reached [list $index/$side $net] $x
+            dict lappend reached [list $index/$side $column $net] $x
         }
 
-        # Draw the tracks out to their risers
+        # Draw the tracks out to the risers of their column
         set riser_y [dict create]
         dict for {key xs} $reached {
-            lassign $key channel net
-            if {[dict exists $riser_x $net]} {
-                lappend xs [dict get $riser_x $net]
+            lassign $key channel column net
+            set riser [list $column $net]
+            if {[dict exists $riser_x $riser]} {
+                lappend xs [dict get $riser_x $riser]
             } elseif {[llength $xs] < 2} {
                 continue
             }
             set track_y [dict get $tracks $channel $net]
             rect m2 [expr {[tcl::mathfunc::min {*}$xs] - $via_reach}] [expr {$track_y - $half_wire}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + $via_reach}] [expr {$track_y + $half_wire}]
-            if {[dict exists $riser_x $net]} {
-                via2 [dict get $riser_x $net] $track_y
-                dict lappend riser_y $net $track_y
+            if {[dict exists $riser_x $riser]} {
+                via2 [dict get $riser_x $riser] $track_y
+                dict lappend riser_y $riser $track_y
+            }
+        }
+
+        # Join the side and main risers of a net along the bottom
+        dict for {net track_y} $joins {
+            set from [dict get $riser_x [list side $net]]
+            set to [dict get $riser_x [list main $net]]
+            rect m2 [expr {$from - $via_reach}] [expr {$track_y - $half_wire}] \
+                [expr {$to + $via_reach}] [expr {$track_y + $half_wire}]
+            foreach column {side main} x [list $from $to] {
+                via2 $x $track_y
+                dict lappend riser_y [list $column $net] $track_y
             }
         }
 
@@ -480,36 +515,40 @@ namespace eval ::dancap::cell::tco_bias {
         foreach tap $taps {
             lassign $tap kind tap_y net
             if {$kind eq "p"} {
-                tap nsd nsc 0.0 $right $tap_y
+                tap nsd nsc $tap_left $right $tap_y
             } else {
-                tap psd psc 0.0 $right $tap_y
+                tap psd psc $tap_left $right $tap_y
             }
-            if {[dict exists $riser_x $net]} {
-                via1 [dict get $riser_x $net] $tap_y
-                via2 [dict get $riser_x $net] $tap_y
-                dict lappend riser_y $net $tap_y
+            if {[dict exists $riser_x [list main $net]]} {
+                set x [dict get $riser_x [list main $net]]
+                via1 $x $tap_y
+                via2 $x $tap_y
+                dict lappend riser_y [list main $net] $tap_y
             }
         }
         foreach well $wells {
             lassign $well y0 y1
-            rect nwell 0.0 $y0 $right $y1
+            rect nwell $tap_left $y0 $right $y1
         }
 
         # Run the risers, the ports down to the bottom edge
-        foreach net $risers {
-            set x [dict get $riser_x $net]
-            set ys [dict get $riser_y $net]
-            if {$net in $ports} {
-                lappend ys 0.0
+        dict for {riser x} $riser_x {
+            lassign $riser column net
+            set ys [expr {[dict exists $riser_y $riser] ? [dict get $riser_y $riser] : {}}]
+            if {![llength $ys]} {
+                error "riser of $net in the $column column reaches nothing"
             }
-            rect m3 [expr {$x - $riser_half}] [expr {[tcl::mathfunc::min {*}$ys] - $stack_half}] \
-                [expr {$x + $riser_half}] [expr {[tcl::mathfunc::max {*}$ys] + $stack_half}]
+            set low [expr {[tcl::mathfunc::min {*}$ys] - $stack_half}]
+            if {$column eq "main" && $net in $ports} {
+                set low 0.0
+            }
+            rect m3 [expr {$x - $riser_half}] $low [expr {$x + $riser_half}] [expr {[tcl::mathfunc::max {*}$ys] + $stack_half}]
         }
 
         # Label the ports in the order of the schematic
         set number 0
         foreach net $ports {
-            set x [dict get $riser_x $net]
+            set x [dict get $riser_x [list main $net]]
             pin $net [incr number] m3 [expr {$x - $riser_half}] 0.0 [expr {$x + $riser_half}] 0.6 \
                 [expr {$net eq "VDD" ? "power" : $net eq "VSS" ? "ground" : ""}]
         }
@@ -599,14 +638,43 @@ proc ::dancap::cell::tco_bias::check_parts {sizing parts} {
     }
 }
 
-# Return the estimated width of a part along its row, um
-proc ::dancap::cell::tco_bias::part_width {part} {
+# Return the width and height of a part as its generator draws it, um; a
+# turned resistor lies along its row
+proc ::dancap::cell::tco_bias::part_size {part} {
+    set w [dict get $part w]
+    set l [dict get $part l]
     switch -- [dict get $part kind] {
-        n { return [expr {[dict get $part l] + 1.0}] }
-        p { return [expr {[dict get $part l] + 1.4}] }
-        res { return [expr {[dict get $part l] + 5.2}] }
-        mim { return [expr {[dict get $part w] + 3.0}] }
+        n { return [list [expr {$l + 0.58}] [expr {$w + 0.57}]] }
+        p { return [list [expr {$l + 0.94}] [expr {$w + 0.81}]] }
+        res {
+            if {[dict exists $part turn] && [dict get $part turn]} {
+                return [list [expr {$l + 4.16}] 0.6]
+            }
+            return [list 0.35 [expr {$l + 4.16}]]
+        }
+        mim { return [list [expr {$w + 1.86}] [expr {$l + 0.4}]] }
     }
+}
+
+# Return the width of a run of parts placed side by side, um
+proc ::dancap::cell::tco_bias::run_width {parts} {
+    set width 0.0
+    set before ""
+    foreach part $parts {
+        set width [expr {$width + [step $before $part]}]
+        set before $part
+    }
+    return $width
+}
+
+# Return the width a part adds to a run after another part (none for the first)
+proc ::dancap::cell::tco_bias::step {before part} {
+    variable gaps
+    set size [lindex [part_size $part] 0]
+    if {$before eq ""} {
+        return $size
+    }
+    return [expr {$size + max([dict get $gaps [dict get $part kind]], [dict get $gaps [dict get $before kind]])}]
 }
 
 # Return the parts in clusters of one size, the fingers of each cluster spread
@@ -638,10 +706,33 @@ proc ::dancap::cell::tco_bias::clusters {parts} {
     return $ordered
 }
 
-# Return the rows from the bottom: NMOS and resistors on the substrate, PMOS
-# by well, MIM; each row is a dict of kind, body and parts. A cluster starts
-# a new row where it would pass the limit, which grows to keep every
-# multi-finger device in one row.
+# Turn the resistors of a row so that each joint of a series string lies in
+# one channel, the string folding up and down along the row
+proc ::dancap::cell::tco_bias::fold {parts} {
+    set above ""
+    set below ""
+    set folded {}
+    foreach part $parts {
+        if {[dict get $part kind] eq "res"} {
+            lassign [dict get $part nets] first second
+            if {$first eq $above || $second eq $below} {
+                set below $second
+                set above $first
+            } else {
+                set below $first
+                set above $second
+            }
+            dict set part sides [list $below down $above up]
+        }
+        lappend folded $part
+    }
+    return $folded
+}
+
+# Return the rows from the bottom: NMOS (with turned resistors), upright
+# resistors, PMOS by well, MIM; each row is a dict of kind, body and parts.
+# Parts of one size stay together in their order, on a row of their own where
+# they fit one, and a row is closed where the next part would pass the limit.
 proc ::dancap::cell::tco_bias::rows {parts limit} {
     set substrate ""
     set kinds [dict create]
@@ -654,80 +745,327 @@ proc ::dancap::cell::tco_bias::rows {parts limit} {
             } elseif {$body ne $substrate} {
                 error "layout: [dict get $part name] has its body on $body, not on the substrate net $substrate"
             }
-            set kind n
         }
         if {$kind eq "mim"} {
             set body ""
         }
+        if {$kind eq "res" && [dict exists $part turn] && [dict get $part turn]} {
+            set kind n
+        }
         dict lappend kinds [list $kind $body] $part
     }
-    # Widen the limit to the widest cluster that holds a multi-finger device
-    dict for {key members} $kinds {
-        foreach cluster [clusters $members] {
-            set width 0.0
-            set names {}
-            foreach part $cluster {
-                set width [expr {$width + [part_width $part]}]
-                lappend names [dict get $part group]
-            }
-            if {[llength [lsort -unique $names]] < [llength $names]} {
-                set limit [expr {max($limit, $width)}]
-            }
-        }
-    }
 
-    set groups [dict create]
-    dict for {key members} $kinds {
-        set sized {}
-        foreach cluster [clusters $members] {
-            set width 0.0
-            foreach part $cluster {
-                set width [expr {$width + [part_width $part]}]
-            }
-
-            # Split a cluster wider than the limit into equal runs, each still interleaved
-            set runs [expr {int(ceil($width / $limit))}]
-            set size [expr {int(ceil([llength $cluster] / double($runs)))}]
-            for {set first 0} {$first < [llength $cluster]} {incr first $size} {
-                set run [lrange $cluster $first [expr {$first + $size - 1}]]
-                lappend sized [list [expr {$width * [llength $run] / [llength $cluster]}] $run]
-            }
-        }
-        dict set groups $key $sized
-    }
     set rows {}
-    foreach kind {n p mim} {
-        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $groups] $kind]] {
+    foreach kind {n res p mim} {
+        foreach key [lsort -index 1 [lsearch -all -inline -index 0 [dict keys $kinds] $kind]] {
             set row {}
             set width 0.0
-            foreach sized [dict get $groups $key] {
-                lassign $sized cluster_width cluster
-                if {[llength $row] && $width + $cluster_width > $limit} {
-                    lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
+            foreach cluster [clusters [dict get $kinds $key]] {
+                # Start a cluster that fits a row of its own on a new row, to keep pairs and mirrors together
+                set whole [run_width $cluster]
+                if {[llength $row] && $whole <= $limit && $width + [step [lindex $row end] [lindex $cluster 0]] - [step "" [lindex $cluster 0]] + $whole > $limit} {
+                    lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
                     set row {}
                     set width 0.0
                 }
-                lappend row {*}$cluster
-                set width [expr {$width + $cluster_width}]
+                foreach part $cluster {
+                    set next [expr {$width + [step [lindex $row end] $part]}]
+                    if {[llength $row] && $next > $limit} {
+                        lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
+                        set row {}
+                        set next [step "" $part]
+                    }
+                    lappend row $part
+                    set width $next
+                }
             }
-            lappend rows [dict create kind $kind body [lindex $key 1] parts $row]
+            lappend rows [dict create kind $kind body [lindex $key 1] parts [fold $row]]
         }
     }
     return $rows
 }
 
+# Return the risers {side_risers risers joined}. A net met in two places
+# of a column (channels and rails) rises in that column's stripe; a net of
+# the side column that also has a main riser is joined to it along the bottom.
+proc ::dancap::cell::tco_bias::risers {side rows ports} {
+    set reach [dict create side {} main {}]
+    foreach column {side main} list [list $side $rows] {
+        foreach row $list {
+            set nets [dict create]
+            foreach part [dict get $row parts] {
+                foreach {net way} [dict get $part sides] {
+                    dict set nets $way $net 1
+                }
+            }
+            dict for {way found} $nets {
+                foreach net [dict keys $found] {
+                    dict update reach $column counts {
+                        dict incr counts $net
+                    }
+                }
+            }
+            if {[dict get $row kind] ne "mim"} {
+                dict update reach $column counts {
+                    dict incr counts [dict get $row body]
+                }
+            }
+        }
+    }
+    set main [dict get $reach main]
+    set side_reach [dict get $reach side]
+
+    set side_risers {}
+    foreach net [lsort [dict keys $side_reach]] {
+        if {[dict get $side_reach $net] > 1 || [dict exists $main $net] || $net in $ports} {
+            lappend side_risers $net
+        }
+    }
+    set risers $ports
+    foreach net [lsort [dict keys $main]] {
+        if {[dict get $main $net] > 1 && $net ni $risers} {
+            lappend risers $net
+        }
+    }
+    set joined {}
+    foreach net $side_risers {
+        if {$net in $ports || [dict exists $main $net]} {
+            if {$net ni $risers} {
+                lappend risers $net
+            }
+            lappend joined $net
+        }
+    }
+    return [list $side_risers $risers $joined]
+}
+
+# Return each net's track in a channel, dict net slot, from its spans
+# {net low high}: a net takes the lowest track whose last span ends 0.6 um
+# before its own begins, so nets that do not overlap along the row share one
+proc ::dancap::cell::tco_bias::slots {spans} {
+    set reach [dict create]
+    foreach span $spans {
+        lassign $span net low high
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] from to
+            set low [expr {min($low, $from)}]
+            set high [expr {max($high, $to)}]
+        }
+        dict set reach $net [list $low $high]
+    }
+    set order {}
+    dict for {net span} $reach {
+        lappend order [list $net {*}$span]
+    }
+    set ends {}
+    set slots [dict create]
+    foreach span [lsort -real -index 1 [lsort -index 0 $order]] {
+        lassign $span net low high
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.6 > $low} {
+            incr slot
+        }
+        if {$slot == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $slot $high
+        }
+        dict set slots $net $slot
+    }
+    return $slots
+}
+
+# Return the spans {net low high} of one channel of a row from its parts'
+# boxes; a net with a riser in the column reaches out to the column's stripe
+proc ::dancap::cell::tco_bias::spans {parts boxes way column risen} {
+    set spans {}
+    foreach part $parts box $boxes {
+        lassign $box x0 - x1
+        foreach {net side} [dict get $part sides] {
+            if {$side ne $way} continue
+            if {$net in $risen} {
+                if {$column eq "side"} {
+                    set x1 1e9
+                } else {
+                    set x0 -1e9
+                }
+            }
+            lappend spans [list $net $x0 $x1]
+        }
+    }
+    return $spans
+}
+
+# Return the estimated {width height} of a cell drawn from side and main rows;
+# the sums follow the drawing's pitches
+proc ::dancap::cell::tco_bias::estimate {side rows ports} {
+    lassign [risers $side $rows $ports] side_risers risers joined
+    set pitch 0.48
+    set start [expr {[llength $joined] ? 0.6 + 0.48 * ([llength $joined] - 1) + 0.5 : 0.4}]
+    set heights {}
+    set widths {}
+    foreach list [list $side $rows] column {side main} risen [list $side_risers $risers] {
+        set y $start
+        set clear -100.0
+        set widest 0.0
+        foreach row $list {
+            set kind [dict get $row kind]
+            set tall 0.0
+            set boxes {}
+            set x 0.0
+            set before ""
+            foreach part [dict get $row parts] {
+                set x [expr {$x + [step $before $part]}]
+                set before $part
+                lassign [part_size $part] across high
+                lappend boxes [list [expr {$x - $across}] 0.0 $x $high]
+                set tall [expr {max($tall, $high)}]
+            }
+            set counts {}
+            foreach way {down up} {
+                set found [slots [spans [dict get $row parts] $boxes $way $column $risen]]
+                lappend counts [expr {[dict size $found] ? [tcl::mathfunc::max {*}[dict values $found]] + 1 : 0}]
+            }
+            lassign $counts down up
+            if {$kind eq "mim"} {
+                set base [expr {max($y, $clear) + 0.5 + $pitch * ($down - 1) + 2.2}]
+            } else {
+                set base [expr {max($y, $clear) + 1.45 + $pitch * ($down - 1) + 0.55}]
+            }
+            set top [expr {$base + $tall}]
+            set y [expr {$up ? $top + 0.55 + $pitch * $up : $top}]
+            if {$kind eq "p"} {
+                set clear [expr {$top + 1.5}]
+            }
+            set widest [expr {max($widest, $x)}]
+        }
+        lappend heights $y
+        lappend widths $widest
+    }
+    lassign $widths side_width main_width
+    set x [expr {[llength $side] ? 0.4 + $side_width + 1.2 : 0.6}]
+    set x [expr {$x + 0.9 * ([llength $side_risers] + [llength $risers]) + 0.8}]
+    return [list [expr {$x + $main_width + 0.4}] [tcl::mathfunc::max {*}$heights]]
+}
+
+# Return the rows of a cell, {side rows}: the largest MIM capacitor may stand
+# as a block of fingers beside the main rows, the other capacitors in rows
+# under it or among the main rows. Every block shape, resistor direction and
+# row limit is estimated, and the least area wins, an area stretched past the
+# aspect or the width limit counting as larger.
+proc ::dancap::cell::tco_bias::plan {parts ports} {
+    variable aspect_limit
+    variable width_limit
+    set mims {}
+    set turns {0}
+    foreach part $parts {
+        switch -- [dict get $part kind] {
+            mim { lappend mims $part }
+            res { set turns {0 1} }
+        }
+    }
+    set largest {}
+    set most 0.0
+    foreach cluster [clusters $mims] {
+        set area 0.0
+        foreach part $cluster {
+            set area [expr {$area + [dict get $part w] * [dict get $part l]}]
+        }
+        if {$area > $most} {
+            set most $area
+            set largest [lmap part $cluster {dict get $part name}]
+        }
+    }
+
+    # List the block shapes: none, or a column count and whether the other capacitors join
+    set shapes {{0 0}}
+    for {set columns 1} {$columns <= [llength $largest]} {incr columns} {
+        lappend shapes [list $columns 0]
+        if {[llength $mims] > [llength $largest]} {
+            lappend shapes [list $columns 1]
+        }
+    }
+
+    set best {}
+    set least Inf
+    foreach turn $turns {
+        foreach shape $shapes {
+            lassign $shape columns all
+
+            # Split the parts between the block and the main rows
+            set block {}
+            set others {}
+            set rest {}
+            foreach part $parts {
+                dict set part turn $turn
+                if {$columns > 0 && [dict get $part name] in $largest} {
+                    lappend block $part
+                } elseif {$columns > 0 && $all && [dict get $part kind] eq "mim"} {
+                    lappend others $part
+                } else {
+                    lappend rest $part
+                }
+            }
+            set side {}
+            for {set first 0} {$first < [llength $block]} {incr first $columns} {
+                lappend side [dict create kind mim body "" parts [lrange $block $first [expr {$first + $columns - 1}]]]
+            }
+            if {[llength $others]} {
+                lappend side {*}[rows $others [run_width [dict get [lindex $side 0] parts]]]
+            }
+            if {![llength $rest]} continue
+
+            # Estimate every row limit from the widest part to one row
+            set narrowest 0.0
+            foreach part $rest {
+                set narrowest [expr {max($narrowest, [lindex [part_size $part] 0])}]
+            }
+            set total [run_width $rest]
+            set pace [expr {max(0.5, ($total - $narrowest) / 80.0)}]
+            for {set limit $narrowest} {$limit <= $total + $pace} {set limit [expr {$limit + $pace}]} {
+                set rows [rows $rest $limit]
+                lassign [estimate $side $rows $ports] width height
+                set area [expr {$width * $height}]
+                set stretch [expr {max($width, $height) / min($width, $height)}]
+                if {$stretch > $aspect_limit} {
+                    set area [expr {$area * ($stretch / $aspect_limit) ** 2}]
+                }
+                if {$width > $width_limit} {
+                    set area [expr {$area * ($width / $width_limit) ** 2}]
+                }
+                if {$area < $least} {
+                    set least $area
+                    set best [list $side $rows]
+                }
+            }
+        }
+    }
+    return $best
+}
+
 # Draw a cell from its sizing and netlist text with the shared row drawing; return the LEF text
 proc ::dancap::cell::tco_bias::layout {cell sizing text outdir} {
     variable drawing
-    variable row_limit
+    variable gaps
     if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
         error "$cell layout: the netlist has no .subckt line"
     }
     set parts [parts $text]
     check_parts $sizing $parts
-    set rows [rows $parts $row_limit]
-    ::dancap::say "layout: $cell has [llength $parts] devices in [llength $rows] rows"
-    return [::dancap::magic::draw $cell [list rows $rows ports [string trim $ports]] $drawing $outdir]
+    set ports [string trim $ports]
+    lassign [plan $parts $ports] side rows
+    lassign [estimate $side $rows $ports] width height
+    ::dancap::say [format "layout: %s has %d devices in %d rows and %d block rows, about %.1f x %.1f um" \
+        $cell [llength $parts] [llength $rows] [llength $side] $width $height]
+    lassign [risers $side $rows $ports] side_risers risers joined
+    set helpers {}
+    foreach name {slots spans} {
+        set arguments [info args [namespace current]::$name]
+        lappend helpers [list proc $name $arguments [info body [namespace current]::$name]]
+    }
+    set settings [list rows $rows side $side ports $ports gaps $gaps side_risers $side_risers \
+        risers $risers joined $joined helpers [join $helpers \n]]
+    return [::dancap::magic::draw $cell $settings $drawing $outdir]
 }
 
 # Draw tco_bias in Magic and return its LEF text
