@@ -2,7 +2,7 @@
 
 SIZER := tclsh bin/dancap_sizer
 BUILD := build
-CELLS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_int tco_bal tco_vco
+CELLS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal tco_vco tco_int
 LIB := $(wildcard lib/dancap/*.tcl lib/dancap/cell/*.tcl lib/dancap/model/*.tcl)
 
 .PHONY: all digital size netlist layout signoff test unit lock views crossings clean
@@ -20,7 +20,7 @@ BLOCKS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf
 $(BUILD)/sizing/tco_rref.tcl: $(BUILD)/sizing/tco_scr.tcl
 $(BUILD)/sizing/tco_cfb.tcl: $(BUILD)/sizing/tco_scr.tcl $(BUILD)/sizing/tco_rref.tcl
 $(BUILD)/sizing/tco_buf.tcl: $(BUILD)/sizing/tco_bias.tcl
-$(BUILD)/sizing/tco_int.tcl: $(BUILD)/sizing/tco_rref.tcl
+$(BUILD)/sizing/tco_int.tcl: $(BUILD)/sizing/tco_rref.tcl $(BUILD)/sizing/tco_vco.tcl
 $(BUILD)/sizing/tco_bal.tcl: $(BLOCKS:%=$(BUILD)/sizing/%.tcl)
 $(BUILD)/layout/tco_bal.mag: $(BLOCKS:%=$(BUILD)/layout/%.mag)
 

@@ -9,15 +9,24 @@ namespace eval ::dancap::cell::tco_int {
     variable ports {VDD VSS VFB VREF VC CHOP EN BW IBIAS}
 
     # PMOS mirror: every device one finger of this width and length, um. MBIAS
-    # has bias_fingers of them; each leg has a unit of stack fingers in series and a
-    # switched part of step_fingers in parallel, so the leg steps by
-    # (1 + step_fingers * stack). Narrower devices mirror several times off in
-    # weak inversion, so the widths are kept equal.
+    # has bias_fingers of them. Each first-stage leg has a unit of stack fingers
+    # in series and a switched part of step_fingers in parallel, so the leg steps
+    # by (1 + step_fingers * stack); the second stage's leg does not step.
+    # Narrower devices mirror several times off in weak inversion, so the widths
+    # are kept equal.
     variable mirror_l 2.0
     variable mirror_w 1.0
-    variable bias_fingers 10
-    variable stack 5
-    variable step_fingers 2
+    variable bias_fingers 20
+    variable step_fingers 1
+
+    # fingers of the second stage's leg, on in both states
+    variable second_fingers 4
+
+    # Stack lengths tried for the first stage's legs: a longer stack lowers the
+    # tracking current, so R_DEG can lower G_M further before the two states'
+    # ratio closes up. C_INT is held to c_int_max for area.
+    variable stacks {5 64}
+    variable c_int_max 3.39e-12
 
     # input pair, PMOS with the body on its source, um
     variable pair_w 2.5
@@ -36,7 +45,7 @@ namespace eval ::dancap::cell::tco_int {
     # gate capacitance per area and a wiring allowance on the first-stage output
     variable c_ox 8.5e-15
     variable c_wire 10e-15
-    # load on V_C until tco_vco is sized: the ring's control gates and wiring
+    # load on V_C: the ring's V-to-I gate and the wiring to it
     variable c_load 0.2e-12
 
     # R_Z as a multiple of 1/gm2 while acquiring
@@ -94,18 +103,22 @@ proc ::dancap::cell::tco_int::mbias {} {
     return [dict create model pfet w $mirror_w l $mirror_l fingers $bias_fingers]
 }
 
-# Return the leg currents {acquire track} from a reference current
-proc ::dancap::cell::tco_int::legs {i_ref} {
+# Return the leg currents {acquire track second} from a reference current and the
+# stack length: the first stage's two legs while acquiring and while tracking, and
+# the second stage's leg, which does not step
+proc ::dancap::cell::tco_int::legs {i_ref stack} {
     variable bias_fingers
-    variable stack
     variable step_fingers
-    set unit [expr {$i_ref / ($bias_fingers * $stack)}]
-    return [list [expr {$unit * (1.0 + $step_fingers * $stack)}] $unit]
+    variable second_fingers
+    set finger [expr {$i_ref / $bias_fingers}]
+    set unit [expr {$finger / $stack}]
+    return [list [expr {$unit + $step_fingers * $finger}] $unit [expr {$second_fingers * $finger}]]
 }
 
-# Return the small-signal figures of one state at one point: the first stage's
-# G_M and output resistance, the second stage's gm and output resistance
-proc ::dancap::cell::tco_int::stage {tables corner temp current r_deg state} {
+# Return the small-signal figures of one state at one point from the first stage's
+# leg current and the second stage's: the first stage's G_M and output resistance,
+# the second stage's gm and output resistance
+proc ::dancap::cell::tco_int::stage {tables corner temp first second r_deg} {
     variable pair_w
     variable pair_fingers
     variable pair_l
@@ -113,32 +126,25 @@ proc ::dancap::cell::tco_int::stage {tables corner temp current r_deg state} {
     variable nmos_l
     variable mirror_l
     variable mirror_w
-    variable step_fingers
-    variable stack
-    variable lengths
+    variable second_fingers
     set pair [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $pair_l $temp] \
-        [expr {$current / ($pair_w * $pair_fingers)}]]
+        [expr {$first / ($pair_w * $pair_fingers)}]]
+    set mirror [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner n $nmos_l $temp] \
+        [expr {$first / $nmos_w}]]
     set nmos [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner n $nmos_l $temp] \
-        [expr {$current / $nmos_w}]]
-    # Take the load's output conductance from the switched fingers while
-    # acquiring, and from the longest table length for the stack while tracking
-    if {$state eq "acquire"} {
-        set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $mirror_l $temp] \
-            [expr {$current / ($step_fingers * $mirror_w)}]]
-    } else {
-        set longest [lindex [lsort -real $::dancap::gmid::lengths] end]
-        set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $longest $temp] \
-            [expr {$current / $mirror_w}]]
-    }
-    set gm_p [expr {[dict get $pair gmid] * $current}]
-    set gds_p [expr {[dict get $pair gdsid] * $current}]
-    set gm_n [expr {[dict get $nmos gmid] * $current}]
-    set gds_n [expr {[dict get $nmos gdsid] * $current}]
-    set gds_l [expr {[dict get $load gdsid] * $current}]
+        [expr {$second / $nmos_w}]]
+    set load [::dancap::gmid::at_density [::dancap::gmid::curve $tables $corner p $mirror_l $temp] \
+        [expr {$second / ($second_fingers * $mirror_w)}]]
+    set gm_p [expr {[dict get $pair gmid] * $first}]
+    set gds_p [expr {[dict get $pair gdsid] * $first}]
+    set gds_m [expr {[dict get $mirror gdsid] * $first}]
+    set gm_n [expr {[dict get $nmos gmid] * $second}]
+    set gds_n [expr {[dict get $nmos gdsid] * $second}]
+    set gds_l [expr {[dict get $load gdsid] * $second}]
 
     # Half circuit: each source sees half the degeneration
     set gm1 [expr {1.0 / (1.0 / $gm_p + $r_deg / 2.0)}]
-    set ro1 [expr {1.0 / ($gds_n + $gds_p / (1.0 + $gm_p * $r_deg / 2.0))}]
+    set ro1 [expr {1.0 / ($gds_m + $gds_p / (1.0 + $gm_p * $r_deg / 2.0))}]
     set ro2 [expr {1.0 / ($gds_n + $gds_l)}]
     return [dict create gm1 $gm1 ro1 $ro1 gm2 $gm_n ro2 $ro2 gm_pair $gm_p \
         gain1 [expr {$gm1 * $ro1}] gain2 [expr {$gm_n * $ro2}] \
@@ -156,15 +162,21 @@ proc ::dancap::cell::tco_int::points {design} {
     return $points
 }
 
-# Return the loop figures of every point and state for a C_INT and R_Z:
-# {corner temp state} -> {ugf pm lg0 gain stage}
-proc ::dancap::cell::tco_int::loop_figures {design ratio kvco states c_int r_z} {
+# Return V_C's preset while EN is low: MRV ties V_C to V_REF
+proc ::dancap::cell::tco_int::preset {design} {
+    return [expr {[dict get $design vdd] / 4.0}]
+}
+
+# Return the loop figures of every point and state for a C_INT and R_Z, with the
+# VCO's gain of each point: {corner temp state} -> {ugf pm lg0 gain stage}
+proc ::dancap::cell::tco_int::loop_figures {design ratio vco states c_int r_z} {
     variable c_load
     set figures [dict create]
     dict for {key stage} $states {
         dict set stage c_int $c_int
         dict set stage r_z $r_z
         dict set stage c_load $c_load
+        set kvco [dict get $vco [lrange $key 0 1] kvco]
         lassign [::dancap::model::loop::figures $design $ratio $stage $kvco] ugf pm lg0
         dict set figures $key [dict create ugf $ugf pm $pm lg0 $lg0 \
             gain [expr {[dict get $stage gain1] * [dict get $stage gain2]}] stage $stage]
@@ -183,26 +195,27 @@ proc ::dancap::cell::tco_int::fastest {figures state} {
     return $fastest
 }
 
-# Return {c_int r_z figures} for a degeneration: R_Z from gm2 while acquiring at
-# tt, 27 C, and C_INT so that the fastest point acquires at ugf_acquire. R_Z stays
-# put when the legs step down, which leaves a right-half-plane zero at about
-# 9 gm2 / (8 C_INT) while tracking.
-proc ::dancap::cell::tco_int::fit_loop {design tables legs c1 ratio kvco r_deg} {
+# Return {c_int r_z figures} for a degeneration: R_Z from gm2 at tt, 27 C, and
+# C_INT so that the fastest point acquires at ugf_acquire. The second stage does
+# not step with BW, so R_Z cancels the Miller zero in both states.
+proc ::dancap::cell::tco_int::fit_loop {design tables legs c1 ratio vco r_deg} {
     variable rz_factor
     set states [dict create]
     dict for {point pair} $legs {
         lassign $point corner temp
-        foreach state {acquire track} current $pair {
-            set stage [stage $tables $corner $temp $current $r_deg $state]
+        lassign $pair acquire track second
+        foreach state {acquire track} current [list $acquire $track] {
+            set stage [stage $tables $corner $temp $current $second $r_deg]
             dict set stage c1 $c1
             dict set stage current $current
+            dict set stage current2 $second
             dict set states [list $corner $temp $state] $stage
         }
     }
     set r_z [expr {$rz_factor / [dict get $states {tt 27 acquire} gm2]}]
     set c_int 2e-12
     for {set pass 0} {$pass < 30} {incr pass} {
-        set figures [loop_figures $design $ratio $kvco $states $c_int $r_z]
+        set figures [loop_figures $design $ratio $vco $states $c_int $r_z]
         set scale [expr {[fastest $figures acquire] / [dict get $design ugf_acquire]}]
         if {abs($scale - 1.0) < 1e-4} {
             return [list $c_int $r_z $figures]
@@ -210,6 +223,37 @@ proc ::dancap::cell::tco_int::fit_loop {design tables legs c1 ratio kvco r_deg} 
         set c_int [expr {$c_int * $scale}]
     }
     error "tco_int sizing: C_INT does not settle for R_DEG [format %.0f $r_deg] Ohm"
+}
+
+# Return the fit of one stack length: {r_deg deg_l segments c_int r_z figures}.
+# R_DEG is set so that the fastest point tracks at ugf_track once C_INT has been
+# set for the fastest point to acquire at ugf_acquire; a larger R_DEG brings the
+# two states' G_M closer together.
+proc ::dancap::cell::tco_int::fit_stack {design tables currents c1 ratio vco stack} {
+    variable segment_l
+    set ohm_per_um $::dancap::cell::tco_bias::ohm_per_um
+    set legs [dict create]
+    foreach point [points $design] {
+        lassign $point corner temp
+        dict set legs $point [legs [dict get $currents $corner $temp] $stack]
+    }
+    set low 1e3
+    set high 1e9
+    for {set pass 0} {$pass < 24} {incr pass} {
+        set r_deg [expr {sqrt($low * $high)}]
+        lassign [fit_loop $design $tables $legs $c1 $ratio $vco $r_deg] c_int r_z figures
+        if {[fastest $figures track] > [dict get $design ugf_track]} {
+            set high $r_deg
+        } else {
+            set low $r_deg
+        }
+    }
+    set segments [expr {max(1, int(ceil($r_deg / $ohm_per_um / $segment_l)))}]
+    set deg_l [expr {round(100.0 * $r_deg / $ohm_per_um / $segments) / 100.0}]
+    set r_deg [expr {$segments * $deg_l * $ohm_per_um}]
+    lassign [fit_loop $design $tables $legs $c1 $ratio $vco $r_deg] c_int r_z figures
+    ::dancap::say [format "tco_int: stack %d, R_DEG %.0f kOhm, C_INT %.3f pF" $stack [expr {1e-3 * $r_deg}] [expr {1e12 * $c_int}]]
+    return [dict create r_deg $r_deg deg_l $deg_l segments $segments c_int $c_int r_z $r_z figures $figures]
 }
 
 # Return the sizing of the cell: every device's model, w, l and fingers, and the
@@ -227,8 +271,10 @@ proc ::dancap::cell::tco_int::size {design} {
     variable nmos_w
     variable mirror_l
     variable mirror_w
-    variable stack
+    variable stacks
+    variable c_int_max
     variable step_fingers
+    variable second_fingers
     variable switch_wn
     variable switch_wp
     variable switch_l
@@ -240,35 +286,34 @@ proc ::dancap::cell::tco_int::size {design} {
     set tables [::dancap::gmid::build $design]
     set currents [bias_currents $design]
     set ratio [::dancap::cell::tco_buf::ratio $design]
-    set kvco [::dancap::model::loop::kvco $design]
+    set vco [::dancap::model::loop::vco $design]
     set ohm_per_um $::dancap::cell::tco_bias::ohm_per_um
-
-    # Set the legs' currents and the first-stage output's capacitance at every point
     set c1 [expr {$c_ox * $nmos_w * $nmos_l + $c_wire}]
-    set legs [dict create]
-    foreach point [points $design] {
-        lassign $point corner temp
-        dict set legs $point [legs [dict get $currents $corner $temp]]
-    }
 
-    # Pick R_DEG so that the fastest point tracks at ugf_track once C_INT has been
-    # set for the fastest point to acquire at ugf_acquire; a larger R_DEG brings
-    # the two states' G_M closer together
-    set low 1e3
-    set high 1e8
-    for {set pass 0} {$pass < 24} {incr pass} {
-        set r_deg [expr {sqrt($low * $high)}]
-        lassign [fit_loop $design $tables $legs $c1 $ratio $kvco $r_deg] c_int r_z figures
-        if {[fastest $figures track] > [dict get $design ugf_track]} {
-            set high $r_deg
+    # Take the shortest stack whose C_INT stays within c_int_max; C_INT falls as
+    # the stack grows
+    lassign $stacks low high
+    set fits [dict create]
+    dict set fits $high [fit_stack $design $tables $currents $c1 $ratio $vco $high]
+    if {[dict get $fits $high c_int] > $c_int_max} {
+        error [format "tco_int sizing: C_INT %.3f pF exceeds %.3f pF even with a stack of %d" \
+            [expr {1e12 * [dict get $fits $high c_int]}] [expr {1e12 * $c_int_max}] $high]
+    }
+    dict set fits $low [fit_stack $design $tables $currents $c1 $ratio $vco $low]
+    if {[dict get $fits $low c_int] <= $c_int_max} {
+        set high $low
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        dict set fits $middle [fit_stack $design $tables $currents $c1 $ratio $vco $middle]
+        if {[dict get $fits $middle c_int] <= $c_int_max} {
+            set high $middle
         } else {
-            set low $r_deg
+            set low $middle
         }
     }
-    set segments [expr {max(1, int(ceil($r_deg / $ohm_per_um / $segment_l)))}]
-    set deg_l [expr {round(100.0 * $r_deg / $ohm_per_um / $segments) / 100.0}]
-    set r_deg [expr {$segments * $deg_l * $ohm_per_um}]
-    lassign [fit_loop $design $tables $legs $c1 $ratio $kvco $r_deg] c_int r_z figures
+    set stack $high
+    dict with fits $stack {}
     set states [dict map {key row} $figures {dict get $row stage}]
 
     # Round C_INT and R_Z to what is drawn
@@ -282,10 +327,9 @@ proc ::dancap::cell::tco_int::size {design} {
         MBIAS [mbias] \
         MSA [list model pfet w $mirror_w l $mirror_l fingers $step_fingers] \
         MSB [list model pfet w $mirror_w l $mirror_l fingers $step_fingers] \
-        MSL [list model pfet w $mirror_w l $mirror_l fingers $step_fingers] \
+        MSL [list model pfet w $mirror_w l $mirror_l fingers $second_fingers] \
         MKA [list model pfet w $switch_wp l $switch_l fingers 1] \
         MKB [list model pfet w $switch_wp l $switch_l fingers 1] \
-        MKL [list model pfet w $switch_wp l $switch_l fingers 1] \
         MPA [list model pfet w $pair_w l $pair_l fingers $pair_fingers] \
         MPB [list model pfet w $pair_w l $pair_l fingers $pair_fingers] \
         RDEG [list model res w 0.35 l $deg_l fingers $segments] \
@@ -294,7 +338,7 @@ proc ::dancap::cell::tco_int::size {design} {
         M2 [list model nfet w $nmos_w l $nmos_l fingers 1] \
         RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
         CINT [list model mim w $mim_side l $mim_side fingers $mim_fingers]]
-    foreach leg {A B L} {
+    foreach leg {A B} {
         for {set index 1} {$index <= $stack} {incr index} {
             dict set devices MT$leg$index [list model pfet w $mirror_w l $mirror_l fingers 1]
         }
@@ -306,18 +350,30 @@ proc ::dancap::cell::tco_int::size {design} {
         dict set devices $name [list model pfet w [expr {2 * $switch_wn}] l $switch_l fingers 1]
     }
 
-    set sizing [dict create cell tco_int ratio $ratio kvco $kvco c_int $c_int r_z $r_z r_deg $r_deg \
-        c1 $c1 c_load $::dancap::cell::tco_int::c_load currents $currents devices $devices]
+    set sizing [dict create cell tco_int ratio $ratio stack $stack c_int $c_int r_z $r_z r_deg $r_deg \
+        c1 $c1 c_load $::dancap::cell::tco_int::c_load currents $currents devices $devices vco $vco]
     set rows [dict create]
-    dict for {key row} [loop_figures $design $ratio $kvco $states \
-        [expr {$mim_fingers * 2e-15 * ($mim_side + 0.15) ** 2}] $r_z] {
+    set final [loop_figures $design $ratio $vco $states \
+        [expr {$mim_fingers * 2e-15 * ($mim_side + 0.15) ** 2}] $r_z]
+    dict for {key row} $final {
         dict set rows $key [dict remove $row stage]
         dict set rows $key current [dict get $row stage current]
+        dict set rows $key current2 [dict get $row stage current2]
         foreach name {gm1 ro1 gm2 ro2 gain1 gain2 vsg_pair vgs_n} {
             dict set rows $key $name [dict get $row stage $name]
         }
     }
     dict set sizing loop $rows
+
+    # Estimate lock from EN at every point
+    set locks [dict create]
+    foreach point [points $design] {
+        set acquire [dict get $final [list {*}$point acquire] stage]
+        set track [dict get $final [list {*}$point track] stage]
+        dict set locks $point [::dancap::model::loop::lock $design $ratio $acquire $track \
+            [dict get $vco $point kvco] [preset $design] [dict get $vco $point vc_lock]]
+    }
+    dict set sizing lock $locks
     check $design $sizing
     return $sizing
 }
@@ -347,10 +403,10 @@ proc ::dancap::cell::tco_int::check {design sizing {margin 60.0}} {
 
 # Return the report of the sizing: devices, currents and the loop per point
 proc ::dancap::cell::tco_int::report {sizing} {
-    set lines [list [format "tco_int: C_INT %.3f pF, R_Z %.0f kOhm, R_DEG %.0f kOhm, C_FB/C_R %s, K_VCO %.2f MHz/V (start, until tco_vco has a table), load on V_C %.0f fF" \
+    set lines [list [format "tco_int: C_INT %.3f pF, R_Z %.0f kOhm, R_DEG %.0f kOhm, stack %d, C_FB/C_R %s, load on V_C %.0f fF" \
         [expr {1e12 * [dict get $sizing c_int]}] [expr {1e-3 * [dict get $sizing r_z]}] \
-        [expr {1e-3 * [dict get $sizing r_deg]}] [dict get $sizing ratio] \
-        [expr {1e-6 * [dict get $sizing kvco]}] [expr {1e15 * [dict get $sizing c_load]}]]]
+        [expr {1e-3 * [dict get $sizing r_deg]}] [dict get $sizing stack] [dict get $sizing ratio] \
+        [expr {1e15 * [dict get $sizing c_load]}]]]
     dict for {name entry} [dict get $sizing devices] {
         lappend lines [format "  %-6s %-5s w %5.2f l %5.2f x %d" $name [dict get $entry model] \
             [dict get $entry w] [dict get $entry l] [dict get $entry fingers]]
@@ -364,11 +420,23 @@ proc ::dancap::cell::tco_int::report {sizing} {
             [expr {1e-3 * [dict get $row ugf]}] [dict get $row pm] [expr {20 * log10([dict get $row lg0])}] \
             [dict get $row vsg_pair]]
     }
+    lappend lines "  point        K_VCO(MHz/V) V_C lock  UGF acq/track(kHz)  PM acq/track(deg)  LG(0)(dB)  slew(us) linear(us) lock(us)"
+    dict for {point lock} [dict get $sizing lock] {
+        lassign $point corner temp
+        set acquire [dict get $sizing loop [list $corner $temp acquire]]
+        set track [dict get $sizing loop [list $corner $temp track]]
+        lappend lines [format "  %-3s %4d C     %8.2f %8.3f   %7.2f / %5.2f      %5.1f / %5.1f     %6.1f   %7.2f %9.2f %8.2f" \
+            $corner $temp [expr {1e-6 * [dict get $sizing vco $point kvco]}] [dict get $sizing vco $point vc_lock] \
+            [expr {1e-3 * [dict get $acquire ugf]}] [expr {1e-3 * [dict get $track ugf]}] \
+            [dict get $acquire pm] [dict get $track pm] [expr {20 * log10([dict get $track lg0])}] \
+            [expr {1e6 * [dict get $lock slew]}] [expr {1e6 * [dict get $lock linear]}] [expr {1e6 * [dict get $lock time]}]]
+    }
     dict for {corner row} [dict get $sizing currents] {
         dict for {temp value} $row {
-            lassign [legs $value] acquire track
+            lassign [legs $value [dict get $sizing stack]] acquire track second
             lappend lines [format "  supply %s %4d C: reference %.3f uA, stages %.3f uA acquiring, %.3f uA tracking" \
-                $corner $temp [expr {1e6 * $value}] [expr {1e6 * 3 * $acquire}] [expr {1e6 * 3 * $track}]]
+                $corner $temp [expr {1e6 * $value}] [expr {1e6 * (2 * $acquire + $second)}] \
+                [expr {1e6 * (2 * $track + $second)}]]
         }
     }
     return [join $lines \n]
@@ -387,9 +455,11 @@ proc ::dancap::cell::tco_int::netlist {sizing} {
         lappend lines {*}[${bias}::device $sizing $n $inverse $signal VSS VSS]
     }
 
-    # bias diode and the three legs, each a unit and a part switched on while BW is high
+    # bias diode, the first stage's legs, each a unit and a part switched on while
+    # BW is high, and the second stage's leg
     lappend lines {*}[${bias}::device $sizing MBIAS IBIAS IBIAS VDD VDD]
-    foreach leg {A B L} node {sa sb VC} {
+    lappend lines {*}[${bias}::device $sizing MSL VC IBIAS VDD VDD]
+    foreach leg {A B} node {sa sb} {
         set from VDD
         for {set index 1} {[dict exists $sizing devices MT$leg$index]} {incr index} {
             set to [expr {[dict exists $sizing devices MT$leg[expr {$index + 1}]] ? "unit[string tolower $leg]$index" : $node}]

@@ -1,11 +1,14 @@
 # Loop model
 
 namespace eval ::dancap::model::loop {
-    # V_C span that the VCO range is spread over until tco_vco has a table, V
-    variable vc_span 1.0
-
     # search range of the unity-gain frequency, Hz
     variable search {1.0 1e9}
+
+    # share of the frequency step that the loop must settle within
+    variable lock_band 1e-3
+
+    # longest linear settling that the lock estimate follows, s
+    variable lock_horizon 2e-3
 }
 
 # Return K_F2V in V/Hz and tau_F2V in s at a C_FB/C_R ratio
@@ -16,11 +19,40 @@ proc ::dancap::model::loop::f2v {design ratio} {
     return [list $k $tau]
 }
 
-# Return the VCO gain in Hz/V: the design's range over the V_C span
-proc ::dancap::model::loop::kvco {design} {
-    variable vc_span
-    lassign [dict get $design vco_range] low high
-    return [expr {($high - $low) * [dict get $design f_out] / $vc_span}]
+# Return the VCO at lock from the tco_vco sizing at every corner and temperature:
+# {corner temp} -> {kvco Hz/V vc_lock V}. A missing, stale or garbled sizing fails.
+proc ::dancap::model::loop::vco {design} {
+    ::dancap::cell tco_vco
+    set sizing [::dancap::sizing tco_vco $design]
+    if {![dict exists $sizing tables] || ![dict exists $sizing f_out]} {
+        error "loop model: the tco_vco sizing has no table at F_OUT"
+    }
+    set f_out [dict get $design f_out]
+    if {![string is double -strict [dict get $sizing f_out]] || [dict get $sizing f_out] != $f_out} {
+        error "loop model: the tco_vco table was taken at F = [dict get $sizing f_out], not F_OUT = $f_out"
+    }
+    set tables [dict get $sizing tables]
+    set points [dict create]
+    foreach corner [::dancap::kit::corner_names] {
+        foreach temp [::dancap::design::temps $design] {
+            set where "$corner, $temp C"
+            if {[catch {dict get $tables $corner $temp} rows]} {
+                error "loop model: the tco_vco table has no rows at $where"
+            }
+            if {[catch {::dancap::cell::tco_vco::summary $rows $f_out} summary]} {
+                error "loop model: the tco_vco table at $where is garbled: $summary"
+            }
+            if {[dict get $summary lock] eq ""} {
+                error "loop model: the tco_vco table at $where never reaches F_OUT"
+            }
+            set kvco [dict get $summary kvco]
+            if {![string is double -strict $kvco] || $kvco <= 0} {
+                error "loop model: K_VCO at $where is '$kvco', not a positive number"
+            }
+            dict set points [list $corner $temp] [dict create kvco $kvco vc_lock [dict get $summary lock]]
+        }
+    }
+    return $points
 }
 
 # Return the integrator's V_C/V_IN at angular frequency w as {re im}. The
@@ -89,6 +121,117 @@ proc ::dancap::model::loop::figures {design ratio stage kvco} {
     }
     set lg0 [cabs [gain $design $ratio $stage $kvco 1e-6]]
     return [list $ugf $pm $lg0]
+}
+
+# Return the state matrix of the closed loop with a frequency step d held as a
+# state: rows and columns x (F2V output), v1, vz (between R_Z and C_INT), vc, d.
+# The VCO's deviation from lock is K_VCO vc + d.
+proc ::dancap::model::loop::states {design ratio stage kvco} {
+    foreach key {gm1 ro1 gm2 ro2 c_int r_z c1 c_load} {
+        if {![dict exists $stage $key] || ![string is double -strict [dict get $stage $key]]} {
+            error "loop model: the integrator has no number for $key"
+        }
+        set $key [dict get $stage $key]
+    }
+    lassign [f2v $design $ratio] k tau
+    set n [dict get $design n]
+    set gz [expr {1.0 / $r_z}]
+
+    # F2V pole on the divided frequency
+    set fx [list [expr {-1.0 / $tau}] 0.0 0.0 [expr {$k * $kvco / ($n * $tau)}] [expr {$k / ($n * $tau)}]]
+
+    # first-stage output: gm1 x in, ro1 and R_Z out
+    set f1 [list [expr {$gm1 / $c1}] [expr {-(1.0 / $ro1 + $gz) / $c1}] [expr {$gz / $c1}] 0.0 0.0]
+
+    # V_C: C_INT's current in, gm2 v1 and ro2 out
+    set fc [list 0.0 [expr {($gz - $gm2) / $c_load}] [expr {-$gz / $c_load}] [expr {-1.0 / ($ro2 * $c_load)}] 0.0]
+
+    # vz follows V_C plus C_INT's own charge
+    set fz [lmap a $fc b [list 0.0 [expr {$gz / $c_int}] [expr {-$gz / $c_int}] 0.0 0.0] {expr {$a + $b}}]
+    return [list $fx $f1 $fz $fc {0.0 0.0 0.0 0.0 0.0}]
+}
+
+# Return the transition matrix of a state matrix over a time
+proc ::dancap::model::loop::transition {matrix time} {
+    return [::dancap::model::period::mat_exp [lmap row $matrix {lmap x $row {expr {$x * $time}}}]]
+}
+
+# Return the time from EN at which the linear loop has settled within lock_band of a
+# frequency step applied at start: acquiring stage until the bandwidth step, tracking after
+proc ::dancap::model::loop::settle {design ratio acquire track kvco start} {
+    variable lock_band
+    variable lock_horizon
+    set period [expr {[dict get $design n] / double([dict get $design f_out])}]
+    set step [expr {[dict get $design acq_periods] * $period}]
+    set final [expr {1.0 / (1.0 + [cabs [gain $design $ratio $track $kvco 1e-6]])}]
+    set fast [states $design $ratio $acquire $kvco]
+    set slow [states $design $ratio $track $kvco]
+    set through_fast [transition $fast $period]
+    set through_slow [transition $slow $period]
+
+    # Step on the period grid from start, with one short step onto the bandwidth step
+    set x {0.0 0.0 0.0 0.0 1.0}
+    set time $start
+    set error 1.0
+    set last $start
+    while {$time < $start + $lock_horizon} {
+        if {$time < $step} {
+            set length [expr {min($period, $step - $time)}]
+            set through [expr {$length < $period ? [transition $fast $length] : $through_fast}]
+        } else {
+            set length $period
+            set through $through_slow
+        }
+        set x [::dancap::model::period::mat_vec $through $x]
+        set before $error
+        set error [expr {$kvco * [lindex $x 3] + [lindex $x 4] - $final}]
+        set time [expr {$time + $length}]
+        if {abs($error) > $lock_band} {
+            set last $time
+        } elseif {abs($before) > $lock_band} {
+            # Interpolate the exit from the band within the step
+            set edge [expr {$before > 0 ? $lock_band : -$lock_band}]
+            set last [expr {$time - $length + $length * ($before - $edge) / ($before - $error)}]
+        }
+
+        # Stop once the tracking loop is ten times inside the band
+        if {$time >= $step && abs($error) < 0.1 * $lock_band} {
+            return $last
+        }
+    }
+    error "loop model: the linear loop does not settle within [format %.0f [expr {1e6 * $lock_horizon}]] us"
+}
+
+# Return the time for V_C to slew a distance, V: the acquiring stage until the
+# bandwidth step, tracking after. The rate is the lesser of the second stage's
+# current into C_INT and the load on V_C, and the first stage's full swing of
+# twice its leg current into C_INT.
+proc ::dancap::model::loop::slew {design acquire track distance} {
+    set step [expr {[dict get $design acq_periods] * [dict get $design n] / double([dict get $design f_out])}]
+    set rates {}
+    foreach stage [list $acquire $track] {
+        foreach key {current current2 c_int c_load} {
+            if {![dict exists $stage $key] || ![string is double -strict [dict get $stage $key]] || [dict get $stage $key] <= 0} {
+                error "loop model: the slew needs a positive $key"
+            }
+        }
+        lappend rates [expr {min([dict get $stage current2] / ([dict get $stage c_int] + [dict get $stage c_load]),
+            2.0 * [dict get $stage current] / [dict get $stage c_int])}]
+    }
+    lassign $rates fast slow
+    set distance [expr {abs($distance)}]
+    if {$distance <= $fast * $step} {
+        return [expr {$distance / $fast}]
+    }
+    return [expr {$step + ($distance - $fast * $step) / $slow}]
+}
+
+# Return the lock estimate from EN: V_C slews from its preset to the lock value, then
+# the loop settles linearly through the bandwidth step; {slew linear time} in s
+proc ::dancap::model::loop::lock {design ratio acquire track kvco preset vc_lock} {
+    set slewing [slew $design $acquire $track [expr {$vc_lock - $preset}]]
+    set time [settle $design $ratio $acquire $track $kvco $slewing]
+    return [dict create slew $slewing linear [expr {$time - $slewing}] time $time]
 }
 
 # Complex arithmetic on {re im} pairs
