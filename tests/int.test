@@ -79,6 +79,14 @@ test int-fastest {the fastest state is the greatest unity-gain frequency in eith
 
 puts "int.test: sizing (gm/ID tables and bias runs in ngspice)"
 
+# Copy the built VCO sizing, whose table gives K_VCO
+set from [file join $root build sizing tco_vco.tcl]
+if {![file exists $from]} {
+    error "no built sizing $from: run 'make size' first"
+}
+file mkdir [file dirname [::dancap::build sizing tco_vco.tcl]]
+file copy -force $from [::dancap::build sizing tco_vco.tcl]
+
 set sizing [::dancap::cell::tco_int::size $design]
 puts [::dancap::cell::tco_int::report $sizing]
 
@@ -98,6 +106,36 @@ test int-kit-only {every element of tco_int is a kit device without m=} -body {
     }
     set bad
 } -result {}
+
+test int-sizing-cint {C_INT stays within its area limit of 3.39 pF} -body {
+    expr {[dict get $sizing c_int] <= 3.39e-12}
+} -result 1
+
+test int-sizing-kvco {every point's loop takes K_VCO from the VCO table, not one spread over the range} -body {
+    set vco [::dancap::model::loop::vco $design]
+    set kvco [lsort -unique [lmap point [dict keys $vco] {dict get $sizing vco $point kvco}]]
+    list [llength $kvco] [expr {[dict get $sizing vco] eq $vco}]
+} -result {9 1}
+
+test int-sizing-lock {every point has a lock estimate of slew plus linear settling} -body {
+    set bad {}
+    dict for {point lock} [dict get $sizing lock] {
+        if {abs([dict get $lock slew] + [dict get $lock linear] - [dict get $lock time]) > 1e-12
+            || [dict get $lock slew] <= 0 || [dict get $lock linear] <= 0} {
+            lappend bad $point
+        }
+    }
+    list [dict size [dict get $sizing lock]] $bad
+} -result {9 {}}
+
+test int-sizing-missing-vco {sizing without a VCO sizing fails and names the step to run} -setup {
+    set saved [::dancap::slurp [::dancap::build sizing tco_vco.tcl]]
+    file delete [::dancap::build sizing tco_vco.tcl]
+} -body {
+    ::dancap::cell::tco_int::size $design
+} -cleanup {
+    ::dancap::spit [::dancap::build sizing tco_vco.tcl] $saved
+} -returnCodes error -match glob -result {*run 'dancap_sizer size tco_vco' first}
 
 test int-sizing-targets {the fastest point acquires at 40 kHz and tracks at the design's 8 kHz} -body {
     set loop [dict get $sizing loop]
@@ -141,10 +179,10 @@ test int-ac-sign {V_C falls as V_FB rises in both chopper states: +90 degrees at
 
 test int-ac-current {the integrator's supply current matches the sizing's reference and legs within 5 %} -body {
     set reference [dict get $sizing currents tt 27]
-    lassign [::dancap::cell::tco_int::legs $reference] acquire track
+    lassign [::dancap::cell::tco_int::legs $reference [dict get $sizing stack]] acquire track second
     set result {}
     foreach case {a1 t1} leg [list $acquire $track] {
-        set model [expr {$reference + 3 * $leg}]
+        set model [expr {$reference + 2 * $leg + $second}]
         puts [format "  supply %s: ngspice %.3f uA, sizing %.3f uA" $case [expr {1e6 * [dict get $ac idd_$case]}] [expr {1e6 * $model}]]
         lappend result [expr {abs([dict get $ac idd_$case] / $model - 1) < 0.05}]
     }

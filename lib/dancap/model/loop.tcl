@@ -234,6 +234,52 @@ proc ::dancap::model::loop::lock {design ratio acquire track kvco preset vc_lock
     return [dict create slew $slewing linear [expr {$time - $slewing}] time $time]
 }
 
+# Return a testbench of the linearised loop built from ideal elements: a frequency
+# step of one MHz (as volts) at start, the integrator's figures switched from the
+# acquiring to the tracking stage at the bandwidth step. It prints the time from EN
+# at which the error last leaves the lock band.
+proc ::dancap::model::loop::lock_deck {design ratio acquire track kvco start {stop 1e-3}} {
+    variable lock_band
+    set size 1e6
+    lassign [f2v $design $ratio] k tau
+    set step [expr {[dict get $design acq_periods] * [dict get $design n] / double([dict get $design f_out])}]
+    set final [expr {$size / (1.0 + [cabs [gain $design $ratio $track $kvco 1e-6]])}]
+    foreach key {c_int r_z c1 c_load} {
+        set $key [dict get $acquire $key]
+    }
+    set pick [list apply {{step name acquire track} {
+        format "(time < %.6g ? %.9g : %.9g)" $step [dict get $acquire $name] [dict get $track $name]
+    }} $step]
+    set g1 [list apply {{step acquire track} {
+        format "(time < %.6g ? %.9g : %.9g)" $step [expr {1.0 / [dict get $acquire ro1]}] [expr {1.0 / [dict get $track ro1]}]
+    }} $step $acquire $track]
+    set g2 [list apply {{step acquire track} {
+        format "(time < %.6g ? %.9g : %.9g)" $step [expr {1.0 / [dict get $acquire ro2]}] [expr {1.0 / [dict get $track ro2]}]
+    }} $step $acquire $track]
+    set lines [list "* linearised FLL lock from [format %.3g $start] s" \
+        ".options reltol=1e-6 abstol=1e-18 vntol=1e-12" \
+        "Vd d 0 PWL(0 0 $start 0 [expr {$start + 1e-9}] $size)" \
+        "Bf f 0 V = [format %.9g $kvco] * v(vc) + v(d)" \
+        "Bx xa 0 V = [format %.9g [expr {$k / [dict get $design n]}]] * v(f)" \
+        "Rt xa x 1e3" \
+        "Ct x 0 [format %.9g [expr {$tau / 1e3}]]" \
+        "Bg1 0 n1 I = v(x) * [{*}$pick gm1 $acquire $track]" \
+        "Br1 n1 0 I = v(n1) * [{*}$g1]" \
+        "C1 n1 0 $c1" \
+        "Rz n1 z $r_z" \
+        "Cint z vc $c_int" \
+        "Bg2 vc 0 I = v(n1) * [{*}$pick gm2 $acquire $track]" \
+        "Br2 vc 0 I = v(vc) * [{*}$g2]" \
+        "Cl vc 0 $c_load" \
+        ".control" \
+        "tran 10n $stop 0 20n" \
+        "let err = abs(v(f) - [format %.9g $final])" \
+        "meas tran settled when err=[format %.9g [expr {$lock_band * $size}]] cross=last" \
+        "echo \"dancap settled = \$&settled\"" \
+        "quit" ".endc" ".end"]
+    return "[join $lines \n]\n"
+}
+
 # Complex arithmetic on {re im} pairs
 proc ::dancap::model::loop::cadd {a b} {
     return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
