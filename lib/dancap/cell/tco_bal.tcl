@@ -846,6 +846,10 @@ namespace eval ::dancap::cell::tco_bal {
     variable settle 2
     variable window 4
     variable unit_window 2
+    # share of a fine leg's junction current that its V_FB end supplies: spread
+    # evenly along a leg held at both ends, it splits equally. An operating point of
+    # the extracted R2 leg at tt, 125 C, reversed, read 0.52 of the table's leakage
+    variable near_share 0.5
     variable samples 16
     variable step_ns 2
     variable edge 300e-12
@@ -1137,6 +1141,7 @@ proc ::dancap::cell::tco_bal::toggles {supplied corner temp} {
 proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {vdd ""}} {
     variable window
     variable unit_window
+    variable near_share
     variable bits
     if {$vdd eq ""} {
         set vdd [dict get $design vdd]
@@ -1273,7 +1278,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
             lappend fines [expr {[dict get $path fine] * $g_unit}]
             lappend fars [expr {[dict get $item sel] ? $vdd : 0.0}]
             set leak [::dancap::model::paths::interpolate [dict get $table $name leak] $temp]
-            lappend leaks [expr {[dict get $path fine_units] * $leak}]
+            lappend leaks [expr {$near_share * [dict get $path fine_units] * $leak}]
             lappend fractions [expr {[dict get $item d] / double($sequence)}]
         }
         set static [static_vfb [dict get $means ${label}_off vfb] $slope $fractions $fines $fars $leaks]

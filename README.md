@@ -80,7 +80,7 @@ benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital s
 | `buffer_offset_mv` | V_BUF − V_FB at the toggle instants of the modulated runs, the sample farthest off |
 | `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words, with the loop at `ugf_acquire` for `acq_periods` and then at `ugf_track` (8 kHz; the plan's 12 kHz wandered by 593 ppm) |
 
-The static estimate takes the run with every fine leg off and adds each fine leg's conductance (from the unit runs) and leakage (from the resistor tables) in proportion to its word, linear in the node current. `make crossings` runs the bench at the crossing corners.
+The static estimate takes the run with every fine leg off and adds each fine leg's conductance (from the unit runs) and half its leakage (from the resistor tables, taken with both ends at V_FB; a leg's junction current spreads along it and splits between its two ends, and an operating point of the extracted R2 leg at tt, 125 °C read 0.52) in proportion to its word, linear in the node current. The fine legs' switching charge in the model is measured on tco_rref as extracted (`make` extracts it before sign-off), since the drawn cell's wiring couples each leg's top node unequally to its two steering gates. `make crossings` runs the bench at the crossing corners.
 
 ## Layout of the project
 
