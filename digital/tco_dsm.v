@@ -4,7 +4,7 @@
 module tco_dsm (
     input  wire        clk,
     input  wire        en,
-    input  wire [6:0]  acq,
+    input  wire [9:0]  acq,
     input  wire [16:0] d1,
     input  wire [16:0] d2,
     input  wire [16:0] d3,
@@ -32,14 +32,14 @@ module tco_dsm (
     end
 
     // Hold BW high while EN is low and for the first acq edges after it, then low
-    reg [6:0] count;
+    reg [9:0] count;
     always @(posedge clk or negedge en) begin
         if (!en) begin
-            count <= 7'd0;
+            count <= 10'd0;
             bw <= 1'b1;
         end else if (count < acq) begin
-            count <= count + 7'd1;
-            bw <= count + 7'd1 < acq;
+            count <= count + 10'd1;
+            bw <= count + 10'd1 < acq;
         end else begin
             bw <= 1'b0;
         end

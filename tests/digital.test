@@ -60,7 +60,7 @@ set wrapper {
 module tco_dsm (
     input  wire        clk,
     input  wire        en,
-    input  wire [6:0]  acq,
+    input  wire [9:0]  acq,
     input  wire [16:0] d1,
     input  wire [16:0] d2,
     input  wire [16:0] d3,
@@ -83,7 +83,7 @@ test digital-unit-run {the unit tests run on the source and three mutants} -body
     set sources [list source $::dancap::digital::source \
         bit0 [mutant bit0 "{1'b0, d2}" "{1'b0, d2\[16:1\], 1'b0}"] \
         bit16 [mutant bit16 "{1'b0, d3}" "{1'b0, ~d3\[16\], d3\[15:0\]}"] \
-        bwlate [mutant bwlate "count + 7'd1 < acq" "count + 7'd1 <= acq"] \
+        bwlate [mutant bwlate "count + 10'd1 < acq" "count + 10'd1 <= acq"] \
         flip [write flip.v "[string map {"module tco_dsm (" "module tco_dsm_core ("} $verilog]$wrapper"]]
     set ::unit [::dancap::digital::unit $sources [file join $scratch icarus]]
     lsort [dict keys $::unit]

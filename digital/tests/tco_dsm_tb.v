@@ -14,7 +14,7 @@ module tco_dsm_tb;
     reg [16:0] d1 = 17'd0;
     reg [16:0] d2 = 17'd0;
     reg [16:0] d3 = 17'd0;
-    reg [6:0] acq = 7'd120;
+    reg [9:0] acq = 10'd120;
     wire s1;
     wire s2;
     wire s3;
@@ -151,21 +151,21 @@ module tco_dsm_tb;
 
         // BW falls on the acq-th edge after EN and stays low; EN low raises it again
         $display("tco_dsm_tb: bandwidth step");
-        acq = 7'd120;
+        acq = 10'd120;
         bw_edges(200);
         report(edges == 120, "bw edges at 120", 120, edges, 120);
         count(300);
         report(!bw, "bw stays low", 120, bw, 0);
-        acq = 7'd1;
+        acq = 10'd1;
         bw_edges(200);
         report(edges == 1, "bw edges at 1", 1, edges, 1);
-        acq = 7'd127;
-        bw_edges(200);
-        report(edges == 127, "bw edges at 127", 127, edges, 127);
+        acq = 10'd1023;
+        bw_edges(1100);
+        report(edges == 1023, "bw edges at 1023", 1023, edges, 1023);
         en = 1'b0;
         #1;
         report(bw == 1'b1, "bw high again with en low", 0, bw, 1);
-        acq = 7'd120;
+        acq = 10'd120;
 
         // every 8-bit word on every channel, two whole sequences after a restart
         $display("tco_dsm_tb: 8-bit words over 256-period sequences");

@@ -172,12 +172,12 @@ proc ::dancap::digital::lines {design library nodes words {edge 100e-12}} {
 
     # tie the count of acquisition periods, after which BW falls, bit by bit
     set acq [dict get $design acq_periods]
-    if {![string is integer -strict $acq] || $acq < 1 || $acq > 127} {
-        error "digital: acq_periods must be a whole number from 1 to 127, got '$acq'"
+    if {![string is integer -strict $acq] || $acq < 1 || $acq > 1023} {
+        error "digital: acq_periods must be a whole number from 1 to 1023, got '$acq'"
     }
     lappend lines ".model dg_low d_pulldown"
     set counts {}
-    for {set bit 6} {$bit >= 0} {incr bit -1} {
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
         lappend lines "Adg_acq$bit dg_acq$bit [expr {($acq >> $bit) & 1 ? "dg_high" : "dg_low"}]"
         lappend counts dg_acq$bit
     }
