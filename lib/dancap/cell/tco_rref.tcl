@@ -35,6 +35,8 @@ namespace eval ::dancap::cell::tco_rref {
         set grid $::dancap::draw::grid
 
         # Set the pitches and clearances, um
+        eval $helpers
+        set guard_reach 1.0
         set track_pitch 0.42
         set track_margin 0.35
         set slot_pitch 0.8
@@ -216,24 +218,20 @@ namespace eval ::dancap::cell::tco_rref {
                 dict lappend channels_of $net $channel
             }
         }
-        set slots [dict create]
-        set taken {}
+        set wants [dict create]
         dict for {net channels} $channels_of {
             if {[llength $channels] < 2} continue
             set xs [lsort -real [dict get $xs_of $net]]
-            set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $slot_pitch)}]
-            for {set step 0} {1} {incr step} {
-                set found ""
-                foreach candidate [list [expr {$want + $step}] [expr {$want - $step}]] {
-                    if {$candidate ni $taken} {
-                        set found $candidate
-                        break
-                    }
-                }
-                if {$found ne ""} break
-            }
-            lappend taken $found
-            dict set slots $net [expr {$found * $slot_pitch}]
+            dict set wants $net [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $slot_pitch)}]
+        }
+        lassign [riser_slots $wants $guarded] slot_index shield_index
+        set slots [dict create]
+        dict for {net index} $slot_index {
+            dict set slots $net [expr {$index * $slot_pitch}]
+        }
+        set shields [dict create]
+        dict for {net indices} $shield_index {
+            dict set shields $net [lmap index $indices {expr {$index * $slot_pitch}}]
         }
 
         # Set the left edge and run every port to it
@@ -271,6 +269,12 @@ namespace eval ::dancap::cell::tco_rref {
                 set low [expr {min($low, [dict get $slots $net])}]
                 set high [expr {max($high, [dict get $slots $net])}]
             }
+            if {$net eq "VSS" && $channel eq "N"} {
+                dict for {guard xs} $shields {
+                    set low [tcl::mathfunc::min $low {*}$xs]
+                    set high [tcl::mathfunc::max $high {*}$xs]
+                }
+            }
             set low [expr {$low - 0.2}]
             if {[dict exists $port_channel $net] && [dict get $port_channel $net] eq $channel} {
                 set low $left_edge
@@ -286,25 +290,11 @@ namespace eval ::dancap::cell::tco_rref {
                     lappend entries [list [lindex $key 1] {*}$span]
                 }
             }
-            set ends {}
-            foreach entry [lsort -real -index 1 $entries] {
-                lassign $entry net low high
-                set index -1
-                for {set track 0} {$track < [llength $ends]} {incr track} {
-                    if {[lindex $ends $track] + $interval_gap <= $low} {
-                        set index $track
-                        break
-                    }
-                }
-                if {$index < 0} {
-                    set index [llength $ends]
-                    lappend ends $high
-                } else {
-                    lset ends $index $high
-                }
+            lassign [pack_tracks $entries $interval_gap $guarded $noisy $guard_reach] count indices
+            dict for {net index} $indices {
                 dict set tracks [list $channel $net] $index
             }
-            dict set track_count $channel [llength $ends]
+            dict set track_count $channel $count
         }
 
         # Stack the channels and rows from the bottom
@@ -419,6 +409,20 @@ namespace eval ::dancap::cell::tco_rref {
             }
             set ys [lsort -real $ys]
             rect m3 [expr {$slot - 0.15}] [lindex $ys 0] [expr {$slot + 0.15}] [lindex $ys end]
+        }
+
+        # Flank each guarded riser with VSS from the VSS track to its top
+        set vss_y [track_y N VSS]
+        dict for {net xs} $shields {
+            set ys [list $vss_y]
+            foreach channel [dict get $channels_of $net] {
+                lappend ys [track_y $channel $net]
+            }
+            set ys [lsort -real $ys]
+            foreach x $xs {
+                via2 $x $vss_y
+                rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+            }
         }
 
         # Draw a tap strip of li, tied at its right end
@@ -895,11 +899,174 @@ proc ::dancap::cell::tco_rref::netlist {sizing {only ""}} {
     return "[join $lines \n]\n"
 }
 
+# Return the nets that swing while a fine leg's top floats: the S inputs, their
+# complements and every net of the steering gates but the supplies
+proc ::dancap::cell::tco_rref::noisy {plan} {
+    set nets {}
+    foreach path {1 2 3} {
+        lappend nets S$path s${path}_n
+    }
+    foreach device [dict get $plan devices] {
+        if {![regexp {^MG\d} [dict get $device name]]} continue
+        foreach key {drain gate source} {
+            set net [dict get $device $key]
+            if {$net ni {VDD VSS} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Return {slots shields} for the risers: each net of wants (net and wanted
+# slot index, taken in order) gets the free index nearest its wish, the
+# higher one first on a tie. A guarded net is placed first on an index whose
+# two neighbours are free too, and those become its shields.
+proc ::dancap::cell::tco_rref::riser_slots {wants guarded} {
+    dict for {net want} $wants {
+        if {![string is integer -strict $want]} {
+            error "riser slots: wanted slot '$want' of $net is no whole number"
+        }
+    }
+    set order {}
+    foreach net $guarded {
+        if {[dict exists $wants $net]} {
+            lappend order $net
+        }
+    }
+    foreach net [dict keys $wants] {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    set taken [dict create]
+    set slots [dict create]
+    set shields [dict create]
+    foreach net $order {
+        set want [dict get $wants $net]
+        set flanked [expr {$net in $guarded}]
+        for {set step 0} {1} {incr step} {
+            set found ""
+            foreach candidate [list [expr {$want + $step}] [expr {$want - $step}]] {
+                set free 1
+                foreach index [expr {$flanked ? [list [expr {$candidate - 1}] $candidate [expr {$candidate + 1}]] : $candidate}] {
+                    if {[dict exists $taken $index]} {
+                        set free 0
+                    }
+                }
+                if {$free} {
+                    set found $candidate
+                    break
+                }
+            }
+            if {$found ne ""} break
+        }
+        dict set taken $found $net
+        dict set slots $net $found
+        if {$flanked} {
+            dict set taken [expr {$found - 1}] $net
+            dict set taken [expr {$found + 1}] $net
+            dict set shields $net [list [expr {$found - 1}] [expr {$found + 1}]]
+        }
+    }
+    return [list $slots $shields]
+}
+
+# Return whether a track's intervals hold no noisy net within reach of low to high
+proc ::dancap::cell::tco_rref::quiet_near {track low high noisy reach} {
+    foreach other $track {
+        lassign $other net from to
+        if {$net in $noisy && $from < $high + $reach && $to > $low - $reach} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Return {count indices}: the tracks of a channel's intervals {net low high},
+# each stacked onto the lowest track where it clears the last one by gap.
+# A guarded net goes only where no noisy net lies on the track below or above
+# within reach of its interval; a new track is put in where there is none,
+# the highest such place taken, and an error raised if there is none at all.
+proc ::dancap::cell::tco_rref::pack_tracks {entries gap guarded noisy reach} {
+    foreach entry $entries {
+        lassign $entry net low high
+        if {[llength $entry] != 3 || ![string is double -strict $low] || ![string is double -strict $high] || $high < $low} {
+            error "track packing: interval '$entry' is not a net with a low and a high end"
+        }
+    }
+    # stack the other nets first
+    set tracks {}
+    foreach entry [lsort -real -index 1 $entries] {
+        if {[lindex $entry 0] in $guarded} continue
+        set low [lindex $entry 1]
+        set placed 0
+        for {set track 0} {$track < [llength $tracks]} {incr track} {
+            set last [lindex $tracks $track end]
+            if {[lindex $last 2] + $gap <= $low} {
+                lset tracks $track [linsert [lindex $tracks $track] end $entry]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $entry]
+        }
+    }
+
+    # guarded nets on a free stretch between quiet neighbours, else on a new track
+    foreach entry [lsort -real -index 1 $entries] {
+        lassign $entry net low high
+        if {$net ni $guarded} continue
+        set count [llength $tracks]
+        set placed 0
+        for {set track [expr {$count - 1}]} {$track >= 0} {incr track -1} {
+            set clear 1
+            foreach other [lindex $tracks $track] {
+                if {[lindex $other 1] < $high + $gap && [lindex $other 2] + $gap > $low} {
+                    set clear 0
+                }
+            }
+            if {!$clear} continue
+            if {$track > 0 && ![quiet_near [lindex $tracks $track-1] $low $high $noisy $reach]} continue
+            if {$track < $count - 1 && ![quiet_near [lindex $tracks $track+1] $low $high $noisy $reach]} continue
+            lset tracks $track [lsort -real -index 1 [linsert [lindex $tracks $track] end $entry]]
+            set placed 1
+            break
+        }
+        if {$placed} continue
+        for {set place $count} {$place >= 0} {incr place -1} {
+            if {$place > 0 && ![quiet_near [lindex $tracks $place-1] $low $high $noisy $reach]} continue
+            if {$place < $count && ![quiet_near [lindex $tracks $place] $low $high $noisy $reach]} continue
+            set tracks [linsert $tracks $place [list $entry]]
+            set placed 1
+            break
+        }
+        if {!$placed} {
+            error "track packing: no track for $net without a noisy neighbour"
+        }
+    }
+
+    set indices [dict create]
+    for {set track 0} {$track < [llength $tracks]} {incr track} {
+        foreach entry [lindex $tracks $track] {
+            dict set indices [lindex $entry 0] $track
+        }
+    }
+    return [list [llength $tracks] $indices]
+}
+
 # Draw tco_rref in Magic and return its LEF
 proc ::dancap::cell::tco_rref::draw {design sizing outdir} {
     variable drawing
     set plan [plan $sizing]
-    return [::dancap::magic::draw tco_rref [list plan $plan] $drawing $outdir]
+    set guarded [lmap array [dict get $plan arrays] {string cat ft [dict get $array path]}]
+    set helpers {}
+    foreach name {riser_slots quiet_near pack_tracks} {
+        lappend helpers [list proc $name [info args [namespace current]::$name] [info body [namespace current]::$name]]
+    }
+    return [::dancap::magic::draw tco_rref [list plan $plan guarded $guarded noisy [noisy $plan] \
+        helpers [join $helpers \n]] $drawing $outdir]
 }
 
 namespace eval ::dancap::cell::tco_rref {
