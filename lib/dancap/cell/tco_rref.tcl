@@ -43,11 +43,20 @@ namespace eval ::dancap::cell::tco_rref {
         set device_gap 0.6
         set array_gap 3.0
         set stub_half 0.13
+        set mirror_gap 0.45
         set interval_gap 0.2
         set bar_pitch {xhigh 0.83 nd 0.72 pd 0.69}
 
         proc snap_up {value} {
             return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
+        }
+
+        # Return the x of a switch's gate contact, left of it or right of a mirrored one
+        proc gate_at {device left shape} {
+            if {[dict get $device name] in $::mirrored} {
+                return [expr {$left + [dict get $shape x1] - [dict get $shape x0] + 0.28}]
+            }
+            return [expr {$left - 0.28}]
         }
 
         # Generate one device apart, measure it against the box point and delete it
@@ -153,10 +162,11 @@ namespace eval ::dancap::cell::tco_rref {
                     }
                 }
                 lappend device_places [list $device $left $shape]
-                dict lappend gate_x $row [expr {$left - 0.28}]
+                dict lappend gate_x $row [gate_at $device $left $shape]
                 set width [expr {[dict get $shape x1] - [dict get $shape x0]}]
                 dict set widest $row [expr {max([dict get $widest $row], [dict get $shape y1] - [dict get $shape y0])}]
-                set cursor [snap_up [expr {$left + $width + $device_gap}]]
+                set gap [expr {[dict get $device name] in $mirrored ? $device_gap + $mirror_gap : $device_gap}]
+                set cursor [snap_up [expr {$left + $width + $gap}]]
             }
             dict set row_end $row $cursor
         }
@@ -176,16 +186,17 @@ namespace eval ::dancap::cell::tco_rref {
             set first [expr {$left - [dict get $shape x0] + [dict get $shape first]}]
             set last [expr {$left - [dict get $shape x0] + [dict get $shape last]}]
             set nf [dict get $device nf]
+            set flip [expr {[dict get $device name] in $mirrored}]
             for {set column 0} {$column <= $nf} {incr column} {
                 set cx [expr {$first + $column * ($last - $first) / $nf}]
-                set net [dict get $device [expr {$column % 2 ? "drain" : "source"}]]
+                set net [dict get $device [expr {($column + $flip) % 2 ? "drain" : "source"}]]
                 if {$row eq "N"} {
                     lappend pins [list $net N $cx above [list n_column $cx $shape]]
                 } else {
                     lappend pins [list $net B $cx below [list p_column $cx $shape]]
                 }
             }
-            set gx [expr {$left - 0.28}]
+            set gx [gate_at $device $left $shape]
             lappend pins [list [dict get $device gate] G $gx [expr {$row eq "N" ? "below" : "above"}] \
                 [list ${row}_gate $gx $shape]]
         }
@@ -338,11 +349,17 @@ namespace eval ::dancap::cell::tco_rref {
             set x1 [expr {$bx + [dict get $shape x1]}]
             set g0 [expr {$by + [dict get $shape g0]}]
             set g1 [expr {$by + [dict get $shape g1]}]
-            rect li [expr {$x0 - 0.37}] $g0 [expr {$x0 - 0.11}] $g1
-            rect li [expr {$x0 - 0.37}] $g0 [expr {$x1 - 0.1}] [expr {$g0 + 0.17}]
-            rect li [expr {$x0 - 0.37}] [expr {$g1 - 0.17}] [expr {$x1 - 0.1}] $g1
+            if {[dict get $device name] in $mirrored} {
+                rect li [expr {$x1 + 0.11}] $g0 [expr {$x1 + 0.37}] $g1
+                rect li [expr {$x0 + 0.1}] $g0 [expr {$x1 + 0.37}] [expr {$g0 + 0.17}]
+                rect li [expr {$x0 + 0.1}] [expr {$g1 - 0.17}] [expr {$x1 + 0.37}] $g1
+            } else {
+                rect li [expr {$x0 - 0.37}] $g0 [expr {$x0 - 0.11}] $g1
+                rect li [expr {$x0 - 0.37}] $g0 [expr {$x1 - 0.1}] [expr {$g0 + 0.17}]
+                rect li [expr {$x0 - 0.37}] [expr {$g1 - 0.17}] [expr {$x1 - 0.1}] $g1
+            }
             set pad_y [expr {$row eq "N" ? $g1 - 0.085 : $g0 + 0.085}]
-            set pad_x [expr {$x0 - 0.28}]
+            set pad_x [gate_at $device $left $shape]
             rect mcon [expr {$pad_x - 0.085}] [expr {$pad_y - 0.085}] [expr {$pad_x + 0.085}] [expr {$pad_y + 0.085}]
             rect m1 [expr {$pad_x - 0.115}] [expr {$pad_y - 0.145}] [expr {$pad_x + 0.115}] [expr {$pad_y + 0.145}]
         }
@@ -1065,8 +1082,9 @@ proc ::dancap::cell::tco_rref::draw {design sizing outdir} {
     foreach name {riser_slots quiet_near pack_tracks} {
         lappend helpers [list proc $name [info args [namespace current]::$name] [info body [namespace current]::$name]]
     }
+    set mirrored [lmap array [dict get $plan arrays] {string cat MF [dict get $array path] C}]
     return [::dancap::magic::draw tco_rref [list plan $plan guarded $guarded noisy [noisy $plan] \
-        helpers [join $helpers \n]] $drawing $outdir]
+        mirrored $mirrored helpers [join $helpers \n]] $drawing $outdir]
 }
 
 namespace eval ::dancap::cell::tco_rref {
