@@ -210,6 +210,83 @@ test rref-steer-equal {the V_FB and V_BUF switches of each fine leg are equal an
     set odd
 } -result {}
 
+# Track and riser plan: path 2's N channel intervals as the first-fit packing
+# drew them, um
+set noisy [::dancap::cell::tco_rref::noisy [::dancap::cell::tco_rref::plan $start]]
+set channel_n {
+    {VFB -1.8 146.3} {VBUF -1.8 147.6} {VSS -1.8 177.7} {p2 62.9 110.7} {n2_3 76.9 80.2}
+    {f2_3 81.2 87.3} {s2_on 87.8 95.8} {ft2 88.6 90.5} {s2_off 89.4 103.8} {on2_x 91.4 93.1}
+}
+
+# Return the noisy nets on the tracks beside a net's within reach of its interval
+proc noisy_beside {entries packed net noisy reach} {
+    lassign $packed count indices
+    set own [lsearch -inline -index 0 $entries $net]
+    set found {}
+    foreach entry $entries {
+        lassign $entry other low high
+        if {$other ni $noisy || abs([dict get $indices $other] - [dict get $indices $net]) != 1} continue
+        if {$low < [lindex $own 2] + $reach && $high > [lindex $own 1] - $reach} {
+            lappend found $other
+        }
+    }
+    return [lsort $found]
+}
+
+test rref-noisy {the steering nets and S swing, the supplies, static controls and leg ends do not} -body {
+    list [lmap net {S1 s1_n s1_on s1_off on1_x off1_d on3_p} {expr {$net in $noisy}}] \
+        [lmap net {VDD VSS VFB VBUF B1_0 SEL1 sel1_n ft1 p1} {expr {$net in $noisy}}]
+} -result {{1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0 0}}
+
+test rref-track-plain {first-fit packing puts ft2 between s2_on and s2_off} -body {
+    noisy_beside $channel_n [::dancap::cell::tco_rref::pack_tracks $channel_n 0.2 {} $noisy 1.0] ft2 $noisy 1.0
+} -result {s2_off s2_on}
+
+test rref-track-guarded {a guarded ft2 gets a track of its own between VSS and p2, with no toggling neighbour} -body {
+    set packed [::dancap::cell::tco_rref::pack_tracks $channel_n 0.2 {ft2} $noisy 1.0]
+    lassign $packed count indices
+    list $count [dict get $indices VSS] [dict get $indices ft2] [dict get $indices p2] \
+        [noisy_beside $channel_n $packed ft2 $noisy 1.0]
+} -result {8 2 3 4 {}}
+
+test rref-track-orders {the guarded net takes the highest quiet place whatever the order of the intervals} -body {
+    set entries {{VSS 0.0 20.0} {ft1 5.0 6.0} {B1_0 1.0 20.0}}
+    list [lindex [::dancap::cell::tco_rref::pack_tracks $entries 0.2 {ft1} $noisy 1.0] 1] \
+        [lindex [::dancap::cell::tco_rref::pack_tracks [lreverse $entries] 0.2 {ft1} $noisy 1.0] 1]
+} -result {{VSS 0 B1_0 1 ft1 2} {VSS 0 B1_0 1 ft1 2}}
+
+test rref-track-none {a guarded net with a toggling net on either side of every place fails} -body {
+    ::dancap::cell::tco_rref::pack_tracks {{s1_on 0.0 20.0} {ft1 5.0 6.0}} 0.2 {ft1} $noisy 1.0
+} -returnCodes error -result {track packing: no track for ft1 without a noisy neighbour}
+
+test rref-track-garbled {an interval without a number fails} -body {
+    ::dancap::cell::tco_rref::pack_tracks {{VSS 0.0 20.0} {ft1 5.0 six}} 0.2 {ft1} $noisy 1.0
+} -returnCodes error -match glob -result {*interval 'ft1 5.0 six' is not*}
+
+test rref-track-reach {a toggling interval 0.05 um inside the reach counts, one 0.05 um past it does not} -body {
+    list [::dancap::cell::tco_rref::quiet_near {{s1_on 0.0 10.0}} 10.95 13.0 $noisy 1.0] \
+        [::dancap::cell::tco_rref::quiet_near {{s1_on 0.0 10.0}} 11.05 13.0 $noisy 1.0]
+} -result {0 1}
+
+test rref-riser-shields {the ft1 riser keeps its wished slot and both slots beside it go to its shields} -body {
+    lassign [::dancap::cell::tco_rref::riser_slots {s1_on 10 ft1 10 s1_off 11} {ft1 ft2 ft3}] slots shields
+    list $slots $shields
+} -result {{ft1 10 s1_on 12 s1_off 13} {ft1 {9 11}}}
+
+test rref-riser-orders {guarded risers go first whatever the order of the wishes} -body {
+    list [lindex [::dancap::cell::tco_rref::riser_slots {s1_on 10 ft1 10} {ft1}] 0] \
+        [lindex [::dancap::cell::tco_rref::riser_slots {ft1 10 s1_on 10} {ft1}] 0]
+} -result {{ft1 10 s1_on 12} {ft1 10 s1_on 12}}
+
+test rref-riser-two-guarded {a second guarded riser wishing the same slot moves until its own shields are free} -body {
+    lassign [::dancap::cell::tco_rref::riser_slots {ft1 10 ft2 10} {ft1 ft2}] slots shields
+    list $slots $shields
+} -result {{ft1 10 ft2 13} {ft1 {9 11} ft2 {12 14}}}
+
+test rref-riser-garbled {a wished slot that is no whole number fails} -body {
+    ::dancap::cell::tco_rref::riser_slots {ft1 10.5} {ft1}
+} -returnCodes error -match glob -result {*'10.5' of ft1 is no whole number}
+
 # Bound of the charge per cycle, fC: the steering left 2.3 fC at tt, 27 C
 set toggle_bound 0.5
 

@@ -28,6 +28,11 @@ namespace eval ::dancap::cell::tco_rref {
     # PMOS row with its drain channel (B) above it, the gate channel (G), and
     # the NMOS row with its drain channel (N) below it. A net in several
     # channels is joined by one metal3 riser at a slot of its own.
+    # The top of each fine leg floats between its two switches while their
+    # gates swing, so any uneven coupling to the two gates pumps charge into
+    # V_FB. Its tracks therefore have no toggling neighbour, its riser is
+    # flanked by VSS, and the V_BUF switch is mirrored so that no gate strap
+    # faces the leg top's drain columns.
     variable drawing {
         # Set up the cell
         namespace import -force ::dancap::draw::*
