@@ -22,12 +22,14 @@ namespace eval ::dancap::cell::tco_rref {
     # widest finger of a drawn switch, um
     variable finger {n 12.0 p 12.0}
 
-    # Drawing run inside Magic with the sizing and its plan set. The three
-    # arrays sit side by side on top, their bars joined into legs by metal2
-    # tracks in a channel above (T) and one below (A). Below them lie the
-    # PMOS row with its drain channel (B) above it, the gate channel (G), and
-    # the NMOS row with its drain channel (N) below it. A net in several
-    # channels is joined by one metal3 riser at a slot of its own.
+    # Drawing run inside Magic with the plan, the guarded and noisy nets, the
+    # mirrored switches and the helper procs (riser_slots, quiet_near,
+    # pack_tracks) set. The three arrays sit side by side on top, their bars
+    # joined into legs by metal2 tracks in a channel above (T) and one below
+    # (A). Below them lie the PMOS row with its drain channel (B) above it,
+    # the gate channel (G), and the NMOS row with its drain channel (N) below
+    # it. A net in several channels is joined by one metal3 riser at a slot
+    # of its own.
     # The top of each fine leg floats between its two switches while their
     # gates swing, so any uneven coupling to the two gates pumps charge into
     # V_FB. Its tracks therefore have no toggling neighbour, its riser is
