@@ -1085,12 +1085,19 @@ proc ::dancap::cell::tco_rref::draw {design sizing outdir} {
     variable drawing
     set plan [plan $sizing]
     set guarded [lmap array [dict get $plan arrays] {string cat ft [dict get $array path]}]
+    set noisy [noisy $plan]
+    foreach array [dict get $plan arrays] {
+        set path [dict get $array path]
+        if {"s${path}_on" ni $noisy || "s${path}_off" ni $noisy} {
+            error "tco_rref layout: the steering gates of path $path are not among the noisy nets"
+        }
+    }
     set helpers {}
     foreach name {riser_slots quiet_near pack_tracks} {
         lappend helpers [list proc $name [info args [namespace current]::$name] [info body [namespace current]::$name]]
     }
     set mirrored [lmap array [dict get $plan arrays] {string cat MF [dict get $array path] C}]
-    return [::dancap::magic::draw tco_rref [list plan $plan guarded $guarded noisy [noisy $plan] \
+    return [::dancap::magic::draw tco_rref [list plan $plan guarded $guarded noisy $noisy \
         mirrored $mirrored helpers [join $helpers \n]] $drawing $outdir]
 }
 
