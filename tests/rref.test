@@ -238,6 +238,16 @@ test rref-noisy {the steering nets and S swing, the supplies, static controls an
         [lmap net {VDD VSS VFB VBUF B1_0 SEL1 sel1_n ft1 p1} {expr {$net in $noisy}}]
 } -result {{1 1 1 1 1 1 1} {0 0 0 0 0 0 0 0 0}}
 
+test rref-guards {the three leg tops are guarded} -body {
+    lindex [::dancap::cell::tco_rref::guards [::dancap::cell::tco_rref::plan $start]] 0
+} -result {ft1 ft2 ft3}
+
+test rref-guards-missing {a plan whose path 2 lacks its steering gates fails} -body {
+    set plan [::dancap::cell::tco_rref::plan $start]
+    dict set plan devices [lsearch -all -inline -not -regexp [dict get $plan devices] {name MG2}]
+    ::dancap::cell::tco_rref::guards $plan
+} -returnCodes error -match glob -result {*steering gates of path 2 are not among the noisy nets}
+
 test rref-track-plain {first-fit packing puts ft2 between s2_on and s2_off} -body {
     noisy_beside $channel_n [::dancap::cell::tco_rref::pack_tracks $channel_n 0.2 {} $noisy 1.0] ft2 $noisy 1.0
 } -result {s2_off s2_on}

@@ -942,6 +942,21 @@ proc ::dancap::cell::tco_rref::noisy {plan} {
     return $nets
 }
 
+# Return {guarded noisy}: the fine-leg tops and the nets that swing beside
+# them, failing when a path's steering gates are not among the latter
+proc ::dancap::cell::tco_rref::guards {plan} {
+    set noisy [noisy $plan]
+    set guarded {}
+    foreach array [dict get $plan arrays] {
+        set path [dict get $array path]
+        if {"s${path}_on" ni $noisy || "s${path}_off" ni $noisy} {
+            error "tco_rref layout: the steering gates of path $path are not among the noisy nets"
+        }
+        lappend guarded ft$path
+    }
+    return [list $guarded $noisy]
+}
+
 # Return {slots shields} for the risers: each net of wants (net and wanted
 # slot index, taken in order) gets the free index nearest its wish, the
 # higher one first on a tie. A guarded net is placed first on an index whose
@@ -1084,14 +1099,7 @@ proc ::dancap::cell::tco_rref::pack_tracks {entries gap guarded noisy reach} {
 proc ::dancap::cell::tco_rref::draw {design sizing outdir} {
     variable drawing
     set plan [plan $sizing]
-    set guarded [lmap array [dict get $plan arrays] {string cat ft [dict get $array path]}]
-    set noisy [noisy $plan]
-    foreach array [dict get $plan arrays] {
-        set path [dict get $array path]
-        if {"s${path}_on" ni $noisy || "s${path}_off" ni $noisy} {
-            error "tco_rref layout: the steering gates of path $path are not among the noisy nets"
-        }
-    }
+    lassign [guards $plan] guarded noisy
     set helpers {}
     foreach name {riser_slots quiet_near pack_tracks} {
         lappend helpers [list proc $name [info args [namespace current]::$name] [info body [namespace current]::$name]]
