@@ -22,12 +22,19 @@ namespace eval ::dancap::cell::tco_rref {
     # widest finger of a drawn switch, um
     variable finger {n 12.0 p 12.0}
 
-    # Drawing run inside Magic with the sizing and its plan set. The three
-    # arrays sit side by side on top, their bars joined into legs by metal2
-    # tracks in a channel above (T) and one below (A). Below them lie the
-    # PMOS row with its drain channel (B) above it, the gate channel (G), and
-    # the NMOS row with its drain channel (N) below it. A net in several
-    # channels is joined by one metal3 riser at a slot of its own.
+    # Drawing run inside Magic with the plan, the guarded and noisy nets, the
+    # mirrored switches and the helper procs (riser_slots, quiet_near,
+    # pack_tracks) set. The three arrays sit side by side on top, their bars
+    # joined into legs by metal2 tracks in a channel above (T) and one below
+    # (A). Below them lie the PMOS row with its drain channel (B) above it,
+    # the gate channel (G), and the NMOS row with its drain channel (N) below
+    # it. A net in several channels is joined by one metal3 riser at a slot
+    # of its own.
+    # The top of each fine leg floats between its two switches while their
+    # gates swing, so any uneven coupling to the two gates pumps charge into
+    # V_FB. Its tracks therefore have no toggling neighbour, its riser is
+    # flanked by VSS, and the V_BUF switch is mirrored so that no gate strap
+    # faces the leg top's drain columns.
     variable drawing {
         # Set up the cell
         namespace import -force ::dancap::draw::*
@@ -35,17 +42,28 @@ namespace eval ::dancap::cell::tco_rref {
         set grid $::dancap::draw::grid
 
         # Set the pitches and clearances, um
+        eval $helpers
+        set guard_reach 1.0
         set track_pitch 0.42
         set track_margin 0.35
         set slot_pitch 0.8
         set device_gap 0.6
         set array_gap 3.0
         set stub_half 0.13
+        set mirror_gap 0.45
         set interval_gap 0.2
         set bar_pitch {xhigh 0.83 nd 0.72 pd 0.69}
 
         proc snap_up {value} {
             return [expr {ceil($value / 0.005 - 1e-6) * 0.005}]
+        }
+
+        # Return the x of a switch's gate contact, left of it or right of a mirrored one
+        proc gate_at {device left shape} {
+            if {[dict get $device name] in $::mirrored} {
+                return [expr {$left + [dict get $shape x1] - [dict get $shape x0] + 0.28}]
+            }
+            return [expr {$left - 0.28}]
         }
 
         # Generate one device apart, measure it against the box point and delete it
@@ -151,10 +169,11 @@ namespace eval ::dancap::cell::tco_rref {
                     }
                 }
                 lappend device_places [list $device $left $shape]
-                dict lappend gate_x $row [expr {$left - 0.28}]
+                dict lappend gate_x $row [gate_at $device $left $shape]
                 set width [expr {[dict get $shape x1] - [dict get $shape x0]}]
                 dict set widest $row [expr {max([dict get $widest $row], [dict get $shape y1] - [dict get $shape y0])}]
-                set cursor [snap_up [expr {$left + $width + $device_gap}]]
+                set gap [expr {[dict get $device name] in $mirrored ? $device_gap + $mirror_gap : $device_gap}]
+                set cursor [snap_up [expr {$left + $width + $gap}]]
             }
             dict set row_end $row $cursor
         }
@@ -174,16 +193,17 @@ namespace eval ::dancap::cell::tco_rref {
             set first [expr {$left - [dict get $shape x0] + [dict get $shape first]}]
             set last [expr {$left - [dict get $shape x0] + [dict get $shape last]}]
             set nf [dict get $device nf]
+            set flip [expr {[dict get $device name] in $mirrored}]
             for {set column 0} {$column <= $nf} {incr column} {
                 set cx [expr {$first + $column * ($last - $first) / $nf}]
-                set net [dict get $device [expr {$column % 2 ? "drain" : "source"}]]
+                set net [dict get $device [expr {($column + $flip) % 2 ? "drain" : "source"}]]
                 if {$row eq "N"} {
                     lappend pins [list $net N $cx above [list n_column $cx $shape]]
                 } else {
                     lappend pins [list $net B $cx below [list p_column $cx $shape]]
                 }
             }
-            set gx [expr {$left - 0.28}]
+            set gx [gate_at $device $left $shape]
             lappend pins [list [dict get $device gate] G $gx [expr {$row eq "N" ? "below" : "above"}] \
                 [list ${row}_gate $gx $shape]]
         }
@@ -216,24 +236,20 @@ namespace eval ::dancap::cell::tco_rref {
                 dict lappend channels_of $net $channel
             }
         }
-        set slots [dict create]
-        set taken {}
+        set wants [dict create]
         dict for {net channels} $channels_of {
             if {[llength $channels] < 2} continue
             set xs [lsort -real [dict get $xs_of $net]]
-            set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $slot_pitch)}]
-            for {set step 0} {1} {incr step} {
-                set found ""
-                foreach candidate [list [expr {$want + $step}] [expr {$want - $step}]] {
-                    if {$candidate ni $taken} {
-                        set found $candidate
-                        break
-                    }
-                }
-                if {$found ne ""} break
-            }
-            lappend taken $found
-            dict set slots $net [expr {$found * $slot_pitch}]
+            dict set wants $net [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $slot_pitch)}]
+        }
+        lassign [riser_slots $wants $guarded] slot_index shield_index
+        set slots [dict create]
+        dict for {net index} $slot_index {
+            dict set slots $net [expr {$index * $slot_pitch}]
+        }
+        set shields [dict create]
+        dict for {net indices} $shield_index {
+            dict set shields $net [lmap index $indices {expr {$index * $slot_pitch}}]
         }
 
         # Set the left edge and run every port to it
@@ -271,6 +287,12 @@ namespace eval ::dancap::cell::tco_rref {
                 set low [expr {min($low, [dict get $slots $net])}]
                 set high [expr {max($high, [dict get $slots $net])}]
             }
+            if {$net eq "VSS" && $channel eq "N"} {
+                dict for {guard xs} $shields {
+                    set low [tcl::mathfunc::min $low {*}$xs]
+                    set high [tcl::mathfunc::max $high {*}$xs]
+                }
+            }
             set low [expr {$low - 0.2}]
             if {[dict exists $port_channel $net] && [dict get $port_channel $net] eq $channel} {
                 set low $left_edge
@@ -286,25 +308,11 @@ namespace eval ::dancap::cell::tco_rref {
                     lappend entries [list [lindex $key 1] {*}$span]
                 }
             }
-            set ends {}
-            foreach entry [lsort -real -index 1 $entries] {
-                lassign $entry net low high
-                set index -1
-                for {set track 0} {$track < [llength $ends]} {incr track} {
-                    if {[lindex $ends $track] + $interval_gap <= $low} {
-                        set index $track
-                        break
-                    }
-                }
-                if {$index < 0} {
-                    set index [llength $ends]
-                    lappend ends $high
-                } else {
-                    lset ends $index $high
-                }
+            lassign [pack_tracks $entries $interval_gap $guarded $noisy $guard_reach] count indices
+            dict for {net index} $indices {
                 dict set tracks [list $channel $net] $index
             }
-            dict set track_count $channel [llength $ends]
+            dict set track_count $channel $count
         }
 
         # Stack the channels and rows from the bottom
@@ -348,11 +356,17 @@ namespace eval ::dancap::cell::tco_rref {
             set x1 [expr {$bx + [dict get $shape x1]}]
             set g0 [expr {$by + [dict get $shape g0]}]
             set g1 [expr {$by + [dict get $shape g1]}]
-            rect li [expr {$x0 - 0.37}] $g0 [expr {$x0 - 0.11}] $g1
-            rect li [expr {$x0 - 0.37}] $g0 [expr {$x1 - 0.1}] [expr {$g0 + 0.17}]
-            rect li [expr {$x0 - 0.37}] [expr {$g1 - 0.17}] [expr {$x1 - 0.1}] $g1
+            if {[dict get $device name] in $mirrored} {
+                rect li [expr {$x1 + 0.11}] $g0 [expr {$x1 + 0.37}] $g1
+                rect li [expr {$x0 + 0.1}] $g0 [expr {$x1 + 0.37}] [expr {$g0 + 0.17}]
+                rect li [expr {$x0 + 0.1}] [expr {$g1 - 0.17}] [expr {$x1 + 0.37}] $g1
+            } else {
+                rect li [expr {$x0 - 0.37}] $g0 [expr {$x0 - 0.11}] $g1
+                rect li [expr {$x0 - 0.37}] $g0 [expr {$x1 - 0.1}] [expr {$g0 + 0.17}]
+                rect li [expr {$x0 - 0.37}] [expr {$g1 - 0.17}] [expr {$x1 - 0.1}] $g1
+            }
             set pad_y [expr {$row eq "N" ? $g1 - 0.085 : $g0 + 0.085}]
-            set pad_x [expr {$x0 - 0.28}]
+            set pad_x [gate_at $device $left $shape]
             rect mcon [expr {$pad_x - 0.085}] [expr {$pad_y - 0.085}] [expr {$pad_x + 0.085}] [expr {$pad_y + 0.085}]
             rect m1 [expr {$pad_x - 0.115}] [expr {$pad_y - 0.145}] [expr {$pad_x + 0.115}] [expr {$pad_y + 0.145}]
         }
@@ -419,6 +433,20 @@ namespace eval ::dancap::cell::tco_rref {
             }
             set ys [lsort -real $ys]
             rect m3 [expr {$slot - 0.15}] [lindex $ys 0] [expr {$slot + 0.15}] [lindex $ys end]
+        }
+
+        # Flank each guarded riser with VSS from the VSS track to its top
+        set vss_y [track_y N VSS]
+        dict for {net xs} $shields {
+            set ys [list $vss_y]
+            foreach channel [dict get $channels_of $net] {
+                lappend ys [track_y $channel $net]
+            }
+            set ys [lsort -real $ys]
+            foreach x $xs {
+                via2 $x $vss_y
+                rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+            }
         }
 
         # Draw a tap strip of li, tied at its right end
@@ -895,11 +923,190 @@ proc ::dancap::cell::tco_rref::netlist {sizing {only ""}} {
     return "[join $lines \n]\n"
 }
 
+# Return the nets that swing while a fine leg's top floats: the S inputs, their
+# complements and every net of the steering gates but the supplies
+proc ::dancap::cell::tco_rref::noisy {plan} {
+    set nets {}
+    foreach path {1 2 3} {
+        lappend nets S$path s${path}_n
+    }
+    foreach device [dict get $plan devices] {
+        if {![regexp {^MG\d} [dict get $device name]]} continue
+        foreach key {drain gate source} {
+            set net [dict get $device $key]
+            if {$net ni {VDD VSS} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Return {guarded noisy}: the fine-leg tops and the nets that swing beside
+# them, failing when a path's steering gates are not among the latter
+proc ::dancap::cell::tco_rref::guards {plan} {
+    set noisy [noisy $plan]
+    set guarded {}
+    foreach array [dict get $plan arrays] {
+        set path [dict get $array path]
+        if {"s${path}_on" ni $noisy || "s${path}_off" ni $noisy} {
+            error "tco_rref layout: the steering gates of path $path are not among the noisy nets"
+        }
+        lappend guarded ft$path
+    }
+    return [list $guarded $noisy]
+}
+
+# Return {slots shields} for the risers: each net of wants (net and wanted
+# slot index, taken in order) gets the free index nearest its wish, the
+# higher one first on a tie. A guarded net is placed first on an index whose
+# two neighbours are free too, and those become its shields.
+proc ::dancap::cell::tco_rref::riser_slots {wants guarded} {
+    dict for {net want} $wants {
+        if {![string is integer -strict $want]} {
+            error "riser slots: wanted slot '$want' of $net is no whole number"
+        }
+    }
+    set order {}
+    foreach net $guarded {
+        if {[dict exists $wants $net]} {
+            lappend order $net
+        }
+    }
+    foreach net [dict keys $wants] {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    set taken [dict create]
+    set slots [dict create]
+    set shields [dict create]
+    foreach net $order {
+        set want [dict get $wants $net]
+        set flanked [expr {$net in $guarded}]
+        for {set step 0} {1} {incr step} {
+            set found ""
+            foreach candidate [list [expr {$want + $step}] [expr {$want - $step}]] {
+                set free 1
+                foreach index [expr {$flanked ? [list [expr {$candidate - 1}] $candidate [expr {$candidate + 1}]] : $candidate}] {
+                    if {[dict exists $taken $index]} {
+                        set free 0
+                    }
+                }
+                if {$free} {
+                    set found $candidate
+                    break
+                }
+            }
+            if {$found ne ""} break
+        }
+        dict set taken $found $net
+        dict set slots $net $found
+        if {$flanked} {
+            dict set taken [expr {$found - 1}] $net
+            dict set taken [expr {$found + 1}] $net
+            dict set shields $net [list [expr {$found - 1}] [expr {$found + 1}]]
+        }
+    }
+    return [list $slots $shields]
+}
+
+# Return whether a track's intervals hold no noisy net within reach of low to high
+proc ::dancap::cell::tco_rref::quiet_near {track low high noisy reach} {
+    foreach other $track {
+        lassign $other net from to
+        if {$net in $noisy && $from < $high + $reach && $to > $low - $reach} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Return {count indices}: the tracks of a channel's intervals {net low high},
+# each stacked onto the lowest track where it clears the last one by gap.
+# A guarded net goes only where no noisy net lies on the track below or above
+# within reach of its interval; a new track is put in where there is none,
+# the highest such place taken, and an error raised if there is none at all.
+proc ::dancap::cell::tco_rref::pack_tracks {entries gap guarded noisy reach} {
+    foreach entry $entries {
+        lassign $entry net low high
+        if {[llength $entry] != 3 || ![string is double -strict $low] || ![string is double -strict $high] || $high < $low} {
+            error "track packing: interval '$entry' is not a net with a low and a high end"
+        }
+    }
+    # stack the other nets first
+    set tracks {}
+    foreach entry [lsort -real -index 1 $entries] {
+        if {[lindex $entry 0] in $guarded} continue
+        set low [lindex $entry 1]
+        set placed 0
+        for {set track 0} {$track < [llength $tracks]} {incr track} {
+            set last [lindex $tracks $track end]
+            if {[lindex $last 2] + $gap <= $low} {
+                lset tracks $track [linsert [lindex $tracks $track] end $entry]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $entry]
+        }
+    }
+
+    # guarded nets on a free stretch between quiet neighbours, else on a new track
+    foreach entry [lsort -real -index 1 $entries] {
+        lassign $entry net low high
+        if {$net ni $guarded} continue
+        set count [llength $tracks]
+        set placed 0
+        for {set track [expr {$count - 1}]} {$track >= 0} {incr track -1} {
+            set clear 1
+            foreach other [lindex $tracks $track] {
+                if {[lindex $other 1] < $high + $gap && [lindex $other 2] + $gap > $low} {
+                    set clear 0
+                }
+            }
+            if {!$clear} continue
+            if {$track > 0 && ![quiet_near [lindex $tracks $track-1] $low $high $noisy $reach]} continue
+            if {$track < $count - 1 && ![quiet_near [lindex $tracks $track+1] $low $high $noisy $reach]} continue
+            lset tracks $track [lsort -real -index 1 [linsert [lindex $tracks $track] end $entry]]
+            set placed 1
+            break
+        }
+        if {$placed} continue
+        for {set place $count} {$place >= 0} {incr place -1} {
+            if {$place > 0 && ![quiet_near [lindex $tracks $place-1] $low $high $noisy $reach]} continue
+            if {$place < $count && ![quiet_near [lindex $tracks $place] $low $high $noisy $reach]} continue
+            set tracks [linsert $tracks $place [list $entry]]
+            set placed 1
+            break
+        }
+        if {!$placed} {
+            error "track packing: no track for $net without a noisy neighbour"
+        }
+    }
+
+    set indices [dict create]
+    for {set track 0} {$track < [llength $tracks]} {incr track} {
+        foreach entry [lindex $tracks $track] {
+            dict set indices [lindex $entry 0] $track
+        }
+    }
+    return [list [llength $tracks] $indices]
+}
+
 # Draw tco_rref in Magic and return its LEF
 proc ::dancap::cell::tco_rref::draw {design sizing outdir} {
     variable drawing
     set plan [plan $sizing]
-    return [::dancap::magic::draw tco_rref [list plan $plan] $drawing $outdir]
+    lassign [guards $plan] guarded noisy
+    set helpers {}
+    foreach name {riser_slots quiet_near pack_tracks} {
+        lappend helpers [list proc $name [info args [namespace current]::$name] [info body [namespace current]::$name]]
+    }
+    set mirrored [lmap array [dict get $plan arrays] {string cat MF [dict get $array path] C}]
+    return [::dancap::magic::draw tco_rref [list plan $plan guarded $guarded noisy $noisy \
+        mirrored $mirrored helpers [join $helpers \n]] $drawing $outdir]
 }
 
 namespace eval ::dancap::cell::tco_rref {
