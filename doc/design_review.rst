@@ -139,7 +139,7 @@ All four cases hold. Cases 1 and 4 were run in ngspice on the installed sky130A 
      - With SEL3 = 1 and the modulators frozen at S1 = S2 = 0 and S3 = 1 while EN is low, R3 pulls V_FB to 1.8 V. When EN rises, V_FB starts 1.35 V above V_REF and decays with τ_F2V ≈ 2 µs. The error integrates to 2.7 V·µs. Divided by 3 VDD/16 = 0.3375 V, the V_FB shift of a 100 % frequency error, that is 8 µs, and times the unity-gain angular frequency 2π·25 kHz the loop asks for a 126 % drop in frequency. V_C reaches the low rail, a ring without a least starve current stops, the modulators freeze in whatever state they held, and with S3 alone on the loop never restarts. A lock bench that starts from reset modulators cannot see this.
      - high
      - The ring keeps a least starve current so that it oscillates at every V_C between the rails, and the lock bench adds a restart from this state.
-     - Own row vco_floor: benches/vco.tcl runs the extracted tco_vco with V_C on either rail at −40, 27 and 125 °C and prints the least frequency, 2.00 MHz at ss_cold, 2.18 MHz at tt and 2.36 MHz at ff_hot in the tco_vco build of 2026-12-22 (its sizing report, build/sizing/tco_vco.txt). The closed-loop restart from V_FB = VDD with S3 alone on belongs to the lock bench, not built yet, and stands in the pending row of lock_time.
+     - Own row vco_floor: benches/vco.tcl runs the extracted tco_vco with V_C on either rail at −40, 27 and 125 °C and prints the least frequency, 2.00 MHz at ss_cold, 2.18 MHz at tt and 2.36 MHz at ff_hot in the sign-off run of ``make`` of 2026-12-22 before the row drawing was compacted (build/signoff/tco/spec/table.md). The closed-loop restart from V_FB = VDD with S3 alone on belongs to the lock bench, not built yet, and stands in the pending row of lock_time.
    * - C4
      - Charging the junction of each diffusion resistor at every turn-on breaks the 2000 ppm linearity limit
      - A 150 kΩ res_generic_nd at w = 0.42 µm (l = 546.2 µm), stepped from VSS to 0.45 V at 27 °C, draws 71.1 fC beyond its resistive current as one kit device and 48.8 fC as ten series segments. Stepped from VDD to 0.45 V as a reversed path it pushes 167 fC and 108 fC. The SCR delivers 563 fC per period, and a first-order modulator at word 0.1 turns the path on 0.1 times per period, so the error is 12,600 ppm (one device) and 8,700 ppm (ten segments) for a normal path and 29,700 and 19,200 ppm for a reversed path at the same word. The charge acts as extra conductance of the path and is absent from the static F_i. At a fixed conductance share it grows with the square of the path resistance, because both the word and the junction area scale with it.
