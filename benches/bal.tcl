@@ -17,8 +17,12 @@ proc main {} {
     set results [${bal}::bench $design $corner $temp $header $netlist $folder $vdd]
 
     # print the figures that the rows judge
-    foreach name {static_error_pct model_error_ppm buffer_offset_mv gap_worst model_gap_worst} {
+    foreach name {static_error_pct buffer_offset_mv gap_worst model_gap_worst} {
         puts "$name = [format %.4f [dict get $results $name]]"
+    }
+    # print the model's error only where its gap was large enough to judge it
+    if {[dict exists $results model_error_ppm]} {
+        puts "model_error_ppm = [format %.4f [dict get $results model_error_ppm]]"
     }
     # print the nominal words' gap where the point ran them (tt, 27 C)
     if {[dict exists $results gap_nominal]} {

@@ -109,6 +109,19 @@ test bal-run-alters {a run sets its legs, SEL, words and presets with alter and 
         [lsearch -inline $lines {alter vfb0 *}] [llength $figures]
 } -result {{{alter vsel1 dc=0} {alter vsel2 dc=1.8} {alter vsel3 dc=0} {alter vb1_0 dc=0} {alter vb1_1 dc=1.8} {alter vb2_0 dc=1.8} {alter vb3_0 dc=0}} {alter vdg_w1_16 dc=1.8} {alter vdg_w3_0 dc=1.8} {alter vfb0 dc=0.46} 4}
 
+test bal-stretched {the worst set's static codes with fine words of 1, 4 and 7 eighths give 27 sets, signs and codes kept} -body {
+    set rref [dict create model [dict create paths [dict create \
+        R1 {fine 0.0625 cmax 31} R2 {fine 0.125 cmax 15} R3 {fine 0.125 cmax 15}]]]
+    set sets [::dancap::cell::tco_bal::stretched $rref {0.25 -0.375 1.0}]
+    set codes [lsort -unique [lmap set $sets {
+        lmap item [::dancap::cell::tco_bal::setting $rref $set] {list [dict get $item sel] [dict get $item c]}
+    }]]
+    set fines [lsort -unique -integer [concat {*}[lmap set $sets {
+        lmap item [::dancap::cell::tco_bal::setting $rref $set] {dict get $item d}
+    }]]]
+    list [llength $sets] [lindex $sets 0] [lindex $sets end] $codes $fines
+} -result {27 {0.2578125 -0.421875 1.015625} {0.3046875 -0.703125 1.109375} {{{0 4} {1 1} {0 8}}} {1 4 7}}
+
 test bal-setting-round {a 4-bit fine word rounds the 17-bit word and carries into the static code} -setup {
     set saved $::dancap::cell::tco_bal::bits
     set ::dancap::cell::tco_bal::bits 4

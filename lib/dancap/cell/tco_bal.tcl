@@ -846,6 +846,9 @@ namespace eval ::dancap::cell::tco_bal {
     variable settle 2
     variable window 4
     variable unit_window 2
+    # least model gap, ppm, at which a model off by a factor of 2 either way misses
+    # the period_model row's 300 ppm
+    variable gap_floor 600.0
     # share of a fine leg's junction current that its V_FB end supplies: spread
     # evenly along a leg held at both ends, it splits equally. An operating point of
     # the extracted R2 leg at tt, 125 C, reversed, read 0.52 of the table's leakage
@@ -1070,18 +1073,13 @@ proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
 # design's nominal words (the flat case at tt, which ngspice simulates) and the words
 # with the model's largest gap at this corner and temperature
 proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} {
+    variable gap_floor
     set sets [dict create]
     set worst ""
     dict for {case corners} [dict get $rref model solutions] {
         dict for {name solution} $corners {
-            set alphas [rounded $rref [dict get $solution alpha]]
-            set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $alphas $temp flat \
-                $charges]
-            set point [dict replace $params paths $paths]
-            set gap [::dancap::model::period::gap $point]
-            set off [::dancap::model::period::testclock [dict replace $point paths [off $paths]] static]
-            set entry [dict create alphas $alphas from "$case $name" gap [dict get $gap gap_ppm] \
-                modulated [dict get $gap mean_modulated] off [dict get $off mean_vfb] paths $paths]
+            set entry [word_entry $rref $table $temp $params $charges \
+                [rounded $rref [dict get $solution alpha]] "$case $name"]
             if {$case eq "flat" && $name eq "tt"} {
                 dict set sets nominal $entry
             }
@@ -1090,8 +1088,51 @@ proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} 
             }
         }
     }
+
+    # where no trim solution reaches the gap floor, try the worst one's static codes
+    # with other fine words
+    if {abs([dict get $worst gap]) < $gap_floor} {
+        foreach alphas [stretched $rref [dict get $worst alphas]] {
+            set entry [word_entry $rref $table $temp $params $charges $alphas "[dict get $worst from], fine words moved"]
+            if {abs([dict get $entry gap]) > abs([dict get $worst gap])} {
+                set worst $entry
+            }
+        }
+    }
     dict set sets worst $worst
     return $sets
+}
+
+# Return a word set's entry: its shares, the model's gap, and the model's means
+# modulated and with every fine leg off
+proc ::dancap::cell::tco_bal::word_entry {rref table temp params charges alphas from} {
+    set paths [::dancap::model::paths::model_paths [dict get $rref model] $table $alphas $temp flat $charges]
+    set point [dict replace $params paths $paths]
+    set gap [::dancap::model::period::gap $point]
+    set off [::dancap::model::period::testclock [dict replace $point paths [off $paths]] static]
+    return [dict create alphas $alphas from $from gap [dict get $gap gap_ppm] \
+        modulated [dict get $gap mean_modulated] off [dict get $off mean_vfb] paths $paths]
+}
+
+# Return the shares of a set's static codes with every path's fine word at 1, 4
+# or 7 eighths, 27 sets
+proc ::dancap::cell::tco_bal::stretched {rref alphas} {
+    variable bits
+    set steps [expr {1 << $bits}]
+    set choices [list 1 [expr {$steps / 2}] [expr {$steps - 1}]]
+    set result {{}}
+    foreach name {R1 R2 R3} item [setting $rref $alphas] {
+        set fine [dict get $rref model paths $name fine]
+        set sign [expr {[dict get $item sel] ? -3.0 : 1.0}]
+        set next {}
+        foreach partial $result {
+            foreach d $choices {
+                lappend next [linsert $partial end [expr {$sign * ([dict get $item c] + $d / double($steps)) * $fine}]]
+            }
+        }
+        set result $next
+    }
+    return $result
 }
 
 # Tell whether a bench point takes the nominal words' gap: they are the flat tt
@@ -1139,6 +1180,7 @@ proc ::dancap::cell::tco_bal::toggles {supplied corner temp} {
 
 # Run the balance bench on a netlist at one corner and return its figures
 proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {vdd ""}} {
+    variable gap_floor
     variable window
     variable unit_window
     variable near_share
@@ -1289,12 +1331,15 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
         dict set results model_gap_$label [dict get $set gap]
     }
 
-    # the model against the bench where the model's gap shows a factor of 2
+    # the model against the bench only where the model's gap would show a factor of 2;
+    # else the figure is left out, so the row reads unmeasured
     set model [dict get $sets worst gap]
-    if {abs($model) < 600.0} {
-        error "bal bench: the period model's largest gap at $corner is [format %.1f $model] ppm, under the 600 ppm that the comparison needs"
+    if {abs($model) < $gap_floor} {
+        ::dancap::say [format "bal bench: the period model's largest gap at %s is %.1f ppm, under the %g ppm that the comparison needs: model_error_ppm is not judged" \
+            $corner $model $gap_floor]
+    } else {
+        dict set results model_error_ppm [expr {[dict get $results gap_worst] - $model}]
     }
-    dict set results model_error_ppm [expr {[dict get $results gap_worst] - $model}]
     return $results
 }
 
@@ -1345,17 +1390,21 @@ proc ::dancap::cell::tco_bal::crossings {design} {
         dict set bounds $figure [list [::dancap::limits::bound $row min $config] [::dancap::limits::bound $row max $config]]
     }
     set lines [list [format "%-7s %6s %6s %10s %10s %10s %10s %10s" corner temp vdd static_% model_ppm buffer_mV gap_nom gap_worst]]
-    # gap_nom is left blank where the nominal words are not run
+    # gap_nom and model_ppm read a dash where the nominal words are not run or the model's gap is too small to judge
     set failures {}
     foreach crossing [::dancap::kit::crossings] {
         lassign $crossing corner temp vdd
         set header [::dancap::kit::header [dict get $design kit] $corner $temp]
         set results [bench $design $corner $temp $header $netlist [::dancap::build crossings bal-$corner] $vdd]
-        lappend lines [format "%-7s %6s %6s %10.3f %10.1f %10.3f %10s %10.1f" $corner $temp $vdd \
-            [dict get $results static_error_pct] [dict get $results model_error_ppm] \
+        lappend lines [format "%-7s %6s %6s %10.3f %10s %10.3f %10s %10.1f" $corner $temp $vdd \
+            [dict get $results static_error_pct] [figure_or $results model_error_ppm] \
             [dict get $results buffer_offset_mv] [figure_or $results gap_nominal] [dict get $results gap_worst]]
         dict for {figure bound} $bounds {
             lassign $bound low high
+            if {![dict exists $results $figure]} {
+                lappend failures "$corner: $figure not judged"
+                continue
+            }
             set value [dict get $results $figure]
             if {$value < $low || $value > $high} {
                 lappend failures "$corner: $figure [format %.3f $value] outside $low to $high"
