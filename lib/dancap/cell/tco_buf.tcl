@@ -34,6 +34,13 @@ namespace eval ::dancap::cell::tco_buf {
     # NMOS mirror and output unit finger, um
     variable nmos_w 1.0
     variable nmos_l 0.5
+    # pull-up PMOS finger, um, and its current per bias unit at ss, -40 C
+    # (mirror run at IBIAS 0.67 uA). Its gate hangs on the first stage
+    # through CK, and that capacitance forms a pole with RZ near the loop's
+    # unity gain, so the finger is short and narrow.
+    variable pullup_w 0.5
+    variable pullup_l 0.5
+    variable pullup_gain 1.58
     # input pair finger length, um
     variable pair_l 2.0
     # natural frequency and damping of the closed loop at tt
@@ -106,6 +113,9 @@ proc ::dancap::cell::tco_buf::size {design} {
     variable damping
     variable nmos_w
     variable nmos_l
+    variable pullup_w
+    variable pullup_l
+    variable pullup_gain
     variable pair_l
     foreach key {vdd f_out n cfb_ratio dead_time r_ref fine_fraction} {
         if {![dict exists $design $key]} {
@@ -123,6 +133,7 @@ proc ::dancap::cell::tco_buf::size {design} {
     }
     set i_sink [expr {$fine / [dict get $design r_ref] * $vfb_share * [dict get $design vdd] / $res_low}]
     set out_units [expr {int(ceil($i_sink / ($bias_low * $i_ref * (1.0 - $keep_share)) - 1e-9))}]
+    set pullup_units [expr {int(ceil($i_sink / ($bias_low * $i_ref * $pullup_gain * (1.0 - $keep_share)) - 1e-9))}]
 
     # Hold V_BUF against the switches' kick with CF on the V_FB side
     set c_load [expr {$c_wire + $c_junction}]
@@ -142,7 +153,7 @@ proc ::dancap::cell::tco_buf::size {design} {
     set devices [dict create \
         MBIAS {model pfet w 2.0 l 1.0 fingers 1} \
         MTAIL [list model pfet w 2.0 l 1.0 fingers $tail_units] \
-        MLOAD [list model pfet w 2.0 l 1.0 fingers $out_units] \
+        MLOAD [list model pfet w $pullup_w l $pullup_l fingers $pullup_units] \
         MINP [list model plvt w 6.0 l $pair_l fingers $tail_units] \
         MINN [list model plvt w 6.0 l $pair_l fingers $tail_units] \
         MMD [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
