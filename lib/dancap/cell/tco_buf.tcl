@@ -24,10 +24,13 @@ namespace eval ::dancap::cell::tco_buf {
     variable res_low 0.85
     variable bias_low 0.67
     # class-AB pull-up: coupling capacitor, F, and the time constant of its
-    # gate bias, s (several periods, so the bias holds through a toggle)
+    # gate bias, s. Above the CK corner RB hangs on the first stage as a
+    # plain resistor, so it is kept well above the stage's load at 1 MHz;
+    # at 1.25 MOhm it halved the first-stage gain there and the toggle error
+    # followed the fine legs' pattern.
     variable class_ab 1
     variable ck 0.4e-12
-    variable rb_tau 500e-9
+    variable rb_tau 2e-6
     # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
     variable gm_id_pair 22.0
     variable gm_id_out 20.0
@@ -41,8 +44,9 @@ namespace eval ::dancap::cell::tco_buf {
     variable pullup_w 0.5
     variable pullup_l 0.5
     variable pullup_gain 1.58
-    # input pair finger length, um
-    variable pair_l 2.0
+    # input pair finger length, um (at 2 um its drain and overlap
+    # capacitance cost 3 degrees of phase margin)
+    variable pair_l 1.0
     # natural frequency and damping of the closed loop at tt
     variable omega_n 7.0e7
     variable damping 1.0
@@ -175,11 +179,11 @@ proc ::dancap::cell::tco_buf::size {design} {
         dict set devices RB [list model res w 0.35 l $rb_l fingers $rb_segments]
         dict set devices CK [mim $ck]
     }
-    ::dancap::say [format "tco_buf: fine legs draw up to %.2f uA, output %d units (%.1f uA), CC %.0f fF, RZ %.0f kOhm, CF %.2f pF, CK %.2f pF, RB %.2f MOhm" \
-        [expr {1e6 * $i_sink}] $out_units [expr {1e6 * $out_units * $i_ref}] [expr {1e15 * $cc}] [expr {$rz / 1e3}] \
+    ::dancap::say [format "tco_buf: fine legs draw up to %.2f uA, output %d units, pull-up %d units (%.1f uA at ss, -40 C), CC %.0f fF, RZ %.0f kOhm, CF %.2f pF, CK %.2f pF, RB %.2f MOhm" \
+        [expr {1e6 * $i_sink}] $out_units $pullup_units [expr {1e6 * $pullup_units * $pullup_gain * $bias_low * $i_ref}] [expr {1e15 * $cc}] [expr {$rz / 1e3}] \
         [expr {1e12 * $cf}] [expr {$class_ab ? 1e12 * $ck : 0.0}] [expr {$rb / 1e6}]]
     return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail_units * $i_ref}] \
-        i_out [expr {$out_units * $i_ref}] i_sink $i_sink cc $cc rz $rz cf $cf c_load $c_load rb $rb \
+        i_out [expr {$pullup_units * $pullup_gain * $bias_low * $i_ref}] i_sink $i_sink cc $cc rz $rz cf $cf c_load $c_load rb $rb \
         omega_n $omega_n slope $slope devices $devices]
 }
 
