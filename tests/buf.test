@@ -91,9 +91,27 @@ test buf-output-units {the output current covers the fine legs' largest draw wit
     set units [dict get $buffer devices MOUT fingers]
     set have [expr {$units * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
     set less [expr {($units - 1) * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
-    list [expr {abs($i_sink / 1.985e-6 - 1.0) < 0.01}] [expr {$have * 1e-6 >= $i_sink}] [expr {$less * 1e-6 < $i_sink}] \
-        [dict get $buffer devices MLOAD fingers]
-} -result [list 1 1 1 [dict get $buffer devices MOUT fingers]]
+    list [expr {abs($i_sink / 1.985e-6 - 1.0) < 0.01}] [expr {$have * 1e-6 >= $i_sink}] [expr {$less * 1e-6 < $i_sink}]
+} -result {1 1 1}
+
+test buf-pullup-units {the pull-up fingers cover the fine legs' largest draw at their own current per bias unit} -body {
+    set i_sink [dict get $buffer i_sink]
+    set units [dict get $buffer devices MLOAD fingers]
+    set unit [expr {$::dancap::cell::tco_buf::pullup_gain * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
+    list $units [expr {$units * $unit * 1e-6 >= $i_sink}] [expr {($units - 1) * $unit * 1e-6 < $i_sink}] \
+        [dict get $buffer devices MLOAD w] [dict get $buffer devices MLOAD l]
+} -result {4 1 1 0.5 0.5}
+
+test buf-pullup-gate {the pull-up's gate area is a third of the output NMOS's or less} -body {
+    set devices [dict get $buffer devices]
+    set area {{entry} {expr {[dict get $entry w] * [dict get $entry l] * [dict get $entry fingers]}}}
+    expr {[apply $area [dict get $devices MLOAD]] <= [apply $area [dict get $devices MOUT]] / 3.0 + 1e-9}
+} -result 1
+
+test buf-rb-load {RB is at least twice the CC branch's impedance at 1 MHz, so it does not halve the first stage's gain} -body {
+    set branch [expr {hypot([dict get $buffer rz], 1.0 / (2 * acos(-1) * 1e6 * [dict get $buffer cc]))}]
+    list [expr {[dict get $buffer rb] >= 2.0 * $branch}] [expr {1.25e6 >= 2.0 * $branch}]
+} -result {1 0}
 
 test buf-output-units-grow {a larger fine leg asks for more output units} -body {
     set more [::dancap::cell::tco_buf::size [dict replace $design fine_fraction {0.125 0.25 0.25}]]

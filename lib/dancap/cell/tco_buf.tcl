@@ -25,12 +25,12 @@ namespace eval ::dancap::cell::tco_buf {
     variable bias_low 0.67
     # class-AB pull-up: coupling capacitor, F, and the time constant of its
     # gate bias, s. Above the CK corner RB hangs on the first stage as a
-    # plain resistor, so it is kept well above the stage's load at 1 MHz;
-    # at 1.25 MOhm it halved the first-stage gain there and the toggle error
-    # followed the fine legs' pattern.
+    # plain resistor, so it is kept at twice the CC branch's impedance at
+    # 1 MHz or more. At 1.25 MOhm it halved the first-stage gain there and
+    # the toggle error followed the fine legs' pattern.
     variable class_ab 1
     variable ck 0.4e-12
-    variable rb_tau 2e-6
+    variable rb_tau 1e-6
     # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
     variable gm_id_pair 22.0
     variable gm_id_out 20.0
@@ -174,7 +174,7 @@ proc ::dancap::cell::tco_buf::size {design} {
     set rb 0.0
     if {$class_ab} {
         set rb [expr {$rb_tau / $ck}]
-        set rb_segments [expr {max(1, int(ceil($rb / $ohm_per_um / 20.0)))}]
+        set rb_segments [expr {max(1, int(ceil($rb / $ohm_per_um / 40.0)))}]
         set rb_l [expr {round(100.0 * $rb / $ohm_per_um / $rb_segments) / 100.0}]
         dict set devices RB [list model res w 0.35 l $rb_l fingers $rb_segments]
         dict set devices CK [mim $ck]
