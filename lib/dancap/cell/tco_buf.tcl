@@ -153,7 +153,8 @@ proc ::dancap::cell::tco_buf::size {design} {
     set rz_segments [expr {max(1, int(ceil($rz / $ohm_per_um / 10.0)))}]
     set rz_l [expr {round(100.0 * $rz / $ohm_per_um / $rz_segments) / 100.0}]
 
-    # Keep one finger per bias unit so mirror and output densities match
+    # Keep one finger per bias unit in the NMOS mirror and output so their
+    # densities match; the pull-up takes its own count
     set devices [dict create \
         MBIAS {model pfet w 2.0 l 1.0 fingers 1} \
         MTAIL [list model pfet w 2.0 l 1.0 fingers $tail_units] \
