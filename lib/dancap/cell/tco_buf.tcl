@@ -24,18 +24,29 @@ namespace eval ::dancap::cell::tco_buf {
     variable res_low 0.85
     variable bias_low 0.67
     # class-AB pull-up: coupling capacitor, F, and the time constant of its
-    # gate bias, s (several periods, so the bias holds through a toggle)
+    # gate bias, s. Above the CK corner RB hangs on the first stage as a
+    # plain resistor, so it is kept at twice the CC branch's impedance at
+    # 1 MHz or more. At 1.25 MOhm it halved the first-stage gain there and
+    # the toggle error followed the fine legs' pattern.
     variable class_ab 1
     variable ck 0.4e-12
-    variable rb_tau 500e-9
+    variable rb_tau 1e-6
     # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
     variable gm_id_pair 22.0
     variable gm_id_out 20.0
     # NMOS mirror and output unit finger, um
     variable nmos_w 1.0
     variable nmos_l 0.5
-    # input pair finger length, um
-    variable pair_l 2.0
+    # pull-up PMOS finger, um, and its current per bias unit at ss, -40 C
+    # (mirror run at IBIAS 0.67 uA). Its gate hangs on the first stage
+    # through CK, and that capacitance forms a pole with RZ near the loop's
+    # unity gain, so the finger is short and narrow.
+    variable pullup_w 0.5
+    variable pullup_l 0.5
+    variable pullup_gain 1.58
+    # input pair finger length, um (at 2 um its drain and overlap
+    # capacitance cost 3 degrees of phase margin)
+    variable pair_l 1.0
     # natural frequency and damping of the closed loop at tt
     variable omega_n 7.0e7
     variable damping 1.0
@@ -106,6 +117,9 @@ proc ::dancap::cell::tco_buf::size {design} {
     variable damping
     variable nmos_w
     variable nmos_l
+    variable pullup_w
+    variable pullup_l
+    variable pullup_gain
     variable pair_l
     foreach key {vdd f_out n cfb_ratio dead_time r_ref fine_fraction} {
         if {![dict exists $design $key]} {
@@ -123,6 +137,7 @@ proc ::dancap::cell::tco_buf::size {design} {
     }
     set i_sink [expr {$fine / [dict get $design r_ref] * $vfb_share * [dict get $design vdd] / $res_low}]
     set out_units [expr {int(ceil($i_sink / ($bias_low * $i_ref * (1.0 - $keep_share)) - 1e-9))}]
+    set pullup_units [expr {int(ceil($i_sink / ($bias_low * $i_ref * $pullup_gain * (1.0 - $keep_share)) - 1e-9))}]
 
     # Hold V_BUF against the switches' kick with CF on the V_FB side
     set c_load [expr {$c_wire + $c_junction}]
@@ -138,11 +153,12 @@ proc ::dancap::cell::tco_buf::size {design} {
     set rz_segments [expr {max(1, int(ceil($rz / $ohm_per_um / 10.0)))}]
     set rz_l [expr {round(100.0 * $rz / $ohm_per_um / $rz_segments) / 100.0}]
 
-    # Keep one finger per bias unit so mirror and output densities match
+    # Keep one finger per bias unit in the NMOS mirror and output so their
+    # densities match; the pull-up takes its own count
     set devices [dict create \
         MBIAS {model pfet w 2.0 l 1.0 fingers 1} \
         MTAIL [list model pfet w 2.0 l 1.0 fingers $tail_units] \
-        MLOAD [list model pfet w 2.0 l 1.0 fingers $out_units] \
+        MLOAD [list model pfet w $pullup_w l $pullup_l fingers $pullup_units] \
         MINP [list model plvt w 6.0 l $pair_l fingers $tail_units] \
         MINN [list model plvt w 6.0 l $pair_l fingers $tail_units] \
         MMD [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
@@ -159,16 +175,16 @@ proc ::dancap::cell::tco_buf::size {design} {
     set rb 0.0
     if {$class_ab} {
         set rb [expr {$rb_tau / $ck}]
-        set rb_segments [expr {max(1, int(ceil($rb / $ohm_per_um / 20.0)))}]
+        set rb_segments [expr {max(1, int(ceil($rb / $ohm_per_um / 40.0)))}]
         set rb_l [expr {round(100.0 * $rb / $ohm_per_um / $rb_segments) / 100.0}]
         dict set devices RB [list model res w 0.35 l $rb_l fingers $rb_segments]
         dict set devices CK [mim $ck]
     }
-    ::dancap::say [format "tco_buf: fine legs draw up to %.2f uA, output %d units (%.1f uA), CC %.0f fF, RZ %.0f kOhm, CF %.2f pF, CK %.2f pF, RB %.2f MOhm" \
-        [expr {1e6 * $i_sink}] $out_units [expr {1e6 * $out_units * $i_ref}] [expr {1e15 * $cc}] [expr {$rz / 1e3}] \
+    ::dancap::say [format "tco_buf: fine legs draw up to %.2f uA, output %d units, pull-up %d units (%.1f uA at ss, -40 C), CC %.0f fF, RZ %.0f kOhm, CF %.2f pF, CK %.2f pF, RB %.2f MOhm" \
+        [expr {1e6 * $i_sink}] $out_units $pullup_units [expr {1e6 * $pullup_units * $pullup_gain * $bias_low * $i_ref}] [expr {1e15 * $cc}] [expr {$rz / 1e3}] \
         [expr {1e12 * $cf}] [expr {$class_ab ? 1e12 * $ck : 0.0}] [expr {$rb / 1e6}]]
     return [dict create cell tco_buf i_ref $i_ref i_tail [expr {$tail_units * $i_ref}] \
-        i_out [expr {$out_units * $i_ref}] i_sink $i_sink cc $cc rz $rz cf $cf c_load $c_load rb $rb \
+        i_out [expr {$pullup_units * $pullup_gain * $bias_low * $i_ref}] i_sink $i_sink cc $cc rz $rz cf $cf c_load $c_load rb $rb \
         omega_n $omega_n slope $slope devices $devices]
 }
 
