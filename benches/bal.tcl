@@ -24,10 +24,6 @@ proc main {} {
     if {[dict exists $results model_error_ppm]} {
         puts "model_error_ppm = [format %.4f [dict get $results model_error_ppm]]"
     }
-    # print the nominal words' gap where the point ran them (tt, 27 C)
-    if {[dict exists $results gap_nominal]} {
-        puts "gap_nominal = [format %.4f [dict get $results gap_nominal]]"
-    }
     set rref [::dancap::sizing tco_rref $design]
     puts "wander_ppm = [format %.2f [dict get $rref wander_ppm]]"
     puts "wander_strict_ppm = [format %.2f [dict get $rref wander_strict_ppm]]"

@@ -88,16 +88,9 @@ test bal-preset-balance {the preset of a conductance that balances the clock is 
     format %.6f [::dancap::cell::tco_bal::preset 8e6 1.8 $cr [expr {3 * $cr * 8e6}]]
 } -result 0.450000
 
-test bal-nominal-point {only tt at 27 C and the design's supply takes the nominal words' gap} -body {
-    set design [dict create vdd 1.8]
-    lmap point {{tt 27 1.8} {tt 27 1.62} {tt -40 1.8} {ss 27 1.8} {ss -40 1.8} {ff 125 1.8}} {
-        ::dancap::cell::tco_bal::nominal_point {*}$point $design
-    }
-} -result {1 0 0 0 0 0}
-
 test bal-figure-or {a figure that was not run prints as a dash} -body {
-    list [::dancap::cell::tco_bal::figure_or {gap_nominal -889.88} gap_nominal] \
-        [::dancap::cell::tco_bal::figure_or {gap_worst 1.0} gap_nominal]
+    list [::dancap::cell::tco_bal::figure_or {model_error_ppm -889.88} model_error_ppm] \
+        [::dancap::cell::tco_bal::figure_or {gap_worst 1.0} model_error_ppm]
 } -result {-889.9 -}
 
 test bal-run-alters {a run sets its legs, SEL, words and presets with alter and holds no reset} -body {

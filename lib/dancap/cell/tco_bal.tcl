@@ -1069,9 +1069,8 @@ proc ::dancap::cell::tco_bal::figure {vdd vfb vref} {
     return [expr {1e6 * ($vfb - $vref) / (3.0 * $vdd / 16.0)}]
 }
 
-# Return the word sets the bench runs with the period model's figures of each: the
-# design's nominal words (the flat case at tt, which ngspice simulates) and the words
-# with the model's largest gap at this corner and temperature
+# Return the word set the bench runs, with the period model's figures: the words
+# with the model's largest gap at this corner and temperature, {worst ENTRY}
 proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} {
     variable gap_floor
     set sets [dict create]
@@ -1080,9 +1079,6 @@ proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} 
         dict for {name solution} $corners {
             set entry [word_entry $rref $table $temp $params $charges \
                 [rounded $rref [dict get $solution alpha]] "$case $name"]
-            if {$case eq "flat" && $name eq "tt"} {
-                dict set sets nominal $entry
-            }
             if {$worst eq "" || abs([dict get $entry gap]) > abs([dict get $worst gap])} {
                 set worst $entry
             }
@@ -1133,13 +1129,6 @@ proc ::dancap::cell::tco_bal::stretched {rref alphas} {
         set result $next
     }
     return $result
-}
-
-# Tell whether a bench point takes the nominal words' gap: they are the flat tt
-# solution, so only tt at 27 C and the design's supply runs them with their fine
-# legs off too. Every point runs them modulated, for the buffer's toggle samples
-proc ::dancap::cell::tco_bal::nominal_point {corner temp vdd design} {
-    return [expr {$corner eq "tt" && $temp == 27 && $vdd == [dict get $design vdd]}]
 }
 
 # Return model paths with every fine leg off
@@ -1203,7 +1192,6 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     dict set params cr $cr
     dict set params vdd $vdd
     set sets [word_sets $supplied $rref $table $temp $params [toggles $supplied $corner $temp]]
-    set gaps [expr {[nominal_point $corner $temp $vdd $design] ? {nominal worst} : {worst}}]
     set clear [clear_pd $netlist]
     if {![llength $clear]} {
         error "bal bench: the netlist holds no [::dancap::kit::device pd], so it is not the balance network"
@@ -1251,11 +1239,9 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
             set conductance [expr {$conductance + [dict get $path g_static] + [dict get $path word] * [dict get $path g_fine]}]
         }
         dict set taus $label [tau $cfb $cr $f_test $conductance]
-        if {$label in $gaps} {
-            lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0] more names
-            lappend lines {*}$more
-            lappend figures {*}$names
-        }
+        lassign [run ${label}_off $supplied $sizing $setting {0 0 0} $window [list [dict get $set off] $vref0] 0] more names
+        lappend lines {*}$more
+        lappend figures {*}$names
         set words [lmap item $setting {word17 [dict get $item d]}]
         lassign [run ${label}_mod $supplied $sizing $setting $words $sequence [list [dict get $set modulated] $vref0] 1] more names
         lappend lines {*}$more
@@ -1304,8 +1290,7 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
     dict set results buffer_offset_mv [expr {1e3 * $worst_offset}]
 
     # modulated minus static in the period model's figure, where the point takes the gap
-    foreach label $gaps {
-        set set [dict get $sets $label]
+    dict for {label set} $sets {
         set vref [dict get $means ${label}_mod vref]
         set setting [setting $rref [dict get $set alphas]]
         set slope [expr {$cr * $f_test}]
@@ -1389,16 +1374,16 @@ proc ::dancap::cell::tco_bal::crossings {design} {
     foreach {row figure} {balance_static static_error_pct period_model model_error_ppm buffer_offset buffer_offset_mv} {
         dict set bounds $figure [list [::dancap::limits::bound $row min $config] [::dancap::limits::bound $row max $config]]
     }
-    set lines [list [format "%-7s %6s %6s %10s %10s %10s %10s %10s" corner temp vdd static_% model_ppm buffer_mV gap_nom gap_worst]]
-    # gap_nom and model_ppm read a dash where the nominal words are not run or the model's gap is too small to judge
+    set lines [list [format "%-7s %6s %6s %10s %10s %10s %10s" corner temp vdd static_% model_ppm buffer_mV gap_worst]]
+    # model_ppm reads a dash where the model's gap is too small to judge
     set failures {}
     foreach crossing [::dancap::kit::crossings] {
         lassign $crossing corner temp vdd
         set header [::dancap::kit::header [dict get $design kit] $corner $temp]
         set results [bench $design $corner $temp $header $netlist [::dancap::build crossings bal-$corner] $vdd]
-        lappend lines [format "%-7s %6s %6s %10.3f %10s %10.3f %10s %10.1f" $corner $temp $vdd \
+        lappend lines [format "%-7s %6s %6s %10.3f %10s %10.3f %10.1f" $corner $temp $vdd \
             [dict get $results static_error_pct] [figure_or $results model_error_ppm] \
-            [dict get $results buffer_offset_mv] [figure_or $results gap_nominal] [dict get $results gap_worst]]
+            [dict get $results buffer_offset_mv] [dict get $results gap_worst]]
         dict for {figure bound} $bounds {
             lassign $bound low high
             if {![dict exists $results $figure]} {

@@ -70,12 +70,12 @@ The SCR bench (benches/scr.tcl) drives the extracted tco_scr with ideal non-over
 
 ## Balance bench
 
-benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (two periods each for a unit leg, four for a word set, or whole modulator sequences) with the node's time constant. The runs share one ngspice session and change the legs, words and presets with `alter` on their sources, since a `reset` would expand the extracted netlist again (about 15 s each). Both word sets run modulated at every corner, for the buffer's toggle samples, but the nominal words (the trim's solution at tt) also run with their fine legs off, for their gap, only at tt and 27 °C. It prints:
+benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital side in the deck (the modulators through d_cosim, the divider, phases and chopper as XSPICE models). Every run starts from the operating point with EN high, holds V_FB for one period at the period model's mean, and settles the mean of V_FB from two windows of whole periods (two periods each for a unit leg, four for a word set, or whole modulator sequences) with the node's time constant. The runs share one ngspice session and change the legs, words and presets with `alter` on their sources, since a `reset` would expand the extracted netlist again (about 15 s each). Each corner runs one word set, the model's worst, with its fine legs off and modulated; the nominal words were left out to keep the bench within the CI budget on two cores (at tt they read a gap of +250 ppm against the model's +304 in a run of 2026-12-22). It prints:
 
 | Figure | Meaning |
 |---|---|
 | `static_error_pct` | the static F_i of each path's unit leg, the others off, against the period model's; the path farthest off |
-| `gap_nominal`, `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the flat tt words (tt, 27 °C only) and at the model's worst words, fine words rounded to 3 bits so that a modulated run repeats every 8 periods |
+| `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the model's worst words, fine words rounded to 3 bits so that a modulated run repeats every 8 periods |
 | `model_error_ppm` | the bench's gap at the worst words less the model's, printed only where the model's gap is 600 ppm or more, so that a model off by a factor of 2 either way would miss the row; where no trim solution reaches it, the bench also tries the worst solution's static codes with every fine word at 1, 4 or 7 eighths |
 | `buffer_offset_mv` | V_BUF − V_FB at the toggle instants of the modulated runs, the sample farthest off |
 | `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words, with the loop at `ugf_acquire` for `acq_periods` and then at `ugf_track` (8 kHz; the plan's 12 kHz wandered by 593 ppm) |
