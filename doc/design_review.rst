@@ -39,7 +39,7 @@ Findings of the first review
      - In the period model at r = 16 with a 2/T clock, the error is −2,750 ppm at α = (0.9, 0.05, 0.05), −31,000 ppm at (0.5, 0.3, 0.2) and −64,800 ppm at (¼, ¼, ½), and 100 µs windows spread by ±1.2 %.
      - high
      - One modulator decision per period on the share edge, r sized from a modulated period model (start 64), and the words fine-tuned and the trimmed error measured with the modulators running.
-     - The period model (lib/dancap/model/period.tcl) simulates the share, the paths and the modulated fine legs period by period; tests/period.test holds it against a hand case, a two-period closed form and an ideal ngspice run (2396 against 2390 ppm). It picks C_FB/C_R from every corner's trim words in both cases (48 in ``make`` of 2026-12-22). The own row period_model compares it with the balance bench on the extracted tco_bal and is unmet (pending). Rows trim_error and trim_linearity come with the trim bench, not built yet.
+     - The period model (lib/dancap/model/period.tcl) simulates the share, the paths and the modulated fine legs period by period, each toggling leg as a distributed RC line; tests/period.test holds it against a hand case, a two-period closed form, an ideal ngspice run and a 40-section ngspice line. It picks C_FB/C_R from every corner's trim words in both cases (48). The own row period_model compares it with the balance bench on the extracted tco_bal, whose model takes the fine legs' switching charge from tco_rref as extracted: met at tt (+84 ppm) and pending at ss_cold (+604 ppm) and ff_hot (not judged), .ci/run of 2026-12-22. Rows trim_error and trim_linearity come with the trim bench, not built yet.
    * - R5
      - Raising C_FB/C_R alone breaks the lock budget
      - At r = 100 and N = 4, τ_F2V is 12.6 µs, the unity-gain frequency at 60° margin is at most 7.3 kHz, and settling to 0.1 % takes 120 to 180 µs.
@@ -192,8 +192,8 @@ The third review read the revised reference paths. Each row names the test, run 
      - A buffer that meets a mean-offset row can still break the linearity limit
      - The V_FB sawtooth leaves about 10 mV at each toggle when the buffer holds only the mean.
      - medium
-     - tco_buf is a two-integrator loop with 1.4 pF from V_FB to V_BUF, which holds V_BUF on the sawtooth and against the steering switches' charge.
-     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner. In ``make`` of 2026-12-22 it read 1.40 mV at tt, −6.42 mV at ss_cold and 1.30 mV at ff_hot, so the row stands unmet on the pending list with the two attempts made.
+     - tco_buf is a two-integrator loop with a class-AB output of six bias units and 6.65 pF from V_FB to V_BUF; its own toggle bench drives the fine legs as tco_rref draws them, since ideal legs hid a 6 mV error at ss −40 °C.
+     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner. In the .ci/run of 2026-12-22 on two cores it read 1.52 mV at tt, 1.48 mV at ss_cold and 1.75 mV at ff_hot, against 0.14 to 0.45 mV on the buffer's own bench (tests/buf.test and the toggle runs of its sizing), so the row stands unmet on the pending list with the four attempts made.
 
 Probe decks
 -----------
