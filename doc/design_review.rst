@@ -69,7 +69,7 @@ Findings of the first review
      - A 154-device probe costs 3.3 ms per timepoint at 680 timepoints per µs, so 100 µs costs 150 to 225 s. Trim, Monte Carlo and faults needed at least 370 CPU-minutes against 120.
      - high
      - Test-clock mode for trim, verification and supply. Closed-loop runs only for lock and the loop check. Monte Carlo from operating-point conductances with one full check.
-     - .ci/run prints the time of each stage. On two cores the whole run took 175 s, of which 70 s for the tables and 99 s for sign-off (a clean clone on 2026-12-21). Row loop_check comes with tco_core and the closed-loop bench, not built yet.
+     - .ci/run prints the time of each stage. A clean clone on two cores took 3471 s on 2026-12-22: 868 s of sizing (tco_rref's tables and period model about 480 s, tco_vco's table about 240 s), 426 s of unit tests and about 2100 s of sign-off, most of it the balance bench at three corners, which has since dropped its nominal words. A closed-loop lock bench on the extracted core would cost about 55 s of one core per simulated µs at the balance network's present size, so the lock and loop-check runs must be short or the core's device count must come down. Row loop_check comes with tco_core and the closed-loop bench, not built yet.
    * - R10
      - Lock within ±0.1 % per feedback period never holds with the words running
      - With the words toggling at r = 16, single periods deviate by 1.1 to 3.7 %, and a 2 mV offset leaves 930 ppm peak to peak of chopper ripple.
