@@ -65,8 +65,10 @@ proc ::dancap::cell::tco_vco::devices {candidate} {
         MNI [list model nfet {*}$inv fingers $stages] \
         MPR [list model pfet {*}$inv fingers 1] \
         MNR [list model nfet {*}$inv fingers 1] \
-        MRP1 {model pfet w 0.42 l 0.5 fingers 1} \
-        MRN1 {model nfet w 0.42 l 0.5 fingers 1} \
+        MRP1 {model pfet w 0.42 l 0.5 fingers 2} \
+        MRN1 {model nfet w 0.42 l 0.5 fingers 2} \
+        MRPF {model pfet w 0.42 l 1.0 fingers 1} \
+        MRNF {model nfet w 0.42 l 1.0 fingers 1} \
         MRP2 {model pfet w 0.84 l 0.15 fingers 1} \
         MRN2 {model nfet w 0.42 l 0.15 fingers 1} \
         MCP {model pfet w 0.84 l 0.15 fingers 1} \
@@ -140,9 +142,18 @@ proc ::dancap::cell::tco_vco::netlist {sizing} {
         lappend lines [mos $sizing MNS $stage ${out}n nd VSS VSS]
     }
 
-    # restorer: long first inverter against crossbar current, then a plain one
-    lappend lines [mos $sizing MRP1 0 rk ring$stages VDD VDD] \
-        [mos $sizing MRN1 0 rk ring$stages VSS VSS] \
+    # Restorer: a Schmitt trigger of long devices, then a plain inverter.
+    # The floor ring's slow edges pick up the neighbouring wiring as they cross
+    # the threshold; the feedback devices move the threshold away after each
+    # crossing, so the coupled ripple makes no second edge. Long feedback
+    # devices keep the thresholds near 0.56 and 1.08 V at tt; short ones put
+    # them at 0.28 and 1.27 V, too far out for the fast end of the table.
+    lappend lines [mos $sizing MRP1 1 rkp ring$stages VDD VDD] \
+        [mos $sizing MRP1 2 rk ring$stages rkp VDD] \
+        [mos $sizing MRPF 0 rkp rk VSS VDD] \
+        [mos $sizing MRN1 1 rk ring$stages rkn VSS] \
+        [mos $sizing MRN1 2 rkn ring$stages VSS VSS] \
+        [mos $sizing MRNF 0 rkn rk VDD VSS] \
         [mos $sizing MRP2 0 ckr rk VDD VDD] \
         [mos $sizing MRN2 0 ckr rk VSS VSS]
 
