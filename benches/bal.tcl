@@ -6,13 +6,11 @@ lappend auto_path [file join $here lib]
 package require dancap
 
 proc main {} {
-    set header [::dancap::slurp [::dancap::signoff_env SIGNOFF_HEADER]]
-    set netlist [::dancap::slurp [::dancap::signoff_env SIGNOFF_NETLIST]]
-    set folder [file join [::dancap::signoff_env SIGNOFF_DIR] bal]
+    set inputs [::dancap::bench_inputs bal]
+    dict with inputs {}
     set temp [format %g [::dancap::signoff_env SIGNOFF_TEMP]]
     set corner [::dancap::signoff_corner]
     set design [::dancap::design::read [::dancap::design::default]]
-    set vdd [::dancap::signoff_env SIGNOFF_VDD]
     set bal [::dancap::cell tco_bal]
     set results [${bal}::bench $design $corner $temp $header $netlist $folder $vdd]
 

@@ -6,10 +6,8 @@ lappend auto_path [file join $here lib]
 package require dancap
 
 proc main {} {
-    set header [::dancap::slurp [::dancap::signoff_env SIGNOFF_HEADER]]
-    set netlist [::dancap::slurp [::dancap::signoff_env SIGNOFF_NETLIST]]
-    set folder [file join [::dancap::signoff_env SIGNOFF_DIR] scr]
-    set vdd [::dancap::signoff_env SIGNOFF_VDD]
+    set inputs [::dancap::bench_inputs scr]
+    dict with inputs {}
     set temp [::dancap::signoff_env SIGNOFF_TEMP]
     set corner [::dancap::signoff_corner]
 

@@ -75,6 +75,35 @@ test bench-stamp-changes {a design input that differs in one value gets another 
     expr {[::dancap::stamp $design_input] ne [::dancap::stamp [dict replace $design_input r_ref 99e3]]}
 } -result 1
 
+test bench-inputs {a bench reads signoff's header and netlist, and its folder sits under SIGNOFF_DIR} -body {
+    set scratch [file join $::env(DANCAP_BUILD) inputs]
+    file mkdir $scratch
+    ::dancap::spit [file join $scratch h.spice] "* header\n"
+    ::dancap::spit [file join $scratch n.spice] "* netlist\n"
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_HEADER [file join $scratch h.spice] SIGNOFF_NETLIST [file join $scratch n.spice] \
+        SIGNOFF_DIR $scratch SIGNOFF_VDD 1.62]
+    set inputs [::dancap::bench_inputs vco]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    list [string trim [dict get $inputs header]] [string trim [dict get $inputs netlist]] \
+        [file tail [dict get $inputs folder]] [dict get $inputs vdd]
+} -result {{* header} {* netlist} vco 1.62}
+
+test bench-inputs-missing {a bench without SIGNOFF_NETLIST fails} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set ::env(SIGNOFF_HEADER) [file join $::env(DANCAP_BUILD) inputs h.spice]
+    set code [catch {::dancap::bench_inputs bal} message]
+    unset ::env(SIGNOFF_HEADER)
+    array set ::env $saved
+    list $code [string match {*SIGNOFF_NETLIST is not set*} $message]
+} -result {1 1}
+
 test bench-outside-signoff {the bench run without signoff's settings fails} -body {
     set saved [array get ::env]
     foreach name [array names ::env SIGNOFF_*] {

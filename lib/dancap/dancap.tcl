@@ -81,6 +81,14 @@ proc ::dancap::signoff_env {name} {
     return $::env($name)
 }
 
+# Return what signoff gives a bench, as a dict: the deck header and netlist
+# read in, the bench's own folder under SIGNOFF_DIR, and the supply
+proc ::dancap::bench_inputs {name} {
+    return [dict create header [slurp [signoff_env SIGNOFF_HEADER]] \
+        netlist [slurp [signoff_env SIGNOFF_NETLIST]] \
+        folder [file join [signoff_env SIGNOFF_DIR] $name] vdd [signoff_env SIGNOFF_VDD]]
+}
+
 # Return the table corner that signoff's process and passive settings name
 proc ::dancap::signoff_corner {} {
     set passives [string map {typ nom} [list [signoff_env SIGNOFF_RES] [signoff_env SIGNOFF_CAP]]]

@@ -236,32 +236,21 @@ proc ::dancap::model::period::mat_mul {a b} {
     for {set j 0} {$j < $count} {incr j} {
         lappend columns [lmap row $b {lindex $row $j}]
     }
-    set result {}
-    foreach row $a {
-        set out {}
-        foreach column $columns {
-            set sum 0.0
-            foreach x $row y $column {
-                set sum [expr {$sum + $x * $y}]
-            }
-            lappend out $sum
-        }
-        lappend result $out
-    }
-    return $result
+    return [lmap row $a {lmap column $columns {dot $row $column}}]
 }
 
 # Return a matrix times a vector
 proc ::dancap::model::period::mat_vec {a v} {
-    set result {}
-    foreach row $a {
-        set sum 0.0
-        foreach x $row y $v {
-            set sum [expr {$sum + $x * $y}]
-        }
-        lappend result $sum
+    return [lmap row $a {dot $row $v}]
+}
+
+# Return the dot product of two vectors
+proc ::dancap::model::period::dot {x y} {
+    set sum 0.0
+    foreach a $x b $y {
+        set sum [expr {$sum + $a * $b}]
     }
-    return $result
+    return $sum
 }
 
 # Return exp(A) by scaling, a Taylor series and squaring
