@@ -19,7 +19,9 @@ ugf_acquire  40e3
 # the tracking bandwidth is 8 kHz, not the plan's 12 kHz: with R1's fine leg at
 # d = 0.998 the flat ff words wander by 593 ppm at 12 kHz and 377 ppm at 8 kHz
 ugf_track    8e3
-acq_periods  120
+# the acquisition runs 400 periods (50 us at 40 kHz) so that the loop settles before
+# the step at every corner; at 120 periods the estimate was 83 to 259 us
+acq_periods  400
 cfb_ratios   {16 24 32 48 64 96 128}
 buffer_error 1e-3
 

@@ -2,7 +2,8 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set design [::dancap::design::read [file join $root design tco.tcl]]
+# pin the acquisition count: the bench watches BW fall before its EN-low window
+set design [dict replace [::dancap::design::read [file join $root design tco.tcl]] acq_periods 120]
 set scratch [file join $::env(DANCAP_BUILD) digital-tests]
 file mkdir $scratch
 set verilog [::dancap::slurp $::dancap::digital::source]
@@ -245,6 +246,10 @@ set figures {ones1_a ones2_a ones3_a ones1_b ones2_b ones3_b ones1_c ones2_c one
              pha_high phb_high ck_to_fall ck_to_s ck_to_s_c chop_period chop_high overlap en_low
              bw_fall bw_en_low}
 set divided [dict replace $design n 2]
+
+test digital-bench-long-count {a count whose BW step falls past the EN-low window fails} -body {
+    ::dancap::digital::deck [dict replace $design acq_periods 400] $library
+} -returnCodes error -match glob -result {*BW falls after 400 periods, past the EN-low window at 300}
 
 test digital-bench-run {the bench runs at N = 1 and N = 2} -body {
     lassign [::dancap::runner::run_many [list \

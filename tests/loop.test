@@ -90,24 +90,27 @@ test loop-vco-other-fout {a table taken at another frequency fails} -body {
     ${loop}::vco $design
 } -returnCodes error -match glob -result {*taken at F = 4e6, not F_OUT*}
 
+# pin 120 periods so that the step falls before the acquisition loop settles
+set pinned [dict replace $design acq_periods 120]
+
 puts "loop.test: slewing by hand"
 
 test loop-slew-second {the second stage limits: 0.3 V at 400 nA into 2.2 pF} -body {
     set acquire [dict create current 1e-6 current2 4e-7 c_int 2e-12 c_load 0.2e-12]
-    format %.4f [expr {1e6 * [${loop}::slew $design $acquire $acquire 0.3]}]
+    format %.4f [expr {1e6 * [${loop}::slew $pinned $acquire $acquire 0.3]}]
 } -result 1.6500
 
 test loop-slew-first {the first stage limits: 0.3 V at twice 100 nA into 2 pF, either sign} -body {
     set acquire [dict create current 1e-7 current2 4e-7 c_int 2e-12 c_load 0.2e-12]
-    list [format %.4f [expr {1e6 * [${loop}::slew $design $acquire $acquire 0.3]}]] \
-        [format %.4f [expr {1e6 * [${loop}::slew $design $acquire $acquire -0.3]}]]
+    list [format %.4f [expr {1e6 * [${loop}::slew $pinned $acquire $acquire 0.3]}]] \
+        [format %.4f [expr {1e6 * [${loop}::slew $pinned $acquire $acquire -0.3]}]]
 } -result {3.0000 3.0000}
 
 test loop-slew-step {a slew past the bandwidth step goes on at the tracking rate} -body {
     # 0.1 V/us for 15 us, then 0.01 V/us for the last 0.5 V
     set acquire [dict create current 1e-7 current2 4e-7 c_int 2e-12 c_load 0.2e-12]
     set track [dict create current 1e-8 current2 4e-8 c_int 2e-12 c_load 0.2e-12]
-    format %.3f [expr {1e6 * [${loop}::slew $design $acquire $track 2.0]}]
+    format %.3f [expr {1e6 * [${loop}::slew $pinned $acquire $track 2.0]}]
 } -result 65.000
 
 test loop-slew-garbled {a stage without its second-stage current fails} -body {
@@ -123,12 +126,12 @@ lassign [${loop}::f2v $design $ratio] k tau
 set c_int 3e-12
 set wa [expr {2 * $pi * 40e3}]
 set gm_a [expr {$wa * $c_int / ($k * $kvco)}]
-set step [expr {[dict get $design acq_periods] / [dict get $design f_out]}]
+set step [expr {[dict get $pinned acq_periods] / [dict get $pinned f_out]}]
 
 test loop-settle-step {settling through the bandwidth step matches t_s + (ln 1000 - w_a t_s)/w_t within 1 %} -body {
     set wt [expr {$wa / 5.0}]
     set hand [expr {$step + (log(1000.0) - $wa * $step) / $wt}]
-    set model [${loop}::settle $design $ratio [ideal $gm_a $c_int] [ideal [expr {$gm_a / 5.0}] $c_int] $kvco 0.0]
+    set model [${loop}::settle $pinned $ratio [ideal $gm_a $c_int] [ideal [expr {$gm_a / 5.0}] $c_int] $kvco 0.0]
     puts [format "  settle: model %.2f us, hand %.2f us" [expr {1e6 * $model}] [expr {1e6 * $hand}]]
     expr {abs($model / $hand - 1.0) < 0.01}
 } -result 1
@@ -136,7 +139,7 @@ test loop-settle-step {settling through the bandwidth step matches t_s + (ln 100
 test loop-settle-fast {a loop fast enough settles before the step at ln 1000/w_a, within 2 %} -body {
     set fast [expr {4.0 * $gm_a}]
     set hand [expr {log(1000.0) / (4.0 * $wa)}]
-    set model [${loop}::settle $design $ratio [ideal $fast $c_int] [ideal [expr {$fast / 5.0}] $c_int] $kvco 0.0]
+    set model [${loop}::settle $pinned $ratio [ideal $fast $c_int] [ideal [expr {$fast / 5.0}] $c_int] $kvco 0.0]
     puts [format "  settle: model %.3f us, hand %.3f us" [expr {1e6 * $model}] [expr {1e6 * $hand}]]
     expr {abs($model / $hand - 1.0) < 0.02}
 } -result 1
@@ -145,22 +148,22 @@ test loop-settle-late {a step applied after the bandwidth step settles at the tr
     set wt [expr {$wa / 5.0}]
     set start 20e-6
     set hand [expr {$start + log(1000.0) / $wt}]
-    set model [${loop}::settle $design $ratio [ideal $gm_a $c_int] [ideal [expr {$gm_a / 5.0}] $c_int] $kvco $start]
+    set model [${loop}::settle $pinned $ratio [ideal $gm_a $c_int] [ideal [expr {$gm_a / 5.0}] $c_int] $kvco $start]
     expr {abs($model / $hand - 1.0) < 0.01}
 } -result 1
 
 test loop-lock-sum {the lock estimate is the slew plus the settling from the slew's end} -body {
     set acquire [ideal $gm_a $c_int]
     set track [ideal [expr {$gm_a / 5.0}] $c_int]
-    set lock [${loop}::lock $design $ratio $acquire $track $kvco 0.45 0.75]
-    set slew [${loop}::slew $design $acquire $track 0.3]
-    set settle [${loop}::settle $design $ratio $acquire $track $kvco $slew]
+    set lock [${loop}::lock $pinned $ratio $acquire $track $kvco 0.45 0.75]
+    set slew [${loop}::slew $pinned $acquire $track 0.3]
+    set settle [${loop}::settle $pinned $ratio $acquire $track $kvco $slew]
     list [expr {[dict get $lock slew] == $slew}] [expr {[dict get $lock time] == $settle}] \
         [format %.6f [expr {1e6 * ([dict get $lock slew] + [dict get $lock linear] - [dict get $lock time])}]]
 } -result {1 1 0.000000}
 
 test loop-settle-never {a loop too slow to settle within the horizon fails} -body {
-    ${loop}::settle $design $ratio [ideal [expr {$gm_a / 1e3}] $c_int] [ideal [expr {$gm_a / 1e4}] $c_int] $kvco 0.0
+    ${loop}::settle $pinned $ratio [ideal [expr {$gm_a / 1e3}] $c_int] [ideal [expr {$gm_a / 1e4}] $c_int] $kvco 0.0
 } -returnCodes error -match glob -result {*does not settle within*}
 
 puts "loop.test: settling of the sized loop against an ngspice run of ideal elements"

@@ -288,6 +288,11 @@ proc ::dancap::digital::deck {design library} {
         lappend words $shifted
     }
     lassign $en_low low high
+    # refuse a count whose bandwidth step would fall past the EN-low window
+    set acq [dict get $design acq_periods]
+    if {$acq >= $low} {
+        error "digital bench: BW falls after $acq periods, past the EN-low window at $low"
+    }
     # CK rises at start + k T, and every window begins and ends half a period after a rise
     set at [list apply {{start period count} {format %.6g [expr {$start + ($count + 0.5) * $period}]}} $start $period]
 

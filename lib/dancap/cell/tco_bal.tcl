@@ -1201,7 +1201,8 @@ proc ::dancap::cell::tco_bal::bench {design corner temp header netlist folder {v
 
     # static F_i of each path's unit leg, the others off, from V_FB preset where the program puts it
     set lines [list "* balance bench, $corner at $temp C, $vdd V" $header $netlist \
-        {*}[testbench $supplied $sizing $library] ".option reltol=1e-4" \
+        {*}[testbench $supplied $sizing $library] ".option reltol=1e-4 rshunt=1e15" \
+        "* rshunt: a 1e15 ohm shunt on every node keeps the matrix off singular at ss -40 C, half the run time" \
         "* rref_pd_model: the runs clear the series resistance of the res_generic_pd body diodes, once" \
         ".control" {*}$clear]
     set figures {}
