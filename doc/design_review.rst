@@ -174,7 +174,7 @@ The third review read the revised reference paths. Each row names the test, run 
      - Whole-path bits put the modulators' idle tones inside the loop bandwidth
      - One reversed bit of R2 moves 0.56 pC against a 0.57 pC share, and the 4 µs windows span 2475 ppm after lock.
      - high
-     - Static binary legs with one modulated fine leg per path (1/16 of the unit on R1, 1/8 on R2 and R3), and a bandwidth step from 40 kHz to 8 kHz after 120 periods (the plan's 12 kHz wandered by 593 ppm on the flat ff words, whose R1 word sits at 0.998 of a fine leg).
+     - Static binary legs with one modulated fine leg per path (1/16 of the unit on R1, 1/8 on R2 and R3), and a bandwidth step from 40 kHz to 8 kHz after 400 periods, long enough for the loop to settle before the step at every corner (the plan's 12 kHz wandered by 593 ppm on the flat ff words, whose R1 word sits at 0.998 of a fine leg).
      - Own row lock_wander, from the period model in closed-loop mode on every corner's trim words in both cases, printed by the balance bench. tests/period.test checks the model against a hand case, a closed form and an ideal ngspice run. In ``make`` of 2026-12-22 the loop locked in 4 to 16 µs on every set but wandered by up to 593 ppm late in the run, so the row stands unmet on the pending list.
    * - T3
      - A Newton fine trim through the static F_i diverges in the flat case
