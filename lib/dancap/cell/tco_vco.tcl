@@ -527,14 +527,28 @@ proc ::dancap::cell::tco_vco::tables {design sizing {corners ""}} {
     set vcs [vc_points $design]
     set vdd [dict get $design vdd]
     set text [with_wiring [netlist $sizing] [dict get $sizing stages]]
+    # run one deck per corner and temperature, so that two cores share the runs evenly
     set jobs {}
     foreach corner $corners {
         set prelude "[::dancap::kit::models [dict get $design kit] $corner]\n.option seed=1\n$text"
-        lappend jobs [list $corner [deck "tco_vco table at $corner" $prelude $vdd $temps $vcs] \
-            [figures [llength $temps] [llength $vcs]]]
+        foreach temp $temps {
+            lappend jobs [list ${corner}_[string map {- m} $temp] \
+                [deck "tco_vco table at $corner, $temp C" $prelude $vdd [list $temp] $vcs] [figures 1 [llength $vcs]]]
+        }
     }
-    set fit [list apply {{temps vcs corner raw} {::dancap::cell::tco_vco::fit $temps $vcs $raw}} $temps $vcs]
-    return [::dancap::runner::cached vco [::dancap::build vco] $jobs $fit 2]
+    set fit [list apply {{vcs tag raw} {
+        ::dancap::cell::tco_vco::fit [list [string map {m -} [lindex [split $tag _] end]]] $vcs $raw
+    }} $vcs]
+    set runs [::dancap::runner::cached vco [::dancap::build vco] $jobs $fit 2]
+
+    # gather each corner's temperatures into one table
+    set tables [dict create]
+    foreach corner $corners {
+        foreach temp $temps {
+            dict set tables $corner $temp [dict get $runs ${corner}_[string map {- m} $temp] $temp]
+        }
+    }
+    return $tables
 }
 
 # Return the sizing of the cell: the first candidate whose table covers the range
