@@ -115,6 +115,56 @@ test bal-stretched {the worst set's static codes with fine words of 1, 4 and 7 e
     list [llength $sets] [lindex $sets 0] [lindex $sets end] $codes $fines
 } -result {27 {0.2578125 -0.421875 1.015625} {0.3046875 -0.703125 1.109375} {{{0 4} {1 1} {0 8}}} {1 4 7}}
 
+# Paths of the search tests, and a setting of their shares
+set search_rref {model {paths {R1 {fine 0.0625 cmax 31} R2 {fine 0.125 cmax 15} R3 {fine 0.125 cmax 15}}}}
+proc search_start {gap_of} {
+    set setting [list {sel 0 c 4 d 4} {sel 0 c 1 d 1} {sel 0 c 1 d 1}]
+    set alphas [::dancap::cell::tco_bal::shares $::search_rref $setting]
+    return [dict create alphas $alphas gap [{*}$gap_of $alphas]]
+}
+proc search_eval {gap_of alphas} {
+    return [dict create alphas $alphas gap [{*}$gap_of $alphas]]
+}
+proc search_end {entry} {
+    return [list [::dancap::cell::tco_bal::setting $::search_rref [dict get $entry alphas]] [format %.1f [dict get $entry gap]]]
+}
+
+test bal-neighbours-edge {neighbours keep each static code within 0 to cmax and each fine word within 1 to 7} -body {
+    set setting [list {sel 0 c 0 d 1} {sel 1 c 15 d 7} {sel 0 c 3 d 4}]
+    set found [::dancap::cell::tco_bal::neighbours $search_rref $setting]
+    list [llength $found] [lindex $found 0 0] [lindex $found 2 1] [lindex $found end 2]
+} -result {8 {sel 0 c 1 d 1} {sel 1 c 14 d 7} {sel 0 c 3 d 5}}
+
+test bal-shares-round-trip {the shares of a setting give the setting back, a reversed path by a third} -body {
+    set setting [list {sel 0 c 5 d 3} {sel 1 c 2 d 6} {sel 0 c 0 d 1}]
+    set alphas [::dancap::cell::tco_bal::shares $search_rref $setting]
+    list [format %.6f [lindex $alphas 1]] [::dancap::cell::tco_bal::setting $search_rref $alphas]
+} -result {-1.031250 {{sel 0 c 5 d 3} {sel 1 c 2 d 6} {sel 0 c 0 d 1}}}
+
+test bal-climb-first-path {a gap that grows with R1's share climbs R1's static code once, past the floor} -body {
+    set gap_of {apply {{alphas} {expr {2000.0 * [lindex $alphas 0]}}}}
+    search_end [::dancap::cell::tco_bal::climb $search_rref [search_start $gap_of] [list search_eval $gap_of]]
+} -result {{{sel 0 c 5 d 4} {sel 0 c 1 d 1} {sel 0 c 1 d 1}} 687.5}
+
+test bal-climb-last-path {a negative gap that grows with R3's share climbs R3 twice, the last neighbours tried} -body {
+    set gap_of {apply {{alphas} {expr {-2000.0 * [lindex $alphas 2]}}}}
+    search_end [::dancap::cell::tco_bal::climb $search_rref [search_start $gap_of] [list search_eval $gap_of]]
+} -result {{{sel 0 c 4 d 4} {sel 0 c 1 d 1} {sel 0 c 3 d 1}} -781.2}
+
+test bal-climb-rounds {a gap that never reaches the floor stops after the search's rounds} -body {
+    set gap_of {apply {{alphas} {expr {100.0 * [lindex $alphas 0]}}}}
+    search_end [::dancap::cell::tco_bal::climb $search_rref [search_start $gap_of] [list search_eval $gap_of]]
+} -result {{{sel 0 c 8 d 4} {sel 0 c 1 d 1} {sel 0 c 1 d 1}} 53.1}
+
+test bal-climb-flat {no neighbour with a larger gap leaves the start} -body {
+    set gap_of {apply {{alphas} {expr {100.0}}}}
+    search_end [::dancap::cell::tco_bal::climb $search_rref [search_start $gap_of] [list search_eval $gap_of]]
+} -result {{{sel 0 c 4 d 4} {sel 0 c 1 d 1} {sel 0 c 1 d 1}} 100.0}
+
+test bal-climb-garbled {a gap that is no number fails} -body {
+    ::dancap::cell::tco_bal::climb $search_rref [search_start {apply {{alphas} {expr 1.0}}}] {apply {{alphas} {dict create alphas $alphas gap abc}}}
+} -returnCodes error -result {tco_bal: the model's gap 'abc' is no number}
+
 test bal-setting-round {a 4-bit fine word rounds the 17-bit word and carries into the static code} -setup {
     set saved $::dancap::cell::tco_bal::bits
     set ::dancap::cell::tco_bal::bits 4

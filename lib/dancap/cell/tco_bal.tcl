@@ -849,6 +849,9 @@ namespace eval ::dancap::cell::tco_bal {
     # least model gap, ppm, at which a model off by a factor of 2 either way misses
     # the period_model row's 300 ppm
     variable gap_floor 600.0
+    # rounds of the search that moves one static code or fine word a step at a
+    # time while the model's gap stays under the floor
+    variable search_rounds 4
     # share of a fine leg's junction current that its V_FB end supplies: spread
     # evenly along a leg held at both ends, it splits equally. An operating point of
     # the extracted R2 leg at tt, 125 C, reversed, read 0.52 of the table's leakage
@@ -1095,8 +1098,71 @@ proc ::dancap::cell::tco_bal::word_sets {design rref table temp params charges} 
             }
         }
     }
+
+    # where it is still short, move one static code or fine word a step at a time
+    if {abs([dict get $worst gap]) < $gap_floor} {
+        set worst [climb $rref $worst [list apply {{rref table temp params charges from alphas} {
+            ::dancap::cell::tco_bal::word_entry $rref $table $temp $params $charges $alphas $from
+        }} $rref $table $temp $params $charges "[dict get $worst from], codes moved"]]
+    }
     dict set sets worst $worst
     return $sets
+}
+
+# Return the shares of a setting, each path's {sel c d} with d in steps of the bench's bits
+proc ::dancap::cell::tco_bal::shares {rref setting} {
+    variable bits
+    set steps [expr {1 << $bits}]
+    set result {}
+    foreach name {R1 R2 R3} item $setting {
+        set fine [dict get $rref model paths $name fine]
+        set sign [expr {[dict get $item sel] ? -3.0 : 1.0}]
+        lappend result [expr {$sign * ([dict get $item c] + [dict get $item d] / double($steps)) * $fine}]
+    }
+    return $result
+}
+
+# Return the settings one static code or one fine word away from a setting, every
+# fine word kept between 1 and the top step so that each leg still modulates
+proc ::dancap::cell::tco_bal::neighbours {rref setting} {
+    variable bits
+    set top [expr {(1 << $bits) - 1}]
+    set result {}
+    foreach name {R1 R2 R3} item $setting index {0 1 2} {
+        set cmax [dict get $rref model paths $name cmax]
+        foreach {dc dd} {-1 0 1 0 0 -1 0 1} {
+            set c [expr {[dict get $item c] + $dc}]
+            set d [expr {[dict get $item d] + $dd}]
+            if {$c < 0 || $c > $cmax || $d < 1 || $d > $top} continue
+            lappend result [lreplace $setting $index $index [dict replace $item c $c d $d]]
+        }
+    }
+    return $result
+}
+
+# Climb from an entry to the neighbour of largest |gap| until the gap reaches the
+# floor, no neighbour gains, or the rounds run out; evaluate takes the shares
+proc ::dancap::cell::tco_bal::climb {rref start evaluate} {
+    variable gap_floor
+    variable search_rounds
+    set best $start
+    for {set round 0} {$round < $search_rounds && abs([dict get $best gap]) < $gap_floor} {incr round} {
+        set step $best
+        foreach setting [neighbours $rref [setting $rref [dict get $best alphas]]] {
+            set entry [{*}$evaluate [shares $rref $setting]]
+            if {![string is double -strict [dict get $entry gap]]} {
+                error "tco_bal: the model's gap '[dict get $entry gap]' is no number"
+            }
+            if {abs([dict get $entry gap]) > abs([dict get $step gap])} {
+                set step $entry
+            }
+        }
+        if {$step eq $best} {
+            break
+        }
+        set best $step
+    }
+    return $best
 }
 
 # Return a word set's entry: its shares, the model's gap, and the model's means

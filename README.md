@@ -76,7 +76,7 @@ benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital s
 |---|---|
 | `static_error_pct` | the static F_i of each path's unit leg, the others off, against the period model's; the path farthest off |
 | `gap_worst` | modulated minus static, in ppm of the balance figure (mean V_FB − V_REF over 3 VDD/16), at the model's worst words, fine words rounded to 3 bits so that a modulated run repeats every 8 periods |
-| `model_error_ppm` | the bench's gap at the worst words less the model's, printed only where the model's gap is 600 ppm or more, so that a model off by a factor of 2 either way would miss the row; where no trim solution reaches it, the bench also tries the worst solution's static codes with every fine word at 1, 4 or 7 eighths |
+| `model_error_ppm` | the bench's gap at the worst words less the model's, printed only where the model's gap is 600 ppm or more, so that a model off by a factor of 2 either way would miss the row; where no trim solution reaches it, the bench also tries the worst solution's static codes with every fine word at 1, 4 or 7 eighths, and then moves one static code or fine word a step at a time, for up to four rounds, toward a larger gap |
 | `buffer_offset_mv` | V_BUF − V_FB at the toggle instants of the modulated runs, the sample farthest off |
 | `wander_ppm` | the period model's wander of the 4 µs windows after lock, late in a 400 µs closed-loop run, every corner's words, with the loop at `ugf_acquire` for `acq_periods` and then at `ugf_track` (8 kHz; the plan's 12 kHz wandered by 593 ppm) |
 
