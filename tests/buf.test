@@ -100,7 +100,7 @@ test buf-pullup-units {the pull-up fingers cover the fine legs' largest draw at 
     set unit [expr {$::dancap::cell::tco_buf::pullup_gain * $::dancap::cell::tco_buf::bias_low * (1.0 - $::dancap::cell::tco_buf::keep_share)}]
     list $units [expr {$units * $unit * 1e-6 >= $i_sink}] [expr {($units - 1) * $unit * 1e-6 < $i_sink}] \
         [dict get $buffer devices MLOAD w] [dict get $buffer devices MLOAD l]
-} -result {4 1 1 0.5 0.5}
+} -result {6 1 1 0.5 0.5}
 
 test buf-pullup-gate {the pull-up's gate area is a third of the output NMOS's or less} -body {
     set devices [dict get $buffer devices]
@@ -108,10 +108,24 @@ test buf-pullup-gate {the pull-up's gate area is a third of the output NMOS's or
     expr {[apply $area [dict get $devices MLOAD]] <= [apply $area [dict get $devices MOUT]] / 3.0 + 1e-9}
 } -result 1
 
-test buf-rb-load {RB is at least twice the CC branch's impedance at 1 MHz, so it does not halve the first stage's gain} -body {
-    set branch [expr {hypot([dict get $buffer rz], 1.0 / (2 * acos(-1) * 1e6 * [dict get $buffer cc]))}]
-    list [expr {[dict get $buffer rb] >= 2.0 * $branch}] [expr {1.25e6 >= 2.0 * $branch}]
-} -result {1 0}
+test buf-rb-load {with the class-AB pull-up, RB is at least twice the CC branch's impedance at 1 MHz, so it does not halve the first stage's gain} -setup {
+    set saved $::dancap::cell::tco_buf::class_ab
+    set ::dancap::cell::tco_buf::class_ab 1
+} -body {
+    set class_ab [::dancap::cell::tco_buf::size $design]
+    set branch [expr {hypot([dict get $class_ab rz], 1.0 / (2 * acos(-1) * 1e6 * [dict get $class_ab cc]))}]
+    expr {[dict get $class_ab rb] >= 2.0 * $branch}
+} -cleanup {
+    set ::dancap::cell::tco_buf::class_ab $saved
+} -result 1
+
+test buf-class-a {without the class-AB pull-up the buffer has no CK or RB and its pull-up gate is IBIAS} -body {
+    set text [::dancap::cell::tco_buf::netlist $buffer]
+    set fingers [regexp -all -inline -line {^XMLOAD\S* .*$} $text]
+    set gated [regexp -all -inline -line {^XMLOAD\S* VBUF IBIAS VDD VDD .*$} $text]
+    list [dict exists $buffer devices CK] [dict exists $buffer devices RB] \
+        [expr {[llength $fingers] > 0 && [llength $gated] == [llength $fingers]}]
+} -result {0 0 1}
 
 test buf-output-units-grow {a larger fine leg asks for more output units} -body {
     set more [::dancap::cell::tco_buf::size [dict replace $design fine_fraction {0.125 0.25 0.25}]]

@@ -20,23 +20,27 @@ namespace eval ::dancap::cell::tco_buf {
     # of their typical value and the bias current at bias_low of i_ref (ss,
     # -40 C in the bias bench)
     variable tail_units 2
-    variable keep_share 0.5
+    variable keep_share 0.65
     variable res_low 0.85
     variable bias_low 0.67
-    # class-AB pull-up: coupling capacitor, F, and the time constant of its
-    # gate bias, s. Above the CK corner RB hangs on the first stage as a
-    # plain resistor, so it is kept at twice the CC branch's impedance at
-    # 1 MHz or more. At 1.25 MOhm it halved the first-stage gain there and
-    # the toggle error followed the fine legs' pattern.
-    variable class_ab 1
+    # class-AB pull-up (class_ab 1): coupling capacitor, F, and the time
+    # constant of its gate bias, s. It is off because on the extracted
+    # balance network its 1 us gate tail left 1.5 to 1.75 mV at the toggles,
+    # where a plain mirrored pull-up with the longer pair and mirror below
+    # reads 0.5 mV at tt and 0.73 mV at ss, -40 C (modulated worst-word runs
+    # of the balance bench on the extracted tco_bal, 2026-12-22)
+    variable class_ab 0
     variable ck 0.4e-12
     variable rb_tau 1e-6
     # gm/ID of the input pair and the output NMOS in weak inversion, 1/V
     variable gm_id_pair 22.0
     variable gm_id_out 20.0
-    # NMOS mirror and output unit finger, um
+    # NMOS mirror and output unit finger, um. The mirror is longer than the
+    # output for first-stage gain; at 2 um its V_DS mismatch with the output
+    # gave -3 mV at ff, 125 C
     variable nmos_w 1.0
     variable nmos_l 0.5
+    variable mirror_l 1.0
     # pull-up PMOS finger, um, and its current per bias unit at ss, -40 C
     # (mirror run at IBIAS 0.67 uA). Its gate hangs on the first stage
     # through CK, and that capacitance forms a pole with RZ near the loop's
@@ -44,11 +48,10 @@ namespace eval ::dancap::cell::tco_buf {
     variable pullup_w 0.5
     variable pullup_l 0.5
     variable pullup_gain 1.58
-    # input pair finger length, um (at 2 um its drain and overlap
-    # capacitance cost 3 degrees of phase margin)
-    variable pair_l 1.0
+    # input pair finger length, um
+    variable pair_l 2.0
     # natural frequency and damping of the closed loop at tt
-    variable omega_n 7.0e7
+    variable omega_n 6.0e7
     variable damping 1.0
     variable share_rise 2e-9
 
@@ -117,6 +120,7 @@ proc ::dancap::cell::tco_buf::size {design} {
     variable damping
     variable nmos_w
     variable nmos_l
+    variable mirror_l
     variable pullup_w
     variable pullup_l
     variable pullup_gain
@@ -161,8 +165,8 @@ proc ::dancap::cell::tco_buf::size {design} {
         MLOAD [list model pfet w $pullup_w l $pullup_l fingers $pullup_units] \
         MINP [list model plvt w 6.0 l $pair_l fingers $tail_units] \
         MINN [list model plvt w 6.0 l $pair_l fingers $tail_units] \
-        MMD [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
-        MMO [list model nfet w $nmos_w l $nmos_l fingers [expr {$tail_units / 2}]] \
+        MMD [list model nfet w $nmos_w l $mirror_l fingers [expr {$tail_units / 2}]] \
+        MMO [list model nfet w $nmos_w l $mirror_l fingers [expr {$tail_units / 2}]] \
         MOUT [list model nfet w $nmos_w l $nmos_l fingers $out_units] \
         CC [mim $cc] \
         RZ [list model res w 0.35 l $rz_l fingers $rz_segments] \
