@@ -2,7 +2,7 @@
 
 SIZER := tclsh bin/dancap_sizer
 BUILD := build
-CELLS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal tco_vco tco_int
+CELLS := tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal tco_vco tco_int tco_core
 LIB := $(wildcard lib/dancap/*.tcl lib/dancap/cell/*.tcl lib/dancap/model/*.tcl)
 
 .PHONY: all digital size netlist layout signoff test unit lock views crossings clean
@@ -23,6 +23,9 @@ $(BUILD)/sizing/tco_buf.tcl: $(BUILD)/sizing/tco_bias.tcl
 $(BUILD)/sizing/tco_int.tcl: $(BUILD)/sizing/tco_rref.tcl $(BUILD)/sizing/tco_vco.tcl
 $(BUILD)/sizing/tco_bal.tcl: $(BLOCKS:%=$(BUILD)/sizing/%.tcl)
 $(BUILD)/layout/tco_bal.mag: $(BLOCKS:%=$(BUILD)/layout/%.mag)
+CORE := tco_bal tco_int tco_vco tco_bias
+$(BUILD)/sizing/tco_core.tcl: $(CORE:%=$(BUILD)/sizing/%.tcl)
+$(BUILD)/layout/tco_core.mag: $(CORE:%=$(BUILD)/layout/%.mag)
 
 # Build the modulators' d_cosim library, kept under a hash of the Verilog
 digital:

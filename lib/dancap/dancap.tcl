@@ -5,7 +5,7 @@ namespace eval ::dancap {
     variable root [file dirname [file dirname $libdir]]
 
     # cells in the order they are built
-    variable cells {tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal tco_vco tco_int}
+    variable cells {tco_scr tco_rref tco_cfb tco_vref tco_bias tco_buf tco_bal tco_vco tco_int tco_core}
 }
 
 # Return a path under the build folder, by default build/ in the project
