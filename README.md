@@ -2,7 +2,7 @@
 
 dancap_sizer sizes, netlists and lays out switched-capacitor and gm-C circuits on the SKY130 1.8 V devices. Its first product is the analog core of an 8 MHz FLL-locked RC frequency reference. A ping-pong switched-capacitor resistor (SCR) is balanced against three delta-sigma switched resistors, a gm-C integrator closes the loop, and a current-starved ring VCO runs at the output frequency. The core is trimmed at three temperatures over −40 to 125 °C.
 
-The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core, its lock bench and the integrator's offset bench are listed in signoff/pending until they are built.
+The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core (tco_core) places tco_bal, tco_int, tco_vco and a second tco_bias for the integrator in one layout, signed off in the same four checks. Its lock bench and the integrator's offset bench are listed in signoff/pending until they are built.
 
 ## Installing
 
@@ -82,13 +82,28 @@ benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital s
 
 The static estimate takes the run with every fine leg off and adds each fine leg's conductance (from the unit runs) and half its leakage (from the resistor tables, taken with both ends at V_FB; a leg's junction current spreads along it and splits between its two ends, and an operating point of the extracted R2 leg at tt, 125 °C read 0.52) in proportion to its word, linear in the node current. The fine legs' switching charge in the model is measured on tco_rref as extracted (`make` extracts it before sign-off), since the drawn cell's wiring couples each leg's top node unequally to its two steering gates. `make crossings` runs the bench at the crossing corners.
 
+## Core
+
+tco_core holds the blocks below. The switch drivers of the reference paths are the gate column inside tco_bal, and tco_scr, tco_int and tco_vco drive their own switches, so the core adds no drivers of its own.
+
+| Block | Connections |
+|---|---|
+| tco_bal | every port of the core but CKSEL, CKEXT, CKOUT, CHOP and BW; its VBUF stays inside |
+| tco_int | VFB and VREF from tco_bal, V_C to tco_vco, IBIAS from the second tco_bias, and CHOP, EN and BW from the ports |
+| tco_vco | V_C, EN, CKSEL, CKEXT and CKOUT |
+| tco_bias | EN, and IBIAS to tco_int |
+
+BW is a port beyond the plan's list, because the acquisition counter of the digital side steps the integrator's bandwidth through it. tco_int's IBIAS is a diode-connected PMOS from VDD whose current leaves through the pin into the NMOS sink of tco_bias, and `size tco_core` checks both netlists for that. The sizing of tco_int reads 0.67 to 1.47 µA from that pair over the corners (0.96 µA at tt, 27 °C, against ΔV_GS/R = 0.105 V/105 kΩ = 1.0 µA).
+
+The layout keeps tco_bal in its own frame and carries its metal3 channel to the right. tco_int stands above the channel to the right of tco_rref, the second tco_bias in the free corner between them, and tco_vco, turned half round, under a deeper part of the channel to the right of tco_vref. Every block port drops to its track on metal2. The ports of tco_bal stay where it has them, SEL1 to SEL3 are carried up to the top edge, and CHOP, BW, CKSEL, CKEXT and CKOUT leave at the right edge. The cell measures 388.82 by 218.08 µm (84,794 µm²), over the 80,000 µm² of the specification. tco_bal alone takes 69,355 µm², and with tco_int and tco_vco the blocks take 84,700 µm² before any wiring.
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | bin/dancap_sizer | command entry, which only dispatches a step to the cells |
 | lib/dancap/ | Tcl package: kit devices and corners, design input, specification limits, ngspice runner, switch tables, netlist primitives, Magic runner, drawing primitives (draw.tcl, sourced inside Magic) and extraction reader |
-| lib/dancap/cell/ | one file and namespace per cell, each with the procs size, netlist, draw and bench |
+| lib/dancap/cell/ | one file and namespace per cell, each with the procs size, netlist and draw, and a bench where the cell has one; tco_core.tcl assembles the core |
 | lib/dancap/model/ | system models: the three-point trim solver, the reference path sizing and the period model |
 | digital/ | the modulators in Verilog and their Icarus testbench |
 | design/tco.tcl | design input |
