@@ -22,6 +22,8 @@ namespace eval ::dancap::cell::tco_core {
 
         # Set the gaps and the track pitch of the channel
         set block_gap 1.4
+        # tco_vref has only metal3 and the MIM layers at its right edge
+        set vco_gap 0.5
         set edge_gap 1.0
         set track_half 0.25
         set track_gap 0.3
@@ -222,7 +224,7 @@ namespace eval ::dancap::cell::tco_core {
         # Place tco_vco, turned half round, right of tco_bal under the deep tracks
         lassign [bounds Xtco_vco] vx0 vy0 vx1 vy1
         set vco_top [expr {$deep_bottom - $edge_gap}]
-        place Xtco_vco [expr {$bal_right + $block_gap}] [expr {$vco_top - ($vy1 - $vy0)}]
+        place Xtco_vco [expr {$bal_right + $vco_gap}] [expr {$vco_top - ($vy1 - $vy0)}]
         set vco_pins [block_pins Xtco_vco [dict get $placed tco_vco]]
         set int_pins [block_pins Xtco_int [dict get $placed tco_int]]
         lassign [bounds Xtco_int] - - int_right int_top
