@@ -7,7 +7,7 @@ namespace eval ::dancap::cell::tco_core {
     # one inside tco_bal serves only the buffer
     variable blocks {tco_bal tco_int tco_vco tco_bias}
 
-    # Drawing run inside Magic once cell, placed, outer and nets are set.
+    # Drawing run inside Magic once cell, placed and outer are set.
     # tco_bal keeps its own frame, and its channel of metal3 tracks is carried
     # on to the right of it. tco_int stands above the carried channel right of
     # tco_rref, the second tco_bias in the free corner between them, and
@@ -144,6 +144,7 @@ namespace eval ::dancap::cell::tco_core {
             set y [expr {$y - 2 * $track_half - $track_gap}]
         }
         set deep_bottom [expr {$y + $track_gap}]
+        # the second bias's IBIAS runs on the line of VBUF, past the end of VBUF's own track
         set channel_top [lindex [dict get $track_y VDD] 1]
 
         # Return the centre of a port label
@@ -161,8 +162,8 @@ namespace eval ::dancap::cell::tco_core {
             return $pins
         }
 
-        # Return 1 when a block placed with its lower left corner at a point
-        # and the drops of its ports down to the channel find nothing in their way
+        # Return 1 when nothing lies within a gap of a block placed with its
+        # lower left corner at a point, but for the channel below it
         proc fits {name x y} {
             lassign [bounds $name] x0 y0 x1 y1
             set width [expr {$x1 - $x0}]
@@ -178,7 +179,7 @@ namespace eval ::dancap::cell::tco_core {
         # Place tco_int right of tco_rref with its ports right of tco_bal, so
         # that its drops pass no block of tco_bal
         set int_pins [block_pins Xtco_int [dict get $placed tco_int]]
-        lassign [bounds Xtco_int] ix0 iy0 ix1 iy1
+        set ix0 [lindex [bounds Xtco_int] 0]
         set first [tcl::mathfunc::min {*}[lmap pin $int_pins {lindex $pin 2 0}]]
         set int_y [expr {$channel_top + $edge_gap}]
         set int_x [expr {$bal_right + $edge_gap + $out - ($first - $ix0)}]
@@ -195,6 +196,9 @@ namespace eval ::dancap::cell::tco_core {
         lassign [bounds Xtco_bias] bx0 by0 bx1 by1
         set bias_x [expr {$int_x - $block_gap - ($bx1 - $bx0)}]
         set bias_pins [block_pins Xtco_bias [dict get $placed tco_bias]]
+
+        # Return 1 when no metal2 lies in the columns of a block's drops, the
+        # block moved by dx
         proc drops_free {pins dx y_from} {
             foreach pin $pins {
                 lassign $pin port net box
@@ -222,13 +226,13 @@ namespace eval ::dancap::cell::tco_core {
         set bias_pins [block_pins Xtco_bias [dict get $placed tco_bias]]
 
         # Place tco_vco, turned half round, right of tco_bal under the deep tracks
-        lassign [bounds Xtco_vco] vx0 vy0 vx1 vy1
+        lassign [bounds Xtco_vco] - vy0 - vy1
         set vco_top [expr {$deep_bottom - $edge_gap}]
         place Xtco_vco [expr {$bal_right + $vco_gap}] [expr {$vco_top - ($vy1 - $vy0)}]
         set vco_pins [block_pins Xtco_vco [dict get $placed tco_vco]]
         set int_pins [block_pins Xtco_int [dict get $placed tco_int]]
         lassign [bounds Xtco_int] - - int_right int_top
-        lassign [bounds Xtco_vco] vco_left - vco_right -
+        set vco_right [lindex [bounds Xtco_vco] 2]
         set right [expr {max($int_right, $vco_right)}]
         set top [expr {max($int_top, $bal_top)}]
 
