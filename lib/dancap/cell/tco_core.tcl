@@ -1,7 +1,5 @@
 # tco_core: analog core
 
-# BW is a port beyond the core's list in the plan: the acquisition counter of the
-# digital side drives the integrator's bandwidth step through it.
 namespace eval ::dancap::cell::tco_core {
     # the blocks, in netlist order; the second tco_bias feeds tco_int, since the
     # one inside tco_bal serves only the buffer
@@ -367,7 +365,9 @@ proc ::dancap::cell::tco_core::net {block port} {
     return $port
 }
 
-# Return the ports of tco_core: supplies, clocks, controls, then the probed nodes
+# Return the ports of tco_core: supplies, clocks, controls, then the probed nodes.
+# BW is a port beyond the core's list in the plan, because the acquisition counter
+# of the digital side steps the integrator's bandwidth through it.
 proc ::dancap::cell::tco_core::outer {sizing} {
     set bal [dict get $sizing ports tco_bal]
     set s [lsearch -all -inline -regexp $bal {^S[123]$}]
