@@ -118,7 +118,7 @@ proc ::dancap::cell {name} {
     return ::dancap::cell::$name
 }
 
-foreach part {kit limits design runner tables resistors gmid netlist magic extract digital} {
+foreach part {kit limits design runner tables resistors gmid netlist magic extract digital offsets} {
     source [file join $::dancap::libdir $part.tcl]
 }
 foreach part {trim paths period loop} {

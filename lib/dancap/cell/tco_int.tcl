@@ -599,3 +599,214 @@ proc ::dancap::cell::tco_int::ac {design sizing {corner tt} {temp 27}} {
     return [::dancap::runner::run int-ac-$corner-[string map {- m} $temp] \
         [ac_deck $design $sizing $corner $temp] [ac_figures]]
 }
+
+# Offset bench
+
+namespace eval ::dancap::cell::tco_int {
+    # Chopper periods of the offset run: settling from the operating point, each
+    # measured window, and settling after the input steps between the windows.
+    # While tracking, the first stage's nA nodes leave V_C's drift 60 uV a period
+    # off after one period of settling and 2 uV after two.
+    variable warm_periods 2
+    variable window_periods 1
+    variable step_periods 1
+
+    # the two input levels of the run around zero, V
+    variable input_step 1e-3
+
+    # edge of the chopper clock, as the digital side's bridges drive it
+    variable chop_edge 100e-12
+
+    # Tolerances of the offset run: at reltol 1e-5 the drift per period moved by
+    # 2 uV or less and the run took twice as long
+    variable offset_options "reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-16"
+
+    # least and greatest ratio of the run's gain per period to the model's
+    variable gain_range {0.25 4.0}
+}
+
+# Return a value interpolated linearly in temperature from {temp value} pairs,
+# held at the ends
+proc ::dancap::cell::tco_int::at_temp {pairs temp} {
+    if {![llength $pairs]} {
+        error "tco_int offset: no points to interpolate at $temp C"
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    if {$temp <= [lindex $pairs 0 0]} {
+        return [lindex $pairs 0 1]
+    }
+    foreach low [lrange $pairs 0 end-1] high [lrange $pairs 1 end] {
+        lassign $low t0 v0
+        lassign $high t1 v1
+        if {$temp <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($temp - $t0) / double($t1 - $t0)}]
+        }
+    }
+    return [lindex $pairs end 1]
+}
+
+# Return the settings of the offset bench at one corner, temperature and supply,
+# tracking (BW low) unless bw is 1: the chopper period, the model's drift of V_C
+# per period and volt of input (G_M T_CHOP/C_INT), V_C at lock, the load on V_C,
+# and the resistance and capacitance that V_FB and V_REF present in the core
+proc ::dancap::cell::tco_int::offset_setup {design sizing corner temp vdd {bw 0}} {
+    variable warm_periods
+    variable window_periods
+    variable step_periods
+    variable input_step
+    variable chop_edge
+    set vref [::dancap::sizing tco_vref $design]
+    set chop [expr {[dict get $design chop_div] * [::dancap::design::period $design]}]
+
+    # Take V_C at lock and G_M of the state between the table temperatures
+    set state [expr {$bw ? "acquire" : "track"}]
+    set locks {}
+    set gms {}
+    foreach table_temp [::dancap::design::temps $design] {
+        if {![dict exists $sizing vco [list $corner $table_temp] vc_lock] ||
+            ![dict exists $sizing loop [list $corner $table_temp $state] gm1]} {
+            error "tco_int offset: the sizing has no lock point or G_M while ${state}ing at $corner, $table_temp C"
+        }
+        lappend locks [list $table_temp [dict get $sizing vco [list $corner $table_temp] vc_lock]]
+        lappend gms [list $table_temp [dict get $sizing loop [list $corner $table_temp $state] gm1]]
+    }
+
+    # In lock R_SCR = 3 R_REF, so a DC current into V_FB sees R_SCR || R_REF = 3 R_REF/4
+    return [dict create corner $corner temp $temp vdd $vdd chop $chop edge $chop_edge \
+        gain [expr {[at_temp $gms $temp] * $chop / [dict get $sizing c_int]}] \
+        vc0 [at_temp $locks $temp] c_load [dict get $sizing c_load] \
+        r_fb [expr {0.75 * [dict get $design r_ref]}] \
+        c_fb [expr {[dict get $sizing ratio] * [::dancap::design::cr_target $design]}] \
+        r_vref [dict get $vref thevenin] c_vref [dict get $vref decoupling capacitance] \
+        levels [list [expr {-$input_step / 2.0}] [expr {$input_step / 2.0}]] \
+        warm $warm_periods window $window_periods step $step_periods bw [expr {$bw ? 1 : 0}] planted 0.0]
+}
+
+# Return the times of the offset run: {from to} of each measured window and the stop
+proc ::dancap::cell::tco_int::offset_times {setup} {
+    dict with setup {}
+    set first [expr {$warm * $chop}]
+    set second [expr {($warm + $window + $step) * $chop}]
+    return [list [list $first [expr {$first + $window * $chop}]] \
+        [list $second [expr {$second + $window * $chop}]] [expr {$second + $window * $chop}]]
+}
+
+# Return the deck of the offset bench. The extracted tco_int runs chopped and
+# tracking, with its bias and the ring's load on V_C. V_FB is VDD/4 behind
+# 3 R_REF/4 with C_FB on it, and V_REF is VDD/4 behind the divider's Thevenin
+# resistance and decoupling, so the chopper's DC kick into either node counts as
+# it does in the core. Between that V_FB and the VFB pin sits an ideal source: for
+# the operating point it is a servo from V_C, which holds V_C near its lock value
+# (the integrator inverts, so the servo is negative feedback), and from the first
+# edge on it is the input level, first low and then high, with any planted offset.
+proc ::dancap::cell::tco_int::offset_deck {setup header netlist} {
+    variable offset_options
+    dict with setup {}
+    set quarter [expr {$vdd / 4.0}]
+    set half [expr {$chop / 2.0}]
+    lassign [offset_times $setup] first second stop
+    lassign $levels low high
+    set at [lindex $first 1]
+    set level [format "pwl(0 %.9g %.9g %.9g %.9g %.9g)" [expr {$low + $planted}] \
+        $at [expr {$low + $planted}] [expr {$at + $edge}] [expr {$high + $planted}]]
+
+    # Limit the servo's swing: an unbounded one lets the operating point latch with
+    # V_FB, V_REF and V_C below VSS and the preset switch on
+    set reach 0.1
+
+    # BW is low in the bench: the offset that matters is the one left while the
+    # loop tracks after lock, and acquisition ends long before a trim or supply reading
+    set lines [list "* tco_int offset bench, $corner at $temp C, $vdd V" $header $netlist \
+        ".option $offset_options" \
+        "Vdd vdd 0 $vdd" \
+        "Xbias vdd 0 vdd ibias tco_bias" \
+        "Xint vdd 0 vfb vref vc chop vdd [expr {$bw ? "vdd" : 0}] ibias tco_int" \
+        "Cload vc 0 $c_load" \
+        "Vchop chop 0 dc 0 pulse(0 $vdd $half $edge $edge [expr {$half - $edge}] $chop)" \
+        "Vquarter quarter 0 $quarter" \
+        "Vifb quarter fbr 0" \
+        "Rfb fbr fbc $r_fb" \
+        "Cfb fbc 0 $c_fb" \
+        "Viref quarter refr 0" \
+        "Rvref refr vref $r_vref" \
+        "Cvref vref 0 $c_vref" \
+        "Vc0 vc0 0 $vc0" \
+        "Vhold hold 0 pwl(0 1 $edge 0)" \
+        "Vlevel level 0 $level" \
+        "Bin vfb fbc v = v(hold) * $reach * tanh((v(vc) - v(vc0)) / $reach) + (1 - v(hold)) * v(level)" \
+        ".nodeset v(vc)=$vc0 v(vfb)=$quarter v(vref)=$quarter v(fbc)=$quarter" \
+        ".control" \
+        "op" "let null = v(vfb) - v(vref)" "echo \"dancap null = \$&null\"" \
+        "tran [expr {$chop / 200.0}] [expr {$stop + $chop / 100.0}]" \
+        "let pins = v(vfb) - v(vref)"]
+
+    # Average over the whole chopper periods of each window
+    foreach window [list $first $second] name {a b} {
+        lassign $window from to
+        lappend lines "meas tran pins_$name avg pins from=$from to=$to" \
+            "meas tran ifb_$name avg i(vifb) from=$from to=$to" \
+            "meas tran iref_$name avg i(viref) from=$from to=$to" \
+            "meas tran vc_${name}0 find v(vc) at=$from" \
+            "meas tran vc_${name}1 find v(vc) at=$to"
+    }
+    foreach name [offset_figures] {
+        if {$name ne "null"} {
+            lappend lines "echo \"dancap $name = \$&$name\""
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the figures that the offset deck prints
+proc ::dancap::cell::tco_int::offset_figures {} {
+    set names {null}
+    foreach name {a b} {
+        lappend names pins_$name ifb_$name iref_$name vc_${name}0 vc_${name}1
+    }
+    return $names
+}
+
+# Return the offset of one run from its figures. Over each window V_C drifts by
+#   d = -g (x + V_os)
+# per chopper period at input level x (the integrator inverts), so the two levels
+# give the run's own g and the offset V_os, the input in series with V_FB that the
+# chopped integrator nulls: the loop settles where mean V_FB - V_REF = -V_os
+proc ::dancap::cell::tco_int::offset_result {setup raw} {
+    variable gain_range
+    foreach name [offset_figures] {
+        if {![dict exists $raw $name] || ![string is double -strict [dict get $raw $name]]} {
+            error "tco_int offset: figure $name is missing or not a number"
+        }
+    }
+    set window [dict get $setup window]
+    lassign [dict get $setup levels] low high
+    if {!($high > $low)} {
+        error "tco_int offset: the input levels '$low $high' do not rise"
+    }
+    set drift_a [expr {([dict get $raw vc_a1] - [dict get $raw vc_a0]) / $window}]
+    set drift_b [expr {([dict get $raw vc_b1] - [dict get $raw vc_b0]) / $window}]
+    set gain [expr {($drift_a - $drift_b) / ($high - $low)}]
+    set ratio [expr {$gain / [dict get $setup gain]}]
+    lassign $gain_range least most
+    if {!($ratio >= $least && $ratio <= $most)} {
+        error [format "tco_int offset: V_C drifts %.4g and %.4g mV a period at %.3g and %.3g mV in, a gain %.3g of the model's, outside %s to %s" \
+            [expr {1e3 * $drift_a}] [expr {1e3 * $drift_b}] [expr {1e3 * $low}] [expr {1e3 * $high}] $ratio $least $most]
+    }
+    set offset [expr {-($low + $high) / 2.0 - ($drift_a + $drift_b) / (2.0 * $gain)}]
+    return [dict create offset $offset gain_ratio $ratio drift_a $drift_a drift_b $drift_b \
+        ifb [expr {([dict get $raw ifb_a] + [dict get $raw ifb_b]) / 2.0}] \
+        iref [expr {([dict get $raw iref_a] + [dict get $raw iref_b]) / 2.0}] \
+        pins [expr {([dict get $raw pins_a] + [dict get $raw pins_b]) / 2.0}] null [dict get $raw null]]
+}
+
+# Run the offset bench once and return its result
+proc ::dancap::cell::tco_int::offset_bench {setup header netlist folder} {
+    foreach cell {tco_int tco_bias} {
+        if {![regexp "(?mi)^\\.subckt\\s+$cell\\s" $netlist]} {
+            error "tco_int offset: the netlist holds no $cell"
+        }
+    }
+    set raw [::dancap::runner::run int-offset [offset_deck $setup $header $netlist] [offset_figures] $folder]
+    return [offset_result $setup $raw]
+}
