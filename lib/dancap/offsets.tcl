@@ -6,6 +6,14 @@ namespace eval ::dancap::offsets {
     variable keys {cell corner temp vdd seed offset_mv}
 }
 
+# Return 1 for a finite number; string is double also takes nan and inf
+proc ::dancap::offsets::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value)) < 1e300}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
 # Return the file of one run's offset
 proc ::dancap::offsets::path {cell corner temp vdd seed} {
     foreach {name value} [list temp $temp vdd $vdd seed $seed] {
@@ -22,7 +30,7 @@ proc ::dancap::offsets::path {cell corner temp vdd seed} {
 
 # Write one run's offset, in mV, with whatever else the run adds, and return the file
 proc ::dancap::offsets::write {cell corner temp vdd seed offset_mv {more {}}} {
-    if {![string is double -strict $offset_mv]} {
+    if {![finite $offset_mv]} {
         error "offsets: offset '$offset_mv' is not a number"
     }
     set path [path $cell $corner $temp $vdd $seed]
@@ -51,7 +59,7 @@ proc ::dancap::offsets::entry {cell corner temp vdd seed} {
             error "offsets: $path has no $key"
         }
     }
-    if {![string is double -strict [dict get $entry offset_mv]]} {
+    if {![finite [dict get $entry offset_mv]]} {
         error "offsets: $path holds offset '[dict get $entry offset_mv]', not a number"
     }
     foreach {key value} [list cell $cell corner $corner] {

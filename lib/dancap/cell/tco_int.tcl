@@ -740,14 +740,16 @@ proc ::dancap::cell::tco_int::offset_deck {setup header netlist} {
         "tran [expr {$chop / 200.0}] [expr {$stop + $chop / 100.0}]" \
         "let pins = v(vfb) - v(vref)"]
 
-    # Average over the whole chopper periods of each window
+    # Average over the whole chopper periods of each window. echo prints six
+    # digits, so V_C's drift is taken in ngspice and printed on its own.
     foreach window [list $first $second] name {a b} {
         lassign $window from to
         lappend lines "meas tran pins_$name avg pins from=$from to=$to" \
             "meas tran ifb_$name avg i(vifb) from=$from to=$to" \
             "meas tran iref_$name avg i(viref) from=$from to=$to" \
             "meas tran vc_${name}0 find v(vc) at=$from" \
-            "meas tran vc_${name}1 find v(vc) at=$to"
+            "meas tran vc_${name}1 find v(vc) at=$to" \
+            "let drift_$name = vc_${name}1 - vc_${name}0"
     }
     foreach name [offset_figures] {
         if {$name ne "null"} {
@@ -762,7 +764,7 @@ proc ::dancap::cell::tco_int::offset_deck {setup header netlist} {
 proc ::dancap::cell::tco_int::offset_figures {} {
     set names {null}
     foreach name {a b} {
-        lappend names pins_$name ifb_$name iref_$name vc_${name}0 vc_${name}1
+        lappend names pins_$name ifb_$name iref_$name drift_$name
     }
     return $names
 }
@@ -775,7 +777,7 @@ proc ::dancap::cell::tco_int::offset_figures {} {
 proc ::dancap::cell::tco_int::offset_result {setup raw} {
     variable gain_range
     foreach name [offset_figures] {
-        if {![dict exists $raw $name] || ![string is double -strict [dict get $raw $name]]} {
+        if {![dict exists $raw $name] || ![::dancap::offsets::finite [dict get $raw $name]]} {
             error "tco_int offset: figure $name is missing or not a number"
         }
     }
@@ -784,8 +786,8 @@ proc ::dancap::cell::tco_int::offset_result {setup raw} {
     if {!($high > $low)} {
         error "tco_int offset: the input levels '$low $high' do not rise"
     }
-    set drift_a [expr {([dict get $raw vc_a1] - [dict get $raw vc_a0]) / $window}]
-    set drift_b [expr {([dict get $raw vc_b1] - [dict get $raw vc_b0]) / $window}]
+    set drift_a [expr {[dict get $raw drift_a] / $window}]
+    set drift_b [expr {[dict get $raw drift_b] / $window}]
     set gain [expr {($drift_a - $drift_b) / ($high - $low)}]
     set ratio [expr {$gain / [dict get $setup gain]}]
     lassign $gain_range least most

@@ -2,7 +2,7 @@
 
 dancap_sizer sizes, netlists and lays out switched-capacitor and gm-C circuits on the SKY130 1.8 V devices. Its first product is the analog core of an 8 MHz FLL-locked RC frequency reference. A ping-pong switched-capacitor resistor (SCR) is balanced against three delta-sigma switched resistors, a gm-C integrator closes the loop, and a current-starved ring VCO runs at the output frequency. The core is trimmed at three temperatures over −40 to 125 °C.
 
-The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core, its lock bench and the integrator's offset bench are listed in signoff/pending until they are built.
+The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core and its lock bench are listed in signoff/pending until they are built, and so is the integrator's offset row until tco_int meets it.
 
 ## Installing
 
@@ -82,12 +82,27 @@ benches/bal.tcl runs the extracted tco_bal in test-clock mode with the digital s
 
 The static estimate takes the run with every fine leg off and adds each fine leg's conductance (from the unit runs) and half its leakage (from the resistor tables, taken with both ends at V_FB; a leg's junction current spreads along it and splits between its two ends, and an operating point of the extracted R2 leg at tt, 125 °C read 0.52) in proportion to its word, linear in the node current. The fine legs' switching charge in the model is measured on tco_rref as extracted (`make` extracts it before sign-off), since the drawn cell's wiring couples each leg's top node unequally to its two steering gates. `make crossings` runs the bench at the crossing corners.
 
+## Integrator offset bench
+
+benches/int.tcl measures the residual input offset of the extracted, chopped tco_int while it tracks (BW low), the state that holds after lock and during every trim or supply reading. The cell runs with tco_bias and the ring's load on V_C, chopped at F_OUT/N/16. Its VFB pin sees VDD/4 behind 3 R_REF/4 with C_FB, and its VREF pin sees VDD/4 behind the divider's Thevenin resistance and decoupling, so the chopper's DC charge into either node shifts the figure as it does in the core. For the operating point an ideal servo from V_C drives the VFB pin and holds V_C at the VCO's lock value. Then the servo opens and an ideal source holds the input at −0.5 mV and later at +0.5 mV, for one chopper period each, after two periods of settling from the operating point and one after the step. V_C drifts by d = −g (x + V_os) a period at input x, so the two windows give the cell's own gain g and its offset V_os. The bench stops where g lies outside 0.25 to 4 times the model's G_M T_CHOP/C_INT.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | V_os, the input in series with V_FB that the integrator nulls. The loop settles where mean V_FB − V_REF = −V_os, so a test-clock reading leaves out −16 V_os/(3 VDD) of frequency |
+| `gain_ratio` | g of the run over the model's |
+| `drift_uv` | mean drift of V_C per chopper period over the two windows |
+| `kick_vfb_na`, `kick_vref_na` | mean current from the VDD/4 source into V_FB and into V_REF, the chopper's DC charge |
+
+An offset far outside ±0.5 mV is extrapolated on the run's own gain and tells you only that the cell has no null near zero. Each run files its figure in build/offsets/tco_int/CORNER_TEMP_VDD_SEED.tcl (a minus sign written as m, seed 0 without mismatch), a dict with `offset_mv`, the gain ratio and the two kick currents. The supply and trim benches read it with `::dancap::offsets::offset_mv`, which fails on a missing, garbled or mislabelled file.
+
+The own row int_offset holds `offset_mv` within ±0.125 mV, the supply budget's 0.02 %/V at 0.16 %/V per mV, at −30, 43 and 115 °C and at 1.62 and 1.98 V, over 3 mismatch samples at tt. A run takes about 9 s of CPU, so the row's 18 runs take under 3 minutes, and the 10 samples of supply_sensitivity_mc would take 9. You can run the row alone with `signoff sim signoff/tco.toml int --samples 3`.
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | bin/dancap_sizer | command entry, which only dispatches a step to the cells |
-| lib/dancap/ | Tcl package: kit devices and corners, design input, specification limits, ngspice runner, switch tables, netlist primitives, Magic runner, drawing primitives (draw.tcl, sourced inside Magic) and extraction reader |
+| lib/dancap/ | Tcl package: kit devices and corners, design input, specification limits, ngspice runner, switch tables, netlist primitives, Magic runner, drawing primitives (draw.tcl, sourced inside Magic), extraction reader and the integrator's filed offsets |
 | lib/dancap/cell/ | one file and namespace per cell, each with the procs size, netlist, draw and bench |
 | lib/dancap/model/ | system models: the three-point trim solver, the reference path sizing and the period model |
 | digital/ | the modulators in Verilog and their Icarus testbench |
