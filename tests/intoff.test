@@ -120,6 +120,16 @@ test intoff-setup-missing {a sizing without the lock point of a table temperatur
     ${int}::offset_setup $design [dict remove $sizing vco] tt 27 1.8
 } -returnCodes error -match glob -result {*no lock point*}
 
+test intoff-bench-outside-signoff {the bench run without signoff's settings fails} -body {
+    set saved [array get ::env]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set code [catch {exec tclsh [file join $root benches int.tcl] 2>@1} output]
+    array set ::env $saved
+    list $code [string match {*SIGNOFF_HEADER is not set*} $output]
+} -result {1 1}
+
 puts "intoff.test: filed offsets"
 
 test intoff-file-round {a written offset reads back, named by corner, temperature, supply and seed} -body {

@@ -95,7 +95,9 @@ benches/int.tcl measures the residual input offset of the extracted, chopped tco
 
 An offset far outside ±0.5 mV is extrapolated on the run's own gain and tells you only that the cell has no null near zero. Each run files its figure in build/offsets/tco_int/CORNER_TEMP_VDD_SEED.tcl (a minus sign written as m, seed 0 without mismatch), a dict with `offset_mv`, the gain ratio and the two kick currents. The supply and trim benches read it with `::dancap::offsets::offset_mv`, which fails on a missing, garbled or mislabelled file.
 
-The own row int_offset holds `offset_mv` within ±0.125 mV, the supply budget's 0.02 %/V at 0.16 %/V per mV, at −30, 43 and 115 °C and at 1.62 and 1.98 V, over 3 mismatch samples at tt. A run takes about 9 s of CPU, so the row's 18 runs take under 3 minutes, and the 10 samples of supply_sensitivity_mc would take 9. You can run the row alone with `signoff sim signoff/tco.toml int --samples 3`.
+The own row int_offset holds `offset_mv` within ±0.125 mV, the supply budget's 0.02 %/V at 0.16 %/V per mV, at −30, 43 and 115 °C and at 1.62 and 1.98 V, over 3 mismatch samples at tt. A run takes about 11 s of CPU under signoff, so the row's 18 runs take about 3.4 minutes, and the 10 samples of supply_sensitivity_mc would take 11. You can run the row alone with `signoff sim signoff/tco.toml int --samples 3`.
+
+The present tco_int fails the row by three orders of magnitude. At every chopper edge the output chopper moves each pair drain between the mirror diode (about 0.40 V while tracking) and the first stage's output (about 0.58 V), and the charge comes out of the output node, about 5 nA at 500 kHz on the extracted cell against tracking legs of 2.5 nA. V_C then rises by 1.2 to 5.4 mV a period at either input level, and still by 0.7 mV a period with 300 mV at the input, so the cell has no null while tracking. In a signoff sim of 10 samples on 2026-12-22 the extrapolated figure read −84 to −295 mV, and one run at −30 °C and 1.62 V stopped on a gain of 0.18 of the model's. The drift halves with the chopper clock and stops with the chopper held, and the schematic drifts by 1.15 mV a period against 3.07 mV extracted, the rest being the wiring on the drain nodes.
 
 ## Layout of the project
 
