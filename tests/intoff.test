@@ -108,7 +108,7 @@ test intoff-deck-track {the deck runs the cell tracking, chopped at T_CHOP, the 
     set deck [${int}::offset_deck $setup "* header" "* netlist"]
     list [regexp -line {^Xint vdd 0 vfb vref vc chop vdd 0 ibias tco_int$} $deck] \
         [regexp -line {^Vchop chop 0 dc 0 pulse\(0 1.8 1e-6 100e-12 100e-12 9.999e-7 2e-6\)$} $deck] \
-        [regexp -line {^Vlevel level 0 pwl\(0 -0.0003 6e-06 -0.0003 \S+ 0.0007\)$} $deck]
+        [regexp -line {^Vlevel level 0 pwl\(0 -0.0003 8e-06 -0.0003 \S+ 0.0007\)$} $deck]
 } -result {1 1 1}
 
 test intoff-netlist-missing {a netlist without tco_bias fails before any run} -body {

@@ -606,8 +606,9 @@ namespace eval ::dancap::cell::tco_int {
     # Chopper periods of the offset run: settling from the operating point, each
     # measured window, and settling after the input steps between the windows.
     # While tracking, the first stage's nA nodes leave V_C's drift 60 uV a period
-    # off after one period of settling and 2 uV after two.
-    variable warm_periods 2
+    # off after one period of settling, 2 uV after two and 0.2 uV after three; at
+    # a gain of 0.03 a period per volt, 1 uV of drift is 33 uV of offset.
+    variable warm_periods 3
     variable window_periods 1
     variable step_periods 1
 
@@ -617,9 +618,10 @@ namespace eval ::dancap::cell::tco_int {
     # edge of the chopper clock, as the digital side's bridges drive it
     variable chop_edge 100e-12
 
-    # Tolerances of the offset run: at reltol 1e-5 the drift per period moved by
-    # 2 uV or less and the run took twice as long
-    variable offset_options "reltol=1e-4 abstol=1e-14 vntol=1e-7 chgtol=1e-16"
+    # Tolerances of the offset run: at reltol 1e-4 the drift per period jumped by
+    # up to 2 uV from one period to the next; at 5e-5 it stays within 0.3 uV of
+    # a run at 1e-5, which takes half as long again
+    variable offset_options "reltol=5e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18"
 
     # least and greatest ratio of the run's gain per period to the model's
     variable gain_range {0.25 4.0}
@@ -710,6 +712,11 @@ proc ::dancap::cell::tco_int::offset_deck {setup header netlist} {
     set level [format "pwl(0 %.9g %.9g %.9g %.9g %.9g)" [expr {$low + $planted}] \
         $at [expr {$low + $planted}] [expr {$at + $edge}] [expr {$high + $planted}]]
 
+    # Start Newton near the first stage's bias: without these the operating point
+    # falls back on gmin stepping, 1.3 s at 27 C
+    set inner [format "v(ibias)=%.3f v(xint.sa)=%.3f v(xint.sb)=%.3f v(xint.md)=0.4 v(xint.out1)=0.58" \
+        [expr {$vdd - 0.95}] [expr {$vdd - 0.7}] [expr {$vdd - 0.7}]]
+
     # Limit the servo's swing: an unbounded one lets the operating point latch with
     # V_FB, V_REF and V_C below VSS and the preset switch on
     set reach 0.1
@@ -734,11 +741,11 @@ proc ::dancap::cell::tco_int::offset_deck {setup header netlist} {
         "Vhold hold 0 pwl(0 1 $edge 0)" \
         "Vlevel level 0 $level" \
         "Bin vfb fbc v = v(hold) * $reach * tanh((v(vc) - v(vc0)) / $reach) + (1 - v(hold)) * v(level)" \
-        ".nodeset v(vc)=$vc0 v(vfb)=$quarter v(vref)=$quarter v(fbc)=$quarter" \
+        ".nodeset v(vc)=$vc0 v(vfb)=$quarter v(vref)=$quarter v(fbc)=$quarter $inner" \
         ".control" \
-        "op" "let null = v(vfb) - v(vref)" "echo \"dancap null = \$&null\"" \
         "tran [expr {$chop / 200.0}] [expr {$stop + $chop / 100.0}]" \
-        "let pins = v(vfb) - v(vref)"]
+        "let pins = v(vfb) - v(vref)" \
+        "meas tran null find pins at=0"]
 
     # Average over the whole chopper periods of each window. echo prints six
     # digits, so V_C's drift is taken in ngspice and printed on its own.
@@ -752,9 +759,7 @@ proc ::dancap::cell::tco_int::offset_deck {setup header netlist} {
             "let drift_$name = vc_${name}1 - vc_${name}0"
     }
     foreach name [offset_figures] {
-        if {$name ne "null"} {
-            lappend lines "echo \"dancap $name = \$&$name\""
-        }
+        lappend lines "echo \"dancap $name = \$&$name\""
     }
     lappend lines "quit" ".endc" ".end"
     return "[join $lines \n]\n"

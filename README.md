@@ -84,7 +84,7 @@ The static estimate takes the run with every fine leg off and adds each fine leg
 
 ## Integrator offset bench
 
-benches/int.tcl measures the residual input offset of the extracted, chopped tco_int while it tracks (BW low), the state that holds after lock and during every trim or supply reading. The cell runs with tco_bias and the ring's load on V_C, chopped at F_OUT/N/16. Its VFB pin sees VDD/4 behind 3 R_REF/4 with C_FB, and its VREF pin sees VDD/4 behind the divider's Thevenin resistance and decoupling, so the chopper's DC charge into either node shifts the figure as it does in the core. For the operating point an ideal servo from V_C drives the VFB pin and holds V_C at the VCO's lock value. Then the servo opens and an ideal source holds the input at −0.5 mV and later at +0.5 mV, for one chopper period each, after two periods of settling from the operating point and one after the step. V_C drifts by d = −g (x + V_os) a period at input x, so the two windows give the cell's own gain g and its offset V_os. The bench stops where g lies outside 0.25 to 4 times the model's G_M T_CHOP/C_INT.
+benches/int.tcl measures the residual input offset of the extracted, chopped tco_int while it tracks (BW low), the state that holds after lock and during every trim or supply reading. The cell runs with tco_bias and the ring's load on V_C, chopped at F_OUT/N/16. Its VFB pin sees VDD/4 behind 3 R_REF/4 with C_FB, and its VREF pin sees VDD/4 behind the divider's Thevenin resistance and decoupling, so the chopper's DC charge into either node shifts the figure as it does in the core. For the operating point an ideal servo from V_C drives the VFB pin and holds V_C at the VCO's lock value. Then the servo opens and an ideal source holds the input at −0.5 mV and later at +0.5 mV, for one chopper period each, after three periods of settling from the operating point and one after the step. V_C drifts by d = −g (x + V_os) a period at input x, so the two windows give the cell's own gain g and its offset V_os. The bench stops where g lies outside 0.25 to 4 times the model's G_M T_CHOP/C_INT.
 
 | Figure | Meaning |
 |---|---|
@@ -95,9 +95,9 @@ benches/int.tcl measures the residual input offset of the extracted, chopped tco
 
 An offset far outside ±0.5 mV is extrapolated on the run's own gain and tells you only that the cell has no null near zero. Each run files its figure in build/offsets/tco_int/CORNER_TEMP_VDD_SEED.tcl (a minus sign written as m, seed 0 without mismatch), a dict with `offset_mv`, the gain ratio and the two kick currents. The supply and trim benches read it with `::dancap::offsets::offset_mv`, which fails on a missing, garbled or mislabelled file.
 
-The own row int_offset holds `offset_mv` within ±0.125 mV, the supply budget's 0.02 %/V at 0.16 %/V per mV, at −30, 43 and 115 °C and at 1.62 and 1.98 V, over 3 mismatch samples at tt. A run takes about 11 s of CPU under signoff, so the row's 18 runs take about 3.4 minutes, and the 10 samples of supply_sensitivity_mc would take 11. You can run the row alone with `signoff sim signoff/tco.toml int --samples 3`.
+The own row int_offset holds `offset_mv` within ±0.125 mV, the supply budget's 0.02 %/V at 0.16 %/V per mV, at −30, 43 and 115 °C and at 1.62 and 1.98 V, over 3 mismatch samples at tt. A run takes 12 to 15 s of CPU, so the row's 18 runs take about 4 minutes, and the 10 samples of supply_sensitivity_mc would take 13. You can run the row alone with `signoff sim signoff/tco.toml int --samples 3`.
 
-The present tco_int fails the row by three orders of magnitude. At every chopper edge the output chopper moves each pair drain between the mirror diode (about 0.40 V while tracking) and the first stage's output (about 0.58 V), and the charge comes out of the output node, about 5 nA at 500 kHz on the extracted cell against tracking legs of 2.5 nA. V_C then rises by 1.2 to 5.4 mV a period at either input level, and still by 0.7 mV a period with 300 mV at the input, so the cell has no null while tracking. In a signoff sim of 10 samples on 2026-12-22 the extrapolated figure read −84 to −295 mV, and one run at −30 °C and 1.62 V stopped on a gain of 0.18 of the model's. The drift halves with the chopper clock and stops with the chopper held, and the schematic drifts by 1.15 mV a period against 3.07 mV extracted, the rest being the wiring on the drain nodes.
+The present tco_int fails the row by three orders of magnitude. At every chopper edge the output chopper moves each pair drain between the mirror diode (about 0.40 V while tracking) and the first stage's output (about 0.58 V), and the charge comes out of the output node, about 5 nA at 500 kHz on the extracted cell against tracking legs of 2.5 nA. V_C then rises by 1.2 to 5.4 mV a period at either input level, and still by 0.7 mV a period with 300 mV at the input, so the cell has no null while tracking. In a signoff sim of 10 samples on 2026-12-22 the extrapolated figure read −86 to −213 mV. The drift halves with the chopper clock and stops with the chopper held, and the schematic drifts by 1.15 mV a period against 3.07 mV extracted, the rest being the wiring on the drain nodes.
 
 ## Layout of the project
 
