@@ -133,7 +133,7 @@ All four cases hold. Cases 1 and 4 were run in ngspice on the installed sky130A 
      - By the formula of dancap_sizer architecture (section Test clock), a residual offset V_os moves the frequency by 16 V_os/(3 VDD), which is 2,960 ppm per mV at 1.8 V, and its supply term is 16 V_os/(3 VDD²), 0.165 %/V per mV. A mismatch sample with 5 mV left after chopping gives 0.82 %/V against the 0.5 %/V limit, and the 0.02 %/V that the supply budget allots to this term allows only 0.12 mV. The locked loop_check row runs at 27 °C and 1.8 V on nominal devices, so no row sees a mismatch offset, and an integrator whose chopper cancels nothing could pass.
      - high
      - The simulated input offset of the extracted, chopped tco_int is added to every test-clock reading of the supply and trim rows, per mismatch sample.
-     - Worked from the formulas of dancap_sizer architecture, no simulation. Once tco_int is built, a transient of the extracted integrator alone on a mismatch sample (tt_mm) at 1.62 and 1.98 V, chopper running and stopped, shows the offset as the mean V_FB − V_REF that holds V_C still. The rule goes into tco_int's description, and C2 stands on the pending list under supply_sensitivity_mc. The own row int_offset (benches/int.tcl) now measures the offset of the extracted, chopped tco_int while tracking, from the drift of V_C at two input levels, at −30, 43 and 115 °C and 1.62 and 1.98 V over mismatch samples, and files each run's figure for the supply and trim benches. A 2 mV source planted in series with VFB reads back as 2.000 mV (tests/intoff.test). The present cell has no null while tracking, because its output chopper pumps about 5 nA out of the first stage's output, so the row stands on the pending list.
+     - Worked from the formulas of dancap_sizer architecture, no simulation. Once tco_int is built, a transient of the extracted integrator alone on a mismatch sample (tt_mm) at 1.62 and 1.98 V, chopper running and stopped, shows the offset as the mean V_FB − V_REF that holds V_C still. The rule goes into tco_int's description, and C2 stands on the pending list under supply_sensitivity_mc. The own row int_offset (benches/int.tcl) now measures the offset of the extracted, chopped tco_int while tracking, from the drift of V_C at two input levels, at −30, 43 and 115 °C and 1.62 and 1.98 V over mismatch samples, and files each run's figure for the supply and trim benches. A 2 mV source planted in series with VFB on the schematic while acquiring reads back as 1.998 mV (tests/intoff.test). The present cell has no null while tracking, because its output chopper pumps about 5 nA out of the first stage's output, so the row stands on the pending list.
    * - C3
      - The loop can stop for good when a reversed path is on and the VCO stalls
      - With SEL3 = 1 and the modulators frozen at S1 = S2 = 0 and S3 = 1 while EN is low, R3 pulls V_FB to 1.8 V. When EN rises, V_FB starts 1.35 V above V_REF and decays with τ_F2V ≈ 2 µs. The error integrates to 2.7 V·µs. Divided by 3 VDD/16 = 0.3375 V, the V_FB shift of a 100 % frequency error, that is 8 µs, and times the unity-gain angular frequency 2π·25 kHz the loop asks for a 126 % drop in frequency. V_C reaches the low rail, a ring without a least starve current stops, the modulators freeze in whatever state they held, and with S3 alone on the loop never restarts. A lock bench that starts from reset modulators cannot see this.

@@ -620,7 +620,7 @@ namespace eval ::dancap::cell::tco_int {
 
     # Tolerances of the offset run: at reltol 1e-4 the drift per period jumped by
     # up to 2 uV from one period to the next; at 5e-5 it stays within 0.3 uV of
-    # a run at 1e-5, which takes half as long again
+    # a run at 1e-5, which takes nearly twice as long
     variable offset_options "reltol=5e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18"
 
     # least and greatest ratio of the run's gain per period to the model's
