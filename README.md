@@ -2,7 +2,7 @@
 
 dancap_sizer sizes, netlists and lays out switched-capacitor and gm-C circuits on the SKY130 1.8 V devices. Its first product is the analog core of an 8 MHz FLL-locked RC frequency reference. A ping-pong switched-capacitor resistor (SCR) is balanced against three delta-sigma switched resistors, a gm-C integrator closes the loop, and a current-starved ring VCO runs at the output frequency. The core is trimmed at three temperatures over −40 to 125 °C.
 
-The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core (tco_core) places tco_bal, tco_int, tco_vco and a second tco_bias for the integrator in one layout, signed off in the same four checks. Its lock bench and the integrator's offset bench are listed in signoff/pending until they are built.
+The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core (tco_core) places tco_bal, tco_int, tco_vco and a second tco_bias for the integrator in one layout, signed off in the same four checks. Its lock bench is listed in signoff/pending until it is built, and so is the integrator's offset row until tco_int meets it.
 
 ## Installing
 
@@ -97,12 +97,29 @@ BW is a port beyond the plan's list, because the acquisition counter of the digi
 
 The layout keeps tco_bal in its own frame and carries its metal3 channel to the right. tco_int stands above the channel to the right of tco_rref, the second tco_bias in the free corner between them, and tco_vco, turned half round, under a deeper part of the channel to the right of tco_vref. Every block port drops to its track on metal2. The ports of tco_bal stay where it has them, SEL1 to SEL3 are carried up to the top edge, and CHOP, BW, CKSEL, CKEXT and CKOUT leave at the right edge. The cell measures 387.92 by 218.08 µm (84,598 µm²), over the 80,000 µm² of the specification. tco_bal alone takes 69,355 µm², and with tco_int and tco_vco the blocks take 84,700 µm² before any wiring.
 
+## Integrator offset bench
+
+benches/int.tcl measures the residual input offset of the extracted, chopped tco_int while it tracks (BW low), the state that holds after lock and during every trim or supply reading. The cell runs with tco_bias and the ring's load on V_C, chopped at F_OUT/N/16. Its VFB pin sees VDD/4 behind 3 R_REF/4 with C_FB, and its VREF pin sees VDD/4 behind the divider's Thevenin resistance and decoupling, so the chopper's DC charge into either node shifts the figure as it does in the core. For the operating point an ideal servo from V_C drives the VFB pin and holds V_C at the VCO's lock value. Then the servo opens and an ideal source holds the input at −0.5 mV and later at +0.5 mV, for one chopper period each, after three periods of settling from the operating point and one after the step. V_C drifts by d = −g (x + V_os) a period at input x, so the two windows give the cell's own gain g and its offset V_os. The bench stops where g lies outside 0.25 to 4 times the model's G_M T_CHOP/C_INT.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | V_os, the input in series with V_FB that the integrator nulls. The loop settles where mean V_FB − V_REF = −V_os, so a test-clock reading leaves out −16 V_os/(3 VDD) of frequency |
+| `gain_ratio` | g of the run over the model's |
+| `drift_uv` | mean drift of V_C per chopper period over the two windows |
+| `kick_vfb_na`, `kick_vref_na` | mean current from the VDD/4 source into V_FB and into V_REF, the chopper's DC charge |
+
+An offset far outside ±0.5 mV is extrapolated on the run's own gain and tells you only that the cell has no null near zero. Each run files its figure in build/offsets/tco_int/CORNER_TEMP_VDD_SEED.tcl (a minus sign written as m, seed 0 without mismatch), a dict with `offset_mv`, the gain ratio and the two kick currents. The supply and trim benches read it with `::dancap::offsets::offset_mv`, which fails on a missing, garbled or mislabelled file.
+
+The own row int_offset holds `offset_mv` within ±0.125 mV, the supply budget's 0.02 %/V at 0.16 %/V per mV, at −30, 43 and 115 °C and at 1.62 and 1.98 V, over 3 mismatch samples at tt. A run takes 12 to 15 s of CPU, so the row's 18 runs take about 4 minutes, and the 10 samples of supply_sensitivity_mc would take 13. You can run the row alone with `signoff sim signoff/tco.toml int --samples 3`.
+
+The present tco_int fails the row by three orders of magnitude. At every chopper edge the output chopper moves each pair drain between the mirror diode (about 0.40 V while tracking) and the first stage's output (about 0.58 V), and the charge comes out of the output node, about 5 nA at 500 kHz on the extracted cell against tracking legs of 2.5 nA. V_C then rises by 1.2 to 5.4 mV a period at either input level, and still by 0.7 mV a period with 300 mV at the input, so the cell has no null while tracking. In a signoff sim of 10 samples on 2026-12-22 the extrapolated figure read −86 to −213 mV. The drift halves with the chopper clock and stops with the chopper held, and the schematic drifts by 1.15 mV a period against 3.07 mV extracted, the rest being the wiring on the drain nodes.
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | bin/dancap_sizer | command entry, which only dispatches a step to the cells |
-| lib/dancap/ | Tcl package: kit devices and corners, design input, specification limits, ngspice runner, switch tables, netlist primitives, Magic runner, drawing primitives (draw.tcl, sourced inside Magic) and extraction reader |
+| lib/dancap/ | Tcl package: kit devices and corners, design input, specification limits, ngspice runner, switch tables, netlist primitives, Magic runner, drawing primitives (draw.tcl, sourced inside Magic), extraction reader and the integrator's filed offsets |
 | lib/dancap/cell/ | one file and namespace per cell, each with the procs size, netlist and draw, and a bench where the cell has one; tco_core.tcl assembles the core |
 | lib/dancap/model/ | system models: the three-point trim solver, the reference path sizing and the period model |
 | digital/ | the modulators in Verilog and their Icarus testbench |
