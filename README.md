@@ -95,7 +95,7 @@ tco_core holds the blocks below. The switch drivers of the reference paths are t
 
 BW is a port beyond the plan's list, because the acquisition counter of the digital side steps the integrator's bandwidth through it. tco_int's IBIAS is a diode-connected PMOS from VDD whose current leaves through the pin into the NMOS sink of tco_bias, and `size tco_core` checks both netlists for that. The sizing of tco_int reads 0.67 to 1.47 µA from that pair over the corners (0.96 µA at tt, 27 °C, against ΔV_GS/R = 0.105 V/105 kΩ = 1.0 µA).
 
-The layout keeps tco_bal in its own frame and carries its metal3 channel to the right. tco_int stands above the channel to the right of tco_rref, the second tco_bias in the free corner between them, and tco_vco, turned half round, under a deeper part of the channel to the right of tco_vref. Every block port drops to its track on metal2. The ports of tco_bal stay where it has them, SEL1 to SEL3 are carried up to the top edge, and CHOP, BW, CKSEL, CKEXT and CKOUT leave at the right edge. The cell measures 387.92 by 218.08 µm (84,598 µm²), over the 80,000 µm² of the specification. tco_bal alone takes 69,355 µm², and with tco_int and tco_vco the blocks take 84,700 µm² before any wiring.
+The layout keeps tco_bal in its own frame and carries its metal3 channel to the right. tco_int stands above the channel to the right of tco_rref, the second tco_bias in the free corner between them, and tco_vco, turned half round, under a deeper part of the channel to the right of tco_vref. Every block port drops to its track on metal2. The ports of tco_bal stay where it has them, SEL1 to SEL3 are carried up to the top edge, and CHOP, BW, CKSEL, CKEXT and CKOUT leave at the right edge. The cell measures 384.94 by 214.76 µm (82,670 µm²), over the 80,000 µm² of the specification. tco_bal alone takes 67,654 µm², and with tco_int and tco_vco the blocks take 83,000 µm² before any wiring.
 
 ## Integrator offset bench
 
