@@ -190,4 +190,37 @@ test int-ac-current {the integrator's supply current matches the sizing's refere
 } -result {1 1}
 
 file delete -force $::env(DANCAP_BUILD)
+puts "int.test: crossing figures"
+
+# Return AC figures of a run: DC gains and 1 kHz phases of the four cases
+proc crossing_run {dc_a dc_t {phase 90.0}} {
+    return [dict create dc_a1 $dc_a dc_t1 $dc_t p1k_a1 $phase p1k_a0 $phase p1k_t1 $phase p1k_t0 $phase]
+}
+
+test int-crossing-pass {gains of 80.1 and 90 dB with +90 degrees pass and print in dB} -body {
+    lassign [::dancap::cell::tco_int::crossing_figures [crossing_run [expr {10 ** (80.1 / 20)}] 31623.0] 80] gains failures
+    list [lmap gain $gains {format %.1f $gain}] $failures
+} -result {{80.1 90.0} {}}
+
+test int-crossing-low-track {a tracking gain just under 80 dB fails, the acquiring gain still passes} -body {
+    lindex [::dancap::cell::tco_int::crossing_figures [crossing_run 31623.0 [expr {10 ** (79.9 / 20)}]] 80] 1
+} -result {{DC gain 79.9 dB while tracking}}
+
+test int-crossing-low-acquire {an acquiring gain just under 80 dB fails in the other order} -body {
+    lindex [::dancap::cell::tco_int::crossing_figures [crossing_run [expr {10 ** (79.9 / 20)}] 31623.0] 80] 1
+} -result {{DC gain 79.9 dB while acquiring}}
+
+test int-crossing-sign {a phase of -90 degrees, a swapped sense, fails in every case} -body {
+    llength [lindex [::dancap::cell::tco_int::crossing_figures [crossing_run 31623.0 31623.0 -90.0] 80] 1]
+} -result 4
+
+test int-crossing-missing {a run without its tracking gain fails} -body {
+    ::dancap::cell::tco_int::crossing_figures [dict remove [crossing_run 31623.0 31623.0] dc_t1] 80
+} -returnCodes error -result {tco_int crossings: dc_t1 is missing or has no number}
+
+test int-crossing-garbled {a gain that is no number, or not above zero, fails} -body {
+    list [catch {::dancap::cell::tco_int::crossing_figures [crossing_run 1e4x 31623.0] 80} one] $one \
+        [catch {::dancap::cell::tco_int::crossing_figures [crossing_run 0.0 31623.0] 80} two] $two
+} -result {1 {tco_int crossings: dc_a1 is missing or has no number} 1 {tco_int crossings: the DC gain while acquiring is 0.0}}
+
 cleanupTests

@@ -542,14 +542,17 @@ proc ::dancap::cell::tco_int::model_figures {sizing key} {
 # Return the deck of the AC bench at one corner and temperature: a copy of
 # tco_bias and tco_int for each BW and CHOP state, V_C held near mid-rail by a
 # feedback path that opens above a few nHz, and the ring's load on V_C
-proc ::dancap::cell::tco_int::ac_deck {design sizing corner temp} {
+proc ::dancap::cell::tco_int::ac_deck {design sizing corner temp {text ""}} {
     variable c_load
+    if {$text eq ""} {
+        set text [netlist $sizing]
+    }
     set vdd [dict get $design vdd]
     set vref [expr {$vdd / 4.0}]
     set lines [list "* tco_int AC bench, $corner, $temp C" \
         [::dancap::kit::models [dict get $design kit] $corner] \
         [::dancap::cell::tco_bias::netlist [::dancap::cell::tco_bias::size $design]] \
-        [netlist $sizing] ".option temp=$temp" \
+        $text ".option temp=$temp" \
         "Vdd vdd 0 $vdd" "Vref vref 0 $vref" "Vset vset 0 [expr {$vdd / 2.0}]"]
     foreach case {a1 a0 t1 t0} bw {1 1 0 0} chop {1 0 1 0} {
         lappend lines "Vdi$case vdd vdi$case 0" \
@@ -598,6 +601,62 @@ proc ::dancap::cell::tco_int::ac_figures {} {
 proc ::dancap::cell::tco_int::ac {design sizing {corner tt} {temp 27}} {
     return [::dancap::runner::run int-ac-$corner-[string map {- m} $temp] \
         [ac_deck $design $sizing $corner $temp] [ac_figures]]
+}
+
+# Return the crossing figures of one AC run at VDD: the DC gain in dB while
+# acquiring and tracking, and the failures against the least gain and the sign
+proc ::dancap::cell::tco_int::crossing_figures {figures least_db} {
+    set result {}
+    set failures {}
+    foreach state {a t} name {acquiring tracking} {
+        foreach key [list dc_${state}1 p1k_${state}1 p1k_${state}0] {
+            if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+                error "tco_int crossings: $key is missing or has no number"
+            }
+        }
+        set gain [dict get $figures dc_${state}1]
+        if {$gain <= 0} {
+            error "tco_int crossings: the DC gain while $name is $gain"
+        }
+        set db [expr {20.0 * log10($gain)}]
+        lappend result $db
+        if {$db < $least_db} {
+            lappend failures [format "DC gain %.1f dB while %s" $db $name]
+        }
+        foreach chop {1 0} {
+            set phase [expr {fmod([dict get $figures p1k_${state}$chop] + 720.0, 360.0)}]
+            if {abs($phase - 90.0) >= 5.0} {
+                lappend failures [format "phase %.1f deg at 1 kHz while %s, chopper %d, not +90" $phase $name $chop]
+            }
+        }
+    }
+    return [list $result $failures]
+}
+
+# Run the AC bench on the extracted cell at the crossing corners, outside CI, and
+# hold the DC gain in both states and the integrator's sign
+proc ::dancap::cell::tco_int::crossings {design} {
+    set path [::dancap::build extracted tco_int.spice]
+    if {![file readable $path]} {
+        error "no extracted netlist at $path: run 'signoff extract signoff/tco.toml tco_int' first"
+    }
+    set text [::dancap::slurp $path]
+    set sizing [::dancap::sizing tco_int $design]
+    set least [dict get $design int_gain_db]
+    set lines [list [format "%-7s %6s %6s %14s %14s" corner temp vdd "acquire dB" "track dB"]]
+    set failures {}
+    foreach crossing [::dancap::kit::crossings] {
+        lassign $crossing corner temp vdd
+        set figures [::dancap::runner::run int-ac-$corner-[string map {- m} $temp] \
+            [ac_deck [dict replace $design vdd $vdd] $sizing $corner $temp $text] [ac_figures] \
+            [::dancap::build crossings int-$corner-[string map {- m} $temp]]]
+        lassign [crossing_figures $figures $least] gains found
+        lappend lines [format "%-7s %6s %6s %14.1f %14.1f" $corner $temp $vdd {*}$gains]
+        foreach failure $found {
+            lappend failures "$corner at $temp C, $vdd V: $failure"
+        }
+    }
+    ::dancap::crossings_report tco_int [join $lines \n] $failures "$least dB of DC gain in both states with the integrator's sign"
 }
 
 # Offset bench
