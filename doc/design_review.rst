@@ -192,8 +192,8 @@ The third review read the revised reference paths. Each row names the test, run 
      - A buffer that meets a mean-offset row can still break the linearity limit
      - The V_FB sawtooth leaves about 10 mV at each toggle when the buffer holds only the mean.
      - medium
-     - tco_buf is a two-integrator loop with a class-AB output of six bias units and 6.65 pF from V_FB to V_BUF; its own toggle bench drives the fine legs as tco_rref draws them, since ideal legs hid a 6 mV error at ss −40 °C.
-     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner. In the .ci/run of 2026-12-22 on two cores it read 1.52 mV at tt, 1.48 mV at ss_cold and 1.75 mV at ff_hot, against 0.14 to 0.45 mV on the buffer's own bench (tests/buf.test and the toggle runs of its sizing), so the row stands unmet on the pending list with the four attempts made.
+     - tco_buf is a two-integrator loop with a 2 µm PMOS pair, a 1 µm NMOS mirror, a mirrored pull-up and 6.65 pF from V_FB to V_BUF. The class-AB pull-up of an earlier draw was dropped, because its 1 µs gate tail left 1.5 to 1.75 mV at the toggles. Its own toggle bench drives the fine legs as tco_rref draws them, since ideal legs hid a 6 mV error at ss −40 °C.
+     - Own row buffer_offset, V_BUF − V_FB sampled at the toggle instants of the balance bench on the extracted tco_bal at every corner. In the .ci/run of 2026-12-22 on two cores with the redrawn buffer it read 0.50 mV at tt, 0.73 mV at ss_cold and 1.61 mV at ff_hot, where the bench runs R2's reversed fine leg onto V_BUF for single periods. The row stands unmet at ff_hot on the pending list with the attempts made.
 
 Probe decks
 -----------

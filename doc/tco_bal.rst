@@ -59,7 +59,7 @@ Blocks
    * - tco_vref
      - eight 250 kΩ res_xhigh_po units (six over two) in a common-centroid row with a dummy at each end, and 3.5 pF of MIM decoupling
    * - tco_buf
-     - two-integrator unity-gain buffer: PMOS pair, class-AB output of six bias units (its pull-up gate fed from the first stage through 0.4 pF and biased through 2.5 MΩ), 6.65 pF from V_FB to V_BUF, 48 to 52° of phase margin on its drawn load
+     - two-integrator unity-gain buffer: 2 µm PMOS pair, 1 µm NMOS mirror, an output of nine bias units under a mirrored pull-up, 6.65 pF from V_FB to V_BUF, 44.5° of phase margin on its drawn load at tt, 27 °C
    * - tco_bias
      - beta multiplier on a res_xhigh_po resistor with start-up, off while EN is low
 
@@ -68,7 +68,7 @@ The sizes of every block are in build/sizing/BLOCK.txt after ``make size``. The 
 Balance bench
 -------------
 
-The figures below are from the .ci/run of 2026-12-22 on two cores (build/signoff/tco/spec/bal/CORNER/command.log), on the extracted tco_bal at the three corners of the specification. F_i is the static balance of each path's 100 kΩ unit leg alone, against the period model's. The gap is modulated minus static in ppm of the balance figure, with the fine words rounded to 3 bits, at the words where the model's gap is largest; at ff_hot no trim solution reached 600 ppm, so the bench moved the worst solution's fine words. The period model takes the fine legs' switching charge from tco_rref as extracted.
+The figures below are from the .ci/run of 2026-12-22 on two cores with the redrawn buffer (build/signoff/tco/spec/bal/CORNER/command.log), on the extracted tco_bal at the three corners of the specification. F_i is the static balance of each path's 100 kΩ unit leg alone, against the period model's. The gap is modulated minus static in ppm of the balance figure, with the fine words rounded to 3 bits, at the words where the model's gap is largest. At ff_hot no trim solution reached 600 ppm, so the bench moved the worst solution's fine words and then R2's static code. The period model takes the fine legs' switching charge from tco_rref as extracted.
 
 .. list-table::
    :header-rows: 1
@@ -78,18 +78,18 @@ The figures below are from the .ci/run of 2026-12-22 on two cores (build/signoff
      - Gap at worst words, bench / model (ppm)
      - V_BUF − V_FB at toggles (mV)
    * - tt, 27 °C
-     - +0.184 to +0.185
-     - −529 / −613 (card ss words)
-     - 1.52
+     - +0.172 to +0.173
+     - −660 / −613 (card ss words)
+     - 0.50
    * - ss_cold, −40 °C
-     - +0.189 to +0.231
-     - −3 / −607 (card ss words)
-     - 1.48
+     - +0.184 to +0.229
+     - −422 / −607 (card ss words)
+     - 0.73
    * - ff_hot, 125 °C
-     - +0.095 to +0.246
-     - +340 / −571 (card ss codes, fine words moved; not judged)
-     - 1.75
+     - +0.090 to +0.242
+     - −29 / −666 (card ss codes, R2's code and the fine words moved)
+     - 1.61
 
-balance_static holds at every corner, and period_model at tt. period_model at ss_cold and ff_hot and buffer_offset stand on signoff/pending with their figures and the attempts made. lock_wander, from the period model's closed loop at 8 kHz after acquisition, is 377 ppm. The period model picked C_FB/C_R = 48, where its worst gap is −169 ppm and its worst drift from −40 to 125 °C is 172 ppm (build/sizing/tco_rref.txt).
+balance_static holds at every corner, and period_model at tt and ss_cold. period_model and buffer_offset at ff_hot stand on signoff/pending with their figures and the attempts made. lock_wander, from the period model's closed loop at 8 kHz after acquisition, is 377.95 ppm. The period model picked C_FB/C_R = 48, where its worst gap is −169 ppm and its worst drift from −40 to 125 °C is 172 ppm (build/sizing/tco_rref.txt).
 
-Every run starts from the operating point with EN high and V_FB held for one period at the period model's mean, and the mean of V_FB is settled from two windows of whole periods with the node's time constant, so that a run needs about 12 periods instead of the 100 that settling from rest would take. The runs share one ngspice session and change their sources with ``alter``. In that run ss_cold took about 28 minutes of one core, including the fine legs' switching-charge run on the extracted tco_rref and the nominal words, which the bench no longer runs.
+Every run starts from the operating point with EN high and V_FB held for one period at the period model's mean, and the mean of V_FB is settled from two windows of whole periods with the node's time constant, so that a run needs about 12 periods instead of the 100 that settling from rest would take. The runs share one ngspice session and change their sources with ``alter``. The whole sign-off stage, with the three corners of this bench, took 752 s of that run on two cores.
