@@ -16,7 +16,7 @@ namespace eval ::dancap::draw {
     }
     variable rules [dict merge $::sky130::ruleset $own]
     variable grid 0.005
-    namespace export u rect extent shift via1 via2 via3 tap pin rule
+    namespace export u um rect_box bounds label_box label_layers rect extent shift via1 via2 via3 tap pin rule
 }
 
 # Return one rule value
@@ -114,4 +114,46 @@ proc ::dancap::draw::pin {name index layer x0 y0 x1 y1 {use ""}} {
     if {$use ne ""} {
         port use $use
     }
+}
+
+# Return internal units as um
+proc ::dancap::draw::um {values} {
+    variable grid
+    return [lmap value $values {expr {$value * $grid}}]
+}
+
+# Set the box to an area in um
+proc ::dancap::draw::rect_box {x0 y0 x1 y1} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+}
+
+# Return the bounding box of an instance
+proc ::dancap::draw::bounds {name} {
+    select clear
+    select cell $name
+    set found [um [select bbox]]
+    select clear
+    return $found
+}
+
+# Return the box of a port label of a placed block
+proc ::dancap::draw::label_box {instance port} {
+    if {[catch {findlabel $instance/$port}]} {
+        error "$instance: no label $port found in the placed instance"
+    }
+    return [um [box values]]
+}
+
+# Read the layer of every port label of a block from its file
+proc ::dancap::draw::label_layers {block} {
+    set layers [dict create]
+    set channel [open $block.mag]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} {
+            dict set layers $name $layer
+        }
+    }
+    return $layers
 }

@@ -52,9 +52,6 @@ namespace eval ::dancap::cell::tco_bal {
         set channel_nets {VDD EN VREF ibias VBUF VFB VSS}
         set edge_nets {PHA PHB}
 
-        proc um {values} {
-            return [lmap value $values {expr {$value * $::grid}}]
-        }
 
         # Return 1 when no paint of a layer lies in an area, but for the net
         # under a label
@@ -70,40 +67,6 @@ namespace eval ::dancap::cell::tco_bal {
             set found [select bbox]
             select clear
             return [expr {$found eq {0 0 1 1}}]
-        }
-        proc rect_box {x0 y0 x1 y1} {
-            box values [u $x0] [u $y0] [u $x1] [u $y1]
-        }
-
-        # Return the bounding box of an instance
-        proc bounds {name} {
-            select clear
-            select cell $name
-            set found [um [select bbox]]
-            select clear
-            return $found
-        }
-
-        # Read the layer of every port label of a block from its file
-        proc label_layers {block} {
-            set layers [dict create]
-            set channel [open $block.mag]
-            set text [read $channel]
-            close $channel
-            foreach line [split $text \n] {
-                if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} {
-                    dict set layers $name $layer
-                }
-            }
-            return $layers
-        }
-
-        # Return the box of a port label of a placed block
-        proc label_box {instance port} {
-            if {[catch {findlabel $instance/$port}]} {
-                error "$instance: no label $port found in the placed instance"
-            }
-            return [um [box values]]
         }
 
         # Step from a layer to metal2 with a via stack at a point

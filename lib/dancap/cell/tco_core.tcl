@@ -28,12 +28,6 @@ namespace eval ::dancap::cell::tco_core {
         set out 0.4
         set layers {metal1 metal2 metal3 metal4 li poly ndiff pdiff nwell}
 
-        proc um {values} {
-            return [lmap value $values {expr {$value * $::grid}}]
-        }
-        proc rect_box {x0 y0 x1 y1} {
-            box values [u $x0] [u $y0] [u $x1] [u $y1]
-        }
 
         # Return the bounding box of the paint of layers in an area, empty if none
         proc found {layers x0 y0 x1 y1} {
@@ -54,37 +48,6 @@ namespace eval ::dancap::cell::tco_core {
                 }
             }
             return $result
-        }
-
-        # Return the bounding box of an instance
-        proc bounds {name} {
-            select clear
-            select cell $name
-            set result [um [select bbox]]
-            select clear
-            return $result
-        }
-
-        # Return the box of a port label of a placed block
-        proc label_box {instance port} {
-            if {[catch {findlabel $instance/$port}]} {
-                error "$instance: no label $port found in the placed instance"
-            }
-            return [um [box values]]
-        }
-
-        # Read the layer of every port label of a block from its file
-        proc label_layers {block} {
-            set layers [dict create]
-            set channel [open $block.mag]
-            set text [read $channel]
-            close $channel
-            foreach line [split $text \n] {
-                if {[regexp {^[rf]label\s+(\S+)\s.*\s(\S+)$} $line -> layer name]} {
-                    dict set layers $name $layer
-                }
-            }
-            return $layers
         }
 
         # Load a block far from the cell, turned half round where asked
