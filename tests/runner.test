@@ -82,5 +82,32 @@ test runner-no-ngspice {a missing ngspice fails} -setup {
     auto_reset
 } -returnCodes error -result {ngspice is not on PATH}
 
+puts "runner.test: one cached run per corner and temperature"
+
+# Return a deck that prints a value made of the corner's index and the temperature
+proc point_deck {corner temp} {
+    set value [expr {[lsearch {tt ss} $corner] * 1000 + $temp}]
+    return [list "* point $corner $temp\nV1 a 0 $value\nR1 a 0 1k\n.control\nop\nlet x = v(a)\necho \"dancap x = \$&x\"\n.endc\n.end\n" {x}]
+}
+
+test runner-points {each corner gathers its temperatures, a minus sign kept, from four runs} -body {
+    set folder [file join $::env(DANCAP_BUILD) points]
+    ::dancap::runner::cached_points points $folder {tt ss} {-40 125} point_deck \
+        {apply {{temp raw} {dict create $temp [expr {int([dict get $raw x])}]}}}
+} -result {tt {-40 -40 125 125} ss {-40 960 125 1125}}
+
+test runner-points-cached {a second call reads every run from its cache file} -body {
+    set folder [file join $::env(DANCAP_BUILD) points]
+    ::dancap::runner::cached_points points $folder {tt ss} {-40 125} point_deck \
+        {apply {{temp raw} {dict create $temp [expr {int([dict get $raw x])}]}}}
+    lsort [lmap path [glob -directory $folder *.tcl] {lindex [split [file tail $path] -] 0}]
+} -result {ss_125 ss_m40 tt_125 tt_m40}
+
+test runner-points-missing {a run that prints no figure fails} -body {
+    ::dancap::runner::cached_points gone [file join $::env(DANCAP_BUILD) gone] {tt} {27} \
+        {apply {{corner temp} {list "* no figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n" {x}}}} \
+        {apply {{temp raw} {dict create $temp 0}}}
+} -returnCodes error -match glob -result {*x*}
+
 file delete -force $::env(DANCAP_BUILD)
 cleanupTests

@@ -207,3 +207,30 @@ proc ::dancap::runner::cached {kind folder jobs fit {limit 0}} {
     }
     return $tables
 }
+
+# Run one cached deck per corner and temperature, so that two cores share the runs
+# evenly, and return {corner {temp table}}. deck takes a corner and a temperature and
+# returns {deck figures}; fit takes a temperature and a run's figures and returns
+# {temp table}
+proc ::dancap::runner::cached_points {kind folder corners temps deck fit {limit 0}} {
+    set jobs {}
+    set temp_of [dict create]
+    foreach corner $corners {
+        foreach temp $temps {
+            set tag ${corner}_[string map {- m} $temp]
+            dict set temp_of $tag $temp
+            lappend jobs [list $tag {*}[{*}$deck $corner $temp]]
+        }
+    }
+    set by_tag [list apply {{fit temp_of tag raw} {{*}$fit [dict get $temp_of $tag] $raw}} $fit $temp_of]
+    set runs [cached $kind $folder $jobs $by_tag $limit]
+
+    # gather each corner's temperatures into one table
+    set tables [dict create]
+    foreach corner $corners {
+        foreach temp $temps {
+            dict set tables $corner $temp [dict get $runs ${corner}_[string map {- m} $temp] $temp]
+        }
+    }
+    return $tables
+}

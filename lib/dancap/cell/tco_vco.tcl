@@ -527,28 +527,13 @@ proc ::dancap::cell::tco_vco::tables {design sizing {corners ""}} {
     set vcs [vc_points $design]
     set vdd [dict get $design vdd]
     set text [with_wiring [netlist $sizing] [dict get $sizing stages]]
-    # run one deck per corner and temperature, so that two cores share the runs evenly
-    set jobs {}
-    foreach corner $corners {
+    set deck [list apply {{design text vdd vcs corner temp} {
         set prelude "[::dancap::kit::models [dict get $design kit] $corner]\n.option seed=1\n$text"
-        foreach temp $temps {
-            lappend jobs [list ${corner}_[string map {- m} $temp] \
-                [deck "tco_vco table at $corner, $temp C" $prelude $vdd [list $temp] $vcs] [figures 1 [llength $vcs]]]
-        }
-    }
-    set fit [list apply {{vcs tag raw} {
-        ::dancap::cell::tco_vco::fit [list [string map {m -} [lindex [split $tag _] end]]] $vcs $raw
-    }} $vcs]
-    set runs [::dancap::runner::cached vco [::dancap::build vco] $jobs $fit 2]
-
-    # gather each corner's temperatures into one table
-    set tables [dict create]
-    foreach corner $corners {
-        foreach temp $temps {
-            dict set tables $corner $temp [dict get $runs ${corner}_[string map {- m} $temp] $temp]
-        }
-    }
-    return $tables
+        list [::dancap::cell::tco_vco::deck "tco_vco table at $corner, $temp C" $prelude $vdd [list $temp] $vcs] \
+            [::dancap::cell::tco_vco::figures 1 [llength $vcs]]
+    }} $design $text $vdd $vcs]
+    set fit [list apply {{vcs temp raw} {::dancap::cell::tco_vco::fit [list $temp] $vcs $raw}} $vcs]
+    return [::dancap::runner::cached_points vco [::dancap::build vco] $corners $temps $deck $fit 2]
 }
 
 # Return the sizing of the cell: the first candidate whose table covers the range

@@ -511,29 +511,14 @@ proc ::dancap::model::paths::toggles {design text ports {corners ""} {temps ""} 
     if {$temps eq ""} {
         set temps $toggle_temps
     }
-    # run one deck per corner and temperature, so that two cores share the runs evenly
     set figures [lmap name {on1 on2 on3 q1 q2 q3 base} {string cat t0. $name}]
-    set jobs {}
-    foreach corner $corners {
-        foreach temp $temps {
-            lappend jobs [list ${corner}_[string map {- m} $temp] \
-                [toggle_deck $design $corner $text $ports [list $temp] $cell $tie] $figures]
-        }
-    }
-    set period [::dancap::design::period $design]
-    set fit [list apply {{period tag raw} {
-        ::dancap::model::paths::toggle_table $period [list [string map {m -} [lindex [split $tag _] end]]] $tag $raw
-    }} $period]
-    set tables [::dancap::runner::cached toggles [::dancap::build toggles] $jobs $fit]
-
-    # gather each corner's temperatures into one table
-    set result [dict create]
-    foreach corner $corners {
-        foreach temp $temps {
-            dict set result $corner $temp [dict get $tables ${corner}_[string map {- m} $temp] $temp]
-        }
-    }
-    return $result
+    set deck [list apply {{design text ports cell tie figures corner temp} {
+        list [::dancap::model::paths::toggle_deck $design $corner $text $ports [list $temp] $cell $tie] $figures
+    }} $design $text $ports $cell $tie $figures]
+    set fit [list apply {{period temp raw} {
+        ::dancap::model::paths::toggle_table $period [list $temp] {} $raw
+    }} [::dancap::design::period $design]]
+    return [::dancap::runner::cached_points toggles [::dancap::build toggles] $corners $temps $deck $fit]
 }
 
 # Return the figure tags of the toggle temperatures: cold and hot for the
