@@ -1145,19 +1145,17 @@ proc ::dancap::cell::tco_bal::stretched {rref alphas} {
     variable bits
     set steps [expr {1 << $bits}]
     set choices [list 1 [expr {$steps / 2}] [expr {$steps - 1}]]
-    set result {{}}
-    foreach name {R1 R2 R3} item [setting $rref $alphas] {
-        set fine [dict get $rref model paths $name fine]
-        set sign [expr {[dict get $item sel] ? -3.0 : 1.0}]
+    set settings {{}}
+    foreach item [setting $rref $alphas] {
         set next {}
-        foreach partial $result {
+        foreach partial $settings {
             foreach d $choices {
-                lappend next [linsert $partial end [expr {$sign * ([dict get $item c] + $d / double($steps)) * $fine}]]
+                lappend next [linsert $partial end [dict replace $item d $d]]
             }
         }
-        set result $next
+        set settings $next
     }
-    return $result
+    return [lmap one $settings {shares $rref $one}]
 }
 
 # Return model paths with every fine leg off
