@@ -52,7 +52,7 @@ The specification's limits are read from signoff/tco.limits.toml, never copied i
 
 `signoff run signoff/tco.toml` judges the build: DRC, LVS, extraction and LEF of each cell, and the specification rows on the extracted netlists at the corners tt, ss_cold and ff_hot. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, and no release is made while that list holds a row.
 
-signoff/pending has one row for each row, cell and fault of the specification that is not built or not yet met, with its reason. Rows keyed `tco:CHECK:ITEM` are judged by `signoff`. Rows keyed `tco_core:...` name the cells, faults and stretch rows that do not exist yet. signoff/tco.limits.toml is the locked specification and is never edited.
+signoff/pending has one row for each row, cell and fault of the specification that is not built or not yet met, with its reason. Rows keyed `tco:CHECK:ITEM` are judged by `signoff`. Rows keyed `tco_core:...` name the own rows, rules, faults and stretch rows that are not built or not met yet. signoff/tco.limits.toml is the locked specification and is never edited.
 
 ## SCR sizing
 
