@@ -63,7 +63,7 @@ test core-size-missing {a block that is not sized fails the core's sizing} -body
 
 puts "core: netlist"
 
-test core-netlist-ports {the core's ports follow the plan's list with BW beside CHOP} -body {
+test core-netlist-ports {the core's ports are the architecture's list of core ports with BW beside CHOP} -body {
     built_sizings
     set text [${core}::netlist [${core}::size $design]]
     regexp -line {^\.subckt tco_core (.*)$} $text -> ports

@@ -329,8 +329,8 @@ proc ::dancap::cell::tco_core::net {block port} {
 }
 
 # Return the ports of tco_core: supplies, clocks, controls, then the probed nodes.
-# BW is a port beyond the core's list in the plan, because the acquisition counter
-# of the digital side steps the integrator's bandwidth through it.
+# BW is an extra port, because the acquisition counter of the digital side steps
+# the integrator's bandwidth through it.
 proc ::dancap::cell::tco_core::outer {sizing} {
     set bal [dict get $sizing ports tco_bal]
     set s [lsearch -all -inline -regexp $bal {^S[123]$}]
