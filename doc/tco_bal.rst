@@ -3,7 +3,7 @@ tco_bal datasheet
 
 tco_bal is the balance network of the TCO core. The SCR (tco_scr) shares one C_R into V_FB every feedback period, and the reference resistor (tco_rref) pulls it back through three paths of res_xhigh_po, res_generic_nd and res_generic_pd. C_FB (tco_cfb) averages V_FB, and the divider tco_vref sets V_REF = VDD/4. The buffer tco_buf copies V_FB onto V_BUF, where the SCR's steering switches and every fine leg that is off are held, and tco_bias biases it. In lock the mean of V_FB equals V_REF, so F_OUT = N/(3 R_REF C_R).
 
-The cell also holds the gates that make EN the master of every path control: while EN is low every fine leg is steered to V_BUF, every static leg is off, and V_FB is held at V_REF by the switch MHOLD, so that the loop restarts from a held state near lock.
+The cell also holds the gates that make EN the master of every path control: while EN is low every fine leg is steered to V_BUF, every static leg is off, and V_FB is held at V_REF by the switch MHOLD. MHOLD shares C_FB onto the divider's node, so when EN falls with V_FB away from V_REF, V_REF leaves VDD/4 and returns at the divider's time constant.
 
 Ports
 -----

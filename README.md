@@ -2,7 +2,7 @@
 
 dancap_sizer sizes, netlists and lays out switched-capacitor and gm-C circuits on the SKY130 1.8 V devices. Its first product is the analog core of an 8 MHz FLL-locked RC frequency reference. A ping-pong switched-capacitor resistor (SCR) is balanced against three delta-sigma switched resistors, a gm-C integrator closes the loop, and a current-starved ring VCO runs at the output frequency. The core is trimmed at three temperatures over −40 to 125 °C.
 
-The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core (tco_core) places tco_bal, tco_int, tco_vco and a second tco_bias for the integrator in one layout, signed off in the same four checks. Its lock bench is listed in signoff/pending until it is built, and so is the integrator's offset row until tco_int meets it.
+The loop is the temperature-compensated oscillator of "Highly Stable Integrated RC-Based Frequency References", Chapter 2. This release builds the balance network (tco_bal) from the sizing tables through layout and sign-off: the SCR (tco_scr), the three reference paths (tco_rref), C_FB (tco_cfb), the V_REF divider (tco_vref), the V_FB buffer (tco_buf) and its bias (tco_bias). It also builds the first cells of the loop: the chopped integrator (tco_int, sized from gm/ID tables by a linear loop model) and the current-starved VCO (tco_vco, sized from a swept VCO table, with a least starve current and a Schmitt-trigger restorer so that it runs cleanly with V_C on either rail), each drawn and signed off in DRC, LVS, extraction and LEF. The whole core (tco_core) places tco_bal, tco_int, tco_vco and a second tco_bias for the integrator in one layout, signed off in the same four checks. Its lock bench is listed in signoff/pending until it is built, and so is the integrator's offset row until tco_int meets it. The built core does not yet lock, and at ff_hot its blocks draw more than the specification's 40 µA.
 
 ## Installing
 
